@@ -1,0 +1,102 @@
+from dataclasses import dataclass, field
+
+KIT_DEVICES = {
+    "sg13_lv_nmos": ("d", "g", "s", "b"),
+    "sg13_lv_pmos": ("d", "g", "s", "b"),
+    "rsil": ("1", "2", "bn"),
+    "rppd": ("1", "2", "bn"),
+    "cap_cmim": ("1", "2"),
+    "cap_rfcmim": ("1", "2", "bn"),
+    "inductor2": ("la", "lb", "sub"),
+}
+
+PREFIX = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "rsil": "R", "rppd": "R", "cap_cmim": "C", "cap_rfcmim": "C", "inductor2": "L"}
+
+
+def spice_number(value):
+    """A length in um as a SPICE value, such as 0.13u."""
+    return f"{value:.6g}u"
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    nodes: tuple
+    params: dict
+
+    def line(self):
+        words = [f"X{self.name}", *self.nodes, self.model]
+        words += [f"{key}={value}" for key, value in self.params.items()]
+        return " ".join(words)
+
+
+@dataclass
+class Instance:
+    name: str
+    circuit: "Circuit"
+    nodes: tuple
+
+    def line(self):
+        return " ".join([f"X{self.name}", *self.nodes, self.circuit.name])
+
+
+@dataclass
+class Circuit:
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
+
+    def add_device(self, model, nodes, **params):
+        if model not in KIT_DEVICES:
+            raise ValueError(f"{model} is not a kit device that the netlister knows")
+        if len(nodes) != len(KIT_DEVICES[model]):
+            raise ValueError(f"{model} takes {len(KIT_DEVICES[model])} nodes, not {len(nodes)}")
+        if "m" in params:
+            raise ValueError("devices are repeated, never given m=")
+        name = f"{PREFIX[model]}{len(self.devices) + 1}"
+        device = Device(name, model, tuple(nodes), dict(params))
+        self.devices.append(device)
+        return device
+
+    def add_instance(self, circuit, nodes, name=None):
+        if len(nodes) != len(circuit.ports):
+            raise ValueError(f"{circuit.name} takes {len(circuit.ports)} nodes, not {len(nodes)}")
+        name = name or f"{circuit.name}_{len(self.instances) + 1}"
+        instance = Instance(name, circuit, tuple(nodes))
+        self.instances.append(instance)
+        return instance
+
+    def nets(self):
+        found = list(self.ports)
+        for item in [*self.devices, *self.instances]:
+            found += [node for node in item.nodes if node not in found]
+        return found
+
+    def subcircuits(self):
+        """Every circuit below this one and then itself, each once."""
+        order = []
+        for instance in self.instances:
+            for circuit in instance.circuit.subcircuits():
+                if all(circuit is not seen for seen in order):
+                    order.append(circuit)
+        order.append(self)
+        return order
+
+    def body(self):
+        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
+        lines += [device.line() for device in self.devices]
+        lines += [instance.line() for instance in self.instances]
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines)
+
+
+def to_spice(top, title=None):
+    circuits = top.subcircuits()
+    names = [circuit.name for circuit in circuits]
+    for name in names:
+        if names.count(name) > 1:
+            raise ValueError(f"two different circuits are named {name}")
+    header = f"* {title or top.name}\n" if title else ""
+    return header + "\n\n".join(circuit.body() for circuit in circuits) + "\n"

@@ -1,0 +1,165 @@
+import math
+from dataclasses import dataclass, field
+
+from towpath.primitives.via import cut_array, rect
+
+DEVICES = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+
+CONTACT = 0.16
+CONTACT_SPACE = 0.18
+ACTIV_OVER_CONTACT = 0.07
+GATE_TO_CONTACT = 0.12  # Cnt.f is 0.11, kept 5 nm clear
+COLUMN = 0.21  # Metal1 over a contact row, wide enough for Via1
+COLUMN_ENDCAP = 0.05
+BUS = 0.30  # Metal1 gate bus and poly head height
+BUS_GAP = 0.25  # from the active edge to the first bus, and between buses
+HEAD = 0.32  # poly head width around a gate contact
+MIN_FINGER = 2 * ACTIV_OVER_CONTACT + CONTACT
+
+
+@dataclass(frozen=True)
+class Finger:
+    width: float
+    length: float
+    dev: str
+
+
+@dataclass(frozen=True)
+class Bus:
+    side: str
+    level: int
+    net: str
+    box: tuple
+
+
+@dataclass
+class Row:
+    finger: Finger
+    activ: tuple
+    columns: list  # Metal1 box of each diffusion
+    gates: list  # poly box of each gate inside the active strip
+    buses: list = field(default_factory=list)
+
+    @property
+    def pitch(self):
+        return pitch(self.finger.length)
+
+    def bus_extent(self):
+        """The lowest and highest y that the gate buses reach."""
+        bottoms = [bus.box[1] for bus in self.buses] or [self.activ[1]]
+        tops = [bus.box[3] for bus in self.buses] or [self.activ[3]]
+        return min(bottoms), max(tops)
+
+    def bus(self, side, level, net):
+        """The one Metal1 bus of a net at a level."""
+        found = [bus.box for bus in self.buses if (bus.side, bus.level, bus.net) == (side, level, net)]
+        if len(found) != 1:
+            raise ValueError(f"gate net {net} has {len(found)} buses on the {side} at level {level}")
+        return found[0]
+
+
+def pitch(length):
+    return round(length + 2 * GATE_TO_CONTACT + CONTACT, 6)
+
+
+def check_finger(tech, dev, w, l):
+    """The finger (w, l in kit units such as '2u') or a ValueError, before anything is drawn."""
+    if dev not in DEVICES:
+        raise ValueError(f"unknown device {dev!r}, towpath draws {', '.join(DEVICES)}")
+    width = tech.length(w, "w")
+    length = tech.length(l, "l")
+    kind = "nmos" if DEVICES[dev] == "n" else "pmos"
+    least_w = tech.length(tech.rule(f"{kind}_minW"), "the kit's least w")
+    least_l = tech.length(tech.rule(f"{kind}_minL"), "the kit's least l")
+    most_l = tech.length(tech.rule(f"{kind}_maxL"), "the kit's largest l")
+    if width < least_w:
+        raise ValueError(f"w {w} is below the kit's minimum of {least_w:g} um for {dev}")
+    if width < MIN_FINGER:
+        raise ValueError(f"w {w} leaves no room for a source or drain contact, which needs {MIN_FINGER:g} um")
+    if length < least_l:
+        raise ValueError(f"l {l} is below the kit's minimum of {least_l:g} um for {dev}")
+    if length > most_l:
+        raise ValueError(f"l {l} is above the kit's maximum of {most_l:g} um for {dev}")
+    return Finger(width, length, dev)
+
+
+def bus_y(finger, side, level):
+    """The y range of gate bus `level` above ("top") or below ("bottom") the active strip."""
+    start = BUS_GAP + level * (BUS + BUS_GAP)
+    if side == "top":
+        return finger.width + start, finger.width + start + BUS
+    return -start - BUS, -start
+
+
+def finger_row(cell, tech, finger, gates, diffusions, x0=0.0):
+    """One active strip with a gate per entry of `gates`.
+
+    `gates` holds, for each gate, {side: (net, level)} for the sides on which it is
+    contacted. `diffusions` holds the net of each diffusion, one more than the gates.
+    """
+    if len(diffusions) != len(gates) + 1:
+        raise ValueError("a row has one diffusion more than it has gates")
+    step = pitch(finger.length)
+    w, l = finger.width, finger.length
+    right = x0 + 2 * ACTIV_OVER_CONTACT + CONTACT + len(gates) * step
+    activ = rect(cell, tech, "Activ", (x0, 0, right, w))
+    if finger.dev == "sg13_lv_pmos":
+        margin = tech.rule("pSD_c")
+        rect(cell, tech, "pSD", (x0 - margin, -margin, right + margin, w + margin))
+
+    # DIFFUSION CONTACTS
+    count = max(1, math.floor((w - 2 * ACTIV_OVER_CONTACT + CONTACT_SPACE) / (CONTACT + CONTACT_SPACE) + 1e-9))
+    first = tech.snap((w - count * CONTACT - (count - 1) * CONTACT_SPACE) / 2)
+    columns = []
+    for k in range(len(diffusions)):
+        left = x0 + ACTIV_OVER_CONTACT + k * step
+        for j in range(count):
+            y = first + j * (CONTACT + CONTACT_SPACE)
+            rect(cell, tech, "Cont", (left, y, left + CONTACT, y + CONTACT))
+        middle = left + CONTACT / 2
+        top = first + count * CONTACT + (count - 1) * CONTACT_SPACE + COLUMN_ENDCAP
+        columns.append(rect(cell, tech, "Metal1", (middle - COLUMN / 2, first - COLUMN_ENDCAP, middle + COLUMN / 2, top)))
+
+    # GATES AND HEADS
+    heads = {}
+    poly = []
+    for k, sides in enumerate(gates):
+        left = x0 + ACTIV_OVER_CONTACT + CONTACT + GATE_TO_CONTACT + k * step
+        middle = left + l / 2
+        low, high = -tech.rule("Gat_c"), w + tech.rule("Gat_c")
+        for side, (net, level) in sides.items():
+            y1, y2 = bus_y(finger, side, level)
+            half = max(HEAD, l) / 2
+            rect(cell, tech, "GatPoly", (middle - half, y1, middle + half, y2))
+            y = (y1 + y2 - CONTACT) / 2
+            rect(cell, tech, "Cont", (middle - CONTACT / 2, y, middle + CONTACT / 2, y + CONTACT))
+            heads.setdefault((side, level), []).append((middle - half, middle + half, net))
+            low, high = (y1, high) if side == "bottom" else (low, y2)
+        poly.append(rect(cell, tech, "GatPoly", (left, low, left + l, high)))
+
+    # GATE BUSES
+    buses = []
+    for (side, level), spans in heads.items():
+        spans.sort()
+        runs = []
+        for span in spans:
+            if runs and runs[-1][2] == span[2]:
+                runs[-1] = (runs[-1][0], span[1], span[2])
+            else:
+                runs.append(span)
+        y1, y2 = bus_y(finger, side, level)
+        for x1, x2, net in runs:
+            buses.append(Bus(side, level, net, rect(cell, tech, "Metal1", (x1, y1, x2, y2))))
+    return Row(finger, activ, columns, poly, buses)
+
+
+def strap(cell, tech, row, net, diffusions, y1, y2, metal="Metal2"):
+    """A horizontal strap over the active strip, joined by Via1 to each column of `net`."""
+    x1 = row.columns[0][0]
+    x2 = row.columns[-1][2]
+    box = rect(cell, tech, metal, (x1, y1, x2, y2))
+    for column, name in zip(row.columns, diffusions):
+        if name == net:
+            inside = (column[0], max(y1, column[1]), column[2], min(y2, column[3]))
+            cut_array(cell, tech, "Via1", inside, margin_x=0.01, margin_y=0.05)
+    return box

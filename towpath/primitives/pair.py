@@ -1,0 +1,159 @@
+from dataclasses import dataclass
+
+from towpath.cell import Cell, Pin, new_layout
+from towpath.netlist import Circuit, spice_number
+from towpath.primitives.mos import DEVICES, bus_y, check_finger, finger_row, strap
+from towpath.primitives.ring import check_ring, guard_ring
+from towpath.primitives.via import label, rect, via_stack
+from towpath.tech import load_tech
+
+ROLES = ("DA", "GA", "DB", "GB", "S", "B")
+RING_FOR = {"n": "p+", "p": "n+"}
+RING_GAP = 0.60  # from the drawn devices to the ring's inner edge
+STRAP_GAP = 0.30
+JOIN = 0.50  # Metal3 joining top and bottom gate buses
+
+
+@dataclass(frozen=True)
+class PairSpec:
+    dev: str
+    w: float
+    l: float
+    nf: int
+    dummies: int
+    ring: str
+
+
+def check_pair(tech, dev, w, l, nf, dummies, ring):
+    finger = check_finger(tech, dev, w, l)
+    check_ring(ring)
+    if ring != RING_FOR[DEVICES[dev]]:
+        raise ValueError(f"{dev} takes a {RING_FOR[DEVICES[dev]]} ring, not {ring}")
+    if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
+        raise ValueError(f"nf must be a whole number of fingers of at least 1, not {nf!r}")
+    if nf % 4:
+        raise ValueError(f"nf {nf} is not a multiple of 4, so A and B can't share one centroid in ABBA order")
+    if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 0:
+        raise ValueError(f"dummies must be a whole number of at least 0, not {dummies!r}")
+    most = int(tech.rule("nmos_maxNG" if DEVICES[dev] == "n" else "pmos_maxNG"))
+    if nf > most:
+        raise ValueError(f"nf {nf} is above the kit's {most} gates for one device")
+    return finger, PairSpec(dev, finger.width, finger.length, nf, dummies, ring)
+
+
+def pair_name(spec):
+    def short(value):
+        return f"{value:g}".replace(".", "p")
+
+    ring = {"p+": "pp", "n+": "np"}[spec.ring]
+    return f"pair_{spec.dev}_w{short(spec.w)}_l{short(spec.l)}_nf{spec.nf}_d{spec.dummies}_{ring}"
+
+
+def order(nf, dummies):
+    """Finger owners left to right: dummies, A and B pairs in ABBA order, dummies."""
+    units = "ABBA" * (nf // 4)
+    return ["dummy"] * dummies + [owner for unit in units for owner in (unit, unit)] + ["dummy"] * dummies
+
+
+def pair(dev="sg13_lv_nmos", w="2u", l="0.13u", nf=8, dummies=2, ring="p+", name=None, nets=None, kit="ihp-sg13g2"):
+    """A common-centroid MOS pair: A and B of nf fingers of width w, dummies at both ends, a guard ring."""
+    tech = load_tech(kit)
+    finger, spec = check_pair(tech, dev, w, l, nf, dummies, ring)
+    nets = {**{role: role for role in ROLES}, **(nets or {})}
+    if set(nets) != set(ROLES):
+        raise ValueError(f"pair nets are {', '.join(ROLES)}")
+    name = name or pair_name(spec)
+
+    layout = new_layout(name)
+    cell = layout.cell(name)
+    owners = order(nf, dummies)
+
+    # FINGERS
+    gate_nets = list(dict.fromkeys([nets["GA"], nets["GB"]]))
+    level = {net: index for index, net in enumerate(gate_nets)}
+    source = nets["S"]
+    gates, diffusions = [], [source]
+    active = 0
+    for owner in owners:
+        if owner == "dummy":
+            gates.append({"top": (source, 0), "bottom": (source, 0)})
+            diffusions.append(source)
+            continue
+        net = nets[f"G{owner}"]
+        gates.append({"top": (net, level[net]), "bottom": (net, level[net])})
+        diffusions.append(nets[f"D{owner}"] if active % 2 == 0 else source)
+        active += 1
+    row = finger_row(cell, tech, finger, gates, diffusions)
+
+    # SOURCE AND DRAIN STRAPS
+    strap_nets = list(dict.fromkeys([nets["DA"], source, nets["DB"]]))
+    low, high = row.columns[0][1], row.columns[0][3]
+    height = tech.snap((high - low - STRAP_GAP * (len(strap_nets) - 1)) / len(strap_nets))
+    if height < 0.40:
+        raise ValueError(f"w {w} is too narrow for {len(strap_nets)} straps over the fingers")
+    straps = {}
+    for index, net in enumerate(reversed(strap_nets)):
+        y1 = low + index * (height + STRAP_GAP)
+        y2 = high if index == len(strap_nets) - 1 else y1 + height
+        straps[net] = strap(cell, tech, row, net, diffusions, y1, y2)
+
+    # DUMMY GATES TO THE SOURCE
+    if dummies:
+        for side in ("top", "bottom"):
+            y1, y2 = bus_y(finger, side, 0)
+            for column in (row.columns[0], row.columns[-1]):
+                rect(cell, tech, "Metal1", (column[0], min(y1, column[1]), column[2], max(y2, column[3])))
+        for bus in row.buses:
+            if bus.net == source:
+                left, right = row.columns[0], row.columns[-1]
+                if bus.box[2] < (left[0] + right[2]) / 2:
+                    rect(cell, tech, "Metal1", (left[0], bus.box[1], bus.box[2], bus.box[3]))
+                else:
+                    rect(cell, tech, "Metal1", (bus.box[0], bus.box[1], right[2], bus.box[3]))
+
+    # GATE BUS JOINS
+    joins = {}
+    for net in gate_nets:
+        top, bottom = row.bus("top", level[net], net), row.bus("bottom", level[net], net)
+        for end in ("left", "right"):
+            x1 = top[0] if end == "left" else top[2] - JOIN
+            for bus in (top, bottom):
+                via_stack(cell, tech, (x1, bus[1], x1 + JOIN, bus[3]), "Metal1", "Metal3")
+            joins.setdefault(net, []).append(rect(cell, tech, "Metal3", (x1, bottom[1], x1 + JOIN, top[3])))
+
+    # GUARD RING
+    drawn = cell.dbbox()
+    inner = (drawn.left - RING_GAP, drawn.bottom - RING_GAP, drawn.right + RING_GAP, drawn.top + RING_GAP)
+    outer = guard_ring(cell, tech, inner, ring)
+    bulk = nets["B"]
+    if source == bulk:
+        middle = (low + high) / 2
+        rect(cell, tech, "Metal1", (inner[0], middle - 0.25, row.columns[0][2], middle + 0.25))
+        rect(cell, tech, "Metal1", (row.columns[-1][0], middle - 0.25, inner[2], middle + 0.25))
+
+    # PINS
+    pins = []
+    ring_box = (outer[0], outer[1], outer[2], inner[1])
+    label(cell, tech, "Metal1", ring_box, bulk)
+    pins.append(Pin(bulk, "Metal1", ring_box))
+    for net, box in straps.items():
+        if net != bulk:
+            label(cell, tech, "Metal2", box, net)
+            pins.append(Pin(net, "Metal2", box))
+    for net in gate_nets:
+        box = joins[net][0]
+        label(cell, tech, "Metal3", box, net)
+        pins.append(Pin(net, "Metal3", box, "input"))
+
+    # NETLIST
+    ports = list(dict.fromkeys(nets[role] for role in ROLES))
+    circuit = Circuit(name, ports)
+    for owner in ("A", "B"):
+        nodes = (nets[f"D{owner}"], nets[f"G{owner}"], source, bulk)
+        circuit.add_device(dev, nodes, w=spice_number(finger.width * nf), l=spice_number(finger.length), ng=nf)
+    for _ in range(2 if dummies else 0):
+        nodes = (source, source, source, bulk)
+        circuit.add_device(dev, nodes, w=spice_number(finger.width * dummies), l=spice_number(finger.length), ng=dummies)
+
+    info = {"owners": owners, "diffusions": diffusions, "pitch": row.pitch, "spec": spec}
+    return Cell(name, layout, circuit, pins, info)

@@ -1,0 +1,109 @@
+import json
+import os
+import re
+import xml.etree.ElementTree as ElementTree
+from dataclasses import dataclass, field
+from pathlib import Path
+
+KITS = {
+    "ihp-sg13g2": {
+        "rules": "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json",
+        "layers": "libs.tech/klayout/tech/sg13g2.lyp",
+    },
+}
+
+DBU = 0.001  # um per database unit
+UNITS = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
+
+
+class TechError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Tech:
+    kit: str
+    root: Path
+    grid: float
+    layers: dict = field(repr=False)
+    rules: dict = field(repr=False)
+
+    def layer(self, name, purpose="drawing"):
+        key = f"{name}.{purpose}"
+        if key not in self.layers:
+            raise TechError(f"layer {key} is not in the {self.kit} layer map")
+        return self.layers[key]
+
+    def rule(self, name):
+        value = self.rules.get(name)
+        if value is None:
+            raise TechError(f"rule {name} is not in the {self.kit} rule values")
+        return value
+
+    def snap(self, value):
+        steps = round(value / self.grid)
+        return round(steps * self.grid, 6)
+
+    def on_grid(self, value):
+        return abs(value - self.snap(value)) < 1e-9
+
+    def length(self, text, what="length"):
+        value = to_um(text, what)
+        if not self.on_grid(value):
+            raise ValueError(f"{what} {text} is off the {self.grid * 1000:g} nm grid")
+        return self.snap(value)
+
+
+def to_um(text, what="length"):
+    """A length such as '2u', '130n', '0.13u' or 2e-6 (metres) in um."""
+    if isinstance(text, (int, float)):
+        return float(text) * 1e6
+    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([munp]?)\s*", str(text))
+    if not match:
+        raise ValueError(f"{what} {text!r} is not a length such as 2u or 130n")
+    return float(match.group(1)) * UNITS[match.group(2)]
+
+
+def _read_layers(path):
+    layers = {}
+    for properties in ElementTree.parse(path).getroot().iter("properties"):
+        name = properties.findtext("name")
+        source = properties.findtext("source")
+        if not name or not source or "." not in name:
+            continue
+        match = re.fullmatch(r"(\d+)/(\d+)(@\d+)?", source.strip())
+        if match:
+            layers[name.strip()] = (int(match.group(1)), int(match.group(2)))
+    return layers
+
+
+_CACHE = {}
+
+
+def load_tech(kit="ihp-sg13g2"):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise TechError("PDK_ROOT is not set, so the kit's layers and rules can't be read")
+    if kit not in KITS:
+        raise TechError(f"unknown kit {kit!r}, towpath draws for {', '.join(KITS)}")
+    key = (root, kit)
+    if key in _CACHE:
+        return _CACHE[key]
+
+    base = Path(root) / kit
+    files = {name: base / relative for name, relative in KITS[kit].items()}
+    for name, path in files.items():
+        if not path.is_file():
+            raise TechError(f"the {kit} {name} file is missing under PDK_ROOT ({path})")
+
+    try:
+        rules = json.loads(files["rules"].read_text())["techParams"]
+        layers = _read_layers(files["layers"])
+    except (ValueError, KeyError, ElementTree.ParseError) as error:
+        raise TechError(f"the {kit} kit files can't be read: {error}") from error
+    if not layers:
+        raise TechError(f"the {kit} layer map holds no layers")
+
+    tech = Tech(kit=kit, root=base, grid=float(rules["grid"]), layers=layers, rules=rules)
+    _CACHE[key] = tech
+    return tech
