@@ -1,0 +1,104 @@
+Design review table
+===================
+
+The plan of da4 went through three reviews before any design work (R1 to R18). Each row below gives the failing case in short, its severity, the fix that the plan took, and the test or run in this project that must cover it. Where that part is not built yet, the row says so and the item stays on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and its state here
+   * - R1
+     - On-chip series DC blocks of about 70 pF hang 0.33 to 0.42 pF of bottom plate on each port, so S11 and S22 reach -8.4 dB at 8 GHz and the bandwidth falls to 11.5 GHz. Extraction of a cap_cmim does not see it.
+     - blocks S11, S22
+     - RF ports DC coupled, ideal 1 nF DC blocks only in the benches, cap_rfcmim on every RF node.
+     - The sparam bench after extraction and a schematic case with a cap_rfcmim on a port. Not built yet (da4 and its benches).
+   * - R2
+     - Terminations and blocks sized only for loss leave 50 - j42.6 Ω at 0.1 GHz (S11 -8.2 dB at tt, -6.2 dB at fast_cold), and 300 pF of MIM breaks MIM.gR.
+     - blocks S11, S22, breaks DRC
+     - Cg sized for S11 at 0.1 GHz at the lowest Rg and capacitance, drain termination DC coupled to VDD, all MIM under 150,000 µm².
+     - The sparam bench at fast_cold, signoff drc, the MIM area in the sizing report. Not built yet.
+   * - R3
+     - A PMOS drain feed at 0.3 V acts as about 65 Ω with 0.26 pF, so S21 and S22 fall and the opened-Rd fault can't fail.
+     - blocks S21, S22, breaks the faults check
+     - Resistive feed through Rd to VDD, common-source cells unless 0.75 V is left for a cascode at every corner.
+     - The dc and sparam benches at slow_hot and the drain_term_open fault. Not built yet.
+   * - R4
+     - rsil terminations with a fixed gm move S21 at 1 GHz from 5.3 to 10.4 dB over corners, and slow_hot was wrongly taken as the worst.
+     - blocks S21
+     - Constant-gm bias on the same resistor material, and the worst corner is found by the sizing.
+     - The sizing report at every corner and the sparam bench at fast_cold. Not built yet.
+   * - R5
+     - The kit's LVS deck counts TopMetal2 rings as turns, so a continuous 2.5-turn spiral reads as one turn with d 43% off.
+     - breaks LVS
+     - Spirals in the kit's inductor2 form with whole turns, w, s, d and nr_r in the deck's convention.
+     - The spiral LVS recognition runs and the check of drawn rings against nr_r. Not built yet.
+   * - R6
+     - The spiral's capacitance to substrate was budgeted at 15 fF, while Magic's area and fringe coefficients give 40 to 66 fF.
+     - degrades margin
+     - The lumped model includes the fringe.
+     - The model against Magic's extraction of one lone spiral. Not built yet.
+   * - R7
+     - ``build/pex/da4.spice`` is made after Magic extracts da4_core, but sign-off ran without it, so a clean run or a fault copy reads a missing or stale file.
+     - breaks the flow and the faults check
+     - ``make da4-pex`` runs before ``signoff run`` and every da4 fault rebuilds with it.
+     - CI on a clean clone and the faults check. Not built yet (da4_core).
+   * - R8
+     - Swapping C1 and C2 of the bisected-T at m = 0.59 leaves the worst S11 to 8 GHz at -14.2 dB (tt) and -11.4 dB (slow_hot), so the fault survives s11_worst.
+     - breaks the faults check
+     - The swap is simulated on the schematic once the terminations exist, and a second entry aims at our termination check.
+     - The bisected_t_caps_swapped and bisected_t_caps_swapped_check faults. Not built yet.
+   * - R9
+     - A start-up time read against the transient's own final value passes a bias that never starts.
+     - breaks a check
+     - The row "started" holds the current at the end of the transient to at least 5 mA, and a fault removes the start-up device.
+     - The startup bench and the startup_device_removed fault. Not built yet.
+   * - R10
+     - VDD-to-output rejection is about 6 dB with Rd returning the drain line to VDD, against the 20 dB stretch row.
+     - stretch row out of reach
+     - Stays printed as unmet.
+     - The supply bench. Not built yet, listed as ``towpath:stretch:vdd_rejection``.
+   * - R11
+     - An ideal VDD source lets every row pass with the decoupling deleted. A 1 nH lead against 100 pF peaks S21 by 2.8 dB near 503 MHz.
+     - blocks flatness, hidden by the benches
+     - Every bench feeds VDD through 1 nH and 0.1 Ω, and the decoupling is damped MOS capacitance.
+     - The sparam and supply benches with the lead, and a schematic case with the decoupling deleted. Not built yet.
+   * - R12
+     - A spiral model with sheet resistance alone gives Q = 46 at 10 GHz. Skin, proximity and substrate loss cost about 0.5 dB of S21 on a lumped da4.
+     - blocks bandwidth and flatness, hidden by the model
+     - R-L ladder for skin and proximity effect and an oxide-substrate network at each lead, held to the measured 2 nH octagon.
+     - The spiral model against the measured fixture. Not built yet.
+   * - R13
+     - The start-up bench accepted 2% on the gate and 20 mV on the drain line, so a gate with τ = 3.5 µs reports 17.5 µs and passes, yet needs about 22 µs to 1%.
+     - hides a spec failure
+     - startup_us is the last instant at which either node is outside 1% of its own final value.
+     - The startup bench on a slow bias, kept as a case. Not built yet.
+   * - R14
+     - The user's 1 nF input DC block charges through the bias rppd. With 10 kΩ the drain line needs about 70 µs.
+     - blocks start-up
+     - The startup bench holds the 1 nF block with a 50 Ω source, and the rppd is sized for it (about 1 kΩ).
+     - The startup bench and the rppd value in the sizing report. Not built yet.
+   * - R15
+     - rsil terminations (34 to 73 Ω) with a constant-gm bias on rsil give 2.3 and 1.8 dB of flatness on an ideal ladder, against 1.5 dB.
+     - blocks flatness and bw3db
+     - rppd terminations and bias resistor (44.5 to 55.9 Ω), flatness and bw3db searched at both extreme corners.
+     - The sparam bench at both extreme corners and a schematic case with rsil terminations. Not built yet.
+   * - R16
+     - The gate-drain capacitance of the common-source cell, multiplied by the drain swing, loads the gate line with up to about 490 fF against 318 fF.
+     - blocks S11, uses the bandwidth margin
+     - The sizing surveys the cell as a loaded two-port and picks common-source or cascode from schematic S11 and bw3db.
+     - The sizing report. The gain cell's extracted gm, Cin and Cout come from ``benches/gain_cell_ac.sp`` (tests/test_gain_cell_ac.py); the two-port survey is not built yet.
+   * - R17
+     - The bias output can only source its own current, so slewing 1.1 nF by 0.6 V at 28 µA takes 24 µs before any settling.
+     - blocks the startup row
+     - The start-up budget includes the slew term, and the sizing report gives the least bias output current at slow_hot.
+     - The startup bench with the real bias generator. Not built yet.
+   * - R18
+     - One gain cell at half width costs only 0.6 to 0.8 dB of S21, inside the 1 dB spare, so the fault passes s21_1g.
+     - breaks the faults check
+     - The spare is kept, a survivor is listed, and a second entry aims at our gain-cell width check.
+     - The half_width_cell and half_width_cell_check faults. Not built yet.
