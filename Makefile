@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
-.PHONY: all setup cells signoff test pytest clean
+.PHONY: all setup cells signoff test pytest paper paper-plots clean
 
 all: signoff
 
@@ -22,6 +22,13 @@ cells: $(STAMP)
 # SIGN-OFF
 signoff: cells
 	signoff run signoff/da4.toml
+
+# PAPER REPRODUCTION
+paper: $(STAMP)
+	$(BIN)/towpath paper --out build/paper
+
+paper-plots: $(STAMP)
+	$(BIN)/python -m towpath.paper_plots --out build/paper-plots
 
 pytest: $(STAMP)
 	$(BIN)/pytest -q

@@ -1,0 +1,464 @@
+import math
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from towpath import theory
+from towpath.paper_checks import (
+    FigureError,
+    SimulationError,
+    check_cutoff,
+    check_gain,
+    check_image_impedances,
+    check_image_point,
+    check_m_sweep,
+    claims,
+    parse_figures,
+)
+
+# SWEEP AND BANDS
+F_START = 10e6
+F_STOP = 20e9
+SWEEP_POINTS = 2000  # 10 MHz steps, so 1 GHz and 8 GHz are sweep points
+BAND_START = 0.1e9
+BAND_STOP = 8e9
+IMAGE_X = 0.8  # omega/omega_c of the ngspice image impedance point
+IMAGE_GRID = np.linspace(0.001, 0.95, 950)
+M_SWEEP = [round(1.0 + 0.05 * k, 2) for k in range(31)]
+NGSPICE = "ngspice"
+NGSPICE_TIMEOUT = 120  # s
+
+FORMS = {
+    "pi": "pi lines, bisected-T terminations (m = 1.7)",
+    "t": "T lines, bisected-pi terminations (m = 0.6)",
+}
+FIGURES = (
+    "s21_lf_db",
+    "s21_1g_db",
+    "f3db_hz",
+    "flatness_8g_db",
+    "flatness_09fc_db",
+    "s11_worst_db",
+    "s22_worst_db",
+)
+IMAGE_FIGURES = ("zin_pi_re_ohm", "zin_pi_im_ohm", "zin_bt_re_ohm", "zin_bt_im_ohm")
+
+
+# DECK TEXT
+_SUFFIXES = [
+    (1e9, "g"),
+    (1e6, "meg"),
+    (1e3, "k"),
+    (1, ""),
+    (1e-3, "m"),
+    (1e-6, "u"),
+    (1e-9, "n"),
+    (1e-12, "p"),
+    (1e-15, "f"),
+]
+
+
+def spice_value(value):
+    if value == 0:
+        return "0"
+    for scale, suffix in _SUFFIXES:
+        if abs(value) >= scale * 0.999999:
+            return f"{value / scale:.6g}{suffix}"
+    return f"{value:.6g}"
+
+
+def _line_nodes(prefix, stages):
+    return [f"{prefix}{k}" for k in range(1, stages + 1)]
+
+
+def pi_form(
+    bisected_t,
+    end_c="half",
+    inductance=theory.LINE_L,
+    capacitance=theory.LINE_C,
+    gm=theory.GM,
+    stages=theory.STAGES,
+    z_term=theory.Z_PORT,
+):
+    """Circuit of the pi form: gate line from in to the gate termination, drain line from its termination to out."""
+    if end_c not in ("half", "full"):
+        raise ValueError(f"end_c must be half or full, got {end_c!r}")
+    lines = []
+    for name, prefix, first, last in (("GATE LINE", "g", "in", "gt"), ("DRAIN LINE", "d", "dt", "out")):
+        nodes = _line_nodes(prefix, stages)
+        lines.append(f"* {name}")
+        for k, node in enumerate(nodes, 1):
+            end = k in (1, stages)
+            value = capacitance / 2 if end and end_c == "half" else capacitance
+            lines.append(f"C{node} {node} 0 {spice_value(value)}")
+        for k in range(stages - 1):
+            lines.append(f"L{nodes[k]} {nodes[k]} {nodes[k + 1]} {spice_value(inductance)}")
+        lines.append(f"* {name} TERMINATIONS, BISECTED-T")
+        for tag, outer, node in (("a", first, nodes[0]), ("b", last, nodes[-1])):
+            lines.append(f"Lt{prefix}{tag} {outer} {node} {spice_value(bisected_t.l)}")
+            lines.append(f"Ct1{prefix}{tag} {outer} {node} {spice_value(bisected_t.c1)}")
+            lines.append(f"Ct2{prefix}{tag} {node} 0 {spice_value(bisected_t.c2)}")
+    return lines + _loads_and_stages(gm, stages, z_term)
+
+
+def t_form(
+    bisected_pi,
+    inductance=theory.LINE_L,
+    capacitance=theory.LINE_C,
+    gm=theory.GM,
+    stages=theory.STAGES,
+    z_term=theory.Z_PORT,
+):
+    """Circuit of the T form, with the end half inductor L/2 and L1 drawn as one inductor."""
+    lines = []
+    for name, prefix, first, last in (("GATE LINE", "g", "in", "gt"), ("DRAIN LINE", "d", "dt", "out")):
+        nodes = _line_nodes(prefix, stages)
+        lines.append(f"* {name}")
+        for node in nodes:
+            lines.append(f"C{node} {node} 0 {spice_value(capacitance)}")
+        for k in range(stages - 1):
+            lines.append(f"L{nodes[k]} {nodes[k]} {nodes[k + 1]} {spice_value(inductance)}")
+        lines.append(f"* {name} TERMINATIONS, BISECTED-PI")
+        for tag, outer, node in (("a", first, nodes[0]), ("b", last, nodes[-1])):
+            lines.append(f"Le{prefix}{tag} {outer} {node} {spice_value(inductance / 2 + bisected_pi.l1)}")
+            lines.append(f"Ls{prefix}{tag} {outer} s{prefix}{tag} {spice_value(bisected_pi.l2)}")
+            lines.append(f"Cs{prefix}{tag} s{prefix}{tag} 0 {spice_value(bisected_pi.c)}")
+    return lines + _loads_and_stages(gm, stages, z_term)
+
+
+def _loads_and_stages(gm, stages, z_term):
+    lines = [
+        "* TERMINATION RESISTORS",
+        f"Rgt gt 0 {spice_value(z_term)}",
+        f"Rdt dt 0 {spice_value(z_term)}",
+        "* GAIN STAGES",
+    ]
+    for k in range(1, stages + 1):
+        lines.append(f"G{k} d{k} 0 g{k} 0 {spice_value(gm)}")
+    return lines
+
+
+def sparam_deck(title, circuit, points=SWEEP_POINTS, fc_hz=None, z_port=theory.Z_PORT):
+    if fc_hz is None:
+        fc_hz = theory.cutoff_hz(theory.LINE_L, theory.LINE_C)
+    band = f"from={spice_value(BAND_START)} to={spice_value(BAND_STOP)}"
+    band_fc = f"from={spice_value(BAND_START)} to={spice_value(0.9 * fc_hz)}"
+    return "\n".join(
+        [
+            title,
+            "* generated by towpath.paper, do not edit",
+            "* SOURCES",
+            f"Vin in 0 dc 0 ac 1 portnum 1 z0 {spice_value(z_port)}",
+            f"Vout out 0 dc 0 ac 1 portnum 2 z0 {spice_value(z_port)}",
+            *circuit,
+            ".control",
+            "set num_threads=1",
+            f"sp lin {points} {spice_value(F_START)} {spice_value(F_STOP)}",
+            "let s21db = db(s_2_1)",
+            "let s11db = db(s_1_1)",
+            "let s22db = db(s_2_2)",
+            f"meas sp s21_lf_db find s21db at={spice_value(F_START)}",
+            "meas sp s21_1g_db find s21db at=1g",
+            "* meas sp with when crashes ngspice 45, so the crossing is taken by meas ac on the same vectors",
+            "let s21_3db_level = s21_lf_db - 3",
+            "meas ac f3db_hz when s21db=s21_3db_level fall=1",
+            f"meas sp s21_max_8g_db max s21db {band}",
+            f"meas sp s21_min_8g_db min s21db {band}",
+            "let flatness_8g_db = (s21_max_8g_db - s21_min_8g_db) / 2",
+            "print flatness_8g_db",
+            f"meas sp s21_max_09fc_db max s21db {band_fc}",
+            f"meas sp s21_min_09fc_db min s21db {band_fc}",
+            "let flatness_09fc_db = (s21_max_09fc_db - s21_min_09fc_db) / 2",
+            "print flatness_09fc_db",
+            f"meas sp s11_worst_db max s11db {band}",
+            f"meas sp s22_worst_db max s22db {band}",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "wrdata sparams.dat s21db s11db s22db",
+            ".endc",
+            ".end",
+            "",
+        ]
+    )
+
+
+def image_deck(x=IMAGE_X, inductance=theory.LINE_L, capacitance=theory.LINE_C, m_paper=theory.M_BISECTED_T):
+    """Three pi sections closed in Z_ipi, and three pi sections with a bisected-T closed in Z_iT."""
+    omega = x * theory.cutoff_omega(inductance, capacitance)
+    frequency = omega / (2 * math.pi)
+    z_pi = float(theory.z_image_pi(inductance, capacitance, omega))
+    z_t = float(theory.z_image_t(inductance, capacitance, m_paper, omega))
+    section = theory.BisectedT.from_line(inductance, capacitance, m_paper)
+    lines = [
+        "image impedances of a pi ladder and of a pi ladder with a bisected-T",
+        "* generated by towpath.paper, do not edit",
+        "* SOURCES",
+        "Ipi 0 a1 dc 0 ac 1",
+        "Ibt 0 b1 dc 0 ac 1",
+    ]
+    for name, prefix in (("PI LADDER CLOSED IN Z_IPI", "a"), ("PI LADDER AND BISECTED-T CLOSED IN Z_IT", "b")):
+        lines.append(f"* {name}")
+        for k in range(1, 5):
+            value = capacitance / 2 if k in (1, 4) else capacitance
+            lines.append(f"C{prefix}{k} {prefix}{k} 0 {spice_value(value)}")
+        for k in range(1, 4):
+            lines.append(f"L{prefix}{k} {prefix}{k} {prefix}{k + 1} {spice_value(inductance)}")
+    lines.append(f"Ra a4 0 {z_pi:.9g}")
+    lines += [
+        f"Ctb2 b4 0 {spice_value(section.c2)}",
+        f"Ltb b4 b5 {spice_value(section.l)}",
+        f"Ctb1 b4 b5 {spice_value(section.c1)}",
+        f"Rb b5 0 {z_t:.9g}",
+        ".control",
+        "set num_threads=1",
+        f"ac lin 1 {frequency:.9g} {frequency:.9g}",
+        "* meas find needs two sweep points, so the single point is printed",
+        "let zin_pi_re_ohm = real(v(a1))",
+        "let zin_pi_im_ohm = imag(v(a1))",
+        "let zin_bt_re_ohm = real(v(b1))",
+        "let zin_bt_im_ohm = imag(v(b1))",
+        "print zin_pi_re_ohm zin_pi_im_ohm zin_bt_re_ohm zin_bt_im_ohm",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines), z_pi
+
+
+# NGSPICE RUNS
+def run_ngspice(deck, folder, timeout=NGSPICE_TIMEOUT):
+    """Run one deck in batch mode in its own folder, one thread, and return what ngspice printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in ("ngspice.log", "sparams.dat"):
+        (folder / stale).unlink(missing_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    executable = shutil.which(NGSPICE)
+    if executable is None:
+        raise SimulationError(f"{NGSPICE} not found on PATH")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(
+            [executable, "-b", "deck.sp"],
+            cwd=folder,
+            env=environment,
+            stdin=subprocess.DEVNULL,
+            capture_output=True,
+            text=True,
+            timeout=timeout,
+        )
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice timed out after {timeout} s in {folder}") from None
+    output = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(output)
+    if result.returncode < 0:
+        raise SimulationError(f"ngspice crashed with signal {-result.returncode} in {folder}")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode} in {folder}")
+    return output
+
+
+def form_circuit(form, sections="paper", end_c="half"):
+    if sections not in ("paper", "derived"):
+        raise ValueError(f"sections must be paper or derived, got {sections!r}")
+    if form == "pi":
+        section = theory.PAPER_BISECTED_T
+        if sections == "derived":
+            section = theory.BisectedT.from_line(theory.LINE_L, theory.LINE_C, theory.M_BISECTED_T)
+        return pi_form(section, end_c=end_c)
+    if form == "t":
+        section = theory.PAPER_BISECTED_PI
+        if sections == "derived":
+            section = theory.BisectedPi.from_line(theory.LINE_L, theory.LINE_C, theory.M_BISECTED_PI)
+        return t_form(section)
+    raise ValueError(f"form must be pi or t, got {form!r}")
+
+
+def inductors(circuit):
+    """Count and total inductance of the inductors in a circuit."""
+    values = [_parse_spice_value(line.split()[3]) for line in circuit if line.startswith("L")]
+    return len(values), sum(values)
+
+
+def _parse_spice_value(text):
+    for scale, suffix in sorted(_SUFFIXES, key=lambda item: -len(item[1])):
+        if suffix and text.endswith(suffix):
+            return float(text[: -len(suffix)]) * scale
+    return float(text)
+
+
+def simulate_form(form, out, points=SWEEP_POINTS, sections="paper", end_c="half"):
+    circuit = form_circuit(form, sections, end_c)
+    title = f"pi-filtering paper design example, {FORMS[form]}"
+    output = run_ngspice(sparam_deck(title, circuit, points), Path(out) / form)
+    return parse_figures(output, FIGURES)
+
+
+def simulate_image_point(out, x=IMAGE_X):
+    deck, z_reference = image_deck(x)
+    output = run_ngspice(deck, Path(out) / "image")
+    figures = parse_figures(output, IMAGE_FIGURES)
+    return {
+        "pi ladder closed in Z_ipi": complex(figures["zin_pi_re_ohm"], figures["zin_pi_im_ohm"]),
+        "pi ladder and bisected-T closed in Z_iT": complex(figures["zin_bt_re_ohm"], figures["zin_bt_im_ohm"]),
+    }, z_reference
+
+
+def read_sweep(folder):
+    """Frequency, dB(S21), dB(S11) and dB(S22) written by a sparam deck."""
+    path = Path(folder) / "sparams.dat"
+    if not path.is_file():
+        raise FigureError(f"no sweep data in {folder}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != ["frequency", "s21db", "s11db", "s22db"]:
+        raise FigureError(f"garbled sweep header in {path}")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise FigureError(f"garbled sweep data in {path}") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != 4 or not np.all(np.isfinite(data)):
+        raise FigureError(f"garbled sweep data in {path}")
+    return data.T
+
+
+# COMMAND
+def add_arguments(parser):
+    parser.add_argument("--out", default="build/paper", help="folder for the run folders (default build/paper)")
+    parser.add_argument(
+        "--points",
+        type=int,
+        default=SWEEP_POINTS,
+        help=f"sweep points from 10 MHz to 20 GHz (default {SWEEP_POINTS})",
+    )
+    parser.add_argument(
+        "--sections",
+        choices=("paper", "derived"),
+        default="paper",
+        help="termination values stated in the paper, or derived from L, C and m (default paper)",
+    )
+    parser.add_argument(
+        "--pi-end-c",
+        choices=("half", "full"),
+        default="half",
+        help="line capacitance at the end nodes of the pi lines beside C2, C/2 or C (default half)",
+    )
+
+
+def _table(rows, header):
+    widths = [max(len(str(row[i])) for row in [header, *rows]) for i in range(len(header))]
+    text = []
+    for row in [header, *rows]:
+        cells = [str(cell).ljust(widths[0]) if i == 0 else str(cell).rjust(widths[i]) for i, cell in enumerate(row)]
+        text.append("  ".join(cells).rstrip())
+    return "\n".join(text)
+
+
+def _figure_table(figures, sections, end_c):
+    rows = [
+        ("low-frequency S21 (dB)", "s21_lf_db", 1),
+        ("S21 at 1 GHz (dB)", "s21_1g_db", 1),
+        ("-3 dB cutoff (GHz)", "f3db_hz", 1e9),
+        ("flatness to 8 GHz (dB)", "flatness_8g_db", 1),
+        ("flatness to 0.9 fc (dB)", "flatness_09fc_db", 1),
+        ("worst S11 to 8 GHz (dB)", "s11_worst_db", 1),
+        ("worst S22 to 8 GHz (dB)", "s22_worst_db", 1),
+    ]
+    table = [(label, *(f"{figures[form][key] / scale:.2f}" for form in FORMS)) for label, key, scale in rows]
+    counts = {form: inductors(form_circuit(form, sections, end_c)) for form in FORMS}
+    table.append(("inductors, both lines", *(str(counts[form][0]) for form in FORMS)))
+    table.append(("inductance, both lines (nH)", *(f"{counts[form][1] * 1e9:.2f}" for form in FORMS)))
+    return _table(table, ("figure", "pi form", "T form"))
+
+
+def run(args):
+    if args.points < 100:
+        raise ValueError(f"--points must be at least 100, got {args.points}")
+    out = Path(args.out)
+    gain_db = theory.db(theory.available_gain(theory.GM, theory.Z_PORT, theory.Z_PORT, theory.STAGES))
+    fc_hz = theory.cutoff_hz(theory.LINE_L, theory.LINE_C)
+    checks = []
+    failures = []
+
+    # SIMULATIONS
+    figures = {}
+    for form in FORMS:
+        try:
+            figures[form] = simulate_form(form, out, args.points, args.sections, args.pi_end_c)
+        except (SimulationError, FigureError) as error:
+            failures.append(f"FAIL  {form} form simulation: {error}")
+    try:
+        z_points, z_reference = simulate_image_point(out)
+    except (SimulationError, FigureError) as error:
+        z_points = None
+        failures.append(f"FAIL  image impedance simulation: {error}")
+
+    # FIGURES
+    z0 = theory.characteristic_impedance(theory.LINE_L, theory.LINE_C)
+    print(f"pi-filtering paper design example, ideal elements, sections: {args.sections}, pi end nodes: {args.pi_end_c}")
+    print(f"eq. 1 gain {gain_db:.2f} dB, eq. 2 cutoff {fc_hz / 1e9:.3f} GHz, eq. 3 Z0 {z0:.2f} ohm")
+    print()
+    if len(figures) == len(FORMS):
+        print(_figure_table(figures, args.sections, args.pi_end_c))
+        print()
+
+    # CHECKS
+    for form, values in figures.items():
+        name = "pi" if form == "pi" else "T"
+        checks.append(check_gain(name, values["s21_lf_db"], gain_db))
+        checks.append(check_cutoff(name, values["f3db_hz"], fc_hz))
+    errors = theory.image_impedance_errors(theory.LINE_L, theory.LINE_C, theory.M_BISECTED_T, IMAGE_GRID)
+    checks.append(check_image_impedances(errors))
+    if z_points is not None:
+        for name, z in z_points.items():
+            checks.append(check_image_point(name, z, z_reference))
+    deviations = theory.m_sweep(theory.LINE_L, theory.LINE_C, M_SWEEP)
+    checks.append(check_m_sweep(M_SWEEP, deviations))
+    for check in checks:
+        print(check.line())
+    for failure in failures:
+        print(failure)
+    print()
+
+    # CLAIMS
+    if len(figures) == len(FORMS):
+        for claim in claims(figures["pi"], figures["t"]):
+            print(claim.line())
+        print()
+
+    # ELEMENT VALUES
+    print(_table(
+        [
+            (f"{d.section} {d.element}", _unit(d.element, d.ours), _unit(d.element, d.paper), f"{d.relative:+.1%}")
+            for d in theory.element_differences()
+        ],
+        ("element", "from L, C, m", "paper", "paper off by"),
+    ))
+    print()
+    paper_errors = theory.section_image_errors(
+        theory.LINE_L,
+        theory.LINE_C,
+        theory.PAPER_BISECTED_T,
+        theory.PAPER_BISECTED_PI,
+        theory.M_BISECTED_T,
+        theory.M_BISECTED_PI,
+        IMAGE_GRID,
+    )
+    for name, error in paper_errors.items():
+        print(f"paper's values, {name}: off by up to {error:.1%} to 0.95 omega_c")
+    print()
+
+    failed = [check for check in checks if not check.passed]
+    if failed or failures:
+        print(f"paper: FAIL, {len(failed) + len(failures)} of {len(checks) + len(failures)} checks failed")
+        return 1
+    print(f"paper: PASS, {len(checks)} checks")
+    return 0
+
+
+def _unit(element, value):
+    if element.startswith("L"):
+        return f"{value * 1e9:.4g} nH"
+    return f"{value * 1e12:.4g} pF"
