@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
-.PHONY: all setup cells signoff test pytest paper paper-plots clean
+.PHONY: all setup cells signoff test pytest paper paper-plots models spiral-check clean
 
 all: signoff
 
@@ -30,10 +30,18 @@ paper: $(STAMP)
 paper-plots: $(STAMP)
 	$(BIN)/python -m towpath.paper_plots --out build/paper-plots
 
+# SPIRAL MODEL
+models: $(STAMP)
+	$(BIN)/python -m towpath.spiral_model --out models/inductor2.lib
+
+spiral-check: $(STAMP)
+	$(BIN)/python -m towpath.spiral_check --out build/spiral-check --figures doc/figures $(SPIRAL_CHECK_FLAGS)
+
 pytest: $(STAMP)
 	$(BIN)/pytest -q
 
 test: pytest
+	$(MAKE) spiral-check SPIRAL_CHECK_FLAGS=--no-plots
 	$(MAKE) signoff
 
 clean:

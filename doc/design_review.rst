@@ -41,7 +41,7 @@ The plan of da4 went through three reviews before any design work (R1 to R18). E
      - The spiral's capacitance to substrate was budgeted at 15 fF, while Magic's area and fringe coefficients give 40 to 66 fF.
      - degrades margin
      - The lumped model includes the fringe.
-     - The model against Magic's extraction of one lone spiral. Not built yet.
+     - The model against Magic's extraction of one lone spiral. The model's Cox includes the fringe (doc/spiral_model.md, 50.7 fF for the 0.80 nH spiral); the comparison with Magic needs the spiral layout, which is not built yet.
    * - R7
      - ``build/pex/da4.spice`` is made after Magic extracts da4_core, but sign-off ran without it, so a clean run or a fault copy reads a missing or stale file.
      - breaks the flow and the faults check
@@ -71,7 +71,7 @@ The plan of da4 went through three reviews before any design work (R1 to R18). E
      - A spiral model with sheet resistance alone gives Q = 46 at 10 GHz. Skin, proximity and substrate loss cost about 0.5 dB of S21 on a lumped da4.
      - blocks bandwidth and flatness, hidden by the model
      - R-L ladder for skin and proximity effect and an oxide-substrate network at each lead, held to the measured 2 nH octagon.
-     - The spiral model against the measured fixture. Not built yet.
+     - ``make spiral-check`` against the measured fixture (doc/spiral_model.md): L, Q11 and Csh within their limits, series R at 0.1 and 10 GHz listed as misses. Sizing with the full model is not built yet.
    * - R13
      - The start-up bench accepted 2% on the gate and 20 mV on the drain line, so a gate with τ = 3.5 µs reports 17.5 µs and passes, yet needs about 22 µs to 1%.
      - hides a spec failure

@@ -1,0 +1,191 @@
+import math
+import stat
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from towpath import spiral_model, spiral_sim
+from towpath.spiral_model import (LIB, Spiral, SpiralError, check_spiral, closed_inductance, crossover_length,
+                                  filament_inductance, fit_grid, ladder_elements, ladder_impedance, lib_factors,
+                                  lib_text, load_stack, model, mutual, read_itf, slab_impedance, synthesise)
+from towpath.tech import TechError
+
+ROOT = Path(__file__).resolve().parents[1]
+REFERENCE = Spiral(12.0, 3.0, 200.0, 2)
+MU0 = 4e-7 * math.pi
+
+
+@pytest.fixture(scope="module")
+def stack():
+    return load_stack()
+
+
+# PARTIAL INDUCTANCE
+def parallel_filaments(length, distance):
+    """Grover's mutual inductance of two equal parallel filaments side by side, lengths in m."""
+    q = length / distance
+    return 2e-7 * length * (math.log(q + math.sqrt(1 + q * q)) - math.sqrt(1 + 1 / (q * q)) + 1 / q)
+
+
+def test_square_ring_against_hand_calculation():
+    # A square ring of side 100 um: four sides at the geometric mean distance g from themselves, and two
+    # opposite pairs that carry opposite currents; sides at right angles do not couple.
+    side, g = 100e-6, 0.2235 * 15e-6
+    hand = 4 * parallel_filaments(side, g) - 4 * parallel_filaments(side, side)
+    corners = np.array([[0, 0, 0], [side, 0, 0], [side, side, 0], [0, side, 0], [0, 0, 0]], dtype=float)
+    lifted = corners + np.array([0, 0, g])
+    assert mutual(corners, lifted) == pytest.approx(hand, rel=0.01)
+
+
+def test_one_turn_octagon_near_a_circle_of_equal_perimeter():
+    one = Spiral(12.0, 3.0, 200.0, 1)
+    radius = spiral_model.ring_radius(one, 0)
+    circle = MU0 * radius * (math.log(8 * radius / (0.2235 * 15e-6)) - 2)
+    assert filament_inductance(one, 3.0) == pytest.approx(circle, rel=0.04)
+
+
+def test_closed_form_holds_to_the_filament_sum(stack):
+    factors = lib_factors()
+    thickness = stack.thickness_um["TopMetal2"]
+    for spiral in fit_grid()[::9]:
+        assert closed_inductance(spiral, thickness, factors) == pytest.approx(
+            filament_inductance(spiral, thickness, 120), rel=0.015), spiral
+
+
+# SERIES RESISTANCE
+def test_dc_resistance_against_squares(stack):
+    # TopMetal2 squares of both turns' centre lines, the crossover's TopMetal1 in place of TopMetal2,
+    # and its two squares of 36 TopVia2 cuts
+    squares = 8 * math.tan(math.pi / 8) * (212 + 242) / 12
+    bridge = (2 + math.sqrt(2)) * 12 + 2 * 3
+    hand = squares * 0.011 + (0.018 - 0.011) * bridge / 12 + 2 * 1.1 / 36
+    assert crossover_length(REFERENCE) == pytest.approx(bridge)
+    assert model(REFERENCE, stack, lib_factors()).r_dc == pytest.approx(hand, rel=0.02)
+
+
+def test_ladder_follows_the_skin_effect(stack):
+    frequency = np.array([0.1e9, 1e9, 2e9, 5e9, 10e9, 20e9, 30e9])
+    for metal in ("TopMetal2", "TopMetal1"):
+        thickness = stack.thickness_um[metal]
+        r_dc = stack.sheet_ohm[metal] * 1000 / 10
+        resistors, inductors = ladder_elements(r_dc, 1000, 10, thickness)
+        exact = slab_impedance(r_dc, thickness, stack.conductivity(metal), frequency)
+        assert np.allclose(ladder_impedance(resistors, inductors, frequency).real, exact.real, rtol=0.03)
+    assert sum(1 / r for r in resistors) == pytest.approx(1 / r_dc)
+
+
+# NGSPICE AGAINST PYTHON
+def test_subcircuit_equals_the_python_model(tmp_path, stack):
+    network = spiral_sim.run_deck(spiral_sim.design_deck(REFERENCE), tmp_path)
+    lumped = model(REFERENCE, stack, lib_factors())
+    identity = np.eye(2)
+    for frequency in (1e9, 10e9):
+        index = int(np.argmin(abs(network.freq_hz - frequency)))
+        s = network.s[index]
+        y = (identity - s) @ np.linalg.inv(identity + s) / network.z0
+        expected = np.linalg.inv(lumped.y_matrix(network.freq_hz[index])[0])
+        assert np.allclose(np.linalg.inv(y), expected, rtol=0.01, atol=0)
+
+
+def test_library_is_the_generators_output(stack):
+    assert (ROOT / LIB).read_text() == lib_text(stack, lib_factors(ROOT / LIB))
+
+
+def test_library_without_factors_is_refused(tmp_path):
+    bad = tmp_path / "inductor2.lib"
+    bad.write_text((ROOT / LIB).read_text().replace(".param kself=", ".param kself_="))
+    with pytest.raises(SpiralError):
+        lib_factors(bad)
+
+
+def _fake_ngspice(tmp_path, body):
+    script = tmp_path / "fake-ngspice"
+    script.write_text("#!/bin/sh\n" + body + "\n")
+    script.chmod(script.stat().st_mode | stat.S_IXUSR)
+    return str(script)
+
+
+@pytest.mark.parametrize("body", ["kill -SEGV $$", "exit 1", "echo 'Error: unknown subckt'", "exit 0"],
+                         ids=["crash", "exit code", "error line", "no output"])
+def test_failed_simulation_is_an_error(tmp_path, monkeypatch, body):
+    monkeypatch.setattr(spiral_sim, "NGSPICE", _fake_ngspice(tmp_path, body))
+    with pytest.raises(spiral_sim.SimulationError):
+        spiral_sim.run_deck(spiral_sim.design_deck(REFERENCE), tmp_path / "run")
+
+
+# STACK FILE
+def test_stack_is_read_from_the_kit(stack):
+    assert stack.sheet_ohm == {"TopMetal2": 0.011, "TopMetal1": 0.018}
+    assert stack.thickness_um == {"TopMetal2": 3.0, "TopMetal1": 2.0}
+    assert stack.topvia2_ohm == 1.1
+
+
+@pytest.mark.parametrize("text", [
+    "CONDUCTOR TopMetal1 {THICKNESS=2.0 RPSQ=0.018}\nVIA TopVia2 {RPV=1.1}\n",
+    "CONDUCTOR TopMetal2 {THICKNESS=3.0}\nCONDUCTOR TopMetal1 {THICKNESS=2.0 RPSQ=0.018}\nVIA TopVia2 {RPV=1.1}\n",
+    "CONDUCTOR TopMetal2 {THICKNESS=3.0 RPSQ=0.011}\nCONDUCTOR TopMetal1 {THICKNESS=2.0 RPSQ=0.018}\n",
+    "CONDUCTOR TopMetal2 {THICKNESS=3.x RPSQ=0.011}\nCONDUCTOR TopMetal1 {THICKNESS=2.0 RPSQ=0.018}\nVIA TopVia2 {RPV=1.1}\n",
+], ids=["no TopMetal2", "no RPSQ", "no TopVia2", "garbled"])
+def test_garbled_stack_is_refused(text):
+    with pytest.raises(TechError):
+        read_itf(text)
+
+
+def test_nokit_is_refused():
+    with pytest.raises(TechError, match="unknown kit"):
+        load_stack("nokit")
+
+
+# SYNTHESIS
+def test_design_spiral_has_whole_turns(stack):
+    spiral = synthesise(0.8e-9, "TopMetal2", 8.0, 2.5, stack=stack)
+    assert isinstance(spiral.turns, int) and spiral.turns >= 1
+    assert closed_inductance(spiral, 3.0, lib_factors()) == pytest.approx(0.8e-9, rel=0.002)
+    assert round(spiral.d / 0.01) == pytest.approx(spiral.d / 0.01, abs=1e-6)
+
+
+@pytest.mark.parametrize("call, message", [
+    (lambda: synthesise(100e-9, "TopMetal2", 8.0, 2.5), "reaches"),
+    (lambda: synthesise(0.8e-9, "TopMetal2", 1.99, 2.5), "TM2.a"),
+    (lambda: synthesise(0.8e-9, "TopMetal2", 8.0, 1.99), "TM2.b"),
+    (lambda: synthesise(0.8e-9, "TopMetal1", 8.0, 2.5), "TopMetal2"),
+    (lambda: synthesise(-1e-9, "TopMetal2", 8.0, 2.5), "positive"),
+    (lambda: check_spiral(8.0, 2.5, 100.0, 2.5), "whole"),
+])
+def test_synthesis_refuses(call, message):
+    with pytest.raises(SpiralError, match=message):
+        call()
+
+
+def test_spacing_at_the_rule_is_accepted():
+    assert check_spiral(8.0, 2.0, 100.0, 2).s == 2.0
+
+
+def test_synthesis_refuses_nokit():
+    with pytest.raises(TechError):
+        synthesise(0.8e-9, "TopMetal2", 8.0, 2.5, kit="nokit")
+
+
+# AGAINST THE MEASURED OCTAGON
+MISSES = {
+    "ref_rs_0g1_err_pct": "the kit's nominal sheet resistances put DC R 10.6% above die x5y8",
+    "ref_rs_10g_err_pct": "the same DC offset times the skin ratio, and die x5y8 reads 16% below die x2y7",
+}
+
+
+@pytest.fixture(scope="module")
+def reference_rows(tmp_path_factory):
+    from towpath.spiral_check import compare, read_dies
+
+    network = spiral_sim.simulate_reference(tmp_path_factory.mktemp("spiral"))
+    rows = compare(network, read_dies(ROOT / "tests/fixtures/sg13g2-octagon-2nh"))
+    return {row.name: row for row in rows}
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MISSES[name])) if name in MISSES else name
+    for name in ("ref_l_1g_err_pct", "ref_rs_0g1_err_pct", "ref_rs_10g_err_pct", "ref_q11_2g_err_pct",
+                 "ref_q11_5g_err_pct", "ref_q11_10g_err_pct", "ref_csh_10g_err_pct")])
+def test_reference_figure_within_its_limit(reference_rows, name):
+    assert reference_rows[name].passed, reference_rows[name]

@@ -1,0 +1,82 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+from towpath.spiral_model import LIB, check_spiral, lib_factors, load_stack, model, synthesise
+from towpath.touchstone import read_wrdata
+
+NGSPICE = "ngspice"
+NGSPICE_TIMEOUT = 120
+REFERENCE_DECK = Path("benches/spiral_ref.sp")
+OUTPUT = "spiral_sp.dat"
+
+# DESIGN SPIRAL
+# The 0.80 nH line inductor of da4 at the plan's track and spacing.
+DESIGN = {"inductance": 0.80e-9, "w": 8.0, "s": 2.5}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run_deck(text, folder):
+    """Runs one deck in its own folder with the model library beside it, and reads its S-parameters."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not LIB.is_file():
+        raise SimulationError(f"{LIB} is missing: run make models")
+    shutil.copyfile(LIB, folder / LIB.name)
+    text = text.replace(f".include {LIB.as_posix()}", f".include {LIB.name}")
+    (folder / "deck.sp").write_text(text)
+    output = folder / OUTPUT
+    if output.exists():
+        output.unlink()
+    try:
+        run = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                             timeout=NGSPICE_TIMEOUT, check=False)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SimulationError(f"ngspice did not run in {folder}: {error}") from error
+    (folder / "ngspice.log").write_text(run.stdout + run.stderr)
+    errors = [line for line in (run.stdout + run.stderr).splitlines() if line.lower().startswith("error")]
+    if run.returncode != 0 or errors:
+        raise SimulationError(f"ngspice failed in {folder} ({run.returncode}): {'; '.join(errors[:3])}")
+    if not output.is_file():
+        raise SimulationError(f"ngspice wrote no {OUTPUT} in {folder}")
+    return read_wrdata(output)
+
+
+def simulate_reference(folder):
+    return run_deck(REFERENCE_DECK.read_text(), Path(folder) / "reference")
+
+
+def design_deck(spiral):
+    return "\n".join([
+        f"inductor2 model of the da4 line spiral: w = {spiral.w:g} um, s = {spiral.s:g} um, d = {spiral.d:g} um, "
+        f"{spiral.turns} turns",
+        "",
+        f".include {LIB.as_posix()}",
+        "",
+        "V1 p1 0 dc 0 ac 1 portnum 1 z0 50",
+        "V2 p2 0 dc 0 ac 1 portnum 2 z0 50",
+        f"Xspiral p1 p2 0 inductor2 w={spiral.w:g}u s={spiral.s:g}u d={spiral.d:g}u nr_r={spiral.turns}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "sp dec 100 0.1g 20g",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {OUTPUT} s_1_1 s_2_1 s_1_2 s_2_2",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def simulate_design(folder):
+    stack = load_stack()
+    spiral = synthesise(DESIGN["inductance"], "TopMetal2", DESIGN["w"], DESIGN["s"], stack=stack)
+    network = run_deck(design_deck(spiral), Path(folder) / "design")
+    lumped = model(spiral, stack, lib_factors())
+    geometry = {"w_um": spiral.w, "s_um": spiral.s, "d_um": spiral.d, "turns": spiral.turns,
+                "outer_um": spiral.outer, "r_dc_ohm": lumped.r_dc}
+    return network, geometry
