@@ -52,7 +52,14 @@ class Cell:
 
     def write(self, folder):
         folder = Path(folder)
-        return self.write_gds(folder / f"{self.name}.gds"), self.write_spice(folder / f"{self.name}.spice")
+        written = [self.write_gds(folder / f"{self.name}.gds"), self.write_spice(folder / f"{self.name}.spice")]
+        extracted = self.info.get("extracted")
+        if extracted:
+            path = folder / f"{self.name}_extracted.spice"
+            text = extracted(self)
+            _atomic(path, lambda temporary: Path(temporary).write_text(text))
+            written.append(path)
+        return written
 
 
 def new_layout(name):

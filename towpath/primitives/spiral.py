@@ -1,0 +1,279 @@
+import math
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from towpath.cell import Cell, Pin, new_layout
+from towpath.netlist import Circuit, spice_number
+from towpath.primitives.ring import guard_ring
+from towpath.primitives.via import label, rect
+from towpath.spiral_model import Spiral, SpiralError, check_spiral, lib_factors, load_stack, model, synthesise
+from towpath.tech import load_tech, to_um
+
+TAN = math.sqrt(2) - 1  # corner offset of a regular octagon over its half width
+IND_MARGIN = 10.0  # from the outer turn to the IND outline
+LEAD_OUT = 12.0  # lead length beyond the IND outline, past the guard ring to the labelled pin
+RING_GAP = 5.0  # from the IND outline to the guard ring
+PIN_DEPTH = 1.0  # IND pin shape on each side of the IND outline
+NOFILL = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+TV2_SIZE, TV2_SPACE, TV2_INSIDE = 0.9, 1.06, 0.5
+
+
+@dataclass(frozen=True)
+class Geometry:
+    """Everything drawn, in um, from which both the GDS and the netlist are made."""
+
+    spiral: Spiral
+    grid: float
+    tm2: db.Region
+    tm1: db.Region
+    vias: db.Region
+    ind: db.DPolygon
+    pins: dict  # LA and LB: (x1, y1, x2, y2) of the lead end outside the IND outline
+    ind_pins: dict  # LA and LB: the IND pin box across the IND outline
+    bottom: float  # lowest y of the leads
+
+    @property
+    def turns(self):
+        return self.spiral.turns
+
+
+def _up(value, grid):
+    return math.ceil(value / grid - 1e-9) * grid
+
+
+def _round(value, grid):
+    return round(value / grid) * grid
+
+
+def octagon_points(half, corner):
+    return [(corner, half), (half, corner), (half, -corner), (corner, -half),
+            (-corner, -half), (-half, -corner), (-half, corner), (-corner, half)]
+
+
+def _polygon(points, dbu):
+    return db.Polygon([db.Point(round(x / dbu), round(y / dbu)) for x, y in points])
+
+
+def _box(x1, y1, x2, y2, dbu):
+    return db.Box(round(min(x1, x2) / dbu), round(min(y1, y2) / dbu), round(max(x1, x2) / dbu), round(max(y1, y2) / dbu))
+
+
+def crossover_gap(spiral, grid):
+    """Half the gap cut in both turns at a crossover, and the vertical thickness of its 45 degree jog.
+
+    The jog keeps the track width w across its slope, and both cut ends stay s clear of it.
+    """
+    thickness = _up(spiral.w * math.sqrt(2), 2 * grid)
+    half = _up((thickness - spiral.s) / 2 + math.sqrt(2) * spiral.s, grid)
+    return half, thickness
+
+
+def least_d(w, s, turns, grid=0.005):
+    """The smallest inner diameter whose inner turn holds the cut and a via square on its flat side."""
+    if turns < 2:
+        return 2 * w
+    half, _ = crossover_gap(Spiral(w, s, 2 * w, turns), grid)
+    return _up(2 * (half + w) / TAN, 2 * grid)
+
+
+def _jog(top, pitch, w, thickness, reach):
+    """The 45 degree jog at a top crossover, from the outer turn's left end down to the inner turn's
+    right end. `top` is the outer edge of the outer turn; the arms reach to x = -reach and +reach."""
+    centre = top - (pitch + w) / 2
+    high, low = centre + thickness / 2, centre - thickness / 2
+    return [(-reach, top), (high - top, top), (high - top + pitch, top - pitch), (reach, top - pitch),
+            (reach, top - pitch - w), (low - top + pitch + w, top - pitch - w), (low - top + w, top - w),
+            (-reach, top - w)]
+
+
+def _mirror(points):
+    return [(-x, y) for x, y in points]
+
+
+def _rotate(points):
+    return [(-x, -y) for x, y in points]
+
+
+def _via_square(x1, y1, side, dbu):
+    """TopVia2 cuts filling a square of the track width, each 0.5 um inside both metals."""
+    count = max(1, math.floor((side - 2 * TV2_INSIDE + TV2_SPACE) / (TV2_SIZE + TV2_SPACE) + 1e-9))
+    span = count * TV2_SIZE + (count - 1) * TV2_SPACE
+    offset = (side - span) / 2
+    cuts = db.Region()
+    for i in range(count):
+        for j in range(count):
+            x = x1 + offset + i * (TV2_SIZE + TV2_SPACE)
+            y = y1 + offset + j * (TV2_SIZE + TV2_SPACE)
+            cuts.insert(_box(_round(x, 0.005), _round(y, 0.005), _round(x, 0.005) + TV2_SIZE,
+                             _round(y, 0.005) + TV2_SIZE, dbu))
+    return cuts
+
+
+def geometry(spiral, grid=0.005, dbu=0.001):
+    """The turns, crossovers, leads and markers of a spiral in the kit's inductor2 form, centred on (0, 0)."""
+    w, s, turns = spiral.w, spiral.s, spiral.turns
+    pitch = w + s
+    corner_w, corner_s = _up(w * TAN, grid), _up(s * TAN, grid)
+
+    # TURNS, OUTERMOST FIRST
+    bands = []
+    inner_half, inner_corner = spiral.d / 2 + (turns - 1) * pitch, None
+    halves = [spiral.d / 2 + k * pitch for k in range(turns)]
+    corner = _round(halves[0] * TAN, grid)
+    corners = []
+    for k in range(turns):
+        corners.append((corner, corner + corner_w))
+        corner += corner_w + corner_s
+    tm2 = db.Region()
+    for k in reversed(range(turns)):
+        inside = _polygon(octagon_points(halves[k], corners[k][0]), dbu)
+        outside = _polygon(octagon_points(halves[k] + w, corners[k][1]), dbu)
+        bands.append((halves[k] + w, k))
+        tm2 += db.Region(outside) - db.Region(inside)
+    outer_half = halves[-1] + w
+    del inner_half, inner_corner
+
+    # CROSSOVERS
+    # Turn j counts from the outside. The pair (j, j + 1) crosses at the top for even j and at the
+    # bottom for odd j, so every turn but the innermost is cut on both sides.
+    half_gap, thickness = crossover_gap(spiral, grid)
+    tm1, vias = db.Region(), db.Region()
+    order = [turns - 1 - k for k in range(turns)]  # index into halves, outermost first
+    for j in range(turns - 1):
+        top = halves[order[j]] + w
+        cut = _box(-half_gap, top - pitch - w, half_gap, top, dbu)
+        jog = _jog(top, pitch, w, thickness, half_gap)
+        under = _mirror(_jog(top, pitch, w, thickness, half_gap + w))
+        pads = [(-half_gap - w, top - pitch - w), (half_gap, top - w)]
+        if j % 2:
+            cut = _box(-half_gap, -top, half_gap, -top + pitch + w, dbu)
+            jog, under = _rotate(jog), _rotate(under)
+            pads = [(-x - w, -y - w) for x, y in pads]
+        tm2 -= db.Region(cut)
+        tm2 += db.Region(_polygon(jog, dbu))
+        tm1 += db.Region(_polygon(under, dbu))
+        for x, y in pads:
+            tm1 += db.Region(_box(x, y, x + w, y + w, dbu))
+            vias += _via_square(x, y, w, dbu)
+
+    # IND OUTLINE AND LEADS
+    ind_half = outer_half + IND_MARGIN
+    ind = db.DPolygon([db.DPoint(x, y) for x, y in octagon_points(ind_half, _round(ind_half * TAN, grid))])
+    lead_gap = s / 2
+    bottom = -ind_half - LEAD_OUT
+    tm2 -= db.Region(_box(-lead_gap, -outer_half, lead_gap, -outer_half + w, dbu))
+    pins, ind_pins = {}, {}
+    for name, x1 in (("LA", -lead_gap - w), ("LB", lead_gap)):
+        tm2 += db.Region(_box(x1, bottom, x1 + w, -outer_half + w, dbu))
+        pins[name] = (x1, bottom, x1 + w, bottom + LEAD_OUT / 2)
+        ind_pins[name] = (x1, -ind_half - PIN_DEPTH, x1 + w, -ind_half + PIN_DEPTH)
+    return Geometry(spiral, grid, tm2.merged(), tm1.merged(), vias, ind, pins, ind_pins, bottom)
+
+
+def draw(cell, tech, shape):
+    layout = cell.layout()
+    for name, region in (("TopMetal2", shape.tm2), ("TopMetal1", shape.tm1), ("TopVia2", shape.vias)):
+        cell.shapes(layout.layer(*tech.layer(name))).insert(region)
+    for name in ("IND",) + tuple(f"{metal}:nofill" for metal in NOFILL):
+        layer, purpose = (name.split(":") + ["drawing"])[:2]
+        cell.shapes(layout.layer(*tech.layer(layer, purpose))).insert(shape.ind)
+    for name, box in shape.ind_pins.items():
+        rect(cell, tech, "IND", box, "pin")
+        x, y = tech.snap((box[0] + box[2]) / 2), tech.snap((box[1] + box[3]) / 2)
+        cell.shapes(layout.layer(*tech.layer("IND", "text"))).insert(db.DText(name, db.DTrans(x, y)))
+    top = shape.ind.bbox().top
+    cell.shapes(layout.layer(*tech.layer("TEXT"))).insert(db.DText("inductor2", db.DTrans(0, tech.snap(top - IND_MARGIN / 2))))
+    for name, box in shape.pins.items():
+        label(cell, tech, "TopMetal2", box, name)
+
+
+def spiral_cell(spiral, name=None, kit="ihp-sg13g2", ring=True):
+    """A drawn spiral with its netlist: inductor2 between LA and LB, its substrate on VSS."""
+    tech = load_tech(kit)
+    check_spiral(spiral.w, spiral.s, spiral.d, spiral.turns, kit=kit)
+    if spiral.d < least_d(spiral.w, spiral.s, spiral.turns, tech.grid) - 1e-9:
+        raise SpiralError(f"d {spiral.d:g} um leaves no room for the crossover on the inner turn, "
+                          f"which needs {least_d(spiral.w, spiral.s, spiral.turns, tech.grid):g} um")
+    for value, what in ((spiral.w, "w"), (spiral.s, "s"), (spiral.d / 2, "d/2")):
+        if not tech.on_grid(value):
+            raise SpiralError(f"{what} {value:g} um is off the {tech.grid * 1000:g} nm grid")
+    name = name or spiral_name(spiral)
+    shape = geometry(spiral, tech.grid)
+
+    layout = new_layout(name)
+    cell = layout.cell(name)
+    draw(cell, tech, shape)
+
+    pins = [Pin(pin, "TopMetal2", db.DBox(*box)) for pin, box in shape.pins.items()]
+    if ring:
+        box = shape.ind.bbox()
+        inner = (box.left - RING_GAP, box.bottom - RING_GAP, box.right + RING_GAP, box.top + RING_GAP)
+        outer = guard_ring(cell, tech, inner, "p+", width=1.0)
+        ring_box = (outer[0], inner[3], outer[2], outer[3])
+        label(cell, tech, "Metal1", ring_box, "VSS")
+        pins.append(Pin("VSS", "Metal1", db.DBox(*ring_box)))
+
+    circuit = Circuit(name, ["LA", "LB", "VSS"])
+    circuit.add_device("inductor2", ("LA", "LB", "VSS"), w=spice_number(spiral.w), s=spice_number(spiral.s),
+                       d=spice_number(spiral.d), nr_r=spiral.turns)
+    return Cell(name, layout, circuit, pins,
+                {"spiral": spiral, "geometry": shape, "extracted": lambda drawn: extracted_spice(drawn, kit)})
+
+
+def spiral_name(spiral):
+    def short(value):
+        return f"{value:g}".replace(".", "p")
+
+    return f"spiral_w{short(spiral.w)}_s{short(spiral.s)}_d{short(spiral.d)}_n{spiral.turns}"
+
+
+def spiral(L="0.8n", metal="TopMetal2", w="8u", s="2.5u", name=None, kit="ihp-sg13g2"):
+    """The spiral that reaches inductance L (such as '0.8n') in whole turns, drawn and netlisted."""
+    inductance = _henry(L)
+    width, space = to_um(w, "w"), to_um(s, "s")
+    load_tech(kit)
+    found = synthesise(inductance, metal, width, space, stack=load_stack(kit), kit=kit)
+    tech = load_tech(kit)
+    low = least_d(width, space, found.turns, tech.grid)
+    if found.d < low:
+        raise SpiralError(f"{L}H needs d {found.d:g} um with {found.turns} turns, below the {low:g} um "
+                          "that the crossover needs")
+    return spiral_cell(found, name=name, kit=kit)
+
+
+def _henry(text):
+    units = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+    value = str(text).strip().rstrip("Hh")
+    try:
+        if value and value[-1] in units and value[-1] != "":
+            return float(value[:-1]) * units[value[-1]]
+        return float(value)
+    except ValueError as error:
+        raise SpiralError(f"inductance {text!r} is not a value such as 0.8n") from error
+
+
+def extracted_spice(cell, kit="ihp-sg13g2"):
+    """The netlist that sign-off simulates for a spiral cell: the model with its own substrate network
+    switched off, and that network written out as explicit elements at each lead."""
+    spiral = cell.info["spiral"]
+    half = model(spiral, load_stack(kit), lib_factors()).half
+    device = cell.circuit.devices[0]
+    params = " ".join(f"{key}={value}" for key, value in device.params.items())
+    lines = [
+        f"* {cell.name} extracted, written by towpath from models/inductor2.lib",
+        "* Coupling between the spiral and its neighbours is not in this netlist.",
+        f".subckt {cell.name} {' '.join(cell.circuit.ports)}",
+        f"X{device.name} {' '.join(device.nodes)} inductor2 {params} csub=0",
+    ]
+    sub = device.nodes[2]
+    for node in device.nodes[:2]:
+        lines += [
+            f"Cox_{node} {node} ox_{node} {half.c_ox:.6g}",
+            f"Repi_{node} ox_{node} epi_{node} {half.r_epi:.6g}",
+            f"Cepi_{node} ox_{node} epi_{node} {half.c_epi:.6g}",
+            f"Rbulk_{node} epi_{node} {sub} {half.r_bulk:.6g}",
+            f"Cbulk_{node} epi_{node} {sub} {half.c_bulk:.6g}",
+        ]
+    lines.append(f".ends {cell.name}")
+    return "\n".join(lines) + "\n"
