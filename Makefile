@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
-.PHONY: all setup cells signoff test pytest paper paper-plots models spiral-check clean
+.PHONY: all setup cells signoff test pytest paper paper-plots models spiral-check check-spirals spiral-lvs clean
 
 all: signoff
 
@@ -16,8 +16,9 @@ $(STAMP): pyproject.toml
 setup: $(STAMP)
 
 # LAYOUTS AND NETLISTS
+# The package is run from this tree, so that a copy of the project builds its own sources.
 cells: $(STAMP)
-	$(BIN)/towpath cells --out build/cells
+	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.cli cells --out build/cells
 
 # SIGN-OFF
 signoff: cells
@@ -37,11 +38,16 @@ models: $(STAMP)
 spiral-check: $(STAMP)
 	$(BIN)/python -m towpath.spiral_check --out build/spiral-check --figures doc/figures $(SPIRAL_CHECK_FLAGS)
 
+# OWN LAYOUT CHECKS
+check-spirals: cells
+	$(BIN)/python -m towpath.checks.spirals build/cells
+
 pytest: $(STAMP)
 	$(BIN)/pytest -q
 
 test: pytest
 	$(MAKE) spiral-check SPIRAL_CHECK_FLAGS=--no-plots
+	$(MAKE) check-spirals
 	$(MAKE) signoff
 
 clean:

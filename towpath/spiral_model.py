@@ -472,6 +472,7 @@ def filament_mutual(length_um, distance_um):
 
 # NGSPICE SUBCIRCUIT
 LIB = Path("models/inductor2.lib")
+ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = "python -m towpath.spiral_model (make models)"
 
 
@@ -608,9 +609,12 @@ def lib_text(stack, factors):
     return "\n".join(lines) + "\n"
 
 
-def lib_factors(path=LIB):
+def lib_factors(path=None):
     """kself and kmutual as the committed library holds them."""
-    text = Path(path).read_text()
+    path = Path(path) if path else ROOT / LIB
+    if not path.is_file():
+        raise SpiralError(f"{path} is missing: run make models")
+    text = path.read_text()
     match = re.search(r"^\.param kself=(\S+) kmutual=(\S+)$", text, re.MULTILINE)
     if not match:
         raise SpiralError(f"{path} holds no kself and kmutual")
@@ -647,9 +651,11 @@ if __name__ == "__main__":
 D_STEP = 0.01  # d is drawn as twice a 5 nm grid step
 
 
-def synthesise(inductance, metal="TopMetal2", w=8.0, s=2.5, stack=None, factors=None, kit="ihp-sg13g2"):
+def synthesise(inductance, metal="TopMetal2", w=8.0, s=2.5, stack=None, factors=None, kit="ihp-sg13g2",
+               least=None):
     """The spiral of whole turns whose closed-form L is `inductance` (H): of the turn counts that reach
-    it, the one with the highest single-ended Q at 10 GHz in model(), the smaller outer diameter on a tie."""
+    it, the one with the highest single-ended Q at 10 GHz in model(), the smaller outer diameter on a tie.
+    `least(turns)` gives the smallest d that the drawing can hold."""
     if not inductance > 0:
         raise SpiralError(f"inductance {inductance} is not positive")
     check_spiral(w, s, max(D_UM[0], 2 * w), TURNS[0], metal, kit)
@@ -663,7 +669,9 @@ def synthesise(inductance, metal="TopMetal2", w=8.0, s=2.5, stack=None, factors=
     found = []
     low_d = max(D_UM[0], 2 * w)
     for turns in range(TURNS[0], TURNS[1] + 1):
-        low, high = low_d, D_UM[1]
+        low, high = max(low_d, least(turns) if least else low_d), D_UM[1]
+        if low > high:
+            continue
         if not inductance_at(low, turns) <= inductance <= inductance_at(high, turns):
             continue
         for _ in range(60):

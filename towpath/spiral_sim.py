@@ -2,12 +2,12 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from towpath.spiral_model import LIB, check_spiral, lib_factors, load_stack, model, synthesise
+from towpath.spiral_model import LIB, ROOT, lib_factors, load_stack, model, synthesise
 from towpath.touchstone import read_wrdata
 
 NGSPICE = "ngspice"
 NGSPICE_TIMEOUT = 120
-REFERENCE_DECK = Path("benches/spiral_ref.sp")
+REFERENCE_DECK = ROOT / "benches/spiral_ref.sp"
 OUTPUT = "spiral_sp.dat"
 
 # DESIGN SPIRAL
@@ -23,9 +23,9 @@ def run_deck(text, folder):
     """Runs one deck in its own folder with the model library beside it, and reads its S-parameters."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    if not LIB.is_file():
+    if not (ROOT / LIB).is_file():
         raise SimulationError(f"{LIB} is missing: run make models")
-    shutil.copyfile(LIB, folder / LIB.name)
+    shutil.copyfile(ROOT / LIB, folder / LIB.name)
     text = text.replace(f".include {LIB.as_posix()}", f".include {LIB.name}")
     (folder / "deck.sp").write_text(text)
     output = folder / OUTPUT

@@ -232,13 +232,9 @@ def spiral(L="0.8n", metal="TopMetal2", w="8u", s="2.5u", name=None, kit="ihp-sg
     """The spiral that reaches inductance L (such as '0.8n') in whole turns, drawn and netlisted."""
     inductance = _henry(L)
     width, space = to_um(w, "w"), to_um(s, "s")
-    load_tech(kit)
-    found = synthesise(inductance, metal, width, space, stack=load_stack(kit), kit=kit)
-    tech = load_tech(kit)
-    low = least_d(width, space, found.turns, tech.grid)
-    if found.d < low:
-        raise SpiralError(f"{L}H needs d {found.d:g} um with {found.turns} turns, below the {low:g} um "
-                          "that the crossover needs")
+    grid = load_tech(kit).grid
+    found = synthesise(inductance, metal, width, space, stack=load_stack(kit), kit=kit,
+                       least=lambda turns: least_d(width, space, turns, grid))
     return spiral_cell(found, name=name, kit=kit)
 
 

@@ -1,0 +1,5 @@
+* demo, inductor2 without its turns
+.subckt demo LA LB VSS
+XL1 LA LB VSS inductor2 w=8u s=2.5u
++ d=120u
+.ends demo

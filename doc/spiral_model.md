@@ -122,6 +122,19 @@ The tables are from `make spiral-check`'s reference run (`comparison_table` in `
 
 All three plots are drawn by `make spiral-check`. The model's Q peaks about 10% above the dies near 5 GHz, where the missing proximity effect shows. Above 12 GHz the measured Rs falls and goes negative, which a lumped π section can't follow.
 
+## Capacitance to substrate against Magic
+
+The signed-off spiral `lg` is simulated from its own extracted netlist (`build/cells/lg_extracted.spice`, written by `towpath cells`). That netlist holds the model with `csub=0` and the same oxide and substrate network written out as explicit elements at each lead, so the simulation is unchanged and sign-off can count its capacitance. Magic can't extract the inductor2, but signoff still runs Magic on lg's metal and holds our netlist to at least half of Magic's capacitance. At the one geometry of lg (w = 8 µm, s = 2.5 µm, d = 101.56 µm, 2 turns) the two calculations and Magic's own coefficients compare as follows.
+
+| calculation | capacitance to substrate |
+|---|---|
+| model, Cox of both leads (area 20.6 fF, fringe on the band's inner and outer edges 30.2 fF) | 50.7 fF |
+| Magic's extraction of lg's metal (`signoff run signoff/da4.toml`, pex item lg, Magic's flat.spice) | 23.5 fF |
+| Magic's TopMetal2 coefficients applied by hand to the drawn metal, 3.233 aF/µm² over 6606 µm² and 31.175 aF/µm over 1683 µm of edge | 73.8 fF |
+| the same for the TopMetal1 crossover, 5.649 aF/µm² and 37.383 aF/µm | 5.0 fF |
+
+Magic's extraction is close to the area term alone (21.4 fF of TopMetal2 and 1.6 fF of TopMetal1), so it leaves out nearly all of the fringe, which its own coefficients would add for every edge. The hand sum with those coefficients counts the fringe on every edge, including the edges that face a neighbouring turn 2.5 µm away, where the field ends on the neighbour rather than on the substrate. The model counts the fringe only on the band's inner and outer edges, and lies between the two. signoff's figure `lg.wiring_fF` reads 257.6 fF because it adds up every capacitor of our netlist, including the EPI and bulk capacitances that sit in series behind Cox. The capacitance to substrate is Cox, 50.7 fF.
+
 ## The design spiral
 
 `synthesise` finds, for a wanted L, metal, w and s, the whole number of turns and the d that reach it in the closed form, with d on a 10 nm step. Of the turn counts that reach it, it keeps the one with the highest single-ended Q at 10 GHz in the model. We keep the plan's w = 8 µm and s = 2.5 µm. Wider tracks give more Q in this model, but the model leaves out the proximity effect that grows with width, so the gain is not shown by it. For 0.80 nH it picks 2 turns with d = 101.56 µm (138.6 µm outer). Three turns reach it at 106.7 µm outer with Q11 = 22.0 at 10 GHz against 22.2.
