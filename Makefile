@@ -38,6 +38,10 @@ models: $(STAMP)
 spiral-check: $(STAMP)
 	$(BIN)/python -m towpath.spiral_check --out build/spiral-check --figures doc/figures $(SPIRAL_CHECK_FLAGS)
 
+# SPIRAL LVS STUDY
+spiral-lvs: $(STAMP)
+	$(BIN)/python -m towpath.lvs_study --out build/spiral-lvs
+
 # OWN LAYOUT CHECKS
 check-spirals: cells
 	$(BIN)/python -m towpath.checks.spirals build/cells
@@ -48,6 +52,7 @@ pytest: $(STAMP)
 test: pytest
 	$(MAKE) spiral-check SPIRAL_CHECK_FLAGS=--no-plots
 	$(MAKE) check-spirals
+	$(MAKE) spiral-lvs
 	$(MAKE) signoff
 
 clean:

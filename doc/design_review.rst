@@ -36,12 +36,12 @@ The plan of da4 went through three reviews before any design work (R1 to R18). E
      - The kit's LVS deck counts TopMetal2 rings as turns, so a continuous 2.5-turn spiral reads as one turn with d 43% off.
      - breaks LVS
      - Spirals in the kit's inductor2 form with whole turns, w, s, d and nr_r in the deck's convention.
-     - The spiral LVS recognition runs and the check of drawn rings against nr_r. Not built yet.
+     - The spiral LVS recognition runs (doc/spiral_lvs.md, ``make spiral-lvs``): every drawn spiral of 1 to 3 turns reads back with its drawn w, s, d and nr_r, and a continuous 2.5-turn spiral reads as 1 or 2 turns with d 31.5% or 10.5% off. ``make check-spirals`` holds the drawn rings to nr_r, and lg is clean in signoff's drc and lvs.
    * - R6
      - The spiral's capacitance to substrate was budgeted at 15 fF, while Magic's area and fringe coefficients give 40 to 66 fF.
      - degrades margin
      - The lumped model includes the fringe.
-     - The model against Magic's extraction of one lone spiral. The model's Cox includes the fringe (doc/spiral_model.md, 50.7 fF for the 0.80 nH spiral); the comparison with Magic needs the spiral layout, which is not built yet.
+     - The model against Magic's extraction of lg (doc/spiral_model.md): model Cox 50.7 fF, Magic's extraction 23.5 fF (nearly the area term alone), Magic's area and fringe coefficients by hand 73.8 fF. signoff's pex holds lg's own extracted netlist to at least half of Magic's capacitance.
    * - R7
      - ``build/pex/da4.spice`` is made after Magic extracts da4_core, but sign-off ran without it, so a clean run or a fault copy reads a missing or stale file.
      - breaks the flow and the faults check

@@ -20,15 +20,17 @@ Other targets:
 | `make paper` | the ideal reproduction of the π-filtering paper's design example (doc/paper_reproduction.md) |
 | `make models` | regenerates `models/inductor2.lib` from `towpath.spiral_model` |
 | `make spiral-check` | the spiral model against the measured SG13G2 2 nH octagon, with its plots (doc/spiral_model.md) |
+| `make check-spirals` | the TopMetal2 rings of every drawn spiral in `build/cells` against nr_r in its netlist |
 
 The cells can also be drawn one at a time:
 
 ```
 .venv/bin/towpath pair --dev sg13_lv_nmos --w 2u --l 0.13u --nf 8 --dummies 2 --ring p+ --out build/pair
+.venv/bin/towpath spiral --L 0.8n --metal TopMetal2 --out cells/lg.gds
 .venv/bin/towpath cells gain_cell
 ```
 
-and from Python, `towpath.pair(dev="sg13_lv_nmos", w="2u", l="0.13u", nf=8, dummies=2, ring="p+")` returns the same `Cell`.
+and from Python, `towpath.pair(dev="sg13_lv_nmos", w="2u", l="0.13u", nf=8, dummies=2, ring="p+")` and `towpath.spiral(L="0.8n", metal="TopMetal2")` return the same `Cell`s. `towpath spiral` finds the whole number of turns and the inner diameter that reach the inductance in our model (`--w` and `--s` set the track, 8 µm and 2.5 µm by default), and writes the GDS with its netlist and the extracted netlist that sign-off simulates beside it.
 
 ## Tools the project needs
 
