@@ -189,3 +189,22 @@ def reference_rows(tmp_path_factory):
                  "ref_q11_5g_err_pct", "ref_q11_10g_err_pct", "ref_csh_10g_err_pct")])
 def test_reference_figure_within_its_limit(reference_rows, name):
     assert reference_rows[name].passed, reference_rows[name]
+
+
+def test_lead_subcircuit_equals_the_python_lead(tmp_path, stack):
+    deck = "\n".join([
+        "spiral_lead against the Python lead", "", f".include {LIB.as_posix()}", "",
+        "V1 p1 0 dc 0 ac 1 portnum 1 z0 50", "V2 p2 0 dc 0 ac 1 portnum 2 z0 50",
+        "Xlead p1 p2 0 spiral_lead w=12u l=57u pitch=15u", "",
+        ".control", "set num_threads=1", "sp dec 10 1g 10g", "set wr_singlescale", "set wr_vecnames",
+        f"wrdata {spiral_sim.OUTPUT} s_1_1 s_2_1 s_1_2 s_2_2", ".endc", ".end", ""])
+    network = spiral_sim.run_deck(deck, tmp_path)
+    r, l, sub = spiral_model.Lead(57, 12, 15).elements(stack)
+    identity = np.eye(2)
+    for index in (0, len(network.freq_hz) - 1):
+        s = network.s[index]
+        y = (identity - s) @ np.linalg.inv(identity + s) / network.z0
+        omega = 2 * math.pi * network.freq_hz[index]
+        series = 1 / (r + 1j * omega * l)
+        expected = np.array([[series + sub.admittance(network.freq_hz[index]), -series], [-series, series]])
+        assert np.allclose(y, expected, rtol=0.01, atol=0)

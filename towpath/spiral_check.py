@@ -219,46 +219,29 @@ def _table(header, rows):
     return "\n".join(lines)
 
 
+def _frequency_rows(sources, figures_at, columns):
+    """One row per frequency and source, the frequency written on the first row of each group."""
+    rows = []
+    for freq_hz in TABLE_FREQUENCIES_HZ:
+        for k, (source, network) in enumerate(sources.items()):
+            figures = figures_at(network, freq_hz)
+            rows.append([f"{freq_hz / 1e9:g}" if k == 0 else "", source]
+                        + [format(figures[name], spec) for name, spec in columns])
+    return rows
+
+
 def comparison_table(model_network, fixtures_dir):
     """Markdown tables of the model, both dies and openEMS, differential and single-ended."""
     dies = read_dies(fixtures_dir)
     two_ports = {"model": model_network} | {f"die {die}": network for die, network in dies.items()}
     differential = two_ports | {"openEMS": read_touchstone(Path(fixtures_dir) / OPENEMS)}
 
-    # DIFFERENTIAL
-    rows = []
-    for freq_hz in TABLE_FREQUENCIES_HZ:
-        for k, (source, network) in enumerate(differential.items()):
-            figures = differential_figures(network, freq_hz)
-            rows.append(
-                [
-                    f"{freq_hz / 1e9:g}" if k == 0 else "",
-                    source,
-                    f"{figures['l_nh']:.3f}",
-                    f"{figures['r_ohm']:.2f}",
-                    f"{figures['q']:.1f}",
-                ]
-            )
-    first = _table(["frequency (GHz)", "source", "differential L (nH)", "differential R (Ω)", "differential Q"], rows)
-
-    # SINGLE-ENDED
-    rows = []
-    for freq_hz in TABLE_FREQUENCIES_HZ:
-        for k, (source, network) in enumerate(two_ports.items()):
-            figures = two_port_figures(network, freq_hz)
-            rows.append(
-                [
-                    f"{freq_hz / 1e9:g}" if k == 0 else "",
-                    source,
-                    f"{figures['l_nh']:.3f}",
-                    f"{figures['rs_ohm']:.2f}",
-                    f"{figures['q11']:.1f}",
-                    f"{figures['csh_ff']:.1f}",
-                ]
-            )
+    first = _table(["frequency (GHz)", "source", "differential L (nH)", "differential R (Ω)", "differential Q"],
+                   _frequency_rows(differential, differential_figures, (("l_nh", ".3f"), ("r_ohm", ".2f"), ("q", ".1f"))))
     second = _table(
         ["frequency (GHz)", "source", "L, -1/Y12 (nH)", "Rs, -1/Y12 (Ω)", "Q11, port 2 grounded", "Csh at port 1 (fF)"],
-        rows,
+        _frequency_rows(two_ports, two_port_figures,
+                        (("l_nh", ".3f"), ("rs_ohm", ".2f"), ("q11", ".1f"), ("csh_ff", ".1f"))),
     )
     return first + "\n\n" + second + "\n"
 

@@ -116,9 +116,7 @@ def geometry(spiral, grid=0.005, dbu=0.001):
     pitch = w + s
     corner_w, corner_s = _up(w * TAN, grid), _up(s * TAN, grid)
 
-    # TURNS, OUTERMOST FIRST
-    bands = []
-    inner_half, inner_corner = spiral.d / 2 + (turns - 1) * pitch, None
+    # TURNS, INNERMOST FIRST
     halves = [spiral.d / 2 + k * pitch for k in range(turns)]
     corner = _round(halves[0] * TAN, grid)
     corners = []
@@ -129,10 +127,8 @@ def geometry(spiral, grid=0.005, dbu=0.001):
     for k in reversed(range(turns)):
         inside = _polygon(octagon_points(halves[k], corners[k][0]), dbu)
         outside = _polygon(octagon_points(halves[k] + w, corners[k][1]), dbu)
-        bands.append((halves[k] + w, k))
         tm2 += db.Region(outside) - db.Region(inside)
     outer_half = halves[-1] + w
-    del inner_half, inner_corner
 
     # CROSSOVERS
     # Turn j counts from the outside. The pair (j, j + 1) crosses at the top for even j and at the
