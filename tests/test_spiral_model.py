@@ -45,6 +45,22 @@ def test_one_turn_octagon_near_a_circle_of_equal_perimeter():
     assert filament_inductance(one, 3.0) == pytest.approx(circle, rel=0.04)
 
 
+def test_two_turn_closed_form_against_hand_calculation(stack):
+    # Both turns of the measured octagon as circles of the same perimeter: the loop formula for each,
+    # and Maxwell's formula for the pair with K and E integrated numerically.
+    radius = [8 * math.tan(math.pi / 8) * diameter * 1e-6 / (2 * math.pi) for diameter in (212.0, 242.0)]
+    g = 0.2235 * (12 + 3) * 1e-6
+    own = sum(MU0 * r * (math.log(8 * r / g) - 2) for r in radius)
+    k = math.sqrt(4 * radius[0] * radius[1]) / (radius[0] + radius[1])
+    phi = np.linspace(0, math.pi / 2, 200001)
+    big_k = np.trapezoid(1 / np.sqrt(1 - (k * np.sin(phi)) ** 2), phi)
+    big_e = np.trapezoid(np.sqrt(1 - (k * np.sin(phi)) ** 2), phi)
+    shared = MU0 * math.sqrt(radius[0] * radius[1]) * ((2 / k - k) * big_k - 2 / k * big_e)
+    kself, kmutual = lib_factors()
+    hand = kself * own + kmutual * 2 * shared
+    assert closed_inductance(REFERENCE, stack.thickness_um["TopMetal2"], (kself, kmutual)) == pytest.approx(hand, rel=0.01)
+
+
 def test_closed_form_holds_to_the_filament_sum(stack):
     factors = lib_factors()
     thickness = stack.thickness_um["TopMetal2"]
