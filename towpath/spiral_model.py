@@ -186,9 +186,9 @@ def filament_inductance(spiral, thickness_um, points=400):
 # CLOSED FORM FOR THE NETLIST
 # A sum over segments can't be written as .param expressions, so the netlist uses each turn as a circle
 # of the same perimeter: the loop formula mu0 r (ln(8 r / g) - 2) for its own term and Maxwell's formula
-# for coaxial circles, with K and E by a fixed number of AGM steps, for every two turns. The factors
-# SELF_FACTOR and MUTUAL_FACTOR are fitted by least squares to filament_inductance over fit_grid(), and
-# the test of the fit holds the closed form to the sum over the whole grid.
+# for coaxial circles, with K and E by a fixed number of AGM steps, for every two turns. The two factors
+# (kself and kmutual in the library) are fitted by least squares to filament_inductance over fit_grid(),
+# and a test holds the closed form to the sum on every ninth geometry of that grid.
 AGM_STEPS = 6
 MAX_TURNS = TURNS[1]
 
@@ -371,10 +371,16 @@ def substrate(c_ox, footprint_um2, c_geometric):
 
 
 # LUMPED MODEL
+TV2_SIZE, TV2_SPACE, TV2_INSIDE = 0.9, 1.06, 0.5  # um, TopVia2 cut, space and metal enclosure
+
+
+def topvia2_per_side(width_um):
+    """TopVia2 cuts along one side of a square of the track width."""
+    return max(1, math.floor((width_um - 2 * TV2_INSIDE + TV2_SPACE) / (TV2_SIZE + TV2_SPACE) + 1e-9))
+
+
 def topvia2_count(width_um):
-    """TopVia2 cuts in a square of the track width: 0.9 um cuts, 1.06 um apart, 0.5 um inside."""
-    per_side = math.floor((width_um - 1.0 + 1.06) / 1.96 + 1e-9)
-    return max(per_side, 1) ** 2
+    return topvia2_per_side(width_um) ** 2
 
 
 def crossover_length(spiral):
@@ -400,12 +406,12 @@ class Model:
         omega = 2 * math.pi * np.asarray(frequency, dtype=float)
         return ladder_impedance(self.ladder_r, self.ladder_l, frequency) + self.r_extra + 1j * omega * self.l_series
 
-    def y_matrix(self, frequency, substrate_on=True):
+    def y_matrix(self, frequency):
         """The two-port admittance between LA and LB with the substrate node grounded."""
         frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
         omega = 2 * math.pi * frequency
         through = 1 / self.series_impedance(frequency) + 1j * omega * self.c_turns
-        shunt = self.half.admittance(frequency) if substrate_on else 0 * frequency
+        shunt = self.half.admittance(frequency)
         y = np.empty((len(frequency), 2, 2), complex)
         y[:, 0, 0] = y[:, 1, 1] = through + shunt
         y[:, 0, 1] = y[:, 1, 0] = -through

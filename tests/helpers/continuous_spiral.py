@@ -95,8 +95,8 @@ def continuous_spiral(w=8.0, s=2.5, d=100.0, turns=2.5, lead="TopMetal1", name=N
 
     pins = {"LA": (la, bottom, la + w, bottom + LEAD_OUT / 2), "LB": (lb, bottom, lb + w, bottom + LEAD_OUT / 2)}
     ind_pins = {key: (x, -ind_half - PIN_DEPTH, x + w, -ind_half + PIN_DEPTH) for key, x in (("LA", la), ("LB", lb))}
-    shape = Geometry(spiral=None, grid=tech.grid, tm2=tm2.merged(), tm1=tm1.merged(), vias=vias, ind=ind, pins=pins,
-                     ind_pins=ind_pins, bottom=bottom)
+    shape = Geometry(spiral=None, tm2=tm2.merged(), tm1=tm1.merged(), vias=vias, ind=ind, pins=pins,
+                     ind_pins=ind_pins)
 
     # CELL
     name = name or f"continuous_{lead.lower()}"

@@ -7,7 +7,8 @@ from towpath.cell import Cell, Pin, new_layout
 from towpath.netlist import Circuit, spice_number
 from towpath.primitives.ring import guard_ring
 from towpath.primitives.via import label, rect
-from towpath.spiral_model import Spiral, SpiralError, check_spiral, lib_factors, load_stack, model, synthesise
+from towpath.spiral_model import (TV2_SIZE, TV2_SPACE, Spiral, SpiralError, check_spiral, lib_factors, load_stack,
+                                  model, synthesise, topvia2_per_side)
 from towpath.tech import load_tech, to_um
 
 TAN = math.sqrt(2) - 1  # corner offset of a regular octagon over its half width
@@ -16,7 +17,6 @@ LEAD_OUT = 12.0  # lead length beyond the IND outline, past the guard ring to th
 RING_GAP = 5.0  # from the IND outline to the guard ring
 PIN_DEPTH = 1.0  # IND pin shape on each side of the IND outline
 NOFILL = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
-TV2_SIZE, TV2_SPACE, TV2_INSIDE = 0.9, 1.06, 0.5
 
 
 @dataclass(frozen=True)
@@ -24,18 +24,12 @@ class Geometry:
     """Everything drawn, in um, from which both the GDS and the netlist are made."""
 
     spiral: Spiral
-    grid: float
     tm2: db.Region
     tm1: db.Region
     vias: db.Region
     ind: db.DPolygon
     pins: dict  # LA and LB: (x1, y1, x2, y2) of the lead end outside the IND outline
     ind_pins: dict  # LA and LB: the IND pin box across the IND outline
-    bottom: float  # lowest y of the leads
-
-    @property
-    def turns(self):
-        return self.spiral.turns
 
 
 def _up(value, grid):
@@ -97,7 +91,7 @@ def _rotate(points):
 
 def _via_square(x1, y1, side, dbu):
     """TopVia2 cuts filling a square of the track width, each 0.5 um inside both metals."""
-    count = max(1, math.floor((side - 2 * TV2_INSIDE + TV2_SPACE) / (TV2_SIZE + TV2_SPACE) + 1e-9))
+    count = topvia2_per_side(side)
     span = count * TV2_SIZE + (count - 1) * TV2_SPACE
     offset = (side - span) / 2
     cuts = db.Region()
@@ -164,7 +158,7 @@ def geometry(spiral, grid=0.005, dbu=0.001):
         tm2 += db.Region(_box(x1, bottom, x1 + w, -outer_half + w, dbu))
         pins[name] = (x1, bottom, x1 + w, bottom + LEAD_OUT / 2)
         ind_pins[name] = (x1, -ind_half - PIN_DEPTH, x1 + w, -ind_half + PIN_DEPTH)
-    return Geometry(spiral, grid, tm2.merged(), tm1.merged(), vias, ind, pins, ind_pins, bottom)
+    return Geometry(spiral, tm2.merged(), tm1.merged(), vias, ind, pins, ind_pins)
 
 
 def draw(cell, tech, shape):
@@ -184,7 +178,7 @@ def draw(cell, tech, shape):
         label(cell, tech, "TopMetal2", box, name)
 
 
-def spiral_cell(spiral, name=None, kit="ihp-sg13g2", ring=True):
+def spiral_cell(spiral, name=None, kit="ihp-sg13g2"):
     """A drawn spiral with its netlist: inductor2 between LA and LB, its substrate on VSS."""
     tech = load_tech(kit)
     check_spiral(spiral.w, spiral.s, spiral.d, spiral.turns, kit=kit)
@@ -202,13 +196,12 @@ def spiral_cell(spiral, name=None, kit="ihp-sg13g2", ring=True):
     draw(cell, tech, shape)
 
     pins = [Pin(pin, "TopMetal2", db.DBox(*box)) for pin, box in shape.pins.items()]
-    if ring:
-        box = shape.ind.bbox()
-        inner = (box.left - RING_GAP, box.bottom - RING_GAP, box.right + RING_GAP, box.top + RING_GAP)
-        outer = guard_ring(cell, tech, inner, "p+", width=1.0)
-        ring_box = (outer[0], inner[3], outer[2], outer[3])
-        label(cell, tech, "Metal1", ring_box, "VSS")
-        pins.append(Pin("VSS", "Metal1", db.DBox(*ring_box)))
+    box = shape.ind.bbox()
+    inner = (box.left - RING_GAP, box.bottom - RING_GAP, box.right + RING_GAP, box.top + RING_GAP)
+    outer = guard_ring(cell, tech, inner, "p+", width=1.0)
+    ring_box = (outer[0], inner[3], outer[2], outer[3])
+    label(cell, tech, "Metal1", ring_box, "VSS")
+    pins.append(Pin("VSS", "Metal1", db.DBox(*ring_box)))
 
     circuit = Circuit(name, ["LA", "LB", "VSS"])
     circuit.add_device("inductor2", ("LA", "LB", "VSS"), w=spice_number(spiral.w), s=spice_number(spiral.s),
