@@ -7,9 +7,10 @@ V1 p1 0 dc 0 ac 1 portnum 1 z0 50
 V2 p2 0 dc 0 ac 1 portnum 2 z0 50
 
 * CIRCUIT
-* Both TopMetal1 leads are 12 um wide and 57 um long, one pitch of the turns apart.
-Xlead_a p1 la 0 spiral_lead w=12u l=57u pitch=15u
-Xlead_b p2 lb 0 spiral_lead w=12u l=57u pitch=15u
+* Both TopMetal1 leads are 12 um wide and 57 um long. Their centre spacing of 56.4 um is taken from
+* the vendor's openEMS two-port set-up of this octagon, which draws them at x = +-22.2 to +-34.2 um.
+Xlead_a p1 la 0 spiral_lead w=12u l=57u pitch=56.4u
+Xlead_b p2 lb 0 spiral_lead w=12u l=57u pitch=56.4u
 Xspiral la lb 0 inductor2 w=12u s=3u d=200u nr_r=2
 
 .control

@@ -71,7 +71,7 @@ The plan of da4 went through three reviews before any design work (R1 to R18). E
      - A spiral model with sheet resistance alone gives Q = 46 at 10 GHz. Skin, proximity and substrate loss cost about 0.5 dB of S21 on a lumped da4.
      - blocks bandwidth and flatness, hidden by the model
      - R-L ladder for skin and proximity effect and an oxide-substrate network at each lead, held to the measured 2 nH octagon.
-     - ``make spiral-check`` against the measured fixture (doc/spiral_model.md): L, Q11 and Csh within their limits, series R at 0.1 and 10 GHz listed as misses. Sizing with the full model is not built yet.
+     - ``make spiral-check`` against both dies at both ports, with and without the leads (doc/spiral_model.md). With the leads L, Q and Csh are within their limits and series R at 0.1 and 10 GHz is a listed miss. Without them Q at 5 and 10 GHz (up to +35.9%) and Csh are listed misses. The skin ladder is built, the proximity effect is not modelled, and sizing with the full model is not built yet.
    * - R13
      - The start-up bench accepted 2% on the gate and 20 mV on the drain line, so a gate with τ = 3.5 µs reports 17.5 µs and passes, yet needs about 22 µs to 1%.
      - hides a spec failure

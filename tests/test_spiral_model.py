@@ -183,28 +183,69 @@ def test_synthesis_refuses_nokit():
         synthesise(0.8e-9, "TopMetal2", 8.0, 2.5, kit="nokit")
 
 
+# OXIDE CAPACITANCE
+def test_oxide_capacitance_against_hand_calculation(stack):
+    # lg's geometry: 8 um track, 2 turns, d 101.56 um, 138.56 um outer. The area term is 3.233 aF/um2 at
+    # 11.23 um of oxide (4.1), and the fringe of Sakurai and Tamaru is 1.40 (3/11.23)^0.222 eps = 37.9 aF/um
+    # on the band's inner and outer edges, 8 tan(22.5) (101.56 + 138.56) = 795.7 um.
+    spiral = Spiral(8.0, 2.5, 101.56, 2)
+    area, fringe = spiral_model.oxide_capacitance(spiral, 3.0)
+    assert area == pytest.approx(3.233e-18 * spiral.track_um * 8.0, rel=0.002)
+    assert fringe == pytest.approx(37.9e-18 * 795.7, rel=0.002)
+    assert 2 * model(spiral, stack, lib_factors()).half.c_ox == pytest.approx(area + fringe, rel=1e-12)
+
+
+def test_candidates_hold_the_synthesised_spiral(stack):
+    found = spiral_model.candidates(0.8e-9, "TopMetal2", 8.0, 2.5, stack=stack)
+    assert [spiral.turns for spiral in found] == sorted(spiral.turns for spiral in found)
+    assert synthesise(0.8e-9, "TopMetal2", 8.0, 2.5, stack=stack) in found
+
+
 # AGAINST THE MEASURED OCTAGON
 MISSES = {
     "ref_rs_0g1_err_pct": "the kit's nominal sheet resistances put DC R 10.6% above die x5y8",
     "ref_rs_10g_err_pct": "the same DC offset times the skin ratio, and die x5y8 reads 16% below die x2y7",
+    "bare_q_5g_err_pct": "without leads the model's Q is 29% above die x5y8 port 2",
+    "bare_q_10g_err_pct": "without leads the model's Q is 36% above die x5y8 port 2",
+    "bare_csh_10g_err_pct": "without leads the model's shunt C is 36% below die x5y8 port 2",
 }
+ROW_NAMES = [f"{reading}_{limit}" for reading in ("ref", "bare")
+             for limit in ("l_1g_err_pct", "rs_0g1_err_pct", "rs_10g_err_pct", "q_2g_err_pct", "q_5g_err_pct",
+                           "q_10g_err_pct", "csh_10g_err_pct")]
 
 
 @pytest.fixture(scope="module")
 def reference_rows(tmp_path_factory):
     from towpath.spiral_check import compare, read_dies
 
-    network = spiral_sim.simulate_reference(tmp_path_factory.mktemp("spiral"))
-    rows = compare(network, read_dies(ROOT / "tests/fixtures/sg13g2-octagon-2nh"))
-    return {row.name: row for row in rows}
+    networks = spiral_sim.simulate_references(tmp_path_factory.mktemp("spiral"))
+    dies = read_dies(ROOT / "tests/fixtures/sg13g2-octagon-2nh")
+    return {row.name: row for reading, network in networks.items() for row in compare(network, dies, reading)}
 
 
 @pytest.mark.parametrize("name", [
     pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MISSES[name])) if name in MISSES else name
-    for name in ("ref_l_1g_err_pct", "ref_rs_0g1_err_pct", "ref_rs_10g_err_pct", "ref_q11_2g_err_pct",
-                 "ref_q11_5g_err_pct", "ref_q11_10g_err_pct", "ref_csh_10g_err_pct")])
+    for name in ROW_NAMES])
 def test_reference_figure_within_its_limit(reference_rows, name):
     assert reference_rows[name].passed, reference_rows[name]
+
+
+def test_spiral_check_with_a_listed_miss_removed(tmp_path, capsys):
+    from towpath import spiral_check
+
+    options = ["--out", str(tmp_path / "run"), "--fixtures", str(ROOT / "tests/fixtures/sg13g2-octagon-2nh"),
+               "--no-plots"]
+    assert spiral_check.main(options + ["--pending", str(ROOT / "signoff/pending")]) == 0
+
+    pending = tmp_path / "pending"
+    row = "towpath:miss:spiral_model_bare_q_10g_err_pct "
+    lines = (ROOT / "signoff/pending").read_text().splitlines()
+    assert any(line.startswith(row) for line in lines)
+    pending.write_text("".join(line + "\n" for line in lines if not line.startswith(row)))
+    capsys.readouterr()
+    assert spiral_check.main(options + ["--pending", str(pending)]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == (
+        "spiral-check: fail, misses not listed in pending: bare_q_10g_err_pct")
 
 
 def test_lead_subcircuit_equals_the_python_lead(tmp_path, stack):

@@ -418,6 +418,15 @@ class Model:
         return y
 
 
+def oxide_capacitance(spiral, thickness_um):
+    """Area and fringe parts of the track's capacitance to the substrate, in F. The fringe is counted
+    on the band's inner and outer edges only, because the edges between turns face their neighbour."""
+    height = STACK["height_um"]["TopMetal2"]
+    area = area_per_um2(height) * spiral.track_um * spiral.w
+    fringe = fringe_per_um(thickness_um, height) * OCTAGON * (spiral.d + spiral.outer)
+    return area, fringe
+
+
 def model(spiral, stack, factors):
     thickness = stack.thickness_um["TopMetal2"]
     height = STACK["height_um"]["TopMetal2"]
@@ -441,8 +450,7 @@ def model(spiral, stack, factors):
     c_turns = (c_side + c_cross) * share**2
 
     # OXIDE AND SUBSTRATE, HALF AT EACH LEAD
-    edges = OCTAGON * (spiral.d + spiral.outer)
-    c_ox = area_per_um2(height) * length * spiral.w + fringe_per_um(thickness, height) * edges
+    c_ox = sum(oxide_capacitance(spiral, thickness))
     band = (spiral.outer - spiral.d) / 2
     geometric = ring_spreading((spiral.outer + spiral.d) / 2, band, spiral.outer)
     half = substrate(c_ox / 2, length * spiral.w / 2, geometric / 2)
@@ -657,11 +665,10 @@ if __name__ == "__main__":
 D_STEP = 0.01  # d is drawn as twice a 5 nm grid step
 
 
-def synthesise(inductance, metal="TopMetal2", w=8.0, s=2.5, stack=None, factors=None, kit="ihp-sg13g2",
+def candidates(inductance, metal="TopMetal2", w=8.0, s=2.5, stack=None, factors=None, kit="ihp-sg13g2",
                least=None):
-    """The spiral of whole turns whose closed-form L is `inductance` (H): of the turn counts that reach
-    it, the one with the highest single-ended Q at 10 GHz in model(), the smaller outer diameter on a tie.
-    `least(turns)` gives the smallest d that the drawing can hold."""
+    """Every spiral of whole turns whose closed-form L is `inductance` (H), one per turn count that reaches
+    it. `least(turns)` gives the smallest d that the drawing can hold."""
     if not inductance > 0:
         raise SpiralError(f"inductance {inductance} is not positive")
     check_spiral(w, s, max(D_UM[0], 2 * w), TURNS[0], metal, kit)
@@ -688,6 +695,16 @@ def synthesise(inductance, metal="TopMetal2", w=8.0, s=2.5, stack=None, factors=
     if not found:
         raise SpiralError(f"no spiral of w {w:g} um and s {s:g} um with whole turns reaches {inductance * 1e9:g} nH "
                           f"within d {low_d:g} to {D_UM[1]:g} um")
+    return found
+
+
+def synthesise(inductance, metal="TopMetal2", w=8.0, s=2.5, stack=None, factors=None, kit="ihp-sg13g2",
+               least=None):
+    """Of candidates(), the spiral with the highest single-ended Q at 10 GHz in model(), the smaller outer
+    diameter on a tie."""
+    stack = stack or load_stack(kit)
+    factors = factors or lib_factors()
+    found = candidates(inductance, metal, w, s, stack, factors, kit, least)
     return max(found, key=lambda spiral: (single_ended_q(model(spiral, stack, factors), 10e9), -spiral.outer))
 
 

@@ -2,12 +2,13 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from towpath.spiral_model import LIB, ROOT, lib_factors, load_stack, model, synthesise
+from towpath.spiral_model import (LIB, ROOT, candidates, lib_factors, load_stack, model, oxide_capacitance,
+                                  single_ended_q, synthesise)
 from towpath.touchstone import read_wrdata
 
 NGSPICE = "ngspice"
 NGSPICE_TIMEOUT = 120
-REFERENCE_DECK = ROOT / "benches/spiral_ref.sp"
+REFERENCE_DECKS = {"ref": ROOT / "benches/spiral_ref.sp", "bare": ROOT / "benches/spiral_ref_bare.sp"}
 OUTPUT = "spiral_sp.dat"
 
 # DESIGN SPIRAL
@@ -45,8 +46,9 @@ def run_deck(text, folder):
     return read_wrdata(output)
 
 
-def simulate_reference(folder):
-    return run_deck(REFERENCE_DECK.read_text(), Path(folder) / "reference")
+def simulate_references(folder):
+    """The model at the measured octagon with its leads (ref) and without them (bare)."""
+    return {reading: run_deck(deck.read_text(), Path(folder) / reading) for reading, deck in REFERENCE_DECKS.items()}
 
 
 def design_deck(spiral):
@@ -73,10 +75,21 @@ def design_deck(spiral):
 
 
 def simulate_design(folder):
+    """The design spiral's S-parameters, and its geometry, oxide capacitance and the other turn counts
+    that reach the same inductance, from the Python model."""
     stack = load_stack()
-    spiral = synthesise(DESIGN["inductance"], "TopMetal2", DESIGN["w"], DESIGN["s"], stack=stack)
+    factors = lib_factors()
+    spiral = synthesise(DESIGN["inductance"], "TopMetal2", DESIGN["w"], DESIGN["s"], stack=stack, factors=factors)
     network = run_deck(design_deck(spiral), Path(folder) / "design")
-    lumped = model(spiral, stack, lib_factors())
+    lumped = model(spiral, stack, factors)
+    area, fringe = oxide_capacitance(spiral, stack.thickness_um["TopMetal2"])
     geometry = {"w_um": spiral.w, "s_um": spiral.s, "d_um": spiral.d, "turns": spiral.turns,
-                "outer_um": spiral.outer, "r_dc_ohm": lumped.r_dc}
+                "outer_um": spiral.outer, "r_dc_ohm": lumped.r_dc,
+                "cox_area_ff": area * 1e15, "cox_fringe_ff": fringe * 1e15, "cox_ff": 2 * lumped.half.c_ox * 1e15}
+    geometry["candidates"] = [
+        {"turns": other.turns, "d_um": other.d, "outer_um": other.outer,
+         "q_10g": single_ended_q(model(other, stack, factors), 10e9), "picked": other == spiral}
+        for other in candidates(DESIGN["inductance"], "TopMetal2", DESIGN["w"], DESIGN["s"], stack=stack,
+                                factors=factors)
+    ]
     return network, geometry

@@ -32,7 +32,7 @@ The sheet resistances (TopMetal2 11 mΩ/sq, TopMetal1 18 mΩ/sq), thicknesses (3
 
 Each turn is taken as a closed octagon at its centre line, and the turns are in series. L is the sum over every two turns of Neumann's integral between their centre lines, plus each turn's own term as the integral between its centre line and a copy lifted by the geometric mean distance of the track, 0.2235 (w + t). The integral is evaluated segment by segment, exactly along one segment and by the midpoint rule along the other (`filament_inductance`). We chose the segment sum over the current-sheet expression because the plan found the latter 8% high at the measured octagon, against a 5% limit.
 
-A sum over segments can't be written as `.param` expressions. The library therefore takes each turn as a circle of the same perimeter and uses the loop formula μ0 r (ln(8r/g) - 2) for each turn and Maxwell's formula for two coaxial circles, with K and E from six steps of the arithmetic-geometric mean. Two factors scale the own and the mutual terms. They are fitted by least squares to the segment sum over 1 to 6 turns, w from 2 to 30 µm, s from 2 to 10 µm and d from 20 to 400 µm (kself = 0.9687, kmutual = 0.9823), and the closed form then lies within 1.2% of the sum over that whole range. The fit is to our own segment sum, not to any measurement, and tests/test_spiral_model.py holds it to the sum.
+A sum over segments can't be written as `.param` expressions. The library therefore takes each turn as a circle of the same perimeter and uses the loop formula μ0 r (ln(8r/g) - 2) for each turn and Maxwell's formula for two coaxial circles, with K and E from six steps of the arithmetic-geometric mean. Two factors scale the own and the mutual terms. They are fitted by least squares to the segment sum over a grid of 798 geometries, 1 to 6 turns, w from 2 to 30 µm, s from 2 to 10 µm and d from 20 to 400 µm (kself = 0.9687 and kmutual = 0.9823 in `models/inductor2.lib`). The fit is to our own segment sum, not to any measurement. tests/test_spiral_model.py holds the closed form within 1.5% of the sum on every ninth geometry of that grid, 89 in all, and no run compares the other geometries.
 
 ### Series resistance
 
@@ -44,83 +44,144 @@ Cox is the parallel-plate capacitance of the track (3.23 aF/µm² at 11.23 µm) 
 
 ## Comparison with the measured octagon
 
-The reference bench `benches/spiral_ref.sp` holds the model at the measured geometry (w = 12 µm, s = 3 µm, d = 200 µm, 2 turns) with its two 57 µm TopMetal1 leads as separate `spiral_lead` elements, in an ngspice `sp` run from 0.1 to 20 GHz. `make spiral-check` runs it, reads the two measured dies and prints each figure as the signed error against the worse die.
+The reference benches hold the model at the measured geometry (w = 12 µm, s = 3 µm, d = 200 µm, 2 turns) in an ngspice `sp` run from 0.1 to 20 GHz. The measurement is THRU de-embedded, and its fixture does not say whether the reference plane sits at the pads or at the spiral, so the model is read two ways:
 
-| figure | limit | model against the worse die | verdict |
-|---|---|---|---|
-| ref_l_1g_err_pct | 5% | +3.11% | pass |
-| ref_rs_0g1_err_pct | 10% | +10.58% (die x5y8) | listed miss |
-| ref_rs_10g_err_pct | 20% | +22.99% (die x5y8) | listed miss |
-| ref_q11_2g_err_pct | 20% | +8.74% | pass |
-| ref_q11_5g_err_pct | 20% | +14.38% | pass |
-| ref_q11_10g_err_pct | 20% | +12.71% | pass |
-| ref_csh_10g_err_pct | 25% | -22.46% | pass |
+- ref (`benches/spiral_ref.sp`) puts the two 57 µm TopMetal1 leads in front of the spiral as `spiral_lead` elements. Their centre spacing of 56.4 µm is taken from the vendor's openEMS two-port set-up of the same structure, which draws them at x = ±22.2 to ±34.2 µm ("IHP SG13G2 2 nH octagon inductor: measured and simulated S-parameters", its table of files, the openEMS two-port set-up).
+- bare (`benches/spiral_ref_bare.sp`) leaves the leads out.
 
-Both misses come from the DC resistance. With the kit's nominal sheet resistances the model has 1.64 Ω at 0.1 GHz against 1.51 Ω and 1.48 Ω measured. openEMS with the same nominal conductivities gives 1.61 Ω on the same layout, so the silicon of both dies lies about 8% below the kit's typical values. The resistance at 10 GHz is mostly that DC value times the skin ratio. Die x5y8 reads 2.10 Ω there against 2.52 Ω on die x2y7, so only a model between 2.02 and 2.52 Ω can pass. What was run:
+`make spiral-check` runs both benches, reads both dies and judges each figure at both ports, L and Rs from -1/Y12 and Q and Csh at the driven port with the other grounded. Each row is the signed error against the worst of the two dies and two ports. The same figures of the ref model against the openEMS two-port (0 to 30 GHz, one lumped port at the end of each lead) are printed with no limit, because the limits are set against the measurement. Note that this set-up has 17.73 µm of oxide where the structure of the measured test case has 15.73 µm, and it returns both ports to a Metal1 plate beside the leads. The command writes every table below to `build/spiral-check/comparison.md`, and it fails unless each miss is listed in signoff/pending and each listed row still misses. The tables here are copied from that file of one `make spiral-check` run on this tree.
 
-- the ladder of four layers growing by 2.2, which overshot the exact slab impedance by up to 8% in R and was replaced by seven layers growing by 1.6 (3%),
-- the exact slab impedance in place of the ladder in the Python model, which lowers R at 10 GHz by about 2% and still misses,
-- the kit's nominal resistances as they are, which is what the library holds.
+| figure | limit | ref | bare | model with leads against openEMS |
+|---|---|---|---|---|
+| l_1g_err_pct | 5% | +4.20% (x5y8 port 2), pass | +1.23% (x5y8 port 2), pass | +4.28% |
+| rs_0g1_err_pct | 10% | +10.62% (x5y8 port 2), listed miss | -2.89% (x2y7 port 1), pass | +4.75% |
+| rs_10g_err_pct | 20% | +21.31% (x5y8 port 1), listed miss | +18.65% (x5y8 port 1), pass | -24.97% |
+| q_2g_err_pct | 20% | +10.07% (x2y7 port 2), pass | +19.59% (x2y7 port 2), pass | +19.83% |
+| q_5g_err_pct | 20% | +16.89% (x5y8 port 2), pass | +29.19% (x5y8 port 2), listed miss | +32.14% |
+| q_10g_err_pct | 20% | +17.48% (x5y8 port 2), pass | +35.94% (x5y8 port 2), listed miss | +20.05% |
+| csh_10g_err_pct | 25% | -24.26% (x5y8 port 2), pass | -36.44% (x5y8 port 2), listed miss | -29.18% |
 
-No parameter has been fitted to the measurement, and both figures stay on signoff/pending as `towpath:miss:spiral_model_ref_rs_0g1_err_pct` and `towpath:miss:spiral_model_ref_rs_10g_err_pct`.
+The two readings disagree, and nothing in the fixture decides between them. The ref reading misses on series R, and the bare reading misses on Q and Csh. The openEMS two-port, which holds the leads by construction, reads 1.672 nH and 1.56 Ω at 0.1 GHz against 1.739 nH and 1.64 Ω for ref and 1.689 nH and 1.47 Ω for bare, and a lower Q than either die, so it does not decide between them either.
 
-The tables are from `make spiral-check`'s reference run (`comparison_table` in `towpath.spiral_check`). The differential figures take Z11 - Z12 - Z21 + Z22 of each two-port and the one-port of the openEMS run. Measured Csh at 0.1 GHz is noise, because Y11 + Y12 is tiny there.
+A designer must allow for the worse reading of each figure. For Q that is bare, where the model overstates the measured Q by up to 35.9% (10 GHz, die x5y8, port 2). The plan's sizing reruns the worst corner with the spiral's series resistance raised by 30%, which covers the ref reading (+17.5%) but not this one. Lowering the model's Q by 36% needs the series resistance raised by about 36%, less where the substrate's loss takes part of it.
+
+Both ref misses come from the DC resistance. With the kit's nominal sheet resistances the ref model has 1.64 Ω at 0.1 GHz against 1.51 Ω and 1.48 Ω measured, and the openEMS two-port with the same nominal conductivities has 1.56 Ω. About half of the offset is therefore the model's own, 5% above openEMS, and the rest is the silicon of both dies, 3 to 5% below the kit's typical values. The resistance at 10 GHz is mostly that DC value times the skin ratio. Die x5y8 reads 2.10 Ω there against 2.52 Ω on die x2y7, so no single value lies within 20% of both unless it is between 2.02 and 2.52 Ω. The library holds the kit's nominal resistances, and no parameter has been fitted to the measurement. The bare misses have no cause shown by a run here. The model leaves out both the proximity effect and the ground ring around the measured spiral. Every miss is listed in signoff/pending as `towpath:miss:spiral_model_<row>`.
+
+The differential figures take Z11 - Z12 - Z21 + Z22 of each two-port and the one-port of the openEMS differential run. Measured Csh at 0.1 GHz is noise, because Y11 + Y12 is tiny there.
 
 | frequency (GHz) | source | differential L (nH) | differential R (Ω) | differential Q |
 |---|---|---|---|---|
-| 0.1 | model | 1.720 | 1.64 | 0.7 |
+| 0.1 | model with its leads (benches/spiral_ref.sp) | 1.739 | 1.64 | 0.7 |
+|  | model without leads (benches/spiral_ref_bare.sp) | 1.689 | 1.47 | 0.7 |
 |  | die x2y7 | 1.663 | 1.51 | 0.7 |
 |  | die x5y8 | 1.657 | 1.48 | 0.7 |
-|  | openEMS | 1.678 | 1.61 | 0.7 |
-| 1 | model | 1.723 | 1.66 | 6.5 |
+|  | openEMS two-port | 1.672 | 1.56 | 0.7 |
+|  | openEMS one-port | 1.678 | 1.61 | 0.7 |
+| 1 | model with its leads (benches/spiral_ref.sp) | 1.742 | 1.66 | 6.6 |
+|  | model without leads (benches/spiral_ref_bare.sp) | 1.692 | 1.49 | 7.1 |
 |  | die x2y7 | 1.674 | 1.61 | 6.5 |
 |  | die x5y8 | 1.672 | 1.59 | 6.6 |
-|  | openEMS | 1.679 | 1.69 | 6.2 |
-| 2 | model | 1.730 | 1.75 | 12.4 |
+|  | openEMS two-port | 1.670 | 1.69 | 6.2 |
+|  | openEMS one-port | 1.679 | 1.69 | 6.2 |
+| 2 | model with its leads (benches/spiral_ref.sp) | 1.748 | 1.75 | 12.6 |
+|  | model without leads (benches/spiral_ref_bare.sp) | 1.698 | 1.57 | 13.6 |
 |  | die x2y7 | 1.670 | 1.85 | 11.3 |
 |  | die x5y8 | 1.667 | 1.83 | 11.4 |
-|  | openEMS | 1.683 | 1.91 | 11.0 |
-| 5 | model | 1.774 | 2.39 | 23.3 |
+|  | openEMS two-port | 1.669 | 2.02 | 10.4 |
+|  | openEMS one-port | 1.683 | 1.91 | 11.0 |
+| 5 | model with its leads (benches/spiral_ref.sp) | 1.793 | 2.39 | 23.5 |
+|  | model without leads (benches/spiral_ref_bare.sp) | 1.738 | 2.14 | 25.5 |
 |  | die x2y7 | 1.706 | 2.68 | 20.0 |
 |  | die x5y8 | 1.704 | 2.67 | 20.0 |
-|  | openEMS | 1.728 | 3.01 | 18.0 |
-| 10 | model | 1.952 | 5.18 | 23.7 |
+|  | openEMS two-port | 1.710 | 3.15 | 17.0 |
+|  | openEMS one-port | 1.728 | 3.01 | 18.0 |
+| 10 | model with its leads (benches/spiral_ref.sp) | 1.971 | 5.19 | 23.9 |
+|  | model without leads (benches/spiral_ref_bare.sp) | 1.898 | 4.54 | 26.2 |
 |  | die x2y7 | 1.916 | 5.22 | 23.1 |
 |  | die x5y8 | 1.918 | 5.33 | 22.6 |
-|  | openEMS | 2.000 | 5.98 | 21.0 |
-| 15 | model | 2.349 | 12.62 | 17.5 |
+|  | openEMS two-port | 2.010 | 6.42 | 19.7 |
+|  | openEMS one-port | 2.000 | 5.98 | 21.0 |
+| 15 | model with its leads (benches/spiral_ref.sp) | 2.368 | 12.65 | 17.6 |
+|  | model without leads (benches/spiral_ref_bare.sp) | 2.245 | 10.56 | 20.0 |
 |  | die x2y7 | 2.449 | 12.89 | 17.9 |
 |  | die x5y8 | 2.461 | 13.54 | 17.1 |
-|  | openEMS | 2.791 | 16.29 | 16.1 |
+|  | openEMS two-port | 2.946 | 18.92 | 14.7 |
+|  | openEMS one-port | 2.791 | 16.29 | 16.1 |
 
 | frequency (GHz) | source | L, -1/Y12 (nH) | Rs, -1/Y12 (Ω) | Q11, port 2 grounded | Csh at port 1 (fF) |
 |---|---|---|---|---|---|
-| 0.1 | model | 1.721 | 1.64 | 0.7 | 65.5 |
+| 0.1 | model with its leads (benches/spiral_ref.sp) | 1.739 | 1.64 | 0.7 | 65.5 |
+|  | model without leads (benches/spiral_ref_bare.sp) | 1.689 | 1.47 | 0.7 | 57.2 |
 |  | die x2y7 | 1.663 | 1.51 | 0.7 | -60.7 |
 |  | die x5y8 | 1.657 | 1.48 | 0.7 | -57.5 |
-| 1 | model | 1.721 | 1.65 | 6.5 | 41.4 |
+|  | openEMS two-port | 1.672 | 1.56 | 0.7 | 32.9 |
+| 1 | model with its leads (benches/spiral_ref.sp) | 1.740 | 1.65 | 6.5 | 41.4 |
+|  | model without leads (benches/spiral_ref_bare.sp) | 1.690 | 1.48 | 7.1 | 35.1 |
 |  | die x2y7 | 1.672 | 1.60 | 6.5 | 42.5 |
 |  | die x5y8 | 1.670 | 1.58 | 6.6 | 46.9 |
-| 2 | model | 1.724 | 1.68 | 12.0 | 28.4 |
+|  | openEMS two-port | 1.668 | 1.68 | 6.2 | 40.4 |
+| 2 | model with its leads (benches/spiral_ref.sp) | 1.742 | 1.68 | 12.2 | 28.4 |
+|  | model without leads (benches/spiral_ref_bare.sp) | 1.693 | 1.51 | 13.2 | 23.7 |
 |  | die x2y7 | 1.664 | 1.80 | 11.1 | 31.7 |
 |  | die x5y8 | 1.660 | 1.78 | 11.1 | 34.8 |
-| 5 | model | 1.743 | 1.90 | 19.4 | 21.5 |
+|  | openEMS two-port | 1.661 | 1.96 | 10.2 | 36.6 |
+| 5 | model with its leads (benches/spiral_ref.sp) | 1.760 | 1.89 | 19.6 | 21.5 |
+|  | model without leads (benches/spiral_ref_bare.sp) | 1.712 | 1.74 | 21.6 | 18.0 |
 |  | die x2y7 | 1.668 | 2.24 | 17.5 | 27.3 |
 |  | die x5y8 | 1.665 | 2.15 | 17.0 | 28.7 |
-| 10 | model | 1.814 | 2.58 | 15.4 | 20.1 |
+|  | openEMS two-port | 1.671 | 2.66 | 14.9 | 28.9 |
+| 10 | model with its leads (benches/spiral_ref.sp) | 1.830 | 2.55 | 15.4 | 20.1 |
+|  | model without leads (benches/spiral_ref_bare.sp) | 1.786 | 2.49 | 17.8 | 16.9 |
 |  | die x2y7 | 1.748 | 2.52 | 14.9 | 25.5 |
 |  | die x5y8 | 1.747 | 2.10 | 13.6 | 25.9 |
-| 15 | model | 1.952 | 3.66 | 8.8 | 19.8 |
+|  | openEMS two-port | 1.811 | 3.40 | 13.1 | 27.9 |
+| 15 | model with its leads (benches/spiral_ref.sp) | 1.965 | 3.57 | 8.8 | 19.8 |
+|  | model without leads (benches/spiral_ref_bare.sp) | 1.929 | 3.69 | 11.0 | 16.6 |
 |  | die x2y7 | 1.914 | 1.64 | 7.5 | 25.6 |
 |  | die x5y8 | 1.920 | 0.44 | 6.6 | 25.8 |
+|  | openEMS two-port | 2.158 | 3.93 | 5.9 | 28.0 |
+
+| frequency (GHz) | source | L, -1/Y21 (nH) | Rs, -1/Y21 (Ω) | Q22, port 1 grounded | Csh at port 2 (fF) |
+|---|---|---|---|---|---|
+| 0.1 | model with its leads (benches/spiral_ref.sp) | 1.739 | 1.64 | 0.7 | 65.5 |
+|  | model without leads (benches/spiral_ref_bare.sp) | 1.689 | 1.47 | 0.7 | 57.2 |
+|  | die x2y7 | 1.664 | 1.51 | 0.7 | 184.6 |
+|  | die x5y8 | 1.656 | 1.48 | 0.7 | 173.9 |
+|  | openEMS two-port | 1.672 | 1.56 | 0.7 | 52.7 |
+| 1 | model with its leads (benches/spiral_ref.sp) | 1.740 | 1.65 | 6.5 | 41.4 |
+|  | model without leads (benches/spiral_ref_bare.sp) | 1.690 | 1.48 | 7.1 | 35.1 |
+|  | die x2y7 | 1.672 | 1.60 | 6.5 | 44.1 |
+|  | die x5y8 | 1.670 | 1.58 | 6.6 | 48.7 |
+|  | openEMS two-port | 1.668 | 1.68 | 6.2 | 41.7 |
+| 2 | model with its leads (benches/spiral_ref.sp) | 1.742 | 1.68 | 12.2 | 28.4 |
+|  | model without leads (benches/spiral_ref_bare.sp) | 1.693 | 1.51 | 13.2 | 23.7 |
+|  | die x2y7 | 1.664 | 1.80 | 11.0 | 33.6 |
+|  | die x5y8 | 1.660 | 1.78 | 11.1 | 37.0 |
+|  | openEMS two-port | 1.661 | 1.96 | 10.1 | 37.4 |
+| 5 | model with its leads (benches/spiral_ref.sp) | 1.760 | 1.89 | 19.6 | 21.5 |
+|  | model without leads (benches/spiral_ref_bare.sp) | 1.712 | 1.74 | 21.6 | 18.0 |
+|  | die x2y7 | 1.668 | 2.24 | 17.3 | 28.0 |
+|  | die x5y8 | 1.665 | 2.15 | 16.7 | 29.4 |
+|  | openEMS two-port | 1.671 | 2.66 | 14.8 | 29.4 |
+| 10 | model with its leads (benches/spiral_ref.sp) | 1.830 | 2.55 | 15.4 | 20.1 |
+|  | model without leads (benches/spiral_ref_bare.sp) | 1.786 | 2.49 | 17.8 | 16.9 |
+|  | die x2y7 | 1.748 | 2.53 | 14.5 | 26.1 |
+|  | die x5y8 | 1.747 | 2.11 | 13.1 | 26.5 |
+|  | openEMS two-port | 1.811 | 3.40 | 12.8 | 28.4 |
+| 15 | model with its leads (benches/spiral_ref.sp) | 1.965 | 3.57 | 8.8 | 19.8 |
+|  | model without leads (benches/spiral_ref_bare.sp) | 1.929 | 3.69 | 11.0 | 16.6 |
+|  | die x2y7 | 1.915 | 1.66 | 6.9 | 26.3 |
+|  | die x5y8 | 1.920 | 0.44 | 6.0 | 26.4 |
+|  | openEMS two-port | 2.158 | 3.93 | 5.6 | 28.5 |
+
 
 ![L from -1/Y12](figures/spiral_l.png)
 
 ![Series R from -1/Y12](figures/spiral_rs.png)
 
-![Single-ended Q](figures/spiral_q11.png)
+![Single-ended Q](figures/spiral_q.png)
 
-All three plots are drawn by `make spiral-check`. The model's Q peaks about 10% above the dies near 5 GHz, where the missing proximity effect shows. Above 12 GHz the measured Rs falls and goes negative, which a lumped π section can't follow.
+All three plots are drawn by `make spiral-check`. At 5 GHz, near its peak, the model's Q lies 12 to 15% above the dies at port 1 with the leads and 23 to 27% without. Above 12 GHz the measured Rs falls and goes negative, which a lumped π section can't follow.
 
 ## Capacitance to substrate against Magic
 
@@ -128,24 +189,35 @@ The signed-off spiral `lg` is simulated from its own extracted netlist (`build/c
 
 | calculation | capacitance to substrate |
 |---|---|
-| model, Cox of both leads (area 20.6 fF, fringe on the band's inner and outer edges 30.2 fF) | 50.7 fF |
+| model, Cox of both leads (`make spiral-check`, design table: area 20.6 fF, fringe on the band's inner and outer edges 30.2 fF) | 50.7 fF |
 | Magic's extraction of lg's metal (`signoff run signoff/da4.toml`, pex item lg, Magic's flat.spice) | 23.5 fF |
 | Magic's TopMetal2 coefficients applied by hand to the drawn metal, 3.233 aF/µm² over 6606 µm² and 31.175 aF/µm over 1683 µm of edge | 73.8 fF |
 | the same for the TopMetal1 crossover, 5.649 aF/µm² and 37.383 aF/µm | 5.0 fF |
 
-Magic's extraction is close to the area term alone (21.4 fF of TopMetal2 and 1.6 fF of TopMetal1), so it leaves out nearly all of the fringe, which its own coefficients would add for every edge. The hand sum with those coefficients counts the fringe on every edge, including the edges that face a neighbouring turn 2.5 µm away, where the field ends on the neighbour rather than on the substrate. The model counts the fringe only on the band's inner and outer edges, and lies between the two. signoff's figure `lg.wiring_fF` reads 257.6 fF because it adds up every capacitor of our netlist, including the EPI and bulk capacitances that sit in series behind Cox. The capacitance to substrate is Cox, 50.7 fF.
+Magic's extraction is close to the area term alone (21.4 fF of TopMetal2 and 1.6 fF of TopMetal1), so it leaves out nearly all of the fringe, which its own coefficients would add for every edge. The hand sum with those coefficients counts the fringe on every edge, including the edges that face a neighbouring turn 2.5 µm away, where the field ends on the neighbour rather than on the substrate. The model counts the fringe only on the band's inner and outer edges, and lies between the two. signoff's figure `lg.wiring_fF` (`signoff run signoff/da4.toml`) reads 257.6 fF because it adds up every capacitor of our netlist, including the EPI and bulk capacitances that sit in series behind Cox. The capacitance to substrate is Cox, 50.7 fF.
 
 ## The design spiral
 
-`synthesise` finds, for a wanted L, metal, w and s, the whole number of turns and the d that reach it in the closed form, with d on a 10 nm step. Of the turn counts that reach it, it keeps the one with the highest single-ended Q at 10 GHz in the model. We keep the plan's w = 8 µm and s = 2.5 µm. Wider tracks give more Q in this model, but the model leaves out the proximity effect that grows with width, so the gain is not shown by it. For 0.80 nH it picks 2 turns with d = 101.56 µm (138.6 µm outer). Three turns reach it at 106.7 µm outer with Q11 = 22.0 at 10 GHz against 22.2.
+`synthesise` finds, for a wanted L, metal, w and s, the whole number of turns and the d that reach it in the closed form, with d on a 10 nm step. Of the turn counts that reach it (`candidates`), it keeps the one with the highest single-ended Q at 10 GHz in the model. We keep the plan's w = 8 µm and s = 2.5 µm. Wider tracks give more Q in this model, but the model leaves out the proximity effect that grows with width, so the gain is not shown by it. The tables are copied from the design section of `build/spiral-check/comparison.md` of the same `make spiral-check` run. design_q_10g is Q at port 1 with port 2 grounded, and design_cox_ff is the sum of the area and fringe parts.
 
-| figure | value (`make spiral-check`) |
+| figure | value |
 |---|---|
 | design_l_nh | 0.8001 |
 | design_rs_1g_ohm | 1.268 |
 | design_rs_10g_ohm | 1.915 |
-| design_q11_10g | 22.22 |
-| design_csh_ff | 8.51 |
-| Cox, both leads | 50.7 fF |
+| design_q_10g | 22.22 |
+| design_csh_ff | 8.508 |
+| design_cox_ff | 50.74 |
+| geometry | w 8 µm, s 2.5 µm, d 101.56 µm, 2 turns, 138.56 µm outer |
+| DC resistance (Ω) | 1.26 |
+| Cox, area part (fF) | 20.6 |
+| Cox, fringe on the band's inner and outer edges (fF) | 30.2 |
 
-The design spiral has no leads in its bench, because its routing belongs to the tiler. Its Q11 at 10 GHz should be read with the 12.7% by which the model overstates the measured octagon there.
+| turns | d (µm) | outer (µm) | single-ended Q at 10 GHz | picked |
+|---|---|---|---|---|
+| 1 | 286.82 | 302.82 | 17.92 |  |
+| 2 | 101.56 | 138.56 | 22.22 | yes |
+| 3 | 48.67 | 106.67 | 22.01 |  |
+| 4 | 20.19 | 99.19 | 20.45 |  |
+
+For 0.80 nH it picks 2 turns with d = 101.56 µm, and three turns come within 1% of its Q in a smaller outline. The design spiral has no leads in its bench, because its routing belongs to the tiler. Its Q at 10 GHz must be read with the model's error against the measured octagon, +17.5% with the leads and +35.9% without.
