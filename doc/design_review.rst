@@ -36,7 +36,7 @@ The plan of da4 went through three reviews before any design work (R1 to R18). E
      - The kit's LVS deck counts TopMetal2 rings as turns, so a continuous 2.5-turn spiral reads as one turn with d 43% off.
      - breaks LVS
      - Spirals in the kit's inductor2 form with whole turns, w, s, d and nr_r in the deck's convention.
-     - The spiral LVS recognition runs (doc/spiral_lvs.md, ``make spiral-lvs``): every drawn spiral of 1 to 3 turns reads back with its drawn w, s, d and nr_r, and a continuous 2.5-turn spiral reads as 1 or 2 turns with d 31.5% or 10.5% off. ``make check-spirals`` holds the drawn rings to nr_r, and lg is clean in signoff's drc and lvs.
+     - The spiral LVS recognition runs (doc/spiral_lvs.md, ``make spiral-lvs``): every drawn spiral of 1 to 3 turns reads back with its drawn w, s, d and nr_r, and a continuous 2.5-turn spiral reads as 1 or 2 turns with d 31.5% or 10.5% off. ``make check-spirals`` traces the drawn TopMetal2 of every spiral as concentric rings that cross once per pair and holds their count, opening, width and pitch to nr_r, d, w and w + s in both netlists of the cell (doc/spiral_lvs.md). The continuous spiral fails it as nr_r 1 and as nr_r 2 (tests/test_check_spirals.py), and lg passes it. lg is clean in signoff's drc and lvs.
    * - R6
      - The spiral's capacitance to substrate was budgeted at 15 fF, while Magic's area and fringe coefficients give 40 to 66 fF.
      - degrades margin

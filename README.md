@@ -20,7 +20,7 @@ Other targets:
 | `make paper` | the ideal reproduction of the π-filtering paper's design example (doc/paper_reproduction.md) |
 | `make models` | regenerates `models/inductor2.lib` from `towpath.spiral_model` |
 | `make spiral-check` | the spiral model, with and without its leads, against the measured SG13G2 2 nH octagon and its openEMS two-port, with its plots and `build/spiral-check/comparison.md` (doc/spiral_model.md). It fails on a miss that signoff/pending does not list |
-| `make check-spirals` | the TopMetal2 rings of every drawn spiral in `build/cells` against nr_r in its netlist |
+| `make check-spirals` | traces the drawn turns of every spiral in `build/cells` and holds their count, opening, width and pitch to nr_r, d, w and w + s in both of its netlists (doc/spiral_lvs.md) |
 
 The cells can also be drawn one at a time:
 

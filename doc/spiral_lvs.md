@@ -75,7 +75,37 @@ The deck extracts an inductor from both, with no message:
 - continuous_topmetal1 is a single TopMetal2 polygon, so it reads as 1 turn, and d = 147.5 - 16 = 131.5 µm, 31.5% above the opening drawn.
 - continuous_topmetal2 has the LB lead as a second TopMetal2 polygon, so it reads as 2 turns, and d = 147.5 - 5 - 32 = 110.5 µm, 10.5% above.
 
-w reads 7.999 µm because the 45° edges are rounded to the 1 nm database unit. The plan expected one turn and d about 43% off. The TopMetal1 variant does read as one turn, while the error in d depends on which opening of a spiral without whole turns is taken as its d (across the top and bottom flats it is 94.75 µm, and 131.5 µm is then 39% above). Either way the deck turns a spiral that is not inductor2 into an inductor2 with plausible w and s, a turn count set by where a lead changes metal and a d that is wrong. A schematic written with those numbers would match. The deck alone can't tell that our spirals have the turns we meant, so that has to come from our own check of drawn rings against nr_r (`make check-spirals`, `towpath.checks.spirals`), which counts the TopMetal2 polygons inside each IND outline as the deck does and holds them to nr_r in the netlist.
+w reads 7.999 µm because the 45° edges are rounded to the 1 nm database unit. The plan expected one turn and d about 43% off. The TopMetal1 variant does read as one turn, while the error in d depends on which opening of a spiral without whole turns is taken as its d (across the top and bottom flats it is 94.75 µm, and 131.5 µm is then 39% above). Either way the deck turns a spiral that is not inductor2 into an inductor2 with plausible w and s, a turn count set by where a lead changes metal and a d that is wrong. A schematic written with those numbers would match. The deck alone can't tell that our spirals have the turns we meant, so our own check has to.
+
+## Our own ring check
+
+`make check-spirals` (`python -m towpath.checks.spirals build/cells`) holds every spiral drawn in a cell to its inductor2 instance in both `<cell>.spice` and `<cell>_extracted.spice`. It does not count polygons. It traces the TopMetal2 inside each IND outline as rings in the inductor2 form:
+
+- The leads are the TopMetal2 that reaches the IND outline, which it must do on one side only. The centre of the turns follows from the outer ring's flats on the other three sides.
+- The rings are read on the four flats that neither crossovers nor leads touch, the two straight flats across the axis of the leads and the two 45° flats away from them. Each is read on 17 lines square to it, and every line of a flat must see the same tracks. The two straight flats must agree within 0.01 µm, the two 45° flats likewise, and the 45° flats must lie within 0.1 µm of the straight ones.
+- Every ring must be closed but for gaps that cross the axis of the leads. Each pair of neighbouring rings must cross exactly once, where both have a gap on the same flat and both TopMetal2 and TopMetal1 run across the space between them. The outer ring has one more gap, on the side of the leads.
+- TopMetal2 may lie only on the rings, across the crossovers and outside the outer ring on the side of the leads, where every piece must run out of the IND outline. TopMetal2, TopVia2 and TopMetal1 must form a single conductor.
+- The number of rings must equal nr_r, the opening between the innermost straight flats d, the width of every ring w and the pitch w + s, each within 0.01 µm.
+
+Differences from the ideal rings thinner than 0.02 µm are taken as rounding. The 45° flats get 0.1 µm because towpath rounds every corner offset up to the 5 nm grid and the rounding adds up ring by ring. The inner edges of the demo spiral's 45° flats (w = 8 µm, s = 2.5 µm, 3 turns) lie 1.5, 5.6 and 9.7 nm further out than its straight flats.
+
+Two spirals in one cell are paired with the instances whose values they match, whatever the order in the layout or the netlist. The check fails a cell that holds a spiral but has no `<cell>_extracted.spice`, a missing or unreadable GDS or netlist, a GDS with more than one top cell, a count of IND outlines unequal to the count of inductor2 instances, and an inductor2 whose nr_r is not a whole number from 1 up or whose w, s or d is missing or not a length.
+
+From `tests/test_check_spirals.py`:
+
+| case | result |
+|---|---|
+| towpath spirals of 1 to 6 turns at w = 8 µm, s = 2.5 µm and d = 120 µm, at the kit's least w and s, at w = 30 µm and s = 10 µm, with the leads of one turn running past the corners of its flat, and lg | pass against both netlists |
+| the demo spiral placed at 90°, mirrored at 180° and at 270° | pass |
+| continuous_topmetal1 and continuous_topmetal2, each netlisted as nr_r = 1 and as nr_r = 2 | fail, the flats are not concentric rings |
+| an extra closed ring inside the turns, and one turn short | fail on the ring count |
+| a 0.03 µm slit across a ring, a cut off the axis, a crossover without its TopMetal2 jog, without its TopMetal1 underpass or without TopVia2, stray TopMetal2 in the opening, TopMetal2 outside the outer ring that does not leave the outline, a second cut at a crossover, a one-turn ring open on both flats | fail |
+| d or w in the netlist 0.009 µm off | pass |
+| d, w or s in the netlist 0.011 µm off, nr_r one more | fail |
+| 45° flats 0.09 µm further out than the straight flats | pass |
+| 45° flats 0.11 µm further out than the straight flats | fail |
+
+For both continuous spirals under either nr_r the check reports `the flats are not concentric rings (tracks out from the centre: right 2 from 55.25 um, left 3 from 44.75 um, top right 2 from 55.7936 um, top left 3 from 44.2062 um)`. Their sides step in by an eighth of the pitch each, so no two flats agree. `make check-spirals` passes lg against both its netlists, with 2 rings of 8 µm at a pitch of 10.5 µm around an opening of 101.56 µm.
 
 ## Outcome
 
