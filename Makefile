@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
-.PHONY: all setup cells signoff test pytest paper paper-plots models spiral-check check-spirals spiral-lvs clean
+.PHONY: all setup cells signoff test pytest paper paper-plots models device-survey spiral-check check-spirals spiral-lvs clean
 
 all: signoff
 
@@ -18,7 +18,7 @@ setup: $(STAMP)
 # LAYOUTS AND NETLISTS
 # The package is run from this tree, so that a copy of the project builds its own sources.
 cells: $(STAMP)
-	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.cli cells --out build/cells
+	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.cli cells --folder build/cells
 
 # SIGN-OFF
 signoff: cells
@@ -26,10 +26,14 @@ signoff: cells
 
 # PAPER REPRODUCTION
 paper: $(STAMP)
-	$(BIN)/towpath paper --out build/paper
+	$(BIN)/towpath paper --folder build/paper
 
 paper-plots: $(STAMP)
 	$(BIN)/python -m towpath.paper_plots --out build/paper-plots
+
+# DEVICE SURVEY
+device-survey: $(STAMP)
+	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.characterise survey
 
 # SPIRAL MODEL
 models: $(STAMP)

@@ -114,3 +114,114 @@ def test_deck_reads_a_one_turn_spiral(tmp_path):
     gds = cell.write_gds(tmp_path / "one_turn.gds")
     found = extracted_inductors(run_deck(gds, "one_turn", tmp_path / "run"))
     assert judge({"w": 8.0, "s": 2.5, "d": 120.0, "nr_r": 1}, found) == (True, [])
+
+
+# STUDY AND COMMAND
+VERDICTS = {"as_written": False, "l_inductor2": False, "own": True, "nr_r_3": False, "d_plus_4pct": True,
+            "d_plus_6pct": False}
+
+
+def fake_runs(monkeypatch, read=None, verdicts=None):
+    """Deck runs replaced by netlists and verdicts as the kit's deck gives them, with planted changes."""
+    read = read or {}
+    verdicts = {**VERDICTS, **(verdicts or {})}
+    cases = {case.name: case for case in lvs_study.study_cases()[0]}
+
+    def run_deck(gds, topcell, folder, kit="ihp-sg13g2"):
+        case = cases[topcell]
+        device = {**case.drawn, "nr_r": int(case.drawn["nr_r"]), **read.get(topcell, {})}
+        line = "inductor w={w}u s={s}u d={d}u nr_r={nr_r}".format(**device)
+        lines = [f"{k}$1 LA$1{k} LB$1{k} VSS {line}" for k in range(case.count)]
+        return netlist(*lines).replace("lg", topcell, 1)
+
+    def compare(gds, schematic, topcell, folder, model=lvs_study.DECK_CLASS, kit="ihp-sg13g2"):
+        text = schematic.read_text()
+        (folder / "schematic.cir").write_text(text if model is None else deck_form(text, model))
+        return verdicts[folder.name.removeprefix("lg_vs_")], "faked"
+
+    monkeypatch.setattr(lvs_study, "run_deck", run_deck)
+    monkeypatch.setattr(lvs_study, "compare_with_schematic", compare)
+
+
+def test_study_holds_its_controls():
+    _, checks = lvs_study.study_cases()
+    expected = {check.name: check.expected for check in checks}
+    assert expected["own"] is True
+    assert expected["nr_r_3"] is False and expected["d_plus_6pct"] is False
+
+
+def test_study_passes_when_all_is_as_expected(tmp_path, monkeypatch):
+    fake_runs(monkeypatch)
+    failed = lvs_study.study(tmp_path, jobs=1)[-1]
+    assert failed == []
+
+
+@pytest.mark.parametrize("read, verdicts, failure", [
+    ({"lg": {"nr_r": 3}}, {}, "lg not recognised"),
+    ({"turns2": {"d": 120.0 * 1.006}}, {}, "turns2 not recognised"),
+    ({"lg_pair": {"w": 8.0 * 0.994}}, {}, "lg_pair not recognised"),
+    ({}, {"own": False}, "lg_vs_own did not match"),
+    ({}, {"nr_r_3": True}, "lg_vs_nr_r_3 matched"),
+    ({}, {"d_plus_6pct": True}, "lg_vs_d_plus_6pct matched"),
+])
+def test_study_fails_on_each_planted_fault(tmp_path, monkeypatch, read, verdicts, failure):
+    fake_runs(monkeypatch, read, verdicts)
+    assert lvs_study.study(tmp_path, jobs=1)[-1] == [failure]
+
+
+def test_study_reports_but_does_not_judge_the_other_schematics(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, {"continuous_topmetal1": {"d": 100.0, "nr_r": 2}},
+              {"as_written": True, "l_inductor2": True, "d_plus_4pct": False})
+    assert lvs_study.study(tmp_path, jobs=1)[-1] == []
+
+
+def test_command_passes(tmp_path, monkeypatch, capsys):
+    fake_runs(monkeypatch)
+    assert lvs_study.main(["--out", str(tmp_path), "--jobs", "1"]) == 0
+    assert capsys.readouterr().out.rstrip().endswith("spiral-lvs: recognised")
+
+
+@pytest.mark.parametrize("read, verdicts", [({"lg": {"d": 101.56 * 1.01}}, {}), ({}, {"nr_r_3": True})])
+def test_command_fails_on_a_failed_verdict(tmp_path, monkeypatch, capsys, read, verdicts):
+    fake_runs(monkeypatch, read, verdicts)
+    assert lvs_study.main(["--out", str(tmp_path), "--jobs", "1"]) == 1
+    output = capsys.readouterr().out
+    assert "spiral-lvs: FAIL" in output and "recognised\n" not in output.splitlines()[-1]
+
+
+def test_command_fails_without_the_wrong_geometry(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(lvs_study, "CONTINUOUS", tmp_path / "absent.py")
+    assert lvs_study.main(["--out", str(tmp_path / "out")]) == 2
+    assert "absent.py is missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("fake", ["exit", "silent"])
+def test_command_fails_on_a_failed_deck_run(tmp_path, monkeypatch, capsys, fake):
+    script = tmp_path / "klayout"
+    script.write_text("#!/bin/sh\n" + FAKES[fake][0])
+    script.chmod(0o755)
+    monkeypatch.setattr(lvs_study, "KLAYOUT", str(script))
+    assert lvs_study.main(["--out", str(tmp_path / "out"), "--jobs", "2"]) == 2
+    captured = capsys.readouterr()
+    assert "LvsError" in captured.err and "spiral-lvs" not in captured.out
+
+
+def test_command_fails_without_klayout(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(lvs_study, "KLAYOUT", str(tmp_path / "absent"))
+    assert lvs_study.main(["--out", str(tmp_path / "out")]) == 2
+    assert "did not start" in capsys.readouterr().err
+
+
+def test_deck_matches_a_schematic_that_lost_its_changes(tmp_path, monkeypatch, capsys):
+    writer = lvs_study.schematic_of
+    monkeypatch.setattr(lvs_study, "schematic_of", lambda cell, **changes: writer(cell))
+    cases = lvs_study.study_cases
+
+    def lg_only(kit="ihp-sg13g2"):
+        found, checks = cases(kit)
+        return found[:1], [check for check in checks if check.expected is not None]
+
+    monkeypatch.setattr(lvs_study, "study_cases", lg_only)
+    assert lvs_study.main(["--out", str(tmp_path)]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == (
+        "spiral-lvs: FAIL, lg_vs_nr_r_3 matched, lg_vs_d_plus_6pct matched")

@@ -49,3 +49,17 @@ def test_two_circuits_of_one_name_are_refused():
     top.add_instance(Circuit("leaf", ["A"]), ("A",))
     with pytest.raises(ValueError, match="two different circuits"):
         to_spice(top)
+
+
+@pytest.mark.parametrize("name", ["my pair", "", "1pair", "pair.a", "inductor2", "SG13_LV_NMOS", None])
+def test_circuit_name_that_is_not_a_spice_name_is_refused(name):
+    with pytest.raises(ValueError, match="circuit name"):
+        Circuit(name, ["A"])
+
+
+@pytest.mark.parametrize("node", ["A B", "", "A;B"])
+def test_node_that_is_not_a_spice_name_is_refused(node):
+    with pytest.raises(ValueError, match="not a SPICE node name"):
+        Circuit("one", [node])
+    with pytest.raises(ValueError, match="not a SPICE node name"):
+        Circuit("one", ["D"]).add_device("sg13_lv_nmos", ("D", node, "D", "D"), w="1u", l="0.13u", ng=1)

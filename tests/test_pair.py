@@ -1,4 +1,5 @@
 import re
+import time
 
 import klayout.db as db
 import pytest
@@ -6,6 +7,7 @@ import pytest
 from towpath import pair
 from towpath.cells import gain_cell
 from towpath.cli import main
+from towpath.primitives.pair import check_pair
 from towpath.tech import TechError, load_tech
 
 tech = load_tech()
@@ -78,15 +80,17 @@ def test_dummies_are_tied_off(example):
 
 
 def test_pair_call_and_command_agree(tmp_path):
+    cell = pair(dev="sg13_lv_nmos", w="2u", l="0.13u", nf=8, dummies=2, ring="p+", name="example")
+    out = tmp_path / "cells" / "example.gds"
     assert main(["pair", "--dev", "sg13_lv_nmos", "--w", "2u", "--l", "0.13u", "--nf", "8", "--dummies", "2",
-                 "--ring", "p+", "--out", str(tmp_path)]) == 0
-    cell = pair(dev="sg13_lv_nmos", w="2u", l="0.13u", nf=8, dummies=2, ring="p+")
+                 "--ring", "p+", "--out", str(out)]) == 0
     written = db.Layout()
-    written.read(str(tmp_path / f"{cell.name}.gds"))
+    written.read(str(out))
+    assert written.top_cell().name == "example"
     drawn = db.Region(cell.top.begin_shapes_rec(cell.layout.layer(1, 0)))
     read = db.Region(written.top_cell().begin_shapes_rec(written.layer(1, 0)))
     assert (drawn ^ read).is_empty()
-    assert (tmp_path / f"{cell.name}.spice").read_text() == cell.netlist()
+    assert (out.parent / "example.spice").read_text() == cell.netlist()
 
 
 def test_gain_cell_is_two_equal_halves():
@@ -98,7 +102,7 @@ def test_gain_cell_is_two_equal_halves():
 
 
 @pytest.mark.parametrize("options, message", [
-    (["--w", "0.1u"], "below the kit's minimum"),
+    (["--w", "0.1u"], "outside 0.15 to 10 um"),
     (["--nf", "0"], "nf"),
     (["--nf", "6"], "multiple of 4"),
     (["--dev", "nokit_nmos"], "unknown device"),
@@ -106,20 +110,95 @@ def test_gain_cell_is_two_equal_halves():
     (["--ring", "n+"], "takes a p\\+ ring"),
     (["--kit", "nokit"], "unknown kit"),
     (["--w", "2.001u"], "off the 5 nm grid"),
-    (["--l", "0.1u"], "below the kit's minimum"),
+    (["--l", "0.1u"], "outside 0.13 to 10 um"),
     (["--w", "two"], "not a length"),
+    (["--w", "1u"], "too narrow for 3 straps"),
 ])
 def test_bad_input_writes_nothing(tmp_path, capsys, options, message):
     out = tmp_path / "out"
-    assert main(["pair", *options, "--out", str(out)]) == 2
+    assert main(["pair", *options, "--out", str(out / "cell.gds")]) == 2
     assert not out.exists()
     assert re.search(message, capsys.readouterr().err)
+
+
+# SIZES AGAINST THE KIT'S RANGE
+@pytest.mark.parametrize("option, value, message", [
+    ("--w", "0.145u", r"w 0\.145u is outside 0\.15 to 10 um"),
+    ("--w", "10.005u", r"w 10\.005u is outside 0\.15 to 10 um"),
+    ("--w", "500u", r"w 500u is outside 0\.15 to 10 um"),
+    ("--w", "2", r"w 2 m is outside 0\.15 to 10 um"),
+    ("--l", "0.125u", r"l 0\.125u is outside 0\.13 to 10 um"),
+    ("--l", "10.005u", r"l 10\.005u is outside 0\.13 to 10 um"),
+    ("--nf", "0", r"nf 0 is outside 1 to 100 gates"),
+    ("--nf", "101", r"nf 101 is outside 1 to 100 gates"),
+    ("--dummies", "-1", r"dummies -1 is outside 0 to 100 gates"),
+    ("--dummies", "101", r"dummies 101 is outside 0 to 100 gates"),
+    *[(option, value, "not a length") for option in ("--w", "--l") for value in ("2x", "", "nan")],
+    *[(option, value, "not a whole number") for option in ("--nf", "--dummies") for value in ("2x", "", "nan")],
+    ("--w", "1e400u", "not a finite length"),
+])
+def test_size_out_of_range_fails_at_once(tmp_path, capsys, option, value, message):
+    out = tmp_path / "out"
+    start = time.monotonic()
+    assert main(["pair", option, value, "--out", str(out / "cell.gds")]) == 2
+    assert time.monotonic() - start < 1.0
+    assert not out.exists()
+    assert re.search(message, capsys.readouterr().err)
+
+
+@pytest.mark.parametrize("sizes", [
+    {"w": "10u"},
+    {"l": "10u"},
+    {"l": "0.13u"},
+    {"nf": 100},
+    {"nf": 4},
+    {"dummies": 0},
+    {"dummies": 100},
+])
+def test_size_at_the_ends_of_the_range_is_taken(sizes):
+    given = {"dev": "sg13_lv_nmos", "w": "2u", "l": "0.13u", "nf": 8, "dummies": 2, "ring": "p+", **sizes}
+    check_pair(tech, **given)
+
+
+@pytest.mark.parametrize("sizes, message", [
+    ({"w": 2}, "w 2 m is outside"),
+    ({"w": float("nan")}, "not a finite length"),
+    ({"nf": 8.0}, "not a whole number"),
+    ({"dummies": True}, "not a whole number"),
+])
+def test_call_refuses_sizes_at_once(sizes, message):
+    start = time.monotonic()
+    with pytest.raises(ValueError, match=message):
+        pair(**sizes)
+    assert time.monotonic() - start < 1.0
+
+
+# CELL NAMES AND PINS
+@pytest.mark.parametrize("name", ["my pair", "", "1pair", "pair-a", "sg13_lv_nmos"])
+def test_name_that_is_not_a_spice_name_is_refused(name):
+    with pytest.raises(ValueError, match="name"):
+        pair(name=name)
+
+
+def test_net_that_is_not_a_spice_name_is_refused():
+    with pytest.raises(ValueError, match="net of DA"):
+        pair(nets={"DA": "D A"})
+
+
+@pytest.mark.parametrize("make", [lambda: pair(), gain_cell], ids=["pair", "gain_cell"])
+def test_pin_boxes_are_dboxes_on_the_grid(make):
+    cell = make()
+    assert cell.pins
+    for pin in cell.pins:
+        assert type(pin.box) is db.DBox, pin.name
+        for value in (pin.box.left, pin.box.bottom, pin.box.right, pin.box.top):
+            assert value == round(round(value / tech.grid) * tech.grid, 6), (pin.name, value)
 
 
 def test_unset_pdk_root_writes_nothing(tmp_path, capsys, monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     out = tmp_path / "out"
-    assert main(["pair", "--out", str(out)]) == 2
+    assert main(["pair", "--out", str(out / "cell.gds")]) == 2
     assert not out.exists()
     assert "PDK_ROOT is not set" in capsys.readouterr().err
 

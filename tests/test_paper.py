@@ -11,9 +11,11 @@ from towpath.paper_checks import (
     better,
     check_cutoff,
     check_gain,
+    check_image_impedances,
     check_image_point,
     claims,
     parse_figures,
+    worst,
 )
 
 GAIN_DB = theory.db(theory.available_gain(theory.GM, 50, 50, theory.STAGES))
@@ -71,6 +73,42 @@ def test_image_point_limit():
     assert check_image_point("point", complex(62.0 * 1.004, 0), 62.0).passed
     assert not check_image_point("point", complex(62.0 * 1.006, 0), 62.0).passed
     assert not check_image_point("point", complex(62.0, 0.4), 62.0).passed
+
+
+def test_image_impedance_limit_in_both_senses():
+    assert check_image_impedances({"a": 0.00499}).passed
+    assert check_image_impedances({"a": -0.00499}).passed
+    assert not check_image_impedances({"a": 0.00501}).passed
+    assert not check_image_impedances({"a": -0.00501}).passed
+    assert not check_image_impedances({"a": -0.5}).passed
+
+
+@pytest.mark.parametrize(
+    "errors, picked",
+    [
+        ({"a": 0.001, "b": 0.004}, ("b", 0.004)),
+        ({"b": 0.004, "a": 0.001}, ("b", 0.004)),
+        ({"a": 0.001, "b": -0.004}, ("b", -0.004)),
+        ({"b": -0.004, "a": 0.001}, ("b", -0.004)),
+        ({"a": -0.001, "b": 0.004}, ("b", 0.004)),
+        ({"b": 0.004, "a": -0.001}, ("b", 0.004)),
+        ({"a": -0.001, "b": -0.004}, ("b", -0.004)),
+        ({"b": -0.004, "a": -0.001}, ("b", -0.004)),
+    ],
+)
+def test_worst_picks_the_greatest_magnitude(errors, picked):
+    assert worst(errors) == picked
+
+
+def test_a_large_negative_error_beside_a_small_positive_one_fails():
+    assert not check_image_impedances({"a": 0.001, "b": -0.006}).passed
+    assert not check_image_impedances({"b": -0.006, "a": 0.001}).passed
+
+
+@pytest.mark.parametrize("errors", [{}, {"a": math.nan}, {"a": 0.001, "b": None}, {"a": "0.001"}])
+def test_image_impedances_refuse_missing_errors(errors):
+    with pytest.raises(FigureError):
+        check_image_impedances(errors)
 
 
 @pytest.mark.parametrize(
@@ -187,7 +225,7 @@ def test_sweep_data_must_be_there(tmp_path):
 def _args(tmp_path, *argv):
     parser = argparse.ArgumentParser()
     paper.add_arguments(parser)
-    return parser.parse_args(["--out", str(tmp_path), "--points", str(POINTS), *argv])
+    return parser.parse_args(["--folder", str(tmp_path), "--points", str(POINTS), *argv])
 
 
 def test_command_passes(tmp_path, capsys):

@@ -1,11 +1,12 @@
 import re
+import time
 
 import klayout.db as db
 import pytest
 
 from towpath import spiral
 from towpath.cli import main
-from towpath.primitives.spiral import spiral_cell
+from towpath.primitives.spiral import reach, spiral_cell
 from towpath.spiral_model import Spiral, SpiralError
 from towpath.tech import load_tech
 
@@ -80,18 +81,19 @@ def test_netlist_and_drawing_share_one_geometry(drawn):
 
 def test_call_and_command_agree(tmp_path):
     assert main(["spiral", "--L", "0.8n", "--metal", "TopMetal2", "--out", str(tmp_path / "cells" / "lg.gds")]) == 0
-    cell = spiral(L="0.8n", metal="TopMetal2")
+    cell = spiral(L="0.8n", metal="TopMetal2", name="lg")
     written = db.Layout()
     written.read(str(tmp_path / "cells" / "lg.gds"))
+    assert written.top_cell().name == "lg"
     for layer in ("TopMetal2", "TopMetal1", "TopVia2"):
         read = db.Region(written.top_cell().begin_shapes_rec(written.layer(*tech.layer(layer))))
         assert (read ^ region(cell, layer)).is_empty(), layer
-    netlist = (tmp_path / "cells" / "lg.spice").read_text()
-    assert cell.netlist().replace(cell.name, "lg") == netlist
+    assert (tmp_path / "cells" / "lg.spice").read_text() == cell.netlist()
+    assert (tmp_path / "cells" / "lg_extracted.spice").read_text() == cell.info["extracted"](cell)
 
 
 @pytest.mark.parametrize("options, message", [
-    (["--L", "80n"], "reaches"),
+    (["--L", "80n"], "outside .* nH"),
     (["--L", "0.8n", "--w", "1.99u"], "TM2.a"),
     (["--L", "0.8n", "--s", "1.99u"], "TM2.b"),
     (["--L", "0.8n", "--kit", "nokit"], "unknown kit"),
@@ -103,6 +105,65 @@ def test_bad_input_writes_nothing(tmp_path, capsys, options, message):
     assert main(["spiral", *options, "--out", str(out / "x.gds")]) == 2
     assert not out.exists()
     assert re.search(message, capsys.readouterr().err)
+
+
+# SIZES AGAINST THE RANGE
+LOW, HIGH = reach(8.0, 2.5)[0][0], reach(8.0, 2.5)[-1][1]
+
+
+@pytest.mark.parametrize("options, message", [
+    (["--w", "1.995u"], r"w 1\.995u is outside 2 to 30 um"),
+    (["--w", "30.005u"], r"w 30\.005u is outside 2 to 30 um"),
+    (["--w", "2"], r"w 2 m is outside 2 to 30 um"),
+    (["--s", "1.995u"], r"s 1\.995u is outside 2 to 10 um"),
+    (["--s", "10.005u"], r"s 10\.005u is outside 2 to 10 um"),
+    (["--L", f"{LOW * 0.999e12:.6g}p"], rf"is outside {LOW * 1e9:.4g} to {HIGH * 1e9:.4g} nH"),
+    (["--L", f"{HIGH * 1.001e12:.6g}p"], rf"is outside {LOW * 1e9:.4g} to {HIGH * 1e9:.4g} nH"),
+    (["--L", "2"], r"L 2 H is outside"),
+    *[(["--w", value], "not a length") for value in ("2x", "", "nan")],
+    *[(["--s", value], "not a length") for value in ("2x", "", "nan")],
+    *[(["--L", value], "not a value") for value in ("2x", "", "nan")],
+    (["--L", "1e400"], "not a finite value"),
+])
+def test_size_out_of_range_fails_at_once(tmp_path, capsys, options, message):
+    out = tmp_path / "cells"
+    given = {"--L": "0.8n", **dict(zip(options[::2], options[1::2]))}
+    start = time.monotonic()
+    assert main(["spiral", *[word for option in given.items() for word in option], "--out", str(out / "x.gds")]) == 2
+    assert time.monotonic() - start < 1.0
+    assert not out.exists()
+    assert re.search(message, capsys.readouterr().err)
+
+
+def test_inductance_between_two_reaches_names_both():
+    spans = reach(30.0, 10.0)
+    assert len(spans) > 1 and all(high < low for (_, high), (low, _) in zip(spans, spans[1:]))
+    between = (spans[0][1] + spans[1][0]) / 2
+    with pytest.raises(SpiralError, match=f"{spans[0][1] * 1e9:.4g}, {spans[1][0] * 1e9:.4g} to "):
+        spiral(L=between, w="30u", s="10u")
+
+
+@pytest.mark.parametrize("inductance", [LOW, HIGH])
+def test_inductance_at_the_ends_of_the_reach_is_drawn(inductance):
+    cell = spiral(L=inductance)
+    assert cell.info["spiral"].turns in (1, 6)
+
+
+# CELL NAMES AND PINS
+@pytest.mark.parametrize("name", ["a b", "", "2nd", "inductor2"])
+def test_name_that_is_not_a_spice_name_is_refused(name):
+    with pytest.raises(ValueError, match="name"):
+        spiral(name=name)
+    with pytest.raises(ValueError, match="name"):
+        spiral_cell(Spiral(8.0, 2.5, 120.0, 1), name=name)
+
+
+def test_pin_boxes_are_dboxes_on_the_grid(drawn):
+    assert drawn.pins
+    for pin in drawn.pins:
+        assert type(pin.box) is db.DBox, pin.name
+        for value in (pin.box.left, pin.box.bottom, pin.box.right, pin.box.top):
+            assert value == round(round(value / tech.grid) * tech.grid, 6), (pin.name, value)
 
 
 def test_spacing_at_the_rule_is_drawn(tmp_path):

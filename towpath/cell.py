@@ -1,11 +1,11 @@
 import os
-import tempfile
+import secrets
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
-from towpath.netlist import to_spice
+from towpath.netlist import check_name, to_spice
 from towpath.tech import DBU
 
 DIRECTIONS = ("input", "output", "inout")
@@ -18,6 +18,12 @@ class Pin:
     box: db.DBox
     direction: str = "inout"
 
+    def __post_init__(self):
+        if not isinstance(self.box, db.DBox):
+            raise TypeError(f"pin {self.name} has a {type(self.box).__name__} for its box, not a DBox")
+        if self.direction not in DIRECTIONS:
+            raise ValueError(f"pin {self.name} has direction {self.direction!r}, not one of {', '.join(DIRECTIONS)}")
+
 
 @dataclass
 class Cell:
@@ -26,6 +32,9 @@ class Cell:
     circuit: object
     pins: list = field(default_factory=list)
     info: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        check_name(self.name)
 
     @property
     def top(self):
@@ -42,7 +51,7 @@ class Cell:
 
     def write_gds(self, path):
         path = Path(path)
-        _atomic(path, lambda temporary: self.layout.write(temporary, _gds_options()))
+        _atomic(path, self._gds_writer())
         return path
 
     def write_spice(self, path):
@@ -50,16 +59,27 @@ class Cell:
         _atomic(path, lambda temporary: Path(temporary).write_text(self.netlist()))
         return path
 
-    def write(self, folder):
+    def files(self, folder):
+        """The files of the cell in folder, each with the function that writes it."""
         folder = Path(folder)
-        written = [self.write_gds(folder / f"{self.name}.gds"), self.write_spice(folder / f"{self.name}.spice")]
+        files = {
+            folder / f"{self.name}.gds": self._gds_writer(),
+            folder / f"{self.name}.spice": lambda temporary: Path(temporary).write_text(self.netlist()),
+        }
         extracted = self.info.get("extracted")
         if extracted:
             path = folder / f"{self.name}_extracted.spice"
-            text = extracted(self)
-            _atomic(path, lambda temporary: Path(temporary).write_text(text))
-            written.append(path)
-        return written
+            files[path] = lambda temporary: Path(temporary).write_text(extracted(self))
+        return files
+
+    def write(self, folder):
+        """Writes the GDS file and the netlists of the cell into folder, all of them or none."""
+        files = self.files(folder)
+        write_all(files)
+        return list(files)
+
+    def _gds_writer(self):
+        return lambda temporary: self.layout.write(temporary, _gds_options())
 
 
 def new_layout(name):
@@ -75,15 +95,54 @@ def _gds_options():
     return options
 
 
+def _temporary(path):
+    """A new empty file beside path, created with the mode that the umask gives every new file."""
+    for _ in range(100):
+        temporary = path.with_name(f".{path.name}.{secrets.token_hex(4)}{path.suffix}")
+        try:
+            os.close(os.open(temporary, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o666))
+            return temporary
+        except FileExistsError:
+            continue
+    raise OSError(f"no free temporary name beside {path}")
+
+
+def _made_folders(folder):
+    """The folders that mkdir will make for folder, deepest first."""
+    missing = []
+    folder = folder.absolute()
+    while not folder.exists():
+        missing.append(folder)
+        folder = folder.parent
+    return missing
+
+
+def write_all(files):
+    """Writes every file to a temporary beside its target and renames them into place only when all
+    are written. A failure before the renames leaves no new target, temporary or folder."""
+    made = []
+    for path in files:
+        made += [folder for folder in _made_folders(path.parent) if folder not in made]
+    temporaries = {}
+    try:
+        for path, write in files.items():
+            path.parent.mkdir(parents=True, exist_ok=True)
+            temporaries[path] = _temporary(path)
+            write(str(temporaries[path]))
+        for path, temporary in temporaries.items():
+            os.replace(temporary, path)
+    except BaseException:
+        for temporary in temporaries.values():
+            if temporary.exists():
+                temporary.unlink()
+        for folder in sorted(made, key=lambda folder: len(folder.parts), reverse=True):
+            try:
+                folder.rmdir()
+            except OSError:
+                pass
+        raise
+
+
 def _atomic(path, write):
     """Writes to a temporary file beside path and renames it into place."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=path.suffix, dir=path.parent)
-    os.close(handle)
-    try:
-        write(temporary)
-        os.replace(temporary, path)
-    except BaseException:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-        raise
+    write_all({Path(path): write})

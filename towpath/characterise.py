@@ -1,69 +1,195 @@
+import argparse
 import math
-import re
 import subprocess
+import sys
+import tomllib
+from pathlib import Path
 
-# Survey of sg13_lv_nmos at tt, 27 C, VDS = 0.6 V, L = 0.13 um, W = 10 um in 10 fingers
-SURVEY_TT = {  # VGS: ID uA/um, gm mS/um, Cin fF/um
-    0.50: (5.3, 0.084, 1.12),
-    0.60: (18.0, 0.197, 1.24),
-    0.70: (45.0, 0.346, 1.31),
-}
+from towpath.paper import run_ngspice
+from towpath.paper_checks import FigureError, SimulationError, parse_figures
+from towpath.tech import load_tech
 
+ROOT = Path(__file__).resolve().parents[1]
+COMMAND = "python -m towpath.characterise"
+SIGNOFF = "signoff"
+SIM_TIMEOUT = 300  # s for one signoff sim
+
+# DEVICE SURVEY
+SURVEY_DECK = ROOT / "benches/device_survey.sp"
+SURVEY = ROOT / "benches/device_survey_tt.csv"
+SURVEY_VGS = (0.50, 0.60, 0.70)
+SURVEY_COLUMNS = ("vgs_v", "id_ua_um", "gm_ms_um", "cin_ff_um", "gds_ms_um", "cout_ff_um")
+SURVEY_TITLE = "sg13_lv_nmos at tt, 27 C, VDS = 0.6 V, L = 0.13 um, W = 10 um in 10 fingers, figures per um of width"
+MODELS = "libs.tech/ngspice/models"
+OSDI = ("libs.tech/ngspice/osdi/psp103.osdi", "libs.tech/ngspice/osdi/psp103_nqs.osdi")
+
+# GAIN CELL
 GAIN_CELL_WIDTH = 180.0  # um, both halves
-GM_TOLERANCE = 0.30  # the survey's 1 um fingers carry less current than the cell's 4.5 um ones
-
-_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-def hand_gm_ms(width_um, vgs):
-    """gm in mS of a device of width_um at a surveyed VGS."""
-    if vgs not in SURVEY_TT:
-        raise ValueError(f"VGS {vgs} V is not in the survey ({', '.join(f'{v:g}' for v in SURVEY_TT)})")
-    if not width_um > 0:
-        raise ValueError(f"width {width_um} um is not positive")
-    return SURVEY_TT[vgs][1] * width_um
+GAIN_CELL_VGS = 0.60
+FIGURES = ("gm_ms", "cin_ff", "cout_ff", "gds_ms")
+PER_UM = {"gm_ms": "gm_ms_um", "cin_ff": "cin_ff_um", "cout_ff": "cout_ff_um", "gds_ms": "gds_ms_um"}
 
 
-def parse_sim(text, bench, corner):
-    """The figures of one `signoff sim` line, such as 'gain_cell_ac tt: gm_ms=43.9, cin_ff=237.8'."""
-    lines = [line for line in text.splitlines() if line.startswith(f"{bench} {corner}:")]
-    if len(lines) != 1:
-        raise ValueError(f"expected one result line for {bench} at {corner}, found {len(lines)}")
-    figures = {}
-    for item in lines[0].split(":", 1)[1].split(","):
-        match = re.fullmatch(rf"\s*([A-Za-z_][A-Za-z0-9_]*)=({_NUMBER})\s*", item)
-        if not match:
-            raise ValueError(f"can't read the figure {item.strip()!r} of {bench}")
-        value = float(match.group(2))
-        if not math.isfinite(value):
-            raise ValueError(f"figure {match.group(1)} of {bench} is {value}")
-        figures[match.group(1)] = value
-    return figures
+class SurveyError(RuntimeError):
+    pass
 
 
-def require(figures, names):
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise ValueError(f"figures missing: {', '.join(missing)}")
-    return {name: figures[name] for name in names}
+# COMPARISON
+def _finite(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{name} {value!r} is not a finite number")
+
+
+def ratio_within(measured, expected, low, high):
+    """The ratio measured/expected, or a ValueError where it lies outside low to high."""
+    _finite("the measured value", measured)
+    _finite("the expected value", expected)
+    if not expected > 0:
+        raise ValueError(f"the expected value {expected} is not positive")
+    ratio = measured / expected
+    if not low <= ratio <= high:
+        raise ValueError(f"{measured:g} is {ratio:.3f} times the expected {expected:g}, outside {low:g} to {high:g}")
+    return ratio
 
 
 def compare(measured, expected, tolerance):
     """The ratio measured/expected, or a ValueError where it lies outside 1 +- tolerance."""
-    if not expected > 0:
-        raise ValueError(f"the expected value {expected} is not positive")
-    ratio = measured / expected
-    if abs(ratio - 1) > tolerance:
-        raise ValueError(f"{measured:g} is {ratio:.3f} times the expected {expected:g}, outside {tolerance:.0%}")
-    return ratio
+    return ratio_within(measured, expected, 1 - tolerance, 1 + tolerance)
 
 
-def gain_cell_ac(config="signoff/da4.toml", corner="tt"):
-    """Runs the gain_cell_ac bench on the extracted gain_cell and returns gm_ms, cin_ff and cout_ff."""
-    run = subprocess.run(
-        ["signoff", "sim", config, "gain_cell_ac", "--corner", corner],
-        capture_output=True, text=True, timeout=300, check=False,
-    )
+def hold(measured, expected, bands):
+    """The ratio of each figure in bands, or a ValueError naming every figure outside its band."""
+    ratios, misses = {}, []
+    for name, (low, high) in bands.items():
+        if name not in measured or name not in expected:
+            raise ValueError(f"figure {name} is missing")
+        try:
+            ratios[name] = ratio_within(measured[name], expected[name], low, high)
+        except ValueError as error:
+            misses.append(f"{name}: {error}")
+    if misses:
+        raise ValueError("; ".join(misses))
+    return ratios
+
+
+# DEVICE SURVEY
+def survey_text(table):
+    lines = [f"# generated by {COMMAND} survey from {SURVEY_DECK.relative_to(ROOT)}, do not edit",
+             f"# {SURVEY_TITLE}", ",".join(SURVEY_COLUMNS)]
+    for vgs in SURVEY_VGS:
+        lines.append(",".join([f"{vgs:.2f}", *(f"{value:.6g}" for value in table[vgs])]))
+    return "\n".join(lines) + "\n"
+
+
+def run_survey(folder, kit="ihp-sg13g2"):
+    """The survey deck's figures at each VGS, as a table of VGS to the columns after vgs_v."""
+    root = load_tech(kit).root
+    for path in (root / MODELS, *(root / osdi for osdi in OSDI), SURVEY_DECK):
+        if not path.exists():
+            raise SurveyError(f"{path} is missing")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # The deck names the corner library alone, as the kit's examples do, and finds it on sourcepath.
+    lines = ["set num_threads=1", "set ng_nomodcheck", f"setcs sourcepath = ( $sourcepath {root / MODELS} )",
+             *(f"osdi {root / osdi}" for osdi in OSDI)]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    output = run_ngspice(SURVEY_DECK.read_text(), folder)
+    names = [f"{column}_{round(vgs * 100)}" for vgs in SURVEY_VGS for column in SURVEY_COLUMNS[1:]]
+    figures = parse_figures(output, names)
+    return {vgs: tuple(figures[f"{column}_{round(vgs * 100)}"] for column in SURVEY_COLUMNS[1:])
+            for vgs in SURVEY_VGS}
+
+
+def read_survey(path=SURVEY):
+    path = Path(path)
+    if not path.is_file():
+        raise SurveyError(f"{path} is missing: run {COMMAND} survey")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not lines or tuple(word.strip() for word in lines[0].split(",")) != SURVEY_COLUMNS:
+        raise SurveyError(f"{path} lacks the header {','.join(SURVEY_COLUMNS)}")
+    table = {}
+    for line in lines[1:]:
+        words = line.split(",")
+        if len(words) != len(SURVEY_COLUMNS):
+            raise SurveyError(f"{path}: {line!r} does not have {len(SURVEY_COLUMNS)} columns")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise SurveyError(f"{path}: can't read {line!r}") from None
+        if not all(math.isfinite(value) and value > 0 for value in values):
+            raise SurveyError(f"{path}: {line!r} holds a value that is not a positive number")
+        vgs = next((v for v in SURVEY_VGS if abs(v - values[0]) < 1e-9), None)
+        if vgs is None or vgs in table:
+            raise SurveyError(f"{path}: VGS {words[0]} V is not one of {SURVEY_VGS} or comes twice")
+        table[vgs] = tuple(values[1:])
+    if len(table) != len(SURVEY_VGS):
+        raise SurveyError(f"{path} lacks VGS {', '.join(f'{v:g}' for v in SURVEY_VGS if v not in table)} V")
+    return table
+
+
+def hand_figures(width_um, vgs, table):
+    """gm_ms, cin_ff, cout_ff and gds_ms of a device of width_um at a surveyed VGS."""
+    if vgs not in table:
+        raise ValueError(f"VGS {vgs} V is not in the survey ({', '.join(f'{v:g}' for v in table)})")
+    if not width_um > 0:
+        raise ValueError(f"width {width_um} um is not positive")
+    row = dict(zip(SURVEY_COLUMNS[1:], table[vgs]))
+    return {name: row[column] * width_um for name, column in PER_UM.items()}
+
+
+# SIGNOFF SIM
+def sim_log(config, bench, corner, root=ROOT):
+    """Where `signoff sim` leaves the ngspice log of one bench at one corner."""
+    path = Path(root) / config
+    if not path.is_file():
+        raise SimulationError(f"{config} is missing")
+    name = tomllib.loads(path.read_text()).get("name", path.stem)
+    if "$" in name:
+        raise SimulationError(f"the name {name!r} of {config} holds a variable, so its run folder is unknown")
+    return Path(root) / "build/signoff" / f"{name}.sim.{bench}" / "spec" / bench / corner / "run.log"
+
+
+def signoff_sim(bench, figures, config="signoff/da4.toml", corner="tt", schematic=False, root=ROOT):
+    """The figures that one bench prints at one corner, read from the log that `signoff sim` leaves."""
+    log = sim_log(config, bench, corner, root)
+    log.unlink(missing_ok=True)
+    command = [SIGNOFF, "sim", config, bench, "--corner", corner, *(["--schematic"] if schematic else [])]
+    try:
+        run = subprocess.run(command, cwd=root, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                             timeout=SIM_TIMEOUT, check=False)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SimulationError(f"{' '.join(command)} did not run: {error}") from error
     if run.returncode != 0:
-        raise RuntimeError(f"signoff sim failed ({run.returncode}): {run.stderr.strip() or run.stdout.strip()}")
-    return require(parse_sim(run.stdout, "gain_cell_ac", corner), ["gm_ms", "cin_ff", "cout_ff"])
+        raise SimulationError(f"{' '.join(command)} failed ({run.returncode}): {run.stderr.strip() or run.stdout.strip()}")
+    if not log.is_file():
+        raise FigureError(f"{' '.join(command)} left no {log}")
+    return parse_figures(log.read_text(), figures)
+
+
+def gain_cell_ac(config="signoff/da4.toml", corner="tt", schematic=False, root=ROOT):
+    """gm_ms, cin_ff, cout_ff and gds_ms of gain_cell, extracted or from its schematic."""
+    return signoff_sim("gain_cell_ac", FIGURES, config, corner, schematic, root)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description="figures of the devices and cells that towpath draws")
+    commands = parser.add_subparsers(dest="command", required=True)
+    survey = commands.add_parser("survey", help=f"run {SURVEY_DECK.relative_to(ROOT)} and write its table")
+    survey.add_argument("--out", default=SURVEY, help=f"table (default {SURVEY.relative_to(ROOT)})")
+    survey.add_argument("--folder", default="build/survey", help="run folder (default build/survey)")
+    survey.add_argument("--kit", default="ihp-sg13g2")
+    args = parser.parse_args(argv)
+
+    try:
+        text = survey_text(run_survey(args.folder, args.kit))
+    except Exception as error:  # noqa: BLE001
+        print(f"survey: {type(error).__name__}: {error}", file=sys.stderr)
+        return 2
+    Path(args.out).write_text(text)
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -3,59 +3,89 @@ import sys
 from pathlib import Path
 
 from towpath.cells import CELLS
-from towpath.primitives.pair import pair
-from towpath.primitives.spiral import spiral
-from towpath.tech import TechError
+from towpath.netlist import check_name
+from towpath.primitives.mos import DEVICES
+from towpath.primitives.pair import RING_FOR, pair
+from towpath.primitives.ring import RINGS
+from towpath.primitives.spiral import METALS, spiral
+from towpath.tech import KITS, TechError
+
+OUT_HELP = "GDS file, whose stem names the cell and beside which the netlists are written"
 
 
+def _kit_argument(parser):
+    parser.add_argument("--kit", default="ihp-sg13g2",
+                        help=f"process kit under $PDK_ROOT, one of {', '.join(KITS)} (default ihp-sg13g2)")
+
+
+def _cell_path(text):
+    """The GDS path of --out, or None for the default, checked before anything is drawn."""
+    if text is None:
+        return None
+    path = Path(text)
+    if path.suffix.lower() != ".gds":
+        raise ValueError(f"--out {text} is not a .gds file")
+    check_name(path.stem)
+    return path
+
+
+def _write(cell, folder):
+    for written in cell.write(folder):
+        print(written)
+
+
+# PAIR
 def _pair(sub):
     parser = sub.add_parser("pair", help="draw a common-centroid MOS pair with dummies and a guard ring")
-    parser.add_argument("--dev", default="sg13_lv_nmos")
-    parser.add_argument("--w", default="2u", help="width of one finger")
-    parser.add_argument("--l", default="0.13u")
-    parser.add_argument("--nf", type=int, default=8, help="fingers of each device")
-    parser.add_argument("--dummies", type=int, default=2, help="dummy fingers at each end")
-    parser.add_argument("--ring", default="p+")
-    parser.add_argument("--name")
-    parser.add_argument("--kit", default="ihp-sg13g2")
-    parser.add_argument("--out", default="build/pair")
+    parser.add_argument("--dev", default="sg13_lv_nmos",
+                        help=f"device, one of {', '.join(DEVICES)} (default sg13_lv_nmos)")
+    parser.add_argument("--w", default="2u", help="width of one finger, within the kit's range (default 2u)")
+    parser.add_argument("--l", default="0.13u", help="gate length, within the kit's range (default 0.13u)")
+    parser.add_argument("--nf", default="8", help="fingers of each device, a multiple of 4 (default 8)")
+    parser.add_argument("--dummies", default="2", help="dummy fingers at each end (default 2)")
+    rings = ", ".join(f"{RING_FOR[kind]} for {dev}" for dev, kind in DEVICES.items())
+    parser.add_argument("--ring", default="p+", help=f"guard ring, one of {', '.join(RINGS)} ({rings})")
+    _kit_argument(parser)
+    parser.add_argument("--out", help=f"{OUT_HELP} (default build/pair/NAME.gds, NAME from the parameters)")
     parser.set_defaults(run=_run_pair)
 
 
 def _run_pair(args):
-    cell = pair(dev=args.dev, w=args.w, l=args.l, nf=args.nf, dummies=args.dummies, ring=args.ring, name=args.name, kit=args.kit)
-    for path in cell.write(args.out):
-        print(path)
+    out = _cell_path(args.out)
+    cell = pair(dev=args.dev, w=args.w, l=args.l, nf=args.nf, dummies=args.dummies, ring=args.ring,
+                name=out.stem if out else None, kit=args.kit)
+    _write(cell, out.parent if out else Path("build/pair"))
 
 
+# SPIRAL
 def _spiral(sub):
     parser = sub.add_parser("spiral", help="draw an octagonal spiral in the kit's inductor2 form for an inductance")
     parser.add_argument("--L", required=True, help="inductance, such as 0.8n")
-    parser.add_argument("--metal", default="TopMetal2")
-    parser.add_argument("--w", default="8u", help="track width")
-    parser.add_argument("--s", default="2.5u", help="spacing between turns")
-    parser.add_argument("--kit", default="ihp-sg13g2")
-    parser.add_argument("--out", default="build/spiral/spiral.gds", help="GDS file; the netlists go beside it")
+    parser.add_argument("--metal", default="TopMetal2",
+                        help=f"metal of the turns, one of {', '.join(METALS)} (default TopMetal2)")
+    parser.add_argument("--w", default="8u", help="track width (default 8u)")
+    parser.add_argument("--s", default="2.5u", help="spacing between turns (default 2.5u)")
+    _kit_argument(parser)
+    parser.add_argument("--out", help=f"{OUT_HELP} (default build/spiral/NAME.gds, NAME from the spiral found)")
     parser.set_defaults(run=_run_spiral)
 
 
 def _run_spiral(args):
-    out = Path(args.out)
-    if out.suffix.lower() != ".gds":
-        raise ValueError(f"--out {args.out} is not a .gds file")
-    cell = spiral(L=args.L, metal=args.metal, w=args.w, s=args.s, name=out.stem, kit=args.kit)
-    for path in cell.write(out.parent):
-        print(path)
+    out = _cell_path(args.out)
+    cell = spiral(L=args.L, metal=args.metal, w=args.w, s=args.s, name=out.stem if out else None, kit=args.kit)
+    _write(cell, out.parent if out else Path("build/spiral"))
     found = cell.info["spiral"]
     print(f"{cell.name}: w = {found.w:g} um, s = {found.s:g} um, d = {found.d:g} um, {found.turns} turns, "
           f"{found.outer:g} um outer")
 
 
+# SIGNED-OFF CELLS
 def _cells(sub):
     parser = sub.add_parser("cells", help="build every signed-off cell")
-    parser.add_argument("--out", default="build/cells")
-    parser.add_argument("--kit", default="ihp-sg13g2")
-    parser.add_argument("names", nargs="*", help="cells to build (default: all)")
+    parser.add_argument("--folder", default="build/cells",
+                        help="folder for the GDS files and netlists (default build/cells)")
+    _kit_argument(parser)
+    parser.add_argument("names", nargs="*", help=f"cells to build: {', '.join(CELLS)} (default all)")
     parser.set_defaults(run=_run_cells)
 
 
@@ -64,10 +94,10 @@ def _run_cells(args):
     if unknown:
         raise ValueError(f"unknown cells {', '.join(unknown)}; towpath builds {', '.join(CELLS)}")
     for name in args.names or CELLS:
-        for path in CELLS[name](kit=args.kit).write(args.out):
-            print(path)
+        _write(CELLS[name](kit=args.kit), args.folder)
 
 
+# PAPER REPRODUCTION
 def _paper(sub):
     from towpath import paper
 

@@ -21,7 +21,7 @@ KLAYOUT = "klayout"
 DECK = "libs.tech/klayout/tech/lvs/sg13g2.lvs"
 TIMEOUT = 300  # s for one deck run
 TOLERANCE = 0.005  # relative, on w, s and d
-JOBS = 4
+JOBS = 3
 SPIRAL_D = 120.0  # um, above least_d at w = 8 um and s = 2.5 um for 1 to 3 turns
 MINIMUM = (2.0, 2.0, 30.0, 3)  # w, s, d in um and turns at the kit's TopMetal2 width and spacing
 CONTINUOUS = ROOT / "tests/helpers/continuous_spiral.py"
@@ -308,7 +308,7 @@ class Check:
     name: str
     schematic: str  # netlist text as towpath writes it
     model: str = DECK_CLASS  # L form written in the run folder, None for the text as written
-    required: bool = False  # must match for the verdict
+    expected: bool = None  # the deck's verdict that the study needs, None where it only reports
 
 
 def drawn(cell):
@@ -318,7 +318,7 @@ def drawn(cell):
 
 def continuous_helper():
     if not CONTINUOUS.is_file():
-        raise LvsError(f"{CONTINUOUS.relative_to(ROOT)} is missing, so the wrong geometry can't be drawn")
+        raise LvsError(f"{CONTINUOUS} is missing, so the wrong geometry can't be drawn")
     spec = importlib.util.spec_from_file_location("continuous_spiral", CONTINUOUS)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
@@ -367,10 +367,10 @@ def study_cases(kit="ihp-sg13g2"):
     checks = [
         Check("as_written", schematic_of(own), model=None),
         Check("l_inductor2", schematic_of(own), model="inductor2"),
-        Check("own", schematic_of(own), required=True),
-        Check("nr_r_3", schematic_of(own, nr_r=3)),
+        Check("own", schematic_of(own), expected=True),
+        Check("nr_r_3", schematic_of(own, nr_r=3), expected=False),
         Check("d_plus_4pct", schematic_of(own, d=spice_number(d * 1.04))),
-        Check("d_plus_6pct", schematic_of(own, d=spice_number(d * 1.06))),
+        Check("d_plus_6pct", schematic_of(own, d=spice_number(d * 1.06)), expected=False),
     ]
     return cases, checks
 
@@ -433,8 +433,11 @@ def study(out, kit="ihp-sg13g2", jobs=JOBS):
         check_runs = {check.name: pool.submit(run_check, check, gds["lg"], out, kit) for check in checks}
         results = {name: run.result() for name, run in case_runs.items()}
         outcomes = {name: run.result() for name, run in check_runs.items()}
-    failed = [case.name for case in cases if case.ours and not results[case.name][1]]
-    failed += [f"lg_vs_{check.name}" for check in checks if check.required and not outcomes[check.name][0]]
+    failed = [f"{case.name} not recognised" for case in cases if case.ours and not results[case.name][1]]
+    for check in checks:
+        matched = outcomes[check.name][0]
+        if check.expected is not None and matched != check.expected:
+            failed.append(f"lg_vs_{check.name} {'matched' if matched else 'did not match'}")
     return cases, checks, results, outcomes, failed
 
 
@@ -454,7 +457,10 @@ def main(argv=None):
 
     for line in case_table(cases, results) + [""] + check_table(checks, outcomes) + [""]:
         print(line)
-    print("spiral-lvs: recognised" if not failed else f"spiral-lvs: not recognised {' '.join(failed)}")
+    if failed:
+        print(f"spiral-lvs: FAIL, {', '.join(failed)}")
+        return 1
+    print("spiral-lvs: recognised")
     return 0
 
 

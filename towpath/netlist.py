@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass, field
 
 KIT_DEVICES = {
@@ -11,6 +12,25 @@ KIT_DEVICES = {
 }
 
 PREFIX = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "rsil": "R", "rppd": "R", "cap_cmim": "C", "cap_rfcmim": "C", "inductor2": "L"}
+
+
+CIRCUIT_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+NET_NAME = re.compile(r"[A-Za-z0-9_]+")
+
+
+def check_name(name, what="cell name"):
+    """A circuit name that SPICE and the GDS take as one word, or a ValueError."""
+    if not isinstance(name, str) or not CIRCUIT_NAME.fullmatch(name):
+        raise ValueError(f"{what} {name!r} is not a SPICE name, which is a letter followed by letters, digits or _")
+    if name.lower() in KIT_DEVICES:
+        raise ValueError(f"{what} {name!r} is the name of a kit device")
+    return name
+
+
+def check_net(name, what="net"):
+    if not isinstance(name, str) or not NET_NAME.fullmatch(name):
+        raise ValueError(f"{what} {name!r} is not a SPICE node name, which is letters, digits or _")
+    return name
 
 
 def spice_number(value):
@@ -48,6 +68,11 @@ class Circuit:
     devices: list = field(default_factory=list)
     instances: list = field(default_factory=list)
 
+    def __post_init__(self):
+        check_name(self.name, "circuit name")
+        for port in self.ports:
+            check_net(port, f"port of {self.name}")
+
     def add_device(self, model, nodes, **params):
         if model not in KIT_DEVICES:
             raise ValueError(f"{model} is not a kit device that the netlister knows")
@@ -55,6 +80,8 @@ class Circuit:
             raise ValueError(f"{model} takes {len(KIT_DEVICES[model])} nodes, not {len(nodes)}")
         if "m" in params:
             raise ValueError("devices are repeated, never given m=")
+        for node in nodes:
+            check_net(node, f"node of {model}")
         name = f"{PREFIX[model]}{len(self.devices) + 1}"
         device = Device(name, model, tuple(nodes), dict(params))
         self.devices.append(device)
@@ -63,6 +90,8 @@ class Circuit:
     def add_instance(self, circuit, nodes, name=None):
         if len(nodes) != len(circuit.ports):
             raise ValueError(f"{circuit.name} takes {len(circuit.ports)} nodes, not {len(nodes)}")
+        for node in nodes:
+            check_net(node, f"node of {circuit.name}")
         name = name or f"{circuit.name}_{len(self.instances) + 1}"
         instance = Instance(name, circuit, tuple(nodes))
         self.instances.append(instance)

@@ -326,7 +326,7 @@ def read_sweep(folder):
 
 # COMMAND
 def add_arguments(parser):
-    parser.add_argument("--out", default="build/paper", help="folder for the run folders (default build/paper)")
+    parser.add_argument("--folder", default="build/paper", help="folder for the run folders (default build/paper)")
     parser.add_argument(
         "--points",
         type=int,
@@ -376,7 +376,7 @@ def _figure_table(figures, sections, end_c):
 def run(args):
     if args.points < 100:
         raise ValueError(f"--points must be at least 100, got {args.points}")
-    out = Path(args.out)
+    out = Path(args.folder)
     gain_db = theory.db(theory.available_gain(theory.GM, theory.Z_PORT, theory.Z_PORT, theory.STAGES))
     fc_hz = theory.cutoff_hz(theory.LINE_L, theory.LINE_C)
     checks = []

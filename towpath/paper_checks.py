@@ -96,19 +96,19 @@ def check_cutoff(form, f3db_hz, reference_hz, limit=CUTOFF_LIMIT):
 
 
 def worst(errors):
-    """The entry with the greatest error."""
+    """The entry with the error of greatest magnitude, the first one on a tie."""
     if not errors:
         raise FigureError("no image impedance errors to check")
     for name, value in errors.items():
         _finite(name, value)
-    return max(errors.items(), key=lambda item: item[1])
+    return max(errors.items(), key=lambda item: abs(item[1]))
 
 
 def check_image_impedances(errors, limit=IMAGE_LIMIT):
     name, error = worst(errors)
     return Check(
         "ABCD image impedances against eqs. 4 and 5",
-        error <= limit,
+        abs(error) <= limit,
         f"worst {error:.2e} relative ({name}), limit {limit}",
     )
 

@@ -1,9 +1,12 @@
 import json
+import math
 import os
 import re
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import klayout.db as db
 
 KITS = {
     "ihp-sg13g2": {
@@ -14,10 +17,28 @@ KITS = {
 
 DBU = 0.001  # um per database unit
 UNITS = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
+SI_UNITS = {"um": "m", "H": "H"}  # of a number given without a scale
 
 
 class TechError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Limit:
+    """The closed range low to high that a parameter must lie in, and where the range comes from."""
+
+    what: str
+    low: float
+    high: float
+    unit: str
+    source: str
+
+    def check(self, value, text=None):
+        if not self.low - 1e-9 <= value <= self.high + 1e-9:
+            given = f"{value:g} {self.unit}" if text is None else describe(text, self.unit)
+            raise ValueError(f"{self.what} {given} is outside {self.low:g} to {self.high:g} {self.unit}, {self.source}")
+        return value
 
 
 @dataclass(frozen=True)
@@ -47,21 +68,54 @@ class Tech:
     def on_grid(self, value):
         return abs(value - self.snap(value)) < 1e-9
 
-    def length(self, text, what="length"):
+    def length(self, text, what="length", limit=None):
+        """A length in um on the grid, checked against limit before the grid."""
         value = to_um(text, what)
+        if limit:
+            limit.check(value, text)
         if not self.on_grid(value):
-            raise ValueError(f"{what} {text} is off the {self.grid * 1000:g} nm grid")
+            raise ValueError(f"{what} {describe(text)} is off the {self.grid * 1000:g} nm grid")
         return self.snap(value)
+
+    def box(self, x1, y1, x2, y2):
+        """A DBox with every edge on the grid."""
+        return db.DBox(self.snap(x1), self.snap(y1), self.snap(x2), self.snap(y2))
+
+
+def describe(text, unit="um"):
+    """A value as it was given, with the SI unit after a bare number (m for lengths in um)."""
+    base = SI_UNITS.get(unit)
+    if isinstance(text, str):
+        bare = re.search(r"[0-9.]$", text.strip())
+        return f"{text.strip()} {base}" if base and bare else text.strip() or repr(text)
+    if base and isinstance(text, (int, float)) and not isinstance(text, bool):
+        return f"{text:g} {base}"
+    return repr(text)
 
 
 def to_um(text, what="length"):
     """A length such as '2u', '130n', '0.13u' or 2e-6 (metres) in um."""
-    if isinstance(text, (int, float)):
-        return float(text) * 1e6
-    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([munp]?)\s*", str(text))
-    if not match:
+    if isinstance(text, bool):
         raise ValueError(f"{what} {text!r} is not a length such as 2u or 130n")
-    return float(match.group(1)) * UNITS[match.group(2)]
+    if isinstance(text, (int, float)):
+        value = float(text) * 1e6
+    else:
+        match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([munp]?)\s*", str(text))
+        if not match:
+            raise ValueError(f"{what} {text!r} is not a length such as 2u or 130n")
+        value = float(match.group(1)) * UNITS[match.group(2)]
+    if not math.isfinite(value):
+        raise ValueError(f"{what} {text!r} is not a finite length")
+    return value
+
+
+def to_count(text, what="count"):
+    """A whole number given as an int or as its decimal digits."""
+    if isinstance(text, int) and not isinstance(text, bool):
+        return text
+    if isinstance(text, str) and re.fullmatch(r"\s*[-+]?[0-9]+\s*", text):
+        return int(text)
+    raise ValueError(f"{what} {text!r} is not a whole number")
 
 
 def _read_layers(path):

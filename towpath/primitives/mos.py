@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass, field
 
 from towpath.primitives.via import cut_array, rect
+from towpath.tech import Limit, describe
 
 DEVICES = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 
@@ -62,25 +63,48 @@ def pitch(length):
     return round(length + 2 * GATE_TO_CONTACT + CONTACT, 6)
 
 
-def check_finger(tech, dev, w, l):
-    """The finger (w, l in kit units such as '2u') or a ValueError, before anything is drawn."""
+def finger_limits(tech, dev):
+    """The kit's range of finger w and l and of gates in one device, read from its MOS PCell values
+    (nmos_minW, nmos_maxW, nmos_minL, nmos_maxL and nmos_maxNG in sg13g2_tech.json, pmos_ for pmos).
+    The kit's PCell draws each finger at w/ng, so its w range holds for one finger."""
+    kind = "nmos" if DEVICES[dev] == "n" else "pmos"
+    source = f"the kit's range for {dev}"
+    width = Limit("w", tech.length(tech.rule(f"{kind}_minW")), tech.length(tech.rule(f"{kind}_maxW")), "um",
+                  f"{source} fingers")
+    length = Limit("l", tech.length(tech.rule(f"{kind}_minL")), tech.length(tech.rule(f"{kind}_maxL")), "um", source)
+    gates = int(tech.rule(f"{kind}_maxNG"))
+    return width, length, gates
+
+
+def check_device(dev):
     if dev not in DEVICES:
         raise ValueError(f"unknown device {dev!r}, towpath draws {', '.join(DEVICES)}")
-    width = tech.length(w, "w")
-    length = tech.length(l, "l")
-    kind = "nmos" if DEVICES[dev] == "n" else "pmos"
-    least_w = tech.length(tech.rule(f"{kind}_minW"), "the kit's least w")
-    least_l = tech.length(tech.rule(f"{kind}_minL"), "the kit's least l")
-    most_l = tech.length(tech.rule(f"{kind}_maxL"), "the kit's largest l")
-    if width < least_w:
-        raise ValueError(f"w {w} is below the kit's minimum of {least_w:g} um for {dev}")
+    return dev
+
+
+def check_finger(tech, dev, w, l):
+    """The finger (w, l in kit units such as '2u') or a ValueError, before anything is drawn."""
+    check_device(dev)
+    width_limit, length_limit, _ = finger_limits(tech, dev)
+    width = tech.length(w, "w", width_limit)
+    length = tech.length(l, "l", length_limit)
     if width < MIN_FINGER:
-        raise ValueError(f"w {w} leaves no room for a source or drain contact, which needs {MIN_FINGER:g} um")
-    if length < least_l:
-        raise ValueError(f"l {l} is below the kit's minimum of {least_l:g} um for {dev}")
-    if length > most_l:
-        raise ValueError(f"l {l} is above the kit's maximum of {most_l:g} um for {dev}")
+        raise ValueError(f"w {describe(w)} leaves no room for a source or drain contact, which needs {MIN_FINGER:g} um")
     return Finger(width, length, dev)
+
+
+def contact_rows(tech, width):
+    """The count of diffusion contacts across a finger and the y of the lowest."""
+    count = max(1, math.floor((width - 2 * ACTIV_OVER_CONTACT + CONTACT_SPACE) / (CONTACT + CONTACT_SPACE) + 1e-9))
+    first = tech.snap((width - count * CONTACT - (count - 1) * CONTACT_SPACE) / 2)
+    return count, first
+
+
+def column_span(tech, width):
+    """The lowest and highest y of the Metal1 column over a diffusion."""
+    count, first = contact_rows(tech, width)
+    return (tech.snap(first - COLUMN_ENDCAP),
+            tech.snap(first + count * CONTACT + (count - 1) * CONTACT_SPACE + COLUMN_ENDCAP))
 
 
 def bus_y(finger, side, level):
@@ -108,8 +132,8 @@ def finger_row(cell, tech, finger, gates, diffusions, x0=0.0):
         rect(cell, tech, "pSD", (x0 - margin, -margin, right + margin, w + margin))
 
     # DIFFUSION CONTACTS
-    count = max(1, math.floor((w - 2 * ACTIV_OVER_CONTACT + CONTACT_SPACE) / (CONTACT + CONTACT_SPACE) + 1e-9))
-    first = tech.snap((w - count * CONTACT - (count - 1) * CONTACT_SPACE) / 2)
+    count, first = contact_rows(tech, w)
+    bottom, top = column_span(tech, w)
     columns = []
     for k in range(len(diffusions)):
         left = x0 + ACTIV_OVER_CONTACT + k * step
@@ -117,8 +141,7 @@ def finger_row(cell, tech, finger, gates, diffusions, x0=0.0):
             y = first + j * (CONTACT + CONTACT_SPACE)
             rect(cell, tech, "Cont", (left, y, left + CONTACT, y + CONTACT))
         middle = left + CONTACT / 2
-        top = first + count * CONTACT + (count - 1) * CONTACT_SPACE + COLUMN_ENDCAP
-        columns.append(rect(cell, tech, "Metal1", (middle - COLUMN / 2, first - COLUMN_ENDCAP, middle + COLUMN / 2, top)))
+        columns.append(rect(cell, tech, "Metal1", (middle - COLUMN / 2, bottom, middle + COLUMN / 2, top)))
 
     # GATES AND HEADS
     heads = {}

@@ -1,16 +1,17 @@
 from dataclasses import dataclass
 
 from towpath.cell import Cell, Pin, new_layout
-from towpath.netlist import Circuit, spice_number
-from towpath.primitives.mos import DEVICES, bus_y, check_finger, finger_row, strap
+from towpath.netlist import Circuit, check_name, check_net, spice_number
+from towpath.primitives.mos import DEVICES, bus_y, check_finger, column_span, finger_limits, finger_row, strap
 from towpath.primitives.ring import check_ring, guard_ring
 from towpath.primitives.via import label, rect, via_stack
-from towpath.tech import load_tech
+from towpath.tech import Limit, describe, load_tech, to_count
 
 ROLES = ("DA", "GA", "DB", "GB", "S", "B")
 RING_FOR = {"n": "p+", "p": "n+"}
 RING_GAP = 0.60  # from the drawn devices to the ring's inner edge
 STRAP_GAP = 0.30
+STRAP_LEAST = 0.40  # height of one strap, for a Via1 row at its margins
 JOIN = 0.50  # Metal3 joining top and bottom gate buses
 
 
@@ -26,19 +27,27 @@ class PairSpec:
 
 def check_pair(tech, dev, w, l, nf, dummies, ring):
     finger = check_finger(tech, dev, w, l)
+    _, _, gates = finger_limits(tech, dev)
+
+    # GATE COUNTS
+    # A and B are netlisted as one device of nf gates each, and each dummy group as one of `dummies`
+    # gates, so both counts take the kit's gate limit of one device.
+    nf = Limit("nf", 1, gates, "gates", f"the kit's range for one {dev}").check(to_count(nf, "nf"), nf)
+    dummies = Limit("dummies", 0, gates, "gates", f"the kit's range for one {dev}").check(
+        to_count(dummies, "dummies"), dummies)
+    if nf % 4:
+        raise ValueError(f"nf {nf} is not a multiple of 4, so A and B can't share one centroid in ABBA order")
+
     check_ring(ring)
     if ring != RING_FOR[DEVICES[dev]]:
         raise ValueError(f"{dev} takes a {RING_FOR[DEVICES[dev]]} ring, not {ring}")
-    if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
-        raise ValueError(f"nf must be a whole number of fingers of at least 1, not {nf!r}")
-    if nf % 4:
-        raise ValueError(f"nf {nf} is not a multiple of 4, so A and B can't share one centroid in ABBA order")
-    if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 0:
-        raise ValueError(f"dummies must be a whole number of at least 0, not {dummies!r}")
-    most = int(tech.rule("nmos_maxNG" if DEVICES[dev] == "n" else "pmos_maxNG"))
-    if nf > most:
-        raise ValueError(f"nf {nf} is above the kit's {most} gates for one device")
     return finger, PairSpec(dev, finger.width, finger.length, nf, dummies, ring)
+
+
+def strap_height(tech, finger, count):
+    """The height of each of `count` source and drain straps over the fingers."""
+    low, high = column_span(tech, finger.width)
+    return tech.snap((high - low - STRAP_GAP * (count - 1)) / count)
 
 
 def pair_name(spec):
@@ -56,13 +65,21 @@ def order(nf, dummies):
 
 
 def pair(dev="sg13_lv_nmos", w="2u", l="0.13u", nf=8, dummies=2, ring="p+", name=None, nets=None, kit="ihp-sg13g2"):
-    """A common-centroid MOS pair: A and B of nf fingers of width w, dummies at both ends, a guard ring."""
+    """A common-centroid MOS pair: A and B of nf fingers of width w, dummies at both ends, a guard ring.
+    Without a name, the cell is named from its parameters."""
     tech = load_tech(kit)
     finger, spec = check_pair(tech, dev, w, l, nf, dummies, ring)
+    nf, dummies = spec.nf, spec.dummies
+    name = check_name(pair_name(spec) if name is None else name)
     nets = {**{role: role for role in ROLES}, **(nets or {})}
     if set(nets) != set(ROLES):
         raise ValueError(f"pair nets are {', '.join(ROLES)}")
-    name = name or pair_name(spec)
+    for role, net in nets.items():
+        check_net(net, f"net of {role}")
+    strap_nets = list(dict.fromkeys([nets["DA"], nets["S"], nets["DB"]]))
+    height = strap_height(tech, finger, len(strap_nets))
+    if height < STRAP_LEAST:
+        raise ValueError(f"w {describe(w)} is too narrow for {len(strap_nets)} straps over the fingers")
 
     layout = new_layout(name)
     cell = layout.cell(name)
@@ -86,11 +103,7 @@ def pair(dev="sg13_lv_nmos", w="2u", l="0.13u", nf=8, dummies=2, ring="p+", name
     row = finger_row(cell, tech, finger, gates, diffusions)
 
     # SOURCE AND DRAIN STRAPS
-    strap_nets = list(dict.fromkeys([nets["DA"], source, nets["DB"]]))
     low, high = row.columns[0][1], row.columns[0][3]
-    height = tech.snap((high - low - STRAP_GAP * (len(strap_nets) - 1)) / len(strap_nets))
-    if height < 0.40:
-        raise ValueError(f"w {w} is too narrow for {len(strap_nets)} straps over the fingers")
     straps = {}
     for index, net in enumerate(reversed(strap_nets)):
         y1 = low + index * (height + STRAP_GAP)
@@ -135,15 +148,15 @@ def pair(dev="sg13_lv_nmos", w="2u", l="0.13u", nf=8, dummies=2, ring="p+", name
     pins = []
     ring_box = (outer[0], outer[1], outer[2], inner[1])
     label(cell, tech, "Metal1", ring_box, bulk)
-    pins.append(Pin(bulk, "Metal1", ring_box))
+    pins.append(Pin(bulk, "Metal1", tech.box(*ring_box)))
     for net, box in straps.items():
         if net != bulk:
             label(cell, tech, "Metal2", box, net)
-            pins.append(Pin(net, "Metal2", box))
+            pins.append(Pin(net, "Metal2", tech.box(*box)))
     for net in gate_nets:
         box = joins[net][0]
         label(cell, tech, "Metal3", box, net)
-        pins.append(Pin(net, "Metal3", box, "input"))
+        pins.append(Pin(net, "Metal3", tech.box(*box), "input"))
 
     # NETLIST
     ports = list(dict.fromkeys(nets[role] for role in ROLES))

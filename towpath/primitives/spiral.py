@@ -1,21 +1,24 @@
 import math
+import re
 from dataclasses import dataclass
 
 import klayout.db as db
 
 from towpath.cell import Cell, Pin, new_layout
-from towpath.netlist import Circuit, spice_number
+from towpath.netlist import Circuit, check_name, spice_number
 from towpath.primitives.ring import guard_ring
 from towpath.primitives.via import label, rect
-from towpath.spiral_model import (TV2_SIZE, TV2_SPACE, Spiral, SpiralError, check_spiral, lib_factors, load_stack,
-                                  model, synthesise, topvia2_per_side)
-from towpath.tech import load_tech, to_um
+from towpath.spiral_model import (D_UM, S_UM, TURNS, TV2_SIZE, TV2_SPACE, W_UM, Spiral, SpiralError, check_spiral,
+                                  closed_inductance, lib_factors, load_stack, model, synthesise, topvia2_per_side)
+from towpath.tech import Limit, describe, load_tech
 
 TAN = math.sqrt(2) - 1  # corner offset of a regular octagon over its half width
 IND_MARGIN = 10.0  # from the outer turn to the IND outline
 LEAD_OUT = 12.0  # lead length beyond the IND outline, past the guard ring to the labelled pin
 RING_GAP = 5.0  # from the IND outline to the guard ring
 PIN_DEPTH = 1.0  # IND pin shape on each side of the IND outline
+METALS = ("TopMetal2",)  # of the kit's inductor2 turns
+HENRY = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 NOFILL = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 
@@ -188,20 +191,20 @@ def spiral_cell(spiral, name=None, kit="ihp-sg13g2"):
     for value, what in ((spiral.w, "w"), (spiral.s, "s"), (spiral.d / 2, "d/2")):
         if not tech.on_grid(value):
             raise SpiralError(f"{what} {value:g} um is off the {tech.grid * 1000:g} nm grid")
-    name = name or spiral_name(spiral)
+    name = check_name(spiral_name(spiral) if name is None else name)
     shape = geometry(spiral, tech.grid)
 
     layout = new_layout(name)
     cell = layout.cell(name)
     draw(cell, tech, shape)
 
-    pins = [Pin(pin, "TopMetal2", db.DBox(*box)) for pin, box in shape.pins.items()]
+    pins = [Pin(pin, "TopMetal2", tech.box(*box)) for pin, box in shape.pins.items()]
     box = shape.ind.bbox()
     inner = (box.left - RING_GAP, box.bottom - RING_GAP, box.right + RING_GAP, box.top + RING_GAP)
     outer = guard_ring(cell, tech, inner, "p+", width=1.0)
     ring_box = (outer[0], inner[3], outer[2], outer[3])
     label(cell, tech, "Metal1", ring_box, "VSS")
-    pins.append(Pin("VSS", "Metal1", db.DBox(*ring_box)))
+    pins.append(Pin("VSS", "Metal1", tech.box(*ring_box)))
 
     circuit = Circuit(name, ["LA", "LB", "VSS"])
     circuit.add_device("inductor2", ("LA", "LB", "VSS"), w=spice_number(spiral.w), s=spice_number(spiral.s),
@@ -217,25 +220,73 @@ def spiral_name(spiral):
     return f"spiral_w{short(spiral.w)}_s{short(spiral.s)}_d{short(spiral.d)}_n{spiral.turns}"
 
 
+# PARAMETER LIMITS
+# The least w and s are the kit's TopMetal2 width and space rules (TM2_a and TM2_b in sg13g2_tech.json).
+# The kit's inductor2 PCell declares only least values (its Smin of 2.1 um is above TM2_b), so the largest
+# w and s are those of the range over which towpath's model is fitted (W_UM and S_UM in towpath.spiral_model).
+def track_limits(tech):
+    width = Limit("w", tech.rule("TM2_a"), W_UM[1], "um",
+                  "from the kit's TopMetal2 width (TM2.a) to the widest track of towpath's model")
+    space = Limit("s", tech.rule("TM2_b"), S_UM[1], "um",
+                  "from the kit's TopMetal2 spacing (TM2.b) to the widest spacing of towpath's model")
+    return width, space
+
+
+def reach(w, s, kit="ihp-sg13g2"):
+    """The inductance spans, in H, that whole turns of track w and spacing s (um) reach in the model, with d
+    from the least that the drawing holds to the largest of the model's range, joined where they overlap.
+    The kit sets no range on L, so this is the range of L."""
+    stack, factors, grid = load_stack(kit), lib_factors(), load_tech(kit).grid
+    thickness = stack.thickness_um["TopMetal2"]
+    spans = []
+    for turns in range(TURNS[0], TURNS[1] + 1):
+        least = max(D_UM[0], 2 * w, least_d(w, s, turns, grid))
+        if least <= D_UM[1]:
+            spans.append([closed_inductance(Spiral(w, s, d, turns), thickness, factors) for d in (least, D_UM[1])])
+    joined = []
+    for low, high in sorted(spans):
+        if joined and low <= joined[-1][1]:
+            joined[-1][1] = max(joined[-1][1], high)
+        else:
+            joined.append([low, high])
+    return [tuple(span) for span in joined]
+
+
 def spiral(L="0.8n", metal="TopMetal2", w="8u", s="2.5u", name=None, kit="ihp-sg13g2"):
-    """The spiral that reaches inductance L (such as '0.8n') in whole turns, drawn and netlisted."""
+    """The spiral that reaches inductance L (such as '0.8n') in whole turns, drawn and netlisted.
+    Without a name, the cell is named from the w, s, d and turns found."""
+    tech = load_tech(kit)
     inductance = _henry(L)
-    width, space = to_um(w, "w"), to_um(s, "s")
-    grid = load_tech(kit).grid
+    if metal not in METALS:
+        raise SpiralError(f"spirals are drawn on {' or '.join(METALS)}, not {metal}")
+    width_limit, space_limit = track_limits(tech)
+    width, space = tech.length(w, "w", width_limit), tech.length(s, "s", space_limit)
+    if name is not None:
+        check_name(name)
+
+    spans = reach(width, space, kit)
+    if not any(low <= inductance <= high for low, high in spans):
+        ranges = ", ".join(f"{low * 1e9:.4g} to {high * 1e9:.4g}" for low, high in spans)
+        raise SpiralError(f"L {describe(L, 'H')} is outside {ranges} nH, which is what whole turns of w {width:g} um "
+                          f"and s {space:g} um reach in towpath's model")
+
     found = synthesise(inductance, metal, width, space, stack=load_stack(kit), kit=kit,
-                       least=lambda turns: least_d(width, space, turns, grid))
+                       least=lambda turns: least_d(width, space, turns, tech.grid))
     return spiral_cell(found, name=name, kit=kit)
 
 
 def _henry(text):
-    units = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
-    value = str(text).strip().rstrip("Hh")
-    try:
-        if value and value[-1] in units and value[-1] != "":
-            return float(value[:-1]) * units[value[-1]]
-        return float(value)
-    except ValueError as error:
-        raise SpiralError(f"inductance {text!r} is not a value such as 0.8n") from error
+    """An inductance such as '0.8n', '800p', '0.8nH' or 8e-10 (henry) in H."""
+    if isinstance(text, (int, float)) and not isinstance(text, bool):
+        value = float(text)
+    else:
+        match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([munp]?)[hH]?\s*", str(text))
+        if not match:
+            raise SpiralError(f"inductance {text!r} is not a value such as 0.8n")
+        value = float(match.group(1)) * HENRY[match.group(2)]
+    if not math.isfinite(value):
+        raise SpiralError(f"inductance {text!r} is not a finite value such as 0.8n")
+    return value
 
 
 def extracted_spice(cell, kit="ihp-sg13g2"):

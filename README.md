@@ -4,39 +4,45 @@ towpath is a Python layout library and array compiler for da4, a four-stage dist
 
 ## Set-up and use
 
-Both commands set up a fresh machine by themselves (a Python 3.11 virtual environment in `.venv` with klayout and numpy from the package registry):
+Both commands set up a fresh machine by themselves. `make setup`, which both run first, makes a Python 3.11 virtual environment in `.venv` with klayout and numpy from the package registry and installs the package into it, which puts the `towpath` command at `.venv/bin/towpath`.
 
 | command | what it does |
 |---|---|
 | `make signoff` | builds every cell's GDS and netlist into `build/cells` and runs `signoff run signoff/da4.toml` |
-| `make test` | runs pytest, then `make signoff` |
+| `make test` | runs pytest, then `make spiral-check`, `make check-spirals`, `make spiral-lvs` and `make signoff` |
 
-`.ci/run` installs what is missing, runs `make test` and prints `signoff/pending`. `make test` also prints the spiral model's comparison with the measured octagon (`make spiral-check`).
+`.ci/run` installs what is missing, runs `make test` and prints `signoff/pending`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 
 Other targets:
 
 | command | what it does |
 |---|---|
+| `make setup` | the virtual environment and the `towpath` command |
+| `make cells` | every signed-off cell (gain_cell, pair_example, lg) into `build/cells` |
 | `make paper` | the ideal reproduction of the π-filtering paper's design example (doc/paper_reproduction.md) |
+| `make paper-plots` | the paper reproduction's plots into `build/paper-plots` |
 | `make models` | regenerates `models/inductor2.lib` from `towpath.spiral_model` |
+| `make device-survey` | reruns `benches/device_survey.sp` on the kit's sg13_lv_nmos models and rewrites `benches/device_survey_tt.csv`, which `tests/test_gain_cell_ac.py` holds equal to a fresh run |
 | `make spiral-check` | the spiral model, with and without its leads, against the measured SG13G2 2 nH octagon and its openEMS two-port, with its plots and `build/spiral-check/comparison.md` (doc/spiral_model.md). It fails on a miss that signoff/pending does not list |
 | `make check-spirals` | traces the drawn turns of every spiral in `build/cells` and holds their count, opening, width and pitch to nr_r, d, w and w + s in both of its netlists (doc/spiral_lvs.md) |
+| `make spiral-lvs` | the kit's LVS deck on our spirals and on a spiral without whole turns (doc/spiral_lvs.md) |
+| `make clean` | removes `build` |
 
 The cells can also be drawn one at a time:
 
 ```
-.venv/bin/towpath pair --dev sg13_lv_nmos --w 2u --l 0.13u --nf 8 --dummies 2 --ring p+ --out build/pair
+.venv/bin/towpath pair --dev sg13_lv_nmos --w 2u --l 0.13u --nf 8 --dummies 2 --ring p+ --out cells/pair.gds
 .venv/bin/towpath spiral --L 0.8n --metal TopMetal2 --out cells/lg.gds
-.venv/bin/towpath cells gain_cell
+.venv/bin/towpath cells --folder build/cells gain_cell
 ```
 
-and from Python, `towpath.pair(dev="sg13_lv_nmos", w="2u", l="0.13u", nf=8, dummies=2, ring="p+")` and `towpath.spiral(L="0.8n", metal="TopMetal2")` return the same `Cell`s. `towpath spiral` finds the whole number of turns and the inner diameter that reach the inductance in our model (`--w` and `--s` set the track, 8 µm and 2.5 µm by default), and writes the GDS with its netlist and the extracted netlist that sign-off simulates beside it.
+`--out` is the GDS file of the one cell that a command draws. Its stem names the cell, and the netlists are written beside it, all of a cell's files or none. Without `--out` the cell is named from its parameters and written under `build/pair/` or `build/spiral/`. Every size is checked against the kit's range before anything is drawn, and `--help` lists the allowed devices, rings, metals and kits. From Python, `towpath.pair(dev="sg13_lv_nmos", w="2u", l="0.13u", nf=8, dummies=2, ring="p+", name="pair")` and `towpath.spiral(L="0.8n", metal="TopMetal2", name="lg")` return the same `Cell`s as the two commands above, and without `name` they take the same name as the command without `--out`. `towpath spiral` finds the whole number of turns and the inner diameter that reach the inductance in our model (`--w` and `--s` set the track, 8 µm and 2.5 µm by default), and writes the GDS with its netlist and the extracted netlist that sign-off simulates beside it.
 
 ## Tools the project needs
 
 | tool | use |
 |---|---|
-| `signoff` | the project's sign-off: the kit's KLayout DRC, Magic and netgen LVS, extraction, the benches at every corner and the planted faults. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing is on `signoff/pending` |
+| `signoff` | installed on the machine, not by the project. It is the project's sign-off: the kit's KLayout DRC, Magic and netgen LVS, extraction, the benches at every corner and the planted faults. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing is on `signoff/pending` |
 | ngspice, Magic, netgen, KLayout | run by `signoff` and by the benches |
 | the IHP SG13G2 kit under `$PDK_ROOT` | layers, rules and device models, read at run time |
 

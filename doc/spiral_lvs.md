@@ -4,7 +4,7 @@ towpath draws da4's spirals in the kit's inductor2 form: TopMetal2 turns, TopMet
 
 It does. Every spiral we draw comes back as one inductor with w, s, d and nr_r equal to the drawn values, and lg matches its own netlist. The schematic has to be written in the deck's own form, though, and the deck reads a geometry that is not inductor2 at all without complaint.
 
-Every figure below comes from `python -m towpath.lvs_study --out build/spiral-lvs` (`make spiral-lvs`), run with KLayout 0.30.8. It draws each case, runs the deck in a folder of its own under `build/spiral-lvs/` and prints both tables. Its last line is `spiral-lvs: recognised`, or `spiral-lvs: not recognised` with the cases that failed. A case is recognised when exactly one inductor is extracted per drawn spiral, w, s and d agree with the drawing within 0.5% and nr_r is equal.
+Every figure below comes from `python -m towpath.lvs_study --out build/spiral-lvs` (`make spiral-lvs`), run with KLayout 0.30.8. It draws each case, runs the deck in a folder of its own under `build/spiral-lvs/` and prints both tables. Its last line is `spiral-lvs: recognised`, or `spiral-lvs: FAIL,` followed by each case that was not recognised and each comparison with a schematic whose verdict is wrong (`own` must match, `nr_r_3` and `d_plus_6pct` must not). A failed case exits 1, and a run that can't be made exits 2. A case is recognised when exactly one inductor is extracted per drawn spiral, w, s and d agree with the drawing within 0.5% and nr_r is equal.
 
 ## How the deck reads an inductor2
 
