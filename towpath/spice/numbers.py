@@ -1,0 +1,41 @@
+import math
+import re
+
+# SCALE SUFFIXES
+# ngspice reads a suffix case-blind, and "meg" must be tried before "m" (milli).
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15}
+_NUMBER = re.compile(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?([a-z]*)\s*", re.IGNORECASE)
+
+# Written suffixes, largest first
+_WRITTEN = ((1e9, "g"), (1e6, "meg"), (1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"),
+            (1e-15, "f"))
+
+
+def spice_number(text, unit=""):
+    """A SPICE number such as '2u', '1.5meg', '0.8nH' or '1e-9' as a float in SI units. Letters after the
+    scale are taken as a unit and must be `unit` (case-blind) when one is given, and nothing otherwise."""
+    if isinstance(text, bool) or not isinstance(text, (str, int, float)):
+        raise ValueError(f"{text!r} is not a SPICE number")
+    if isinstance(text, (int, float)):
+        value = float(text)
+    else:
+        match = _NUMBER.fullmatch(text)
+        if not match or match.group(3).lower() not in ("", unit.lower()):
+            raise ValueError(f"{text!r} is not a SPICE number")
+        value = float(match.group(1)) * SCALES[(match.group(2) or "").lower()]
+    if not math.isfinite(value):
+        raise ValueError(f"{text!r} is not a finite number")
+    return value
+
+
+def spice_text(value):
+    """A number written with the largest SPICE suffix that leaves at least 1 before it, to 6 digits."""
+    if not math.isfinite(value):
+        raise ValueError(f"{value!r} is not a finite number")
+    if value == 0:
+        return "0"
+    for scale, suffix in _WRITTEN:
+        if abs(value) >= scale * 0.999999:
+            return f"{value / scale:.6g}{suffix}"
+    return f"{value:.6g}"
