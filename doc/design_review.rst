@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The plan of da4 went through three reviews before any design work (R1 to R18). Each row below gives the failing case in short, its severity, the fix that the plan took, and the test or run in this project that must cover it. Where that part is not built yet, the row says so and the item stays on ``signoff/pending``.
+da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gate and drain lines, bisected-T m-derived terminations and ten octagonal spirals, placed beside noisy digital logic. Its plan went through three reviews before any design work (R1 to R18), and a later review added R19 to R23. R22, on the package layout, is in the table, and the other four join it with the survey and the sizing. For every failing case we keep its severity, the fix that the plan took, and the test or run in this project that covers it. Where that part is not built yet, the row says so and the item stays on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,8 @@ The plan of da4 went through three reviews before any design work (R1 to R18). E
      - breaks the faults check
      - The spare is kept, a survivor is listed, and a second entry aims at our gain-cell width check.
      - The half_width_cell and half_width_cell_check faults. Not built yet.
+   * - R22
+     - ``towpath.da(...)`` and ``towpath.spiral(...)`` are calls, so a module towpath/da.py or a subpackage towpath/spiral/ would make ``import towpath.spiral.model`` or ``towpath.da.tile`` fail once the calls are exported. The sizing must also build da4's schematic, which the tiler was to hold.
+     - breaks the call API
+     - The model's subpackage is towpath/spiral_model/, the tiler is towpath/tiler.py, and the schematic of da4 is built inside towpath/sizing/, which the tiler imports.
+     - tests/test_package.py: ``towpath.pair`` and ``towpath.spiral`` are callables, no module towpath.pair, towpath.spiral or towpath.da exists, ``towpath.spiral_model`` imports as a package, and nothing under towpath/ reaches into tests/. The tiler and the sizing are not built yet.

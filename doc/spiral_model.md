@@ -30,7 +30,7 @@ The sheet resistances (TopMetal2 11 mΩ/sq, TopMetal1 18 mΩ/sq), thicknesses (3
 
 ### Inductance
 
-Each turn is taken as a closed octagon at its centre line, and the turns are in series. L is the sum over every two turns of Neumann's integral between their centre lines, plus each turn's own term as the integral between its centre line and a copy lifted by the geometric mean distance of the track, 0.2235 (w + t). The integral is evaluated segment by segment, exactly along one segment and by the midpoint rule along the other (`filament_inductance`). We chose the segment sum over the current-sheet expression because the plan found the latter 8% high at the measured octagon, against a 5% limit.
+Each turn is taken as a closed octagon at its centre line, and the turns are in series. L is the sum over every two turns of Neumann's integral between their centre lines, plus each turn's own term as the integral between its centre line and a copy lifted by the geometric mean distance of the track, 0.2235 (w + t). The integral is evaluated segment by segment, exactly along one segment and by the midpoint rule along the other (`filament_inductance`). We chose the segment sum over the current-sheet expression because the latter gives 1.81 nH at the measured octagon against 1.66 nH measured, 8% high against a 5% limit.
 
 A sum over segments can't be written as `.param` expressions. The library therefore takes each turn as a circle of the same perimeter and uses the loop formula μ0 r (ln(8r/g) - 2) for each turn and Maxwell's formula for two coaxial circles, with K and E from six steps of the arithmetic-geometric mean. Two factors scale the own and the mutual terms. They are fitted by least squares to the segment sum over a grid of 798 geometries, 1 to 6 turns, w from 2 to 30 µm, s from 2 to 10 µm and d from 20 to 400 µm (kself = 0.9687 and kmutual = 0.9823 in `models/inductor2.lib`). The fit is to our own segment sum, not to any measurement. tests/test_spiral_model.py holds the closed form within 1.5% of the sum on every ninth geometry of that grid, 89 in all, and no run compares the other geometries.
 
@@ -198,7 +198,7 @@ Magic's extraction is close to the area term alone (21.4 fF of TopMetal2 and 1.6
 
 ## The design spiral
 
-`synthesise` finds, for a wanted L, metal, w and s, the whole number of turns and the d that reach it in the closed form, with d on a 10 nm step. Of the turn counts that reach it (`candidates`), it keeps the one with the highest single-ended Q at 10 GHz in the model. We keep the plan's w = 8 µm and s = 2.5 µm. Wider tracks give more Q in this model, but the model leaves out the proximity effect that grows with width, so the gain is not shown by it. The tables are copied from the design section of `build/spiral-check/comparison.md` of the same `make spiral-check` run. design_q_10g is Q at port 1 with port 2 grounded, and design_cox_ff is the sum of the area and fringe parts.
+`synthesise` finds, for a wanted L, metal, w and s, the whole number of turns and the d that reach it in the closed form, with d on a 10 nm step. Of the turn counts that reach it (`candidates`), it keeps the one with the highest single-ended Q at 10 GHz in the model. da4's spirals keep w = 8 µm and s = 2.5 µm. Wider tracks give more Q in this model, but the model leaves out the proximity effect that grows with width, so the gain is not shown by it. The tables are copied from the design section of `build/spiral-check/comparison.md` of the same `make spiral-check` run. design_q_10g is Q at port 1 with port 2 grounded, and design_cox_ff is the sum of the area and fringe parts.
 
 | figure | value |
 |---|---|
