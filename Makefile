@@ -29,22 +29,22 @@ paper: $(STAMP)
 	$(BIN)/towpath paper --folder build/paper
 
 paper-plots: $(STAMP)
-	$(BIN)/python -m towpath.paper_plots --out build/paper-plots
+	$(BIN)/python -m towpath.studies.paper_plots --out build/paper-plots
 
 # DEVICE SURVEY
 device-survey: $(STAMP)
-	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.characterise survey
+	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.studies.characterise survey
 
 # SPIRAL MODEL
 models: $(STAMP)
 	$(BIN)/python -m towpath.spiral_model --out models/inductor2.lib
 
 spiral-check: $(STAMP)
-	$(BIN)/python -m towpath.spiral_check --out build/spiral-check --figures doc/figures $(SPIRAL_CHECK_FLAGS)
+	$(BIN)/python -m towpath.studies.spiral_check --out build/spiral-check --figures doc/figures $(SPIRAL_CHECK_FLAGS)
 
 # SPIRAL LVS STUDY
 spiral-lvs: $(STAMP)
-	$(BIN)/python -m towpath.lvs_study --out build/spiral-lvs
+	PYTHONPATH=$(CURDIR) $(BIN)/python tests/run_spiral_lvs.py --out build/spiral-lvs
 
 # OWN LAYOUT CHECKS
 check-spirals: cells

@@ -1,8 +1,4 @@
 * models/inductor2.lib, written by python -m towpath.spiral_model (make models); edit the generator, not this file
-* Lumped model of a symmetric octagonal spiral in the kit's inductor2 form (TopMetal2 rings,
-* TopMetal1 crossovers). w, s, d in metres as the kit's LVS deck reads them; nr_r whole turns.
-* csub=0 leaves out the oxide and substrate network, for a netlist that carries its own.
-* kself and kmutual are fitted to the filament sum of towpath.spiral_model, not to measurements.
 
 .subckt inductor2 la lb sub w=8u s=2.5u d=100u nr_r=2 csub=1
 .param mu0=1.256637061e-06 eps_ox=3.630217003e-11 eps_si=1.05364835e-10 oct=3.313708499 pi_=3.141592654 gmd_k=0.2235 t2=3 t1=2 h2=11.23 h1=6.43 hx=2.8 rsh2=0.011 rsh1=0.018 rvia=1.1 epi=3.75e-06 sig_epi=5 sig_bulk=2

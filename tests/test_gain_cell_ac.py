@@ -4,11 +4,13 @@ from pathlib import Path
 
 import pytest
 
-from towpath import characterise, paper
+from towpath.studies import characterise
 from towpath.cells import gain_cell
-from towpath.characterise import (FIGURES, GAIN_CELL_VGS, GAIN_CELL_WIDTH, SURVEY, SurveyError, compare,
+from towpath.studies.characterise import (FIGURES, GAIN_CELL_VGS, GAIN_CELL_WIDTH, SURVEY, SurveyError, compare,
                                   gain_cell_ac, hand_figures, hold, ratio_within, read_survey, run_survey, survey_text)
-from towpath.paper_checks import FigureError, SimulationError
+from towpath.studies.paper_checks import FigureError
+from towpath.spice import runner
+from towpath.spice.runner import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -172,7 +174,7 @@ def _fake(tmp_path, name, body):
 
 @pytest.mark.parametrize("body", ["exit 0\n", "echo 'id_ua_um_50 = '\n", "exit 1\n"])
 def test_survey_run_without_figures_fails(tmp_path, monkeypatch, body):
-    monkeypatch.setattr(paper, "NGSPICE", _fake(tmp_path, "fake-ngspice", body))
+    monkeypatch.setattr(runner, "NGSPICE", _fake(tmp_path, "fake-ngspice", body))
     with pytest.raises((FigureError, SimulationError)):
         run_survey(tmp_path / "run")
 
@@ -184,7 +186,7 @@ def test_survey_without_the_kit_models_fails(tmp_path, monkeypatch):
 
 
 def test_survey_command_fails_and_writes_nothing(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(paper, "NGSPICE", _fake(tmp_path, "fake-ngspice", "exit 0\n"))
+    monkeypatch.setattr(runner, "NGSPICE", _fake(tmp_path, "fake-ngspice", "exit 0\n"))
     out = tmp_path / "survey.csv"
     assert characterise.main(["survey", "--out", str(out), "--folder", str(tmp_path / "run")]) == 2
     assert not out.exists() and "FigureError" in capsys.readouterr().err

@@ -1,9 +1,15 @@
+import sys
+from pathlib import Path
+
 import pytest
 
-from towpath import lvs_study
-from towpath.lvs_study import LvsError, deck_form, extracted_inductors, judge, run_deck
-from towpath.primitives.spiral import spiral_cell
-from towpath.spiral_model import Spiral
+sys.path.insert(0, str(Path(__file__).parent))
+from run_spiral_lvs import continuous_spirals  # noqa: E402
+
+from towpath.studies import lvs_study  # noqa: E402
+from towpath.studies.lvs_study import LvsError, deck_form, extracted_inductors, judge, run_deck  # noqa: E402
+from towpath.primitives.spiral import spiral_cell  # noqa: E402
+from towpath.spiral_model import Spiral  # noqa: E402
 
 LG = {"w": 8.0, "s": 2.5, "d": 101.56, "nr_r": 2}
 
@@ -125,7 +131,7 @@ def fake_runs(monkeypatch, read=None, verdicts=None):
     """Deck runs replaced by netlists and verdicts as the kit's deck gives them, with planted changes."""
     read = read or {}
     verdicts = {**VERDICTS, **(verdicts or {})}
-    cases = {case.name: case for case in lvs_study.study_cases()[0]}
+    cases = {case.name: case for case in lvs_study.study_cases(continuous_spirals)[0]}
 
     def run_deck(gds, topcell, folder, kit="ihp-sg13g2"):
         case = cases[topcell]
@@ -144,7 +150,7 @@ def fake_runs(monkeypatch, read=None, verdicts=None):
 
 
 def test_study_holds_its_controls():
-    _, checks = lvs_study.study_cases()
+    _, checks = lvs_study.study_cases(continuous_spirals)
     expected = {check.name: check.expected for check in checks}
     assert expected["own"] is True
     assert expected["nr_r_3"] is False and expected["d_plus_6pct"] is False
@@ -152,7 +158,7 @@ def test_study_holds_its_controls():
 
 def test_study_passes_when_all_is_as_expected(tmp_path, monkeypatch):
     fake_runs(monkeypatch)
-    failed = lvs_study.study(tmp_path, jobs=1)[-1]
+    failed = lvs_study.study(tmp_path, continuous_spirals, jobs=1)[-1]
     assert failed == []
 
 
@@ -166,33 +172,32 @@ def test_study_passes_when_all_is_as_expected(tmp_path, monkeypatch):
 ])
 def test_study_fails_on_each_planted_fault(tmp_path, monkeypatch, read, verdicts, failure):
     fake_runs(monkeypatch, read, verdicts)
-    assert lvs_study.study(tmp_path, jobs=1)[-1] == [failure]
+    assert lvs_study.study(tmp_path, continuous_spirals, jobs=1)[-1] == [failure]
 
 
 def test_study_reports_but_does_not_judge_the_other_schematics(tmp_path, monkeypatch):
     fake_runs(monkeypatch, {"continuous_topmetal1": {"d": 100.0, "nr_r": 2}},
               {"as_written": True, "l_inductor2": True, "d_plus_4pct": False})
-    assert lvs_study.study(tmp_path, jobs=1)[-1] == []
+    assert lvs_study.study(tmp_path, continuous_spirals, jobs=1)[-1] == []
 
 
 def test_command_passes(tmp_path, monkeypatch, capsys):
     fake_runs(monkeypatch)
-    assert lvs_study.main(["--out", str(tmp_path), "--jobs", "1"]) == 0
+    assert lvs_study.main(["--out", str(tmp_path), "--jobs", "1"], wrong=continuous_spirals) == 0
     assert capsys.readouterr().out.rstrip().endswith("spiral-lvs: recognised")
 
 
 @pytest.mark.parametrize("read, verdicts", [({"lg": {"d": 101.56 * 1.01}}, {}), ({}, {"nr_r_3": True})])
 def test_command_fails_on_a_failed_verdict(tmp_path, monkeypatch, capsys, read, verdicts):
     fake_runs(monkeypatch, read, verdicts)
-    assert lvs_study.main(["--out", str(tmp_path), "--jobs", "1"]) == 1
+    assert lvs_study.main(["--out", str(tmp_path), "--jobs", "1"], wrong=continuous_spirals) == 1
     output = capsys.readouterr().out
     assert "spiral-lvs: FAIL" in output and "recognised\n" not in output.splitlines()[-1]
 
 
-def test_command_fails_without_the_wrong_geometry(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(lvs_study, "CONTINUOUS", tmp_path / "absent.py")
+def test_command_fails_without_the_wrong_geometry(tmp_path, capsys):
     assert lvs_study.main(["--out", str(tmp_path / "out")]) == 2
-    assert "absent.py is missing" in capsys.readouterr().err
+    assert "deliberately wrong geometry" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("fake", ["exit", "silent"])
@@ -201,14 +206,14 @@ def test_command_fails_on_a_failed_deck_run(tmp_path, monkeypatch, capsys, fake)
     script.write_text("#!/bin/sh\n" + FAKES[fake][0])
     script.chmod(0o755)
     monkeypatch.setattr(lvs_study, "KLAYOUT", str(script))
-    assert lvs_study.main(["--out", str(tmp_path / "out"), "--jobs", "2"]) == 2
+    assert lvs_study.main(["--out", str(tmp_path / "out"), "--jobs", "2"], wrong=continuous_spirals) == 2
     captured = capsys.readouterr()
     assert "LvsError" in captured.err and "spiral-lvs" not in captured.out
 
 
 def test_command_fails_without_klayout(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(lvs_study, "KLAYOUT", str(tmp_path / "absent"))
-    assert lvs_study.main(["--out", str(tmp_path / "out")]) == 2
+    assert lvs_study.main(["--out", str(tmp_path / "out")], wrong=continuous_spirals) == 2
     assert "did not start" in capsys.readouterr().err
 
 
@@ -217,11 +222,11 @@ def test_deck_matches_a_schematic_that_lost_its_changes(tmp_path, monkeypatch, c
     monkeypatch.setattr(lvs_study, "schematic_of", lambda cell, **changes: writer(cell))
     cases = lvs_study.study_cases
 
-    def lg_only(kit="ihp-sg13g2"):
-        found, checks = cases(kit)
+    def lg_only(wrong, kit="ihp-sg13g2"):
+        found, checks = cases(wrong, kit)
         return found[:1], [check for check in checks if check.expected is not None]
 
     monkeypatch.setattr(lvs_study, "study_cases", lg_only)
-    assert lvs_study.main(["--out", str(tmp_path)]) == 1
+    assert lvs_study.main(["--out", str(tmp_path)], wrong=continuous_spirals) == 1
     assert capsys.readouterr().out.splitlines()[-1] == (
         "spiral-lvs: FAIL, lg_vs_nr_r_3 matched, lg_vs_d_plus_6pct matched")

@@ -45,3 +45,9 @@ def test_round_trip(value):
 def test_refuses_to_write_a_non_finite_number():
     with pytest.raises(ValueError):
         spice_text(math.inf)
+
+
+@pytest.mark.parametrize("text, microns", [("2u", 2.0), ("120u", 120.0), ("0.13u", 0.13), ("101.56u", 101.56),
+                                           ("3m", 3000.0), ("130n", 0.13), ("2e-6", 2.0), (2e-6, 2.0)])
+def test_reads_in_microns_without_rounding(text, microns):
+    assert spice_number(text, exponent=-6) == microns

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from towpath import spiral_check
-from towpath.spiral_check import (
+from towpath.studies import spiral_check
+from towpath.studies.spiral_check import (
     LIMITS,
     READINGS,
     at,
@@ -25,7 +25,9 @@ from towpath.spiral_check import (
     verdict,
     worst_error,
 )
-from towpath.touchstone import Network, read_touchstone, read_wrdata
+from towpath.spice.network import Network
+from towpath.spice.touchstone import read_touchstone
+from towpath.spice.wrdata import read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURES = Path(__file__).parent / "fixtures" / "sg13g2-octagon-2nh"
@@ -322,7 +324,7 @@ def test_plots(tmp_path, dies):
 
 # COMMAND
 def fake_sim(monkeypatch, reference, design=None, error=None, readings=tuple(READINGS)):
-    module = types.ModuleType("towpath.spiral_sim")
+    module = types.ModuleType("towpath.studies.spiral_sim")
 
     def simulate_references(folder):
         if error:
@@ -331,7 +333,7 @@ def fake_sim(monkeypatch, reference, design=None, error=None, readings=tuple(REA
 
     module.simulate_references = simulate_references
     module.simulate_design = lambda folder: (design or reference, GEOMETRY)
-    monkeypatch.setitem(sys.modules, "towpath.spiral_sim", module)
+    monkeypatch.setitem(sys.modules, "towpath.studies.spiral_sim", module)
 
 
 def run(tmp_path, *options, pending=None):

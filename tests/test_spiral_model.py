@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from towpath import spiral_model, spiral_sim
+from towpath import spiral_model
+from towpath.studies import spiral_sim
 from towpath.spiral_model import (LIB, Spiral, SpiralError, check_spiral, closed_inductance, crossover_length,
                                   filament_inductance, fit_grid, ladder_elements, ladder_impedance, lib_factors,
                                   lib_text, load_stack, model, mutual, read_itf, slab_impedance, synthesise)
@@ -216,7 +217,7 @@ ROW_NAMES = [f"{reading}_{limit}" for reading in ("ref", "bare")
 
 @pytest.fixture(scope="module")
 def reference_rows(tmp_path_factory):
-    from towpath.spiral_check import compare, read_dies
+    from towpath.studies.spiral_check import compare, read_dies
 
     networks = spiral_sim.simulate_references(tmp_path_factory.mktemp("spiral"))
     dies = read_dies(ROOT / "tests/fixtures/sg13g2-octagon-2nh")
@@ -231,7 +232,7 @@ def test_reference_figure_within_its_limit(reference_rows, name):
 
 
 def test_spiral_check_with_a_listed_miss_removed(tmp_path, capsys):
-    from towpath import spiral_check
+    from towpath.studies import spiral_check
 
     options = ["--out", str(tmp_path / "run"), "--fixtures", str(ROOT / "tests/fixtures/sg13g2-octagon-2nh"),
                "--no-plots"]

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from towpath import theory
-from towpath.paper import IMAGE_GRID, M_SWEEP
-from towpath.paper_checks import FigureError, best_m, check_image_impedances, check_m_sweep
+from towpath.studies.paper import IMAGE_GRID, M_SWEEP
+from towpath.studies.paper_checks import FigureError, best_m, check_image_impedances, check_m_sweep
 
 L, C = theory.LINE_L, theory.LINE_C
 

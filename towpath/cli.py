@@ -99,7 +99,7 @@ def _run_cells(args):
 
 # PAPER REPRODUCTION
 def _paper(sub):
-    from towpath import paper
+    from towpath.studies import paper
 
     parser = sub.add_parser("paper", help="reproduce the design example of the pi-filtering paper")
     paper.add_arguments(parser)

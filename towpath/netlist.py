@@ -127,5 +127,5 @@ def to_spice(top, title=None):
     for name in names:
         if names.count(name) > 1:
             raise ValueError(f"two different circuits are named {name}")
-    header = f"* {title or top.name}\n" if title else ""
+    header = f"* {title}\n" if title else ""
     return header + "\n\n".join(circuit.body() for circuit in circuits) + "\n"

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from towpath.spice.numbers import spice_number
+
 KITS = {
     "ihp-sg13g2": {
         "rules": "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json",
@@ -16,7 +18,6 @@ KITS = {
 }
 
 DBU = 0.001  # um per database unit
-UNITS = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
 SI_UNITS = {"um": "m", "H": "H"}  # of a number given without a scale
 
 
@@ -100,10 +101,14 @@ def to_um(text, what="length"):
     if isinstance(text, (int, float)):
         value = float(text) * 1e6
     else:
+        # lengths take the scales m, u, n and p alone, and no unit letters
         match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([munp]?)\s*", str(text))
         if not match:
             raise ValueError(f"{what} {text!r} is not a length such as 2u or 130n")
-        value = float(match.group(1)) * UNITS[match.group(2)]
+        try:
+            value = spice_number(match.group(1) + match.group(2), exponent=-6)
+        except ValueError:
+            value = math.inf
     if not math.isfinite(value):
         raise ValueError(f"{what} {text!r} is not a finite length")
     return value

@@ -1,6 +1,3 @@
-"""A deliberately wrong geometry for the LVS study, never part of towpath: a continuous octagonal spiral
-of 2.5 turns, which the kit's inductor2 form (whole turns joined by crossovers) does not allow."""
-
 import math
 
 import klayout.db as db

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from towpath.spice.numbers import spice_number
 from towpath.tech import TechError, load_tech
 
 EXTRACTED = "_extracted"  # suffix of the netlist that sign-off simulates beside the cell's own
@@ -19,8 +20,6 @@ DRIFT = 0.1  # um
 TAN = math.tan(math.pi / 8)
 SIDES = ("right", "top right", "top", "top left", "left", "bottom left", "bottom", "bottom right")
 LINES = 8  # sample lines on each side of the middle of a flat
-MICRONS = {"t": 1e18, "g": 1e15, "meg": 1e12, "k": 1e9, "": 1e6,
-           "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6, "f": 1e-9}  # um in one metre at each SPICE scale
 
 
 class SpiralCheckError(ValueError):
@@ -431,9 +430,11 @@ def _turns(text, where):
 
 
 def _length(text, key, where):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    value = float(match.group(1)) * MICRONS[match.group(2) or ""] if match else math.nan
-    if not math.isfinite(value) or value <= 0:
+    try:
+        value = spice_number(text, unit="m", exponent=-6)
+    except ValueError:
+        value = math.nan
+    if not value > 0:
         raise SpiralCheckError(f"{where} has {key}={text}, which is not a length such as 8u")
     return value
 

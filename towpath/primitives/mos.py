@@ -1,21 +1,16 @@
-import math
 from dataclasses import dataclass, field
 
-from towpath.primitives.via import cut_array, rect
+from towpath.primitives.via import cut_array, cut_boxes, cut_line, cut_rule, rect
 from towpath.tech import Limit, describe
 
 DEVICES = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 
-CONTACT = 0.16
-CONTACT_SPACE = 0.18
-ACTIV_OVER_CONTACT = 0.07
 GATE_TO_CONTACT = 0.12  # Cnt.f is 0.11, kept 5 nm clear
 COLUMN = 0.21  # Metal1 over a contact row, wide enough for Via1
 COLUMN_ENDCAP = 0.05
 BUS = 0.30  # Metal1 gate bus and poly head height
 BUS_GAP = 0.25  # from the active edge to the first bus, and between buses
 HEAD = 0.32  # poly head width around a gate contact
-MIN_FINGER = 2 * ACTIV_OVER_CONTACT + CONTACT
 
 
 @dataclass(frozen=True)
@@ -36,14 +31,11 @@ class Bus:
 @dataclass
 class Row:
     finger: Finger
+    pitch: float
     activ: tuple
     columns: list  # Metal1 box of each diffusion
     gates: list  # poly box of each gate inside the active strip
     buses: list = field(default_factory=list)
-
-    @property
-    def pitch(self):
-        return pitch(self.finger.length)
 
     def bus_extent(self):
         """The lowest and highest y that the gate buses reach."""
@@ -59,8 +51,14 @@ class Row:
         return found[0]
 
 
-def pitch(length):
-    return round(length + 2 * GATE_TO_CONTACT + CONTACT, 6)
+def pitch(tech, length):
+    return round(length + 2 * GATE_TO_CONTACT + cut_rule(tech, "Cont").size, 6)
+
+
+def least_finger(tech):
+    """The narrowest finger that holds a source or drain contact."""
+    contact = cut_rule(tech, "Cont")
+    return 2 * contact.margin + contact.size
 
 
 def finger_limits(tech, dev):
@@ -88,23 +86,24 @@ def check_finger(tech, dev, w, l):
     width_limit, length_limit, _ = finger_limits(tech, dev)
     width = tech.length(w, "w", width_limit)
     length = tech.length(l, "l", length_limit)
-    if width < MIN_FINGER:
-        raise ValueError(f"w {describe(w)} leaves no room for a source or drain contact, which needs {MIN_FINGER:g} um")
+    least = least_finger(tech)
+    if width < least:
+        raise ValueError(f"w {describe(w)} leaves no room for a source or drain contact, which needs {least:g} um")
     return Finger(width, length, dev)
 
 
 def contact_rows(tech, width):
     """The count of diffusion contacts across a finger and the y of the lowest."""
-    count = max(1, math.floor((width - 2 * ACTIV_OVER_CONTACT + CONTACT_SPACE) / (CONTACT + CONTACT_SPACE) + 1e-9))
-    first = tech.snap((width - count * CONTACT - (count - 1) * CONTACT_SPACE) / 2)
-    return count, first
+    count, offset = cut_line(width, cut_rule(tech, "Cont"))
+    return count, tech.snap(offset)
 
 
 def column_span(tech, width):
     """The lowest and highest y of the Metal1 column over a diffusion."""
+    contact = cut_rule(tech, "Cont")
     count, first = contact_rows(tech, width)
     return (tech.snap(first - COLUMN_ENDCAP),
-            tech.snap(first + count * CONTACT + (count - 1) * CONTACT_SPACE + COLUMN_ENDCAP))
+            tech.snap(first + count * contact.size + (count - 1) * contact.space + COLUMN_ENDCAP))
 
 
 def bus_y(finger, side, level):
@@ -123,39 +122,38 @@ def finger_row(cell, tech, finger, gates, diffusions, x0=0.0):
     """
     if len(diffusions) != len(gates) + 1:
         raise ValueError("a row has one diffusion more than it has gates")
-    step = pitch(finger.length)
+    contact = cut_rule(tech, "Cont")
+    step = pitch(tech, finger.length)
     w, l = finger.width, finger.length
-    right = x0 + 2 * ACTIV_OVER_CONTACT + CONTACT + len(gates) * step
+    right = x0 + 2 * contact.margin + contact.size + len(gates) * step
     activ = rect(cell, tech, "Activ", (x0, 0, right, w))
     if finger.dev == "sg13_lv_pmos":
         margin = tech.rule("pSD_c")
         rect(cell, tech, "pSD", (x0 - margin, -margin, right + margin, w + margin))
 
     # DIFFUSION CONTACTS
-    count, first = contact_rows(tech, w)
     bottom, top = column_span(tech, w)
     columns = []
     for k in range(len(diffusions)):
-        left = x0 + ACTIV_OVER_CONTACT + k * step
-        for j in range(count):
-            y = first + j * (CONTACT + CONTACT_SPACE)
-            rect(cell, tech, "Cont", (left, y, left + CONTACT, y + CONTACT))
-        middle = left + CONTACT / 2
+        left = x0 + contact.margin + k * step
+        for box in cut_boxes((left, 0, left + contact.size, w), contact, tech.snap, margin_x=0):
+            rect(cell, tech, "Cont", box)
+        middle = left + contact.size / 2
         columns.append(rect(cell, tech, "Metal1", (middle - COLUMN / 2, bottom, middle + COLUMN / 2, top)))
 
     # GATES AND HEADS
     heads = {}
     poly = []
     for k, sides in enumerate(gates):
-        left = x0 + ACTIV_OVER_CONTACT + CONTACT + GATE_TO_CONTACT + k * step
+        left = x0 + contact.margin + contact.size + GATE_TO_CONTACT + k * step
         middle = left + l / 2
         low, high = -tech.rule("Gat_c"), w + tech.rule("Gat_c")
         for side, (net, level) in sides.items():
             y1, y2 = bus_y(finger, side, level)
             half = max(HEAD, l) / 2
             rect(cell, tech, "GatPoly", (middle - half, y1, middle + half, y2))
-            y = (y1 + y2 - CONTACT) / 2
-            rect(cell, tech, "Cont", (middle - CONTACT / 2, y, middle + CONTACT / 2, y + CONTACT))
+            y = (y1 + y2 - contact.size) / 2
+            rect(cell, tech, "Cont", (middle - contact.size / 2, y, middle + contact.size / 2, y + contact.size))
             heads.setdefault((side, level), []).append((middle - half, middle + half, net))
             low, high = (y1, high) if side == "bottom" else (low, y2)
         poly.append(rect(cell, tech, "GatPoly", (left, low, left + l, high)))
@@ -173,7 +171,7 @@ def finger_row(cell, tech, finger, gates, diffusions, x0=0.0):
         y1, y2 = bus_y(finger, side, level)
         for x1, x2, net in runs:
             buses.append(Bus(side, level, net, rect(cell, tech, "Metal1", (x1, y1, x2, y2))))
-    return Row(finger, activ, columns, poly, buses)
+    return Row(finger, step, activ, columns, poly, buses)
 
 
 def strap(cell, tech, row, net, diffusions, y1, y2, metal="Metal2"):
@@ -184,5 +182,5 @@ def strap(cell, tech, row, net, diffusions, y1, y2, metal="Metal2"):
     for column, name in zip(row.columns, diffusions):
         if name == net:
             inside = (column[0], max(y1, column[1]), column[2], min(y2, column[3]))
-            cut_array(cell, tech, "Via1", inside, margin_x=0.01, margin_y=0.05)
+            cut_array(cell, tech, "Via1", inside, margin_x=tech.rule("V1_c"), margin_y=tech.rule("V1_c1"))
     return box

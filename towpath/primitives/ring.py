@@ -1,11 +1,7 @@
-import math
-
-from towpath.primitives.via import rect
+from towpath.primitives.via import cut_boxes, cut_rule, rect
 
 RINGS = ("p+", "n+")
 WIDTH = 0.50  # Activ and Metal1 of the ring
-CONTACT = 0.16
-CONTACT_SPACE = 0.18
 IMPLANT_MARGIN = 0.10  # pSD around the p+ ring
 
 
@@ -16,19 +12,12 @@ def check_ring(ring):
 
 
 def _contacts_along(cell, tech, x1, y1, x2, y2):
+    """One line of contacts down the middle of a ring side, none where not one fits."""
     horizontal = (x2 - x1) >= (y2 - y1)
-    length = (x2 - x1) if horizontal else (y2 - y1)
-    count = math.floor((length - 2 * 0.07 + CONTACT_SPACE) / (CONTACT + CONTACT_SPACE) + 1e-9)
-    if count < 1:
-        return
-    start = tech.snap(((length - count * CONTACT - (count - 1) * CONTACT_SPACE) / 2))
-    across = tech.snap(((y2 - y1) if horizontal else (x2 - x1)) / 2 - CONTACT / 2)
-    for k in range(count):
-        along = start + k * (CONTACT + CONTACT_SPACE)
-        if horizontal:
-            rect(cell, tech, "Cont", (x1 + along, y1 + across, x1 + along + CONTACT, y1 + across + CONTACT))
-        else:
-            rect(cell, tech, "Cont", (x1 + across, y1 + along, x1 + across + CONTACT, y1 + along + CONTACT))
+    contact = cut_rule(tech, "Cont")
+    line = {"rows": 1, "margin_y": 0} if horizontal else {"columns": 1, "margin_x": 0}
+    for box in cut_boxes((x1, y1, x2, y2), contact, tech.snap, **line):
+        rect(cell, tech, "Cont", box)
 
 
 def guard_ring(cell, tech, inner, ring="p+", width=WIDTH):

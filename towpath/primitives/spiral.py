@@ -1,5 +1,4 @@
 import math
-import re
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -7,9 +6,10 @@ import klayout.db as db
 from towpath.cell import Cell, Pin, new_layout
 from towpath.netlist import Circuit, check_name, spice_number
 from towpath.primitives.ring import guard_ring
-from towpath.primitives.via import label, rect
-from towpath.spiral_model import (D_UM, S_UM, TURNS, TV2_SIZE, TV2_SPACE, W_UM, Spiral, SpiralError, check_spiral,
-                                  closed_inductance, lib_factors, load_stack, model, synthesise, topvia2_per_side)
+from towpath.primitives.via import cut_boxes, cut_rule, label, rect
+from towpath.spice.numbers import spice_number as read_number
+from towpath.spiral_model import (D_UM, S_UM, TURNS, W_UM, Spiral, SpiralError, check_spiral, closed_inductance,
+                                  extracted_spice, lib_factors, load_stack, synthesise)
 from towpath.tech import Limit, describe, load_tech
 
 TAN = math.sqrt(2) - 1  # corner offset of a regular octagon over its half width
@@ -18,7 +18,6 @@ LEAD_OUT = 12.0  # lead length beyond the IND outline, past the guard ring to th
 RING_GAP = 5.0  # from the IND outline to the guard ring
 PIN_DEPTH = 1.0  # IND pin shape on each side of the IND outline
 METALS = ("TopMetal2",)  # of the kit's inductor2 turns
-HENRY = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 NOFILL = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 
@@ -92,22 +91,15 @@ def _rotate(points):
     return [(-x, -y) for x, y in points]
 
 
-def _via_square(x1, y1, side, dbu):
-    """TopVia2 cuts filling a square of the track width, each 0.5 um inside both metals."""
-    count = topvia2_per_side(side)
-    span = count * TV2_SIZE + (count - 1) * TV2_SPACE
-    offset = (side - span) / 2
+def _via_square(x1, y1, side, topvia2, grid, dbu):
+    """TopVia2 cuts filling a square of the track width."""
     cuts = db.Region()
-    for i in range(count):
-        for j in range(count):
-            x = x1 + offset + i * (TV2_SIZE + TV2_SPACE)
-            y = y1 + offset + j * (TV2_SIZE + TV2_SPACE)
-            cuts.insert(_box(_round(x, 0.005), _round(y, 0.005), _round(x, 0.005) + TV2_SIZE,
-                             _round(y, 0.005) + TV2_SIZE, dbu))
+    for box in cut_boxes((x1, y1, x1 + side, y1 + side), topvia2, lambda value: _round(value, grid)):
+        cuts.insert(_box(*box, dbu))
     return cuts
 
 
-def geometry(spiral, grid=0.005, dbu=0.001):
+def geometry(spiral, topvia2, grid=0.005, dbu=0.001):
     """The turns, crossovers, leads and markers of a spiral in the kit's inductor2 form, centred on (0, 0)."""
     w, s, turns = spiral.w, spiral.s, spiral.turns
     pitch = w + s
@@ -148,7 +140,7 @@ def geometry(spiral, grid=0.005, dbu=0.001):
         tm1 += db.Region(_polygon(under, dbu))
         for x, y in pads:
             tm1 += db.Region(_box(x, y, x + w, y + w, dbu))
-            vias += _via_square(x, y, w, dbu)
+            vias += _via_square(x, y, w, topvia2, grid, dbu)
 
     # IND OUTLINE AND LEADS
     ind_half = outer_half + IND_MARGIN
@@ -192,7 +184,7 @@ def spiral_cell(spiral, name=None, kit="ihp-sg13g2"):
         if not tech.on_grid(value):
             raise SpiralError(f"{what} {value:g} um is off the {tech.grid * 1000:g} nm grid")
     name = check_name(spiral_name(spiral) if name is None else name)
-    shape = geometry(spiral, tech.grid)
+    shape = geometry(spiral, cut_rule(tech, "TopVia2"), tech.grid)
 
     layout = new_layout(name)
     cell = layout.cell(name)
@@ -211,6 +203,16 @@ def spiral_cell(spiral, name=None, kit="ihp-sg13g2"):
                        d=spice_number(spiral.d), nr_r=spiral.turns)
     return Cell(name, layout, circuit, pins,
                 {"spiral": spiral, "geometry": shape, "extracted": lambda drawn: extracted_spice(drawn, kit)})
+
+
+def _inductance(text):
+    """An inductance such as '0.8n', '800p', '0.8nH' or 8e-10 (henry) in H."""
+    try:
+        return read_number(text, unit="H")
+    except ValueError as error:
+        # overflow such as 1e400 or a garbled value
+        kind = "finite value" if "finite" in str(error) else "value"
+        raise SpiralError(f"inductance {text!r} is not a {kind} such as 0.8n") from error
 
 
 def spiral_name(spiral):
@@ -241,8 +243,7 @@ def reach(w, s, kit="ihp-sg13g2"):
     spans = []
     for turns in range(TURNS[0], TURNS[1] + 1):
         least = max(D_UM[0], 2 * w, least_d(w, s, turns, grid))
-        if least <= D_UM[1]:
-            spans.append([closed_inductance(Spiral(w, s, d, turns), thickness, factors) for d in (least, D_UM[1])])
+        spans.append([closed_inductance(Spiral(w, s, d, turns), thickness, factors) for d in (least, D_UM[1])])
     joined = []
     for low, high in sorted(spans):
         if joined and low <= joined[-1][1]:
@@ -256,7 +257,7 @@ def spiral(L="0.8n", metal="TopMetal2", w="8u", s="2.5u", name=None, kit="ihp-sg
     """The spiral that reaches inductance L (such as '0.8n') in whole turns, drawn and netlisted.
     Without a name, the cell is named from the w, s, d and turns found."""
     tech = load_tech(kit)
-    inductance = _henry(L)
+    inductance = _inductance(L)
     if metal not in METALS:
         raise SpiralError(f"spirals are drawn on {' or '.join(METALS)}, not {metal}")
     width_limit, space_limit = track_limits(tech)
@@ -273,43 +274,3 @@ def spiral(L="0.8n", metal="TopMetal2", w="8u", s="2.5u", name=None, kit="ihp-sg
     found = synthesise(inductance, metal, width, space, stack=load_stack(kit), kit=kit,
                        least=lambda turns: least_d(width, space, turns, tech.grid))
     return spiral_cell(found, name=name, kit=kit)
-
-
-def _henry(text):
-    """An inductance such as '0.8n', '800p', '0.8nH' or 8e-10 (henry) in H."""
-    if isinstance(text, (int, float)) and not isinstance(text, bool):
-        value = float(text)
-    else:
-        match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([munp]?)[hH]?\s*", str(text))
-        if not match:
-            raise SpiralError(f"inductance {text!r} is not a value such as 0.8n")
-        value = float(match.group(1)) * HENRY[match.group(2)]
-    if not math.isfinite(value):
-        raise SpiralError(f"inductance {text!r} is not a finite value such as 0.8n")
-    return value
-
-
-def extracted_spice(cell, kit="ihp-sg13g2"):
-    """The netlist that sign-off simulates for a spiral cell: the model with its own substrate network
-    switched off, and that network written out as explicit elements at each lead."""
-    spiral = cell.info["spiral"]
-    half = model(spiral, load_stack(kit), lib_factors()).half
-    device = cell.circuit.devices[0]
-    params = " ".join(f"{key}={value}" for key, value in device.params.items())
-    lines = [
-        f"* {cell.name} extracted, written by towpath from models/inductor2.lib",
-        "* Coupling between the spiral and its neighbours is not in this netlist.",
-        f".subckt {cell.name} {' '.join(cell.circuit.ports)}",
-        f"X{device.name} {' '.join(device.nodes)} inductor2 {params} csub=0",
-    ]
-    sub = device.nodes[2]
-    for node in device.nodes[:2]:
-        lines += [
-            f"Cox_{node} {node} ox_{node} {half.c_ox:.6g}",
-            f"Repi_{node} ox_{node} epi_{node} {half.r_epi:.6g}",
-            f"Cepi_{node} ox_{node} epi_{node} {half.c_epi:.6g}",
-            f"Rbulk_{node} epi_{node} {sub} {half.r_bulk:.6g}",
-            f"Cbulk_{node} epi_{node} {sub} {half.c_bulk:.6g}",
-        ]
-    lines.append(f".ends {cell.name}")
-    return "\n".join(lines) + "\n"

@@ -3,8 +3,7 @@ import re
 
 # SCALE SUFFIXES
 # ngspice reads a suffix case-blind, and "meg" must be tried before "m" (milli).
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-          "f": 1e-15}
+EXPONENTS = {"t": 12, "g": 9, "meg": 6, "k": 3, "": 0, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
 _NUMBER = re.compile(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?([a-z]*)\s*", re.IGNORECASE)
 
 # Written suffixes, largest first
@@ -12,18 +11,20 @@ _WRITTEN = ((1e9, "g"), (1e6, "meg"), (1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6,
             (1e-15, "f"))
 
 
-def spice_number(text, unit=""):
-    """A SPICE number such as '2u', '1.5meg', '0.8nH' or '1e-9' as a float in SI units. Letters after the
-    scale are taken as a unit and must be `unit` (case-blind) when one is given, and nothing otherwise."""
+def spice_number(text, unit="", exponent=0):
+    """A SPICE number such as '2u', '1.5meg', '0.8nH' or '1e-9' as a float in SI units, or in units of
+    10**exponent of them. Letters after the scale are taken as a unit and must be `unit` (case-blind) when one
+    is given, and nothing otherwise."""
     if isinstance(text, bool) or not isinstance(text, (str, int, float)):
         raise ValueError(f"{text!r} is not a SPICE number")
     if isinstance(text, (int, float)):
-        value = float(text)
+        value = float(text) * 10.0 ** -exponent
     else:
         match = _NUMBER.fullmatch(text)
         if not match or match.group(3).lower() not in ("", unit.lower()):
             raise ValueError(f"{text!r} is not a SPICE number")
-        value = float(match.group(1)) * SCALES[(match.group(2) or "").lower()]
+        # one power of ten for scale and unit, so that 2u read in um is exactly 2
+        value = float(match.group(1)) * 10.0 ** (EXPONENTS[(match.group(2) or "").lower()] - exponent)
     if not math.isfinite(value):
         raise ValueError(f"{text!r} is not a finite number")
     return value

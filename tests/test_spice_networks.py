@@ -3,7 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from towpath.touchstone import TouchstoneError, read_touchstone, read_wrdata
+from towpath.spice.network import NetworkError
+from towpath.spice.touchstone import read_touchstone
+from towpath.spice.wrdata import read_wrdata
 
 FIXTURES = Path(__file__).parent / "fixtures" / "sg13g2-octagon-2nh"
 CASES = Path(__file__).parent / "cases"
@@ -85,7 +87,7 @@ def test_units_and_reference_impedance():
         ("columns.s2p", 4, "8 columns"),
         ("no_option.s1p", 2, "before the option line"),
         ("data_before_option.s1p", 1, "before the option line"),
-        ("text.s2p", 4, "'-O.4' is not a number"),
+        ("text.s2p", None, "'-O.4'"),  # scikit-rf names the word, not its line
         ("not_increasing.s2p", 5, "does not increase"),
         ("y_parameters.s2p", 2, "only S"),
         ("one_row.s1p", 2, "too few data rows"),
@@ -94,24 +96,24 @@ def test_units_and_reference_impedance():
     ],
 )
 def test_garbled_touchstone(name, line, message):
-    with pytest.raises(TouchstoneError, match=f"{name}:{line}: .*{message}"):
+    with pytest.raises(NetworkError, match=f"{name}{'' if line is None else f':{line}'}: .*{message}"):
         read_touchstone(TOUCHSTONE / name)
 
 
 def test_missing_file():
-    with pytest.raises(TouchstoneError, match="absent.s2p: no such file"):
+    with pytest.raises(NetworkError, match="absent.s2p: no such file"):
         read_touchstone(TOUCHSTONE / "absent.s2p")
 
 
 def test_extension():
-    with pytest.raises(TouchstoneError, match="not .s1p or .s2p"):
+    with pytest.raises(NetworkError, match="not .s1p or .s2p"):
         read_touchstone(TOUCHSTONE / "ri.s4p")
 
 
 def test_no_option_line_at_all(tmp_path):
     path = tmp_path / "empty.s1p"
     path.write_text("! nothing but a comment\n")
-    with pytest.raises(TouchstoneError, match="empty.s1p: no option line"):
+    with pytest.raises(NetworkError, match="empty.s1p: no option line"):
         read_touchstone(path)
 
 
@@ -137,10 +139,10 @@ def test_wrdata():
     ],
 )
 def test_garbled_wrdata(name, line, message):
-    with pytest.raises(TouchstoneError, match=f"{name}:{line}: .*{message}"):
+    with pytest.raises(NetworkError, match=f"{name}:{line}: .*{message}"):
         read_wrdata(WRDATA / name)
 
 
 def test_wrdata_missing_file():
-    with pytest.raises(TouchstoneError, match="absent.dat: no such file"):
+    with pytest.raises(NetworkError, match="absent.dat: no such file"):
         read_wrdata(WRDATA / "absent.dat")

@@ -1,12 +1,11 @@
 import shutil
-import subprocess
 from pathlib import Path
 
 from towpath.spiral_model import (LIB, ROOT, candidates, lib_factors, load_stack, model, oxide_capacitance,
                                   single_ended_q, synthesise)
-from towpath.touchstone import read_wrdata
+from towpath.spice.runner import NGSPICE, SimulationError, run_ngspice
+from towpath.spice.wrdata import read_wrdata
 
-NGSPICE = "ngspice"
 NGSPICE_TIMEOUT = 120
 REFERENCE_DECKS = {"ref": ROOT / "benches/spiral_ref.sp", "bare": ROOT / "benches/spiral_ref_bare.sp"}
 OUTPUT = "spiral_sp.dat"
@@ -14,10 +13,6 @@ OUTPUT = "spiral_sp.dat"
 # DESIGN SPIRAL
 # The 0.80 nH line inductor of da4 at the plan's track and spacing.
 DESIGN = {"inductance": 0.80e-9, "w": 8.0, "s": 2.5}
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 def run_deck(text, folder):
@@ -28,22 +23,9 @@ def run_deck(text, folder):
         raise SimulationError(f"{LIB} is missing: run make models")
     shutil.copyfile(ROOT / LIB, folder / LIB.name)
     text = text.replace(f".include {LIB.as_posix()}", f".include {LIB.name}")
-    (folder / "deck.sp").write_text(text)
-    output = folder / OUTPUT
-    if output.exists():
-        output.unlink()
-    try:
-        run = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                             timeout=NGSPICE_TIMEOUT, check=False)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise SimulationError(f"ngspice did not run in {folder}: {error}") from error
-    (folder / "ngspice.log").write_text(run.stdout + run.stderr)
-    errors = [line for line in (run.stdout + run.stderr).splitlines() if line.lower().startswith("error")]
-    if run.returncode != 0 or errors:
-        raise SimulationError(f"ngspice failed in {folder} ({run.returncode}): {'; '.join(errors[:3])}")
-    if not output.is_file():
-        raise SimulationError(f"ngspice wrote no {OUTPUT} in {folder}")
-    return read_wrdata(output)
+    # NGSPICE is this module's own name, so that a stand-in can take its place
+    run_ngspice(text, folder, NGSPICE_TIMEOUT, outputs=(OUTPUT,), executable=NGSPICE)
+    return read_wrdata(folder / OUTPUT)
 
 
 def simulate_references(folder):

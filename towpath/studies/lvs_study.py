@@ -1,7 +1,5 @@
 import argparse
-import importlib.util
 import os
-import re
 import signal
 import subprocess
 import sys
@@ -12,11 +10,12 @@ from pathlib import Path
 import klayout.db as db
 
 from towpath.cell import Cell
-from towpath.netlist import Circuit, spice_number, to_spice
+from towpath.netlist import Circuit, to_spice
+from towpath.netlist import spice_number as length_text
+from towpath.spice.numbers import spice_number
 from towpath.tech import load_tech
 
-COMMAND = "python -m towpath.lvs_study"
-ROOT = Path(__file__).resolve().parents[1]
+COMMAND = "make spiral-lvs"
 KLAYOUT = "klayout"
 DECK = "libs.tech/klayout/tech/lvs/sg13g2.lvs"
 TIMEOUT = 300  # s for one deck run
@@ -24,7 +23,6 @@ TOLERANCE = 0.005  # relative, on w, s and d
 JOBS = 3
 SPIRAL_D = 120.0  # um, above least_d at w = 8 um and s = 2.5 um for 1 to 3 turns
 MINIMUM = (2.0, 2.0, 30.0, 3)  # w, s, d in um and turns at the kit's TopMetal2 width and spacing
-CONTINUOUS = ROOT / "tests/helpers/continuous_spiral.py"
 
 # The deck's extractor registers the two-terminal inductor as the class inductor, and its schematic reader
 # names a class after the model field of an L line, so only "L... inductor" meets the extracted device.
@@ -36,9 +34,6 @@ PARAMETERS = ("w", "s", "d", "nr_r")
 MATCH = "Congratulations! Netlists match."
 MISMATCH = "ERROR : Netlists don't match"
 
-SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
-          "t": 1e12}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt]?)", re.IGNORECASE)
 
 
 class LvsError(RuntimeError):
@@ -102,13 +97,6 @@ def run_deck(gds, topcell, folder, kit="ihp-sg13g2"):
 
 
 # EXTRACTED NETLIST
-def spice_value(text):
-    match = NUMBER.fullmatch(text.strip())
-    if not match:
-        raise ValueError(f"{text!r} is not a SPICE number")
-    return float(match.group(1)) * SUFFIX[match.group(2).lower()]
-
-
 def _logical_lines(text):
     """Lines with their continuations joined, comments and blank lines left out."""
     lines = []
@@ -146,8 +134,8 @@ def _inductor(name, nodes, model, params, circuit, line):
     if missing:
         raise LvsError(f"the inductor line {line!r} lacks {', '.join(missing)}")
     try:
-        values = {key: spice_value(params[key]) * 1e6 for key in ("w", "s", "d")}
-        turns = spice_value(params["nr_r"])
+        values = {key: spice_number(params[key], exponent=-6) for key in ("w", "s", "d")}
+        turns = spice_number(params["nr_r"])
     except ValueError as error:
         raise LvsError(f"can't read the inductor line {line!r}: {error}") from error
     if not turns.is_integer():
@@ -316,15 +304,6 @@ def drawn(cell):
     return {"w": spiral.w, "s": spiral.s, "d": spiral.d, "nr_r": spiral.turns}
 
 
-def continuous_helper():
-    if not CONTINUOUS.is_file():
-        raise LvsError(f"{CONTINUOUS} is missing, so the wrong geometry can't be drawn")
-    spec = importlib.util.spec_from_file_location("continuous_spiral", CONTINUOUS)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module.continuous_spiral
-
-
 def pair_of(cell_function, name, kit):
     """Two copies of a cell side by side under one top cell, 20 um between their rings."""
     cell = cell_function(kit=kit)
@@ -343,7 +322,8 @@ def schematic_of(cell, **changes):
     return to_spice(circuit, title=f"{cell.name}, written by towpath")
 
 
-def study_cases(kit="ihp-sg13g2"):
+def study_cases(wrong, kit="ihp-sg13g2"):
+    """The cases and schematic checks, `wrong` giving the cells of deliberately wrong geometry for a kit."""
     from towpath.cells import lg
     from towpath.primitives.spiral import least_d, spiral_cell
     from towpath.spiral_model import Spiral
@@ -357,9 +337,9 @@ def study_cases(kit="ihp-sg13g2"):
     cases.append(Case("lg_pair", pair_of(lg, "lg_pair", kit), drawn(cells[0]), count=2))
     for case in cases:
         case.least = least_d(case.drawn["w"], case.drawn["s"], case.drawn["nr_r"], grid)
-    continuous = continuous_helper()
-    for lead in ("TopMetal1", "TopMetal2"):
-        cell = continuous(lead=lead, name=f"continuous_{lead.lower()}", kit=kit)
+    if wrong is None:
+        raise LvsError("no cells of deliberately wrong geometry were given")
+    for cell in wrong(kit):
         cases.append(Case(cell.name, cell, cell.info["drawn"], ours=False))
 
     own = cases[0].cell
@@ -369,8 +349,8 @@ def study_cases(kit="ihp-sg13g2"):
         Check("l_inductor2", schematic_of(own), model="inductor2"),
         Check("own", schematic_of(own), expected=True),
         Check("nr_r_3", schematic_of(own, nr_r=3), expected=False),
-        Check("d_plus_4pct", schematic_of(own, d=spice_number(d * 1.04))),
-        Check("d_plus_6pct", schematic_of(own, d=spice_number(d * 1.06)), expected=False),
+        Check("d_plus_4pct", schematic_of(own, d=length_text(d * 1.04))),
+        Check("d_plus_6pct", schematic_of(own, d=length_text(d * 1.06)), expected=False),
     ]
     return cases, checks
 
@@ -422,9 +402,9 @@ def check_table(checks, outcomes):
     return lines
 
 
-def study(out, kit="ihp-sg13g2", jobs=JOBS):
+def study(out, wrong, kit="ihp-sg13g2", jobs=JOBS):
     out = Path(out)
-    cases, checks = study_cases(kit)
+    cases, checks = study_cases(wrong, kit)
 
     # Every layout is written before the runs start, because klayout.db layouts are not shared between threads.
     gds = {case.name: case.cell.write_gds(out / case.name / f"{case.name}.gds") for case in cases}
@@ -441,7 +421,7 @@ def study(out, kit="ihp-sg13g2", jobs=JOBS):
     return cases, checks, results, outcomes, failed
 
 
-def main(argv=None):
+def main(argv=None, wrong=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="whether the kit's LVS deck recognises towpath's spirals")
     parser.add_argument("--out", default="build/spiral-lvs", help="run folders (default build/spiral-lvs)")
     parser.add_argument("--kit", default="ihp-sg13g2")
@@ -450,7 +430,7 @@ def main(argv=None):
 
     # A run that can't be made ends with status 2, never with a verdict.
     try:
-        cases, checks, results, outcomes, failed = study(args.out, args.kit, max(1, args.jobs))
+        cases, checks, results, outcomes, failed = study(args.out, wrong, args.kit, max(1, args.jobs))
     except Exception as error:  # noqa: BLE001
         print(f"spiral-lvs: {type(error).__name__}: {error}", file=sys.stderr)
         return 2
@@ -463,6 +443,3 @@ def main(argv=None):
     print("spiral-lvs: recognised")
     return 0
 
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -6,8 +6,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from skrf.network import s2y, s2z
 
-from towpath.touchstone import Network, read_touchstone
+from towpath.spice.network import Network
+from towpath.spice.touchstone import read_touchstone
 
 COMMAND = "make spiral-check"
 DIES = {"x2y7": "measured-die-x2y7.s2p", "x5y8": "measured-die-x5y8.s2p"}
@@ -75,8 +77,7 @@ class Row:
 
 # NETWORK PARAMETERS
 def _y(s, z0):
-    identity = np.eye(s.shape[-1])
-    return (identity - s) @ np.linalg.inv(identity + s) / z0
+    return s2y(s[None], z0)[0] if s.ndim == 2 else s2y(s, z0)
 
 
 def y_params(network):
@@ -124,10 +125,10 @@ def _single_ended(y, omega, port=1):
 
 
 def _differential(s, z0):
+    z = s2z(s[None], z0)[0]
     if s.shape[-1] == 1:
-        return z0 * (1 + s[..., 0, 0]) / (1 - s[..., 0, 0])
-    z = np.linalg.inv(_y(s, z0))
-    return z[..., 0, 0] - z[..., 0, 1] - z[..., 1, 0] + z[..., 1, 1]
+        return z[0, 0]
+    return z[0, 0] - z[0, 1] - z[1, 0] + z[1, 1]
 
 
 def _need_two_port(network):
@@ -444,7 +445,7 @@ def main(argv=None):
 
     # Every failure to run ends with status 2 and a message, because a check that cannot run must never read as a pass.
     try:
-        from towpath.spiral_sim import simulate_design, simulate_references
+        from towpath.studies.spiral_sim import simulate_design, simulate_references
 
         dies = read_dies(args.fixtures)
         openems = read_touchstone(Path(args.fixtures) / OPENEMS_TWO_PORT)

@@ -8,13 +8,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from towpath import paper, theory  # noqa: E402
-from towpath.paper_checks import FigureError, SimulationError  # noqa: E402
+from towpath import theory  # noqa: E402
+from towpath.studies import paper  # noqa: E402
+from towpath.studies.paper_checks import FigureError  # noqa: E402
+from towpath.spice.runner import SimulationError  # noqa: E402
 
 FIG6_M = (1.0, 1.3, 1.5, 1.7, 2.0, 2.5)
 SIZE = (5.2, 3.4)  # inches
 DPI = 100
-GENERATOR = "python -m towpath.paper_plots"
+GENERATOR = "python -m towpath.studies.paper_plots"
 
 
 def _save(figure, path):

@@ -17,10 +17,6 @@ class FigureError(RuntimeError):
     pass
 
 
-class SimulationError(RuntimeError):
-    pass
-
-
 @dataclass(frozen=True)
 class Check:
     name: str

@@ -5,14 +5,15 @@ import sys
 import tomllib
 from pathlib import Path
 
-from towpath.paper import run_ngspice
-from towpath.paper_checks import FigureError, SimulationError, parse_figures
+from towpath.studies.paper_checks import FigureError, parse_figures
+from towpath.spice.runner import SimulationError, run_ngspice
 from towpath.tech import load_tech
 
-ROOT = Path(__file__).resolve().parents[1]
-COMMAND = "python -m towpath.characterise"
+ROOT = Path(__file__).resolve().parents[2]
+COMMAND = "python -m towpath.studies.characterise"
 SIGNOFF = "signoff"
 SIM_TIMEOUT = 300  # s for one signoff sim
+SURVEY_TIMEOUT = 120  # s
 
 # DEVICE SURVEY
 SURVEY_DECK = ROOT / "benches/device_survey.sp"
@@ -94,7 +95,7 @@ def run_survey(folder, kit="ihp-sg13g2"):
     lines = ["set num_threads=1", "set ng_nomodcheck", f"setcs sourcepath = ( $sourcepath {root / MODELS} )",
              *(f"osdi {root / osdi}" for osdi in OSDI)]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-    output = run_ngspice(SURVEY_DECK.read_text(), folder)
+    output = run_ngspice(SURVEY_DECK.read_text(), folder, SURVEY_TIMEOUT)
     names = [f"{column}_{round(vgs * 100)}" for vgs in SURVEY_VGS for column in SURVEY_COLUMNS[1:]]
     figures = parse_figures(output, names)
     return {vgs: tuple(figures[f"{column}_{round(vgs * 100)}"] for column in SURVEY_COLUMNS[1:])

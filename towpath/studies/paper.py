@@ -1,15 +1,11 @@
 import math
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from towpath import theory
-from towpath.paper_checks import (
+from towpath.studies.paper_checks import (
     FigureError,
-    SimulationError,
     check_cutoff,
     check_gain,
     check_image_impedances,
@@ -18,6 +14,8 @@ from towpath.paper_checks import (
     claims,
     parse_figures,
 )
+from towpath.spice.numbers import spice_number, spice_text
+from towpath.spice.runner import SimulationError, run_ngspice
 
 # SWEEP AND BANDS
 F_START = 10e6
@@ -28,8 +26,8 @@ BAND_STOP = 8e9
 IMAGE_X = 0.8  # omega/omega_c of the ngspice image impedance point
 IMAGE_GRID = np.linspace(0.001, 0.95, 950)
 M_SWEEP = [round(1.0 + 0.05 * k, 2) for k in range(31)]
-NGSPICE = "ngspice"
 NGSPICE_TIMEOUT = 120  # s
+SWEEP = "sparams.dat"
 
 FORMS = {
     "pi": "pi lines, bisected-T terminations (m = 1.7)",
@@ -48,28 +46,6 @@ IMAGE_FIGURES = ("zin_pi_re_ohm", "zin_pi_im_ohm", "zin_bt_re_ohm", "zin_bt_im_o
 
 
 # DECK TEXT
-_SUFFIXES = [
-    (1e9, "g"),
-    (1e6, "meg"),
-    (1e3, "k"),
-    (1, ""),
-    (1e-3, "m"),
-    (1e-6, "u"),
-    (1e-9, "n"),
-    (1e-12, "p"),
-    (1e-15, "f"),
-]
-
-
-def spice_value(value):
-    if value == 0:
-        return "0"
-    for scale, suffix in _SUFFIXES:
-        if abs(value) >= scale * 0.999999:
-            return f"{value / scale:.6g}{suffix}"
-    return f"{value:.6g}"
-
-
 def _line_nodes(prefix, stages):
     return [f"{prefix}{k}" for k in range(1, stages + 1)]
 
@@ -93,14 +69,14 @@ def pi_form(
         for k, node in enumerate(nodes, 1):
             end = k in (1, stages)
             value = capacitance / 2 if end and end_c == "half" else capacitance
-            lines.append(f"C{node} {node} 0 {spice_value(value)}")
+            lines.append(f"C{node} {node} 0 {spice_text(value)}")
         for k in range(stages - 1):
-            lines.append(f"L{nodes[k]} {nodes[k]} {nodes[k + 1]} {spice_value(inductance)}")
+            lines.append(f"L{nodes[k]} {nodes[k]} {nodes[k + 1]} {spice_text(inductance)}")
         lines.append(f"* {name} TERMINATIONS, BISECTED-T")
         for tag, outer, node in (("a", first, nodes[0]), ("b", last, nodes[-1])):
-            lines.append(f"Lt{prefix}{tag} {outer} {node} {spice_value(bisected_t.l)}")
-            lines.append(f"Ct1{prefix}{tag} {outer} {node} {spice_value(bisected_t.c1)}")
-            lines.append(f"Ct2{prefix}{tag} {node} 0 {spice_value(bisected_t.c2)}")
+            lines.append(f"Lt{prefix}{tag} {outer} {node} {spice_text(bisected_t.l)}")
+            lines.append(f"Ct1{prefix}{tag} {outer} {node} {spice_text(bisected_t.c1)}")
+            lines.append(f"Ct2{prefix}{tag} {node} 0 {spice_text(bisected_t.c2)}")
     return lines + _loads_and_stages(gm, stages, z_term)
 
 
@@ -118,49 +94,49 @@ def t_form(
         nodes = _line_nodes(prefix, stages)
         lines.append(f"* {name}")
         for node in nodes:
-            lines.append(f"C{node} {node} 0 {spice_value(capacitance)}")
+            lines.append(f"C{node} {node} 0 {spice_text(capacitance)}")
         for k in range(stages - 1):
-            lines.append(f"L{nodes[k]} {nodes[k]} {nodes[k + 1]} {spice_value(inductance)}")
+            lines.append(f"L{nodes[k]} {nodes[k]} {nodes[k + 1]} {spice_text(inductance)}")
         lines.append(f"* {name} TERMINATIONS, BISECTED-PI")
         for tag, outer, node in (("a", first, nodes[0]), ("b", last, nodes[-1])):
-            lines.append(f"Le{prefix}{tag} {outer} {node} {spice_value(inductance / 2 + bisected_pi.l1)}")
-            lines.append(f"Ls{prefix}{tag} {outer} s{prefix}{tag} {spice_value(bisected_pi.l2)}")
-            lines.append(f"Cs{prefix}{tag} s{prefix}{tag} 0 {spice_value(bisected_pi.c)}")
+            lines.append(f"Le{prefix}{tag} {outer} {node} {spice_text(inductance / 2 + bisected_pi.l1)}")
+            lines.append(f"Ls{prefix}{tag} {outer} s{prefix}{tag} {spice_text(bisected_pi.l2)}")
+            lines.append(f"Cs{prefix}{tag} s{prefix}{tag} 0 {spice_text(bisected_pi.c)}")
     return lines + _loads_and_stages(gm, stages, z_term)
 
 
 def _loads_and_stages(gm, stages, z_term):
     lines = [
         "* TERMINATION RESISTORS",
-        f"Rgt gt 0 {spice_value(z_term)}",
-        f"Rdt dt 0 {spice_value(z_term)}",
+        f"Rgt gt 0 {spice_text(z_term)}",
+        f"Rdt dt 0 {spice_text(z_term)}",
         "* GAIN STAGES",
     ]
     for k in range(1, stages + 1):
-        lines.append(f"G{k} d{k} 0 g{k} 0 {spice_value(gm)}")
+        lines.append(f"G{k} d{k} 0 g{k} 0 {spice_text(gm)}")
     return lines
 
 
 def sparam_deck(title, circuit, points=SWEEP_POINTS, fc_hz=None, z_port=theory.Z_PORT):
     if fc_hz is None:
         fc_hz = theory.cutoff_hz(theory.LINE_L, theory.LINE_C)
-    band = f"from={spice_value(BAND_START)} to={spice_value(BAND_STOP)}"
-    band_fc = f"from={spice_value(BAND_START)} to={spice_value(0.9 * fc_hz)}"
+    band = f"from={spice_text(BAND_START)} to={spice_text(BAND_STOP)}"
+    band_fc = f"from={spice_text(BAND_START)} to={spice_text(0.9 * fc_hz)}"
     return "\n".join(
         [
             title,
-            "* generated by towpath.paper, do not edit",
+            "* generated by towpath.studies.paper, do not edit",
             "* SOURCES",
-            f"Vin in 0 dc 0 ac 1 portnum 1 z0 {spice_value(z_port)}",
-            f"Vout out 0 dc 0 ac 1 portnum 2 z0 {spice_value(z_port)}",
+            f"Vin in 0 dc 0 ac 1 portnum 1 z0 {spice_text(z_port)}",
+            f"Vout out 0 dc 0 ac 1 portnum 2 z0 {spice_text(z_port)}",
             *circuit,
             ".control",
             "set num_threads=1",
-            f"sp lin {points} {spice_value(F_START)} {spice_value(F_STOP)}",
+            f"sp lin {points} {spice_text(F_START)} {spice_text(F_STOP)}",
             "let s21db = db(s_2_1)",
             "let s11db = db(s_1_1)",
             "let s22db = db(s_2_2)",
-            f"meas sp s21_lf_db find s21db at={spice_value(F_START)}",
+            f"meas sp s21_lf_db find s21db at={spice_text(F_START)}",
             "meas sp s21_1g_db find s21db at=1g",
             "* meas sp with when crashes ngspice 45, so the crossing is taken by meas ac on the same vectors",
             "let s21_3db_level = s21_lf_db - 3",
@@ -177,7 +153,7 @@ def sparam_deck(title, circuit, points=SWEEP_POINTS, fc_hz=None, z_port=theory.Z
             f"meas sp s22_worst_db max s22db {band}",
             "set wr_singlescale",
             "set wr_vecnames",
-            "wrdata sparams.dat s21db s11db s22db",
+            f"wrdata {SWEEP} s21db s11db s22db",
             ".endc",
             ".end",
             "",
@@ -194,7 +170,7 @@ def image_deck(x=IMAGE_X, inductance=theory.LINE_L, capacitance=theory.LINE_C, m
     section = theory.BisectedT.from_line(inductance, capacitance, m_paper)
     lines = [
         "image impedances of a pi ladder and of a pi ladder with a bisected-T",
-        "* generated by towpath.paper, do not edit",
+        "* generated by towpath.studies.paper, do not edit",
         "* SOURCES",
         "Ipi 0 a1 dc 0 ac 1",
         "Ibt 0 b1 dc 0 ac 1",
@@ -203,14 +179,14 @@ def image_deck(x=IMAGE_X, inductance=theory.LINE_L, capacitance=theory.LINE_C, m
         lines.append(f"* {name}")
         for k in range(1, 5):
             value = capacitance / 2 if k in (1, 4) else capacitance
-            lines.append(f"C{prefix}{k} {prefix}{k} 0 {spice_value(value)}")
+            lines.append(f"C{prefix}{k} {prefix}{k} 0 {spice_text(value)}")
         for k in range(1, 4):
-            lines.append(f"L{prefix}{k} {prefix}{k} {prefix}{k + 1} {spice_value(inductance)}")
+            lines.append(f"L{prefix}{k} {prefix}{k} {prefix}{k + 1} {spice_text(inductance)}")
     lines.append(f"Ra a4 0 {z_pi:.9g}")
     lines += [
-        f"Ctb2 b4 0 {spice_value(section.c2)}",
-        f"Ltb b4 b5 {spice_value(section.l)}",
-        f"Ctb1 b4 b5 {spice_value(section.c1)}",
+        f"Ctb2 b4 0 {spice_text(section.c2)}",
+        f"Ltb b4 b5 {spice_text(section.l)}",
+        f"Ctb1 b4 b5 {spice_text(section.c1)}",
         f"Rb b5 0 {z_t:.9g}",
         ".control",
         "set num_threads=1",
@@ -226,39 +202,6 @@ def image_deck(x=IMAGE_X, inductance=theory.LINE_L, capacitance=theory.LINE_C, m
         "",
     ]
     return "\n".join(lines), z_pi
-
-
-# NGSPICE RUNS
-def run_ngspice(deck, folder, timeout=NGSPICE_TIMEOUT):
-    """Run one deck in batch mode in its own folder, one thread, and return what ngspice printed."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("ngspice.log", "sparams.dat"):
-        (folder / stale).unlink(missing_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    executable = shutil.which(NGSPICE)
-    if executable is None:
-        raise SimulationError(f"{NGSPICE} not found on PATH")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(
-            [executable, "-b", "deck.sp"],
-            cwd=folder,
-            env=environment,
-            stdin=subprocess.DEVNULL,
-            capture_output=True,
-            text=True,
-            timeout=timeout,
-        )
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice timed out after {timeout} s in {folder}") from None
-    output = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(output)
-    if result.returncode < 0:
-        raise SimulationError(f"ngspice crashed with signal {-result.returncode} in {folder}")
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode} in {folder}")
-    return output
 
 
 def form_circuit(form, sections="paper", end_c="half"):
@@ -279,27 +222,21 @@ def form_circuit(form, sections="paper", end_c="half"):
 
 def inductors(circuit):
     """Count and total inductance of the inductors in a circuit."""
-    values = [_parse_spice_value(line.split()[3]) for line in circuit if line.startswith("L")]
+    values = [spice_number(line.split()[3]) for line in circuit if line.startswith("L")]
     return len(values), sum(values)
 
-
-def _parse_spice_value(text):
-    for scale, suffix in sorted(_SUFFIXES, key=lambda item: -len(item[1])):
-        if suffix and text.endswith(suffix):
-            return float(text[: -len(suffix)]) * scale
-    return float(text)
 
 
 def simulate_form(form, out, points=SWEEP_POINTS, sections="paper", end_c="half"):
     circuit = form_circuit(form, sections, end_c)
     title = f"pi-filtering paper design example, {FORMS[form]}"
-    output = run_ngspice(sparam_deck(title, circuit, points), Path(out) / form)
+    output = run_ngspice(sparam_deck(title, circuit, points), Path(out) / form, NGSPICE_TIMEOUT, outputs=(SWEEP,))
     return parse_figures(output, FIGURES)
 
 
 def simulate_image_point(out, x=IMAGE_X):
     deck, z_reference = image_deck(x)
-    output = run_ngspice(deck, Path(out) / "image")
+    output = run_ngspice(deck, Path(out) / "image", NGSPICE_TIMEOUT)
     figures = parse_figures(output, IMAGE_FIGURES)
     return {
         "pi ladder closed in Z_ipi": complex(figures["zin_pi_re_ohm"], figures["zin_pi_im_ohm"]),
@@ -309,7 +246,7 @@ def simulate_image_point(out, x=IMAGE_X):
 
 def read_sweep(folder):
     """Frequency, dB(S21), dB(S11) and dB(S22) written by a sparam deck."""
-    path = Path(folder) / "sparams.dat"
+    path = Path(folder) / SWEEP
     if not path.is_file():
         raise FigureError(f"no sweep data in {folder}")
     lines = path.read_text().splitlines()

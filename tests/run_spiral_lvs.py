@@ -1,0 +1,16 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).parent / "helpers"))
+from continuous_spiral import continuous_spiral  # noqa: E402
+
+from towpath.studies import lvs_study  # noqa: E402
+
+
+def continuous_spirals(kit):
+    """The continuous spiral with its LB lead on each top metal, which inductor2 does not allow."""
+    return [continuous_spiral(lead=lead, name=f"continuous_{lead.lower()}", kit=kit) for lead in ("TopMetal1", "TopMetal2")]
+
+
+if __name__ == "__main__":
+    sys.exit(lvs_study.main(wrong=continuous_spirals))

@@ -4,7 +4,7 @@ towpath draws da4's spirals in the kit's inductor2 form: TopMetal2 turns, TopMet
 
 It does. Every spiral we draw comes back as one inductor with w, s, d and nr_r equal to the drawn values, and lg matches its own netlist. The schematic has to be written in the deck's own form, though, and the deck reads a geometry that is not inductor2 at all without complaint.
 
-Every figure below comes from `python -m towpath.lvs_study --out build/spiral-lvs` (`make spiral-lvs`), run with KLayout 0.30.8. It draws each case, runs the deck in a folder of its own under `build/spiral-lvs/` and prints both tables. Its last line is `spiral-lvs: recognised`, or `spiral-lvs: FAIL,` followed by each case that was not recognised and each comparison with a schematic whose verdict is wrong (`own` must match, `nr_r_3` and `d_plus_6pct` must not). A failed case exits 1, and a run that can't be made exits 2. A case is recognised when exactly one inductor is extracted per drawn spiral, w, s and d agree with the drawing within 0.5% and nr_r is equal.
+Every figure below comes from `make spiral-lvs` (`tests/run_spiral_lvs.py`, which calls `towpath.studies.lvs_study` with the wrong geometries that test code draws), run with KLayout 0.30.8. It draws each case, runs the deck in a folder of its own under `build/spiral-lvs/` and prints both tables. Its last line is `spiral-lvs: recognised`, or `spiral-lvs: FAIL,` followed by each case that was not recognised and each comparison with a schematic whose verdict is wrong (`own` must match, `nr_r_3` and `d_plus_6pct` must not). A failed case exits 1, and a run that can't be made exits 2. A case is recognised when exactly one inductor is extracted per drawn spiral, w, s and d agree with the drawing within 0.5% and nr_r is equal.
 
 ## How the deck reads an inductor2
 
@@ -30,7 +30,7 @@ The comparison is set up by `DeviceCustomInd` in `rule_decks/custom_devices.lvs`
 
 d = 120 µm is used for 1, 2 and 3 turns at w = 8 µm and s = 2.5 µm, above `least_d` of each. The spiral at the kit's least TopMetal2 width and spacing (TM2.a and TM2.b, 2 µm each) has 3 turns and d = 30 µm. `lg_pair` places two lg side by side under one top cell, as da4 will, so that each device has to be read on its own. The continuous spirals are the wrong geometry described further down.
 
-From `python -m towpath.lvs_study`:
+From `make spiral-lvs`:
 
 | case | w (µm) | s (µm) | d (µm) | nr_r | least_d (µm) | extracted | w (µm) | s (µm) | d (µm) | nr_r | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -53,7 +53,7 @@ The L form alone is not enough either. The reader names the device class after t
 
 `compare_with_schematic` therefore writes a copy of the schematic into its run folder, `schematic.cir`, with every `X<name> ... inductor2` line rewritten as `L<name> ... inductor`. Nothing else is changed, and our own netlists stay in the X form. It runs `sg13g2.lvs` with `-rd schematic=...`, the same deck and switches that `run_lvs.py` passes, in flat mode. The verdict is read twice, from the deck's log line (`Congratulations! Netlists match.` or `ERROR : Netlists don't match`) and from the cross-reference in `deck.lvsdb`, and the run fails when either is missing or the two disagree.
 
-From `python -m towpath.lvs_study`, lg against each schematic:
+From `make spiral-lvs`, lg against each schematic:
 
 | lg against | schematic line in the run folder | deck | devices |
 |---|---|---|---|
