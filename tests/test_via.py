@@ -2,7 +2,8 @@ import klayout.db as db
 import pytest
 
 from towpath.cell import new_layout
-from towpath.primitives.via import CUT_RULES, KIT_RULES, Cut, cut_array, cut_boxes, cut_line, cut_rule
+from towpath.primitives.via import cut_array, cut_boxes
+from towpath.tech import CUT_RULES, KIT_RULES, Cut, cut_line, cut_rule
 from towpath.spiral_model import topvia2_per_side
 from towpath.tech import load_tech
 

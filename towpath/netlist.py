@@ -33,7 +33,7 @@ def check_net(name, what="net"):
     return name
 
 
-def spice_number(value):
+def length_text(value):
     """A length in um as a SPICE value, such as 0.13u."""
     return f"{value:.6g}u"
 

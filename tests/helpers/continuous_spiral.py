@@ -3,11 +3,12 @@ import math
 import klayout.db as db
 
 from towpath.cell import Cell, Pin, new_layout
-from towpath.netlist import Circuit, spice_number
+from towpath.netlist import Circuit, length_text
 from towpath.primitives.ring import guard_ring
 from towpath.primitives.spiral import (IND_MARGIN, LEAD_OUT, PIN_DEPTH, RING_GAP, TAN, Geometry, draw,
                                        octagon_points)
-from towpath.primitives.via import CUT_RULES, label
+from towpath.primitives.via import label
+from towpath.tech import CUT_RULES
 from towpath.tech import DBU, load_tech
 
 LEADS = ("TopMetal1", "TopMetal2")
@@ -107,7 +108,7 @@ def continuous_spiral(w=8.0, s=2.5, d=100.0, turns=2.5, lead="TopMetal1", name=N
     label(cell, tech, "Metal1", ring_box, "VSS")
 
     circuit = Circuit(name, ["LA", "LB", "VSS"])
-    circuit.add_device("inductor2", ("LA", "LB", "VSS"), w=spice_number(w), s=spice_number(s), d=spice_number(d),
+    circuit.add_device("inductor2", ("LA", "LB", "VSS"), w=length_text(w), s=length_text(s), d=length_text(d),
                        nr_r=f"{turns:g}")
     pins = [Pin(key, "TopMetal2", db.DBox(*value)) for key, value in pins.items()]
     pins.append(Pin("VSS", "Metal1", db.DBox(*ring_box)))

@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
-from towpath.primitives.via import cut_array, cut_boxes, cut_line, cut_rule, rect
-from towpath.tech import Limit, describe
+from towpath.primitives.via import cut_array, cut_boxes, rect
+from towpath.tech import Limit, cut_line, cut_rule, describe
 
 DEVICES = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 

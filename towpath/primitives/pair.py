@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from towpath.cell import Cell, Pin, new_layout
-from towpath.netlist import Circuit, check_name, check_net, spice_number
+from towpath.netlist import Circuit, check_name, check_net, length_text
 from towpath.primitives.mos import DEVICES, bus_y, check_finger, column_span, finger_limits, finger_row, strap
 from towpath.primitives.ring import check_ring, guard_ring
 from towpath.primitives.via import label, rect, via_stack
@@ -163,10 +163,10 @@ def pair(dev="sg13_lv_nmos", w="2u", l="0.13u", nf=8, dummies=2, ring="p+", name
     circuit = Circuit(name, ports)
     for owner in ("A", "B"):
         nodes = (nets[f"D{owner}"], nets[f"G{owner}"], source, bulk)
-        circuit.add_device(dev, nodes, w=spice_number(finger.width * nf), l=spice_number(finger.length), ng=nf)
+        circuit.add_device(dev, nodes, w=length_text(finger.width * nf), l=length_text(finger.length), ng=nf)
     for _ in range(2 if dummies else 0):
         nodes = (source, source, source, bulk)
-        circuit.add_device(dev, nodes, w=spice_number(finger.width * dummies), l=spice_number(finger.length), ng=dummies)
+        circuit.add_device(dev, nodes, w=length_text(finger.width * dummies), l=length_text(finger.length), ng=dummies)
 
     info = {"owners": owners, "diffusions": diffusions, "pitch": row.pitch, "spec": spec}
     return Cell(name, layout, circuit, pins, info)

@@ -1,4 +1,5 @@
-from towpath.primitives.via import cut_boxes, cut_rule, rect
+from towpath.primitives.via import cut_boxes, rect
+from towpath.tech import cut_rule
 
 RINGS = ("p+", "n+")
 WIDTH = 0.50  # Activ and Metal1 of the ring

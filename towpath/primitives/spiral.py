@@ -4,13 +4,13 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from towpath.cell import Cell, Pin, new_layout
-from towpath.netlist import Circuit, check_name, spice_number
+from towpath.netlist import Circuit, check_name, length_text
 from towpath.primitives.ring import guard_ring
-from towpath.primitives.via import cut_boxes, cut_rule, label, rect
+from towpath.primitives.via import cut_boxes, label, rect
 from towpath.spice.numbers import spice_number as read_number
 from towpath.spiral_model import (D_UM, S_UM, TURNS, W_UM, Spiral, SpiralError, check_spiral, closed_inductance,
                                   extracted_spice, lib_factors, load_stack, synthesise)
-from towpath.tech import Limit, describe, load_tech
+from towpath.tech import Limit, cut_rule, describe, load_tech
 
 TAN = math.sqrt(2) - 1  # corner offset of a regular octagon over its half width
 IND_MARGIN = 10.0  # from the outer turn to the IND outline
@@ -199,8 +199,8 @@ def spiral_cell(spiral, name=None, kit="ihp-sg13g2"):
     pins.append(Pin("VSS", "Metal1", tech.box(*ring_box)))
 
     circuit = Circuit(name, ["LA", "LB", "VSS"])
-    circuit.add_device("inductor2", ("LA", "LB", "VSS"), w=spice_number(spiral.w), s=spice_number(spiral.s),
-                       d=spice_number(spiral.d), nr_r=spiral.turns)
+    circuit.add_device("inductor2", ("LA", "LB", "VSS"), w=length_text(spiral.w), s=length_text(spiral.s),
+                       d=length_text(spiral.d), nr_r=spiral.turns)
     return Cell(name, layout, circuit, pins,
                 {"spiral": spiral, "geometry": shape, "extracted": lambda drawn: extracted_spice(drawn, kit)})
 

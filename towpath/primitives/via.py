@@ -1,46 +1,9 @@
-import math
-from typing import NamedTuple
-
 import klayout.db as db
+
+from towpath.tech import cut_line, cut_rule
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 CUTS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
-
-
-class Cut(NamedTuple):
-    size: float
-    space: float
-    margin: float  # metal kept on every side
-
-
-# CUT RULES
-# The drawing reads size, space and margin from the kit's rule file (KIT_RULES). That file holds no
-# Via2 to Via4 rules, so CUT_RULES keeps their values (V2.a, V2.b and V2.c1 of the kit's DRC deck, and
-# Vn for Via3 and Via4). The spiral model reads CUT_RULES too, because it is written without a kit at
-# hand, and a test holds the table to the kit's values.
-KIT_RULES = {
-    "Cont": ("Cnt_a", "Cnt_b", "Cnt_c"),
-    "Via1": ("V1_a", "V1_b", "V1_c1"),
-    "TopVia1": ("TV1_a", "TV1_b", "TV1_d"),
-    "TopVia2": ("TV2_a", "TV2_b", "TV2_c"),
-}
-CUT_RULES = {
-    "Cont": Cut(0.16, 0.18, 0.07),
-    "Via1": Cut(0.19, 0.22, 0.05),
-    "Via2": Cut(0.19, 0.22, 0.05),
-    "Via3": Cut(0.19, 0.22, 0.05),
-    "Via4": Cut(0.19, 0.22, 0.05),
-    "TopVia1": Cut(0.42, 0.42, 0.42),
-    "TopVia2": Cut(0.9, 1.06, 0.5),
-}
-
-
-def cut_rule(tech, cut):
-    if cut not in CUT_RULES:
-        raise ValueError(f"unknown cut {cut!r}, towpath places {', '.join(CUT_RULES)}")
-    if cut not in KIT_RULES:
-        return CUT_RULES[cut]
-    return Cut(*(tech.rule(name) for name in KIT_RULES[cut]))
 
 
 def rect(cell, tech, name, box, purpose="drawing"):
@@ -64,16 +27,6 @@ def label(cell, tech, metal, box, text):
 
 
 # CUT FILLING
-def cut_line(length, cut, margin=None, most=None):
-    """How many cuts fit along a length with the margin kept at both ends, at most `most`, and the
-    offset of the first that centres them."""
-    margin = cut.margin if margin is None else margin
-    count = math.floor((length - 2 * margin + cut.space) / (cut.size + cut.space) + 1e-9)
-    if most is not None:
-        count = min(count, most)
-    return count, (length - count * cut.size - (count - 1) * cut.space) / 2
-
-
 def cut_boxes(box, cut, snap, margin_x=None, margin_y=None, columns=None, rows=None):
     """The cuts that fill box, centred in it, or none where not one fits."""
     x1, y1, x2, y2 = box

@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from towpath.primitives.via import CUT_RULES, cut_line
+from towpath.tech import CUT_RULES, cut_line
 from towpath.spiral_model.stack import MU0
 
 # SKIN LADDER

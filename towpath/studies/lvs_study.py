@@ -11,7 +11,7 @@ import klayout.db as db
 
 from towpath.cell import Cell
 from towpath.netlist import Circuit, to_spice
-from towpath.netlist import spice_number as length_text
+from towpath.netlist import length_text
 from towpath.spice.numbers import spice_number
 from towpath.tech import load_tech
 
