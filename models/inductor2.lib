@@ -15,7 +15,7 @@
 .param r3={oct*(du+wu+6*(wu+su))*1e-6/(2*pi_)} f3={min(max(n-3,0),1)}
 .param r4={oct*(du+wu+8*(wu+su))*1e-6/(2*pi_)} f4={min(max(n-4,0),1)}
 .param r5={oct*(du+wu+10*(wu+su))*1e-6/(2*pi_)} f5={min(max(n-5,0),1)}
-.param lown={mu0*(f0*r0*(ln(8*r0/gmd)-2)+f1*r1*(ln(8*r1/gmd)-2)+f2*r2*(ln(8*r2/gmd)-2)+f3*r3*(ln(8*r3/gmd)-2)+f4*r4*(ln(8*r4/gmd)-2)+f5*r5*(ln(8*r5/gmd)-2))}
+.param l_own={mu0*(f0*r0*(ln(8*r0/gmd)-2)+f1*r1*(ln(8*r1/gmd)-2)+f2*r2*(ln(8*r2/gmd)-2)+f3*r3*(ln(8*r3/gmd)-2)+f4*r4*(ln(8*r4/gmd)-2)+f5*r5*(ln(8*r5/gmd)-2))}
 .param k01={sqrt(4*r0*r1)/(r0+r1)}
 .param a01_0=1 b01_0={sqrt(1-k01*k01)} s01_0={0.5*k01*k01}
 .param a01_1={(a01_0+b01_0)/2} b01_1={sqrt(a01_0*b01_0)} s01_1={s01_0+1*(a01_0-b01_0)*(a01_0-b01_0)/4}
@@ -184,22 +184,22 @@
 .param ll5={mu0*track*0.1977982464*t2/2/(2*wu)*1e-6}
 .param ll6={mu0*track*0.3164771942*t2/2/(2*wu)*1e-6}
 .param lint={ll1*0.9541057546+ll2*0.8829172513+ll3*0.7747559066+ll4*0.6163928219+ll5*0.4006312578+ll6*0.1517183462}
-.param lser={kself*lown+kmutual*lshared-lint}
+.param lser={kself*l_own+kmutual*lshared-lint}
 .param nvia={pow(max(floor((wu-1+1.06)/1.96),1),2)}
 .param rx={max((n-1)*((rsh1-rsh2)*((2+sqrt(2))*wu+2*su)/wu+2*rvia/nvia),1e-6)}
 
 * TURN TO TURN AND CROSSOVER
-.param cpl={(0.03*wu/h2+0.83*t2/h2-0.07*pow(t2/h2,0.222))*pow(su/h2,-1.34)*eps_ox*1e-6}
+.param c_couple={(0.03*wu/h2+0.83*t2/h2-0.07*pow(t2/h2,0.222))*pow(su/h2,-1.34)*eps_ox*1e-6}
 .param gaps={oct*((n-1)*(du+2*wu+su)+(n-1)*(n-2)*(wu+su))}
-.param cturns={(cpl*gaps+(n-1)*eps_ox/(hx*1e-6)*1e-12*sqrt(2)*wu*wu)/(n*n)}
+.param cturns={(c_couple*gaps+(n-1)*eps_ox/(hx*1e-6)*1e-12*sqrt(2)*wu*wu)/(n*n)}
 
 * OXIDE AND SUBSTRATE, HALF AT EACH LEAD
 .param cox={eps_ox/(h2*1e-6)*1e-12*track*wu+1.4*pow(t2/h2,0.222)*eps_ox*1e-6*oct*(du+outer)}
-.param foot={track*wu/2*1e-12}
+.param footprint={track*wu/2*1e-12}
 .param rad={oct*(outer+du)/2*1e-6/(2*pi_)} band={(outer-du)/2*1e-6}
-.param cgeo={min(2*pi_*pi_*eps_si*rad/ln(32*rad/band),4*sqrt(2*(sqrt(2)-1)*outer*outer*1e-12/pi_)*eps_si)/2}
-.param repi={epi/(sig_epi*foot)} cepi={eps_si*foot/epi}
-.param rbulk={eps_si/(sig_bulk*cgeo)}
+.param c_geometric={min(2*pi_*pi_*eps_si*rad/ln(32*rad/band),4*sqrt(2*(sqrt(2)-1)*outer*outer*1e-12/pi_)*eps_si)/2}
+.param repi={epi/(sig_epi*footprint)} cepi={eps_si*footprint/epi}
+.param rbulk={eps_si/(sig_bulk*c_geometric)}
 
 * SERIES BRANCH
 Rl1 la x1 {rl1}
@@ -224,12 +224,12 @@ Cox_la la ox_la {csub*cox/2}
 Repi_la ox_la epi_la {repi}
 Cepi_la ox_la epi_la {cepi}
 Rbulk_la epi_la sub {rbulk}
-Cbulk_la epi_la sub {cgeo}
+Cbulk_la epi_la sub {c_geometric}
 Cox_lb lb ox_lb {csub*cox/2}
 Repi_lb ox_lb epi_lb {repi}
 Cepi_lb ox_lb epi_lb {cepi}
 Rbulk_lb epi_lb sub {rbulk}
-Cbulk_lb epi_lb sub {cgeo}
+Cbulk_lb epi_lb sub {c_geometric}
 .ends inductor2
 
 * A straight TopMetal1 lead of length l beside its partner at the centre distance pitch, which
@@ -241,12 +241,12 @@ Cbulk_lb epi_lb sub {cgeo}
 .param lself={2e-7*lu*1e-6*(ln(q1+sqrt(1+q1*q1))-sqrt(1+1/(q1*q1))+1/q1)}
 .param lpair={2e-7*lu*1e-6*(ln(q2+sqrt(1+q2*q2))-sqrt(1+1/(q2*q2))+1/q2)}
 .param cox={eps_ox/(h1*1e-6)*1e-12*lu*wu+2*1.4*pow(t1/h1,0.222)*eps_ox*1e-6*lu}
-.param foot={lu*wu*1e-12} cgeo={pi_*eps_si*lu*1e-6/ln(4*lu/wu)}
+.param footprint={lu*wu*1e-12} c_geometric={pi_*eps_si*lu*1e-6/ln(4*lu/wu)}
 R1 a x {rsh1*lu/wu}
 L1 x b {lself-lpair}
 Cox a ox {csub*cox}
-Repi ox epi {epi/(sig_epi*foot)}
-Cepi ox epi {eps_si*foot/epi}
-Rbulk epi sub {eps_si/(sig_bulk*cgeo)}
-Cbulk epi sub {cgeo}
+Repi ox epi {epi/(sig_epi*footprint)}
+Cepi ox epi {eps_si*footprint/epi}
+Rbulk epi sub {eps_si/(sig_bulk*c_geometric)}
+Cbulk epi sub {c_geometric}
 .ends spiral_lead

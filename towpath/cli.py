@@ -35,8 +35,8 @@ def _write(cell, folder):
 
 
 # PAIR
-def _pair(sub):
-    parser = sub.add_parser("pair", help="draw a common-centroid MOS pair with dummies and a guard ring")
+def _pair(subcommands):
+    parser = subcommands.add_parser("pair", help="draw a common-centroid MOS pair with dummies and a guard ring")
     parser.add_argument("--dev", default="sg13_lv_nmos",
                         help=f"device, one of {', '.join(DEVICES)} (default sg13_lv_nmos)")
     parser.add_argument("--w", default="2u", help="width of one finger, within the kit's range (default 2u)")
@@ -58,8 +58,8 @@ def _run_pair(args):
 
 
 # SPIRAL
-def _spiral(sub):
-    parser = sub.add_parser("spiral", help="draw an octagonal spiral in the kit's inductor2 form for an inductance")
+def _spiral(subcommands):
+    parser = subcommands.add_parser("spiral", help="draw an octagonal spiral in the kit's inductor2 form for an inductance")
     parser.add_argument("--L", required=True, help="inductance, such as 0.8n")
     parser.add_argument("--metal", default="TopMetal2",
                         help=f"metal of the turns, one of {', '.join(METALS)} (default TopMetal2)")
@@ -80,8 +80,8 @@ def _run_spiral(args):
 
 
 # SIGNED-OFF CELLS
-def _cells(sub):
-    parser = sub.add_parser("cells", help="build every signed-off cell")
+def _cells(subcommands):
+    parser = subcommands.add_parser("cells", help="build every signed-off cell")
     parser.add_argument("--folder", default="build/cells",
                         help="folder for the GDS files and netlists (default build/cells)")
     _kit_argument(parser)
@@ -98,21 +98,21 @@ def _run_cells(args):
 
 
 # PAPER REPRODUCTION
-def _paper(sub):
+def _paper(subcommands):
     from towpath.studies import paper
 
-    parser = sub.add_parser("paper", help="reproduce the design example of the pi-filtering paper")
+    parser = subcommands.add_parser("paper", help="reproduce the design example of the pi-filtering paper")
     paper.add_arguments(parser)
     parser.set_defaults(run=paper.run)
 
 
 def build_parser():
     parser = argparse.ArgumentParser(prog="towpath")
-    sub = parser.add_subparsers(dest="command", required=True)
-    _pair(sub)
-    _spiral(sub)
-    _cells(sub)
-    _paper(sub)
+    subcommands = parser.add_subparsers(dest="command", required=True)
+    _pair(subcommands)
+    _spiral(subcommands)
+    _cells(subcommands)
+    _paper(subcommands)
     return parser
 
 

@@ -51,7 +51,7 @@ def lib_text(stack, factors):
     for k in range(MAX_TURNS):
         lines.append(f".param r{k}={{oct*(du+wu+{2 * k}*(wu+su))*1e-6/(2*pi_)}} f{k}={{min(max(n-{k},0),1)}}")
     own = "+".join(f"f{k}*r{k}*(ln(8*r{k}/gmd)-2)" for k in range(MAX_TURNS))
-    lines.append(f".param lown={{mu0*({own})}}")
+    lines.append(f".param l_own={{mu0*({own})}}")
     pairs = []
     for i in range(MAX_TURNS):
         for j in range(i + 1, MAX_TURNS):
@@ -79,23 +79,23 @@ def lib_text(stack, factors):
         internal.append(f"ll{k + 1}*{_number(deeper[k] ** 2)}")
     lines.append(f".param lint={{{'+'.join(internal)}}}")
     lines += [
-        ".param lser={kself*lown+kmutual*lshared-lint}",
+        ".param lser={kself*l_own+kmutual*lshared-lint}",
         f".param nvia={{pow(max(floor((wu-{2 * TOPVIA2.margin:g}+{TOPVIA2.space:g})"
         f"/{TOPVIA2.size + TOPVIA2.space:g}),1),2)}}",
         ".param rx={max((n-1)*((rsh1-rsh2)*((2+sqrt(2))*wu+2*su)/wu+2*rvia/nvia),1e-6)}",
         "",
         "* TURN TO TURN AND CROSSOVER",
-        ".param cpl={(0.03*wu/h2+0.83*t2/h2-0.07*pow(t2/h2,0.222))*pow(su/h2,-1.34)*eps_ox*1e-6}",
+        ".param c_couple={(0.03*wu/h2+0.83*t2/h2-0.07*pow(t2/h2,0.222))*pow(su/h2,-1.34)*eps_ox*1e-6}",
         ".param gaps={oct*((n-1)*(du+2*wu+su)+(n-1)*(n-2)*(wu+su))}",
-        ".param cturns={(cpl*gaps+(n-1)*eps_ox/(hx*1e-6)*1e-12*sqrt(2)*wu*wu)/(n*n)}",
+        ".param cturns={(c_couple*gaps+(n-1)*eps_ox/(hx*1e-6)*1e-12*sqrt(2)*wu*wu)/(n*n)}",
         "",
         "* OXIDE AND SUBSTRATE, HALF AT EACH LEAD",
         ".param cox={eps_ox/(h2*1e-6)*1e-12*track*wu+1.4*pow(t2/h2,0.222)*eps_ox*1e-6*oct*(du+outer)}",
-        ".param foot={track*wu/2*1e-12}",
+        ".param footprint={track*wu/2*1e-12}",
         ".param rad={oct*(outer+du)/2*1e-6/(2*pi_)} band={(outer-du)/2*1e-6}",
-        ".param cgeo={min(2*pi_*pi_*eps_si*rad/ln(32*rad/band),4*sqrt(2*(sqrt(2)-1)*outer*outer*1e-12/pi_)*eps_si)/2}",
-        ".param repi={epi/(sig_epi*foot)} cepi={eps_si*foot/epi}",
-        ".param rbulk={eps_si/(sig_bulk*cgeo)}",
+        ".param c_geometric={min(2*pi_*pi_*eps_si*rad/ln(32*rad/band),4*sqrt(2*(sqrt(2)-1)*outer*outer*1e-12/pi_)*eps_si)/2}",
+        ".param repi={epi/(sig_epi*footprint)} cepi={eps_si*footprint/epi}",
+        ".param rbulk={eps_si/(sig_bulk*c_geometric)}",
         "",
         "* SERIES BRANCH",
         "Rl1 la x1 {rl1}",
@@ -117,7 +117,7 @@ def lib_text(stack, factors):
             f"Repi_{node} ox_{node} epi_{node} {{repi}}",
             f"Cepi_{node} ox_{node} epi_{node} {{cepi}}",
             f"Rbulk_{node} epi_{node} sub {{rbulk}}",
-            f"Cbulk_{node} epi_{node} sub {{cgeo}}",
+            f"Cbulk_{node} epi_{node} sub {{c_geometric}}",
         ]
     lines += [
         ".ends inductor2",
@@ -132,14 +132,14 @@ def lib_text(stack, factors):
         ".param lself={2e-7*lu*1e-6*(ln(q1+sqrt(1+q1*q1))-sqrt(1+1/(q1*q1))+1/q1)}",
         ".param lpair={2e-7*lu*1e-6*(ln(q2+sqrt(1+q2*q2))-sqrt(1+1/(q2*q2))+1/q2)}",
         ".param cox={eps_ox/(h1*1e-6)*1e-12*lu*wu+2*1.4*pow(t1/h1,0.222)*eps_ox*1e-6*lu}",
-        ".param foot={lu*wu*1e-12} cgeo={pi_*eps_si*lu*1e-6/ln(4*lu/wu)}",
+        ".param footprint={lu*wu*1e-12} c_geometric={pi_*eps_si*lu*1e-6/ln(4*lu/wu)}",
         "R1 a x {rsh1*lu/wu}",
         "L1 x b {lself-lpair}",
         "Cox a ox {csub*cox}",
-        "Repi ox epi {epi/(sig_epi*foot)}",
-        "Cepi ox epi {eps_si*foot/epi}",
-        "Rbulk epi sub {eps_si/(sig_bulk*cgeo)}",
-        "Cbulk epi sub {cgeo}",
+        "Repi ox epi {epi/(sig_epi*footprint)}",
+        "Cepi ox epi {eps_si*footprint/epi}",
+        "Rbulk epi sub {eps_si/(sig_bulk*c_geometric)}",
+        "Cbulk epi sub {c_geometric}",
         ".ends spiral_lead",
     ]
     return "\n".join(lines) + "\n"

@@ -11,7 +11,7 @@ REFERENCE_DECKS = {"ref": ROOT / "benches/spiral_ref.sp", "bare": ROOT / "benche
 OUTPUT = "spiral_sp.dat"
 
 # DESIGN SPIRAL
-# The 0.80 nH line inductor of da4 at the plan's track and spacing.
+# The 0.80 nH line inductor of da4, w = 8 um and s = 2.5 um
 DESIGN = {"inductance": 0.80e-9, "w": 8.0, "s": 2.5}
 
 
