@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gate and drain lines, bisected-T m-derived terminations and ten octagonal spirals, placed beside noisy digital logic. Its plan went through three reviews before any design work (R1 to R18), and a later review added R19 to R23. R22, on the package layout, is in the table, and the other four join it with the survey and the sizing. For every failing case we keep its severity, the fix that the plan took, and the test or run in this project that covers it. Where that part is not built yet, the row says so and the item stays on ``signoff/pending``.
+da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gate and drain lines, bisected-T m-derived terminations and ten octagonal spirals, placed beside noisy digital logic. Its plan went through three reviews before any design work (R1 to R18), and a later review added R19 to R23. For every failing case we keep its severity, the fix that the plan took, and the test or run in this project that covers it. Where that part is not built yet, the row says so and the item stays on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -102,8 +102,28 @@ da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gat
      - breaks the faults check
      - The spare is kept, a survivor is listed, and a second entry aims at our gain-cell width check.
      - The half_width_cell and half_width_cell_check faults. Not built yet.
+   * - R19
+     - The common-source da4 oscillates while every row passes. A 0.1 mA, 20 ps kick into a drain node grows to 0.7 to 1.5 V peak to peak at 16.6 to 16.8 GHz at all three corners, while \|S22\| reaches 1.2 to 1.67 above 8 GHz, where no row looks, and μ falls to -0.08.
+     - hides a failure
+     - A binding row ``stability``, the least μ from 0.05 to 60 GHz, at least 1, at every corner. The sizing runs a kicked transient and chooses the stabilising network with its bandwidth cost counted.
+     - The locked row ``stability`` is copied and listed as ``da4:spec:stability`` on ``signoff/pending``. The sparam bench, the kicked transient and the sizing are not built yet.
+   * - R20
+     - The drop across Rd is n·gm·Rd/(gm/ID). A constant-gm bias holds gm·Rd, but gm/ID falls from tt to slow_hot, so the drain line sits at 0.34 to 0.38 V at slow_hot, not 0.45 to 0.65 V. The cascode needs 0.75 V and can't be used.
+     - blocks the S21 spare at slow_hot
+     - The drop is budgeted from gm/ID at ss and 125 °C, the sizing reports the drain line's level at every corner, and the cascode branch is deleted.
+     - The survey's drop and drain-line level at every corner (``make survey``) and the sizing report. Not built yet.
+   * - R21
+     - The two-port survey as first worded reads the gate load with the drain on Z0/2, where the drain swings only 0.73 times the gate (271 fF at tt, 1 GHz). With all four cells on one drain node the swing is 2.91 times and the same cell loads the gate with 433 fF.
+     - hides a failure
+     - The survey drives the drain at the line's own swing, all n cells on one drain node, and compares the loaded gate capacitance, with the spiral's and the wiring's, against the section's C.
+     - The survey's three gate loads beside the schematic simulation. Not built yet.
    * - R22
      - ``towpath.da(...)`` and ``towpath.spiral(...)`` are calls, so a module towpath/da.py or a subpackage towpath/spiral/ would make ``import towpath.spiral.model`` or ``towpath.da.tile`` fail once the calls are exported. The sizing must also build da4's schematic, which the tiler was to hold.
      - breaks the call API
      - The model's subpackage is towpath/spiral_model/, the tiler is towpath/tiler.py, and the schematic of da4 is built inside towpath/sizing/, which the tiler imports.
      - tests/test_package.py: ``towpath.pair`` and ``towpath.spiral`` are callables, no module towpath.pair, towpath.spiral or towpath.da exists, ``towpath.spiral_model`` imports as a package, and nothing under towpath/ reaches into tests/. The tiler and the sizing are not built yet.
+   * - R23
+     - With the decoupling deleted, flatness stays at 0.96 to 1.07 dB and passes, because the on-chip capacitance is what resonates with the lead. That case fails S22 and bw3db instead, and 100 pF left undamped gives 2.2 to 2.5 dB of flatness, which no case covered.
+     - hides a failure
+     - Two schematic cases: the decoupling deleted must fail S22 and bw3db, and the damping resistor shorted must fail flatness.
+     - Both cases on the schematic of da4. Not built yet, listed with ``towpath:cell:drain_feed``.
