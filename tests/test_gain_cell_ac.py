@@ -25,19 +25,19 @@ SURVEY_BANDS = {
     "cout_ff": (0.85, 1.15),
 }
 
-# Extracted figures over the schematic's. The extraction holds the same 40 fingers of 4.5 um and no series
-# resistance, so gm and gds agree to rounding. It adds wiring capacitance and takes none away, so the extracted
-# C lies above the schematic's: 17 fF of gate wiring on 222 fF, and 31 fF of drain wiring plus the drain junctions
-# of the split fingers, 44 fF in all, on 110 fF.
+# Extracted figures over the schematic's, with wire resistance extracted. The source network degenerates gm
+# and gds alike, and the specification holds the extracted gm within 5% of the schematic's. Wiring only adds
+# capacitance: 17 fF of gate wiring on 222 fF, and on the drain 44 fF of wiring and split-finger junctions plus
+# 18 fF because the gate network's 5 ohm lets the drain move the gates through Cgd.
 EXTRACTION_BANDS = {
-    "gm_ms": (0.98, 1.02),
-    "gds_ms": (0.98, 1.02),
+    "gm_ms": (0.95, 1.02),
+    "gds_ms": (0.95, 1.02),
     "cin_ff": (1.02, 1.25),
     "cout_ff": (1.10, 1.60),
 }
 
 # FIGURES OF THE TT RUNS
-EXTRACTED = {"gm_ms": 43.921, "cin_ff": 237.8, "cout_ff": 154.24, "gds_ms": 2.3688}
+EXTRACTED = {"gm_ms": 42.859, "cin_ff": 239.67, "cout_ff": 172.29, "gds_ms": 2.3193}
 SCHEMATIC = {"gm_ms": 43.921, "cin_ff": 222.4, "cout_ff": 109.96, "gds_ms": 2.3688}
 
 LOG = """No. of Data Rows : 1

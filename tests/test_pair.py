@@ -101,6 +101,25 @@ def test_gain_cell_is_two_equal_halves():
     assert sorted(pin.name for pin in cell.pins) == ["D", "G", "VSS"]
 
 
+def test_gain_cell_source_drops_onto_the_ring_pin():
+    cell = gain_cell()
+    pin = [pin for pin in cell.pins if pin.name == "VSS"][0]
+    side = db.Region(pin.box.to_itype(cell.layout.dbu))
+    strip = (region(cell, "Activ") - region(cell, "pSD")).bbox()
+    plates = [shape for shape in region(cell, "Metal2").each() if shape.bbox().overlaps(side.bbox())]
+    assert plates and all(shape.bbox().top > strip.bottom for shape in plates)
+    assert (region(cell, "Via1") & side).count() > 40  # a row of cuts along most of the side
+
+
+@pytest.mark.parametrize("nets, bulk", [({}, "B"), ({"S": "VSS", "B": "VSS"}, "VSS")],
+                         ids=["own bulk", "source between drains"])
+def test_pair_without_a_way_down_keeps_the_ring_apart(nets, bulk):
+    cell = pair(nets=nets, name="apart")
+    pin = [pin for pin in cell.pins if pin.name == bulk][0]
+    side = db.Region(pin.box.to_itype(cell.layout.dbu))
+    assert (region(cell, "Metal2") & side).is_empty()
+
+
 @pytest.mark.parametrize("options, message", [
     (["--w", "0.1u"], "outside 0.15 to 10 um"),
     (["--nf", "0"], "nf"),

@@ -4,7 +4,7 @@ from towpath.cell import Cell, Pin, new_layout
 from towpath.netlist import Circuit, check_name, check_net, length_text
 from towpath.primitives.mos import DEVICES, bus_y, check_finger, column_span, finger_limits, finger_row, strap
 from towpath.primitives.ring import check_ring, guard_ring
-from towpath.primitives.via import label, rect, via_stack
+from towpath.primitives.via import cut_array, label, rect, via_stack
 from towpath.tech import Limit, describe, load_tech, to_count
 
 ROLES = ("DA", "GA", "DB", "GB", "S", "B")
@@ -13,6 +13,10 @@ RING_GAP = 0.60  # from the drawn devices to the ring's inner edge
 STRAP_GAP = 0.30
 STRAP_LEAST = 0.40  # height of one strap, for a Via1 row at its margins
 JOIN = 0.50  # Metal3 joining top and bottom gate buses
+LANDING = 1.35  # length of bus under a lone net's join
+WIDE_GAP = 0.30  # Mn.e asks 0.24 beside metal wider than 0.39
+PLATE_LEAST = 1.00  # narrowest piece of the source plate
+PLATE_ROWS = 3  # V1.b1 asks a wider space in arrays of more than three rows and columns
 
 
 @dataclass(frozen=True)
@@ -125,13 +129,18 @@ def pair(dev="sg13_lv_nmos", w="2u", l="0.13u", nf=8, dummies=2, ring="p+", name
                     rect(cell, tech, "Metal1", (bus.box[0], bus.box[1], right[2], bus.box[3]))
 
     # GATE BUS JOINS
-    joins = {}
+    # A lone gate net lands its joins along LANDING of bus, three cuts a level in place of one. Two nets
+    # keep JOIN, because the other net's join stands about a micron along.
+    joins, pads = {}, []
+    landing = JOIN if len(gate_nets) > 1 else LANDING
     for net in gate_nets:
         top, bottom = row.bus("top", level[net], net), row.bus("bottom", level[net], net)
         for end in ("left", "right"):
             x1 = top[0] if end == "left" else top[2] - JOIN
+            pad = (top[0], top[0] + landing) if end == "left" else (top[2] - landing, top[2])
             for bus in (top, bottom):
-                via_stack(cell, tech, (x1, bus[1], x1 + JOIN, bus[3]), "Metal1", "Metal3")
+                via_stack(cell, tech, (pad[0], bus[1], pad[1], bus[3]), "Metal1", "Metal3")
+            pads.append(pad)
             joins.setdefault(net, []).append(rect(cell, tech, "Metal3", (x1, bottom[1], x1 + JOIN, top[3])))
 
     # GUARD RING
@@ -143,6 +152,22 @@ def pair(dev="sg13_lv_nmos", w="2u", l="0.13u", nf=8, dummies=2, ring="p+", name
         middle = (low + high) / 2
         rect(cell, tech, "Metal1", (inner[0], middle - 0.25, row.columns[0][2], middle + 0.25))
         rect(cell, tech, "Metal1", (row.columns[-1][0], middle - 0.25, inner[2], middle + 0.25))
+
+    # SOURCE PLATE DOWN TO THE RING
+    # The ring's bottom side holds the bulk pin, so the source strap drops onto it over the bottom
+    # gate buses, in pieces that keep clear of the Metal2 pads of the gate joins. A source strap
+    # between two drain straps has no way down.
+    if source == bulk and min(straps.values(), key=lambda box: box[1]) == straps[source]:
+        spans = sorted(set(pads))
+        edges = [outer[0]] + [x for span in spans for x in (span[0] - WIDE_GAP, span[1] + WIDE_GAP)] + [outer[2]]
+        top = straps[source][3]
+        shelf = row.bus_extent()[0] - WIDE_GAP
+        for x1, x2 in zip(edges[::2], edges[1::2]):
+            if x2 - x1 < PLATE_LEAST:
+                continue
+            rect(cell, tech, "Metal2", (x1, outer[1], x2, top))
+            rect(cell, tech, "Metal1", (x1, outer[1], x2, shelf))
+            cut_array(cell, tech, "Via1", (x1, outer[1], x2, shelf), rows=PLATE_ROWS)
 
     # PINS
     pins = []
