@@ -56,7 +56,7 @@ class Cell:
 
     def write_spice(self, path):
         path = Path(path)
-        _atomic(path, lambda temporary: Path(temporary).write_text(self.netlist()))
+        _atomic(path, self._spice_writer())
         return path
 
     def files(self, folder):
@@ -64,7 +64,7 @@ class Cell:
         folder = Path(folder)
         files = {
             folder / f"{self.name}.gds": self._gds_writer(),
-            folder / f"{self.name}.spice": lambda temporary: Path(temporary).write_text(self.netlist()),
+            folder / f"{self.name}.spice": self._spice_writer(),
         }
         extracted = self.info.get("extracted")
         if extracted:
@@ -80,6 +80,9 @@ class Cell:
 
     def _gds_writer(self):
         return lambda temporary: self.layout.write(temporary, _gds_options())
+
+    def _spice_writer(self):
+        return lambda temporary: Path(temporary).write_text(self.netlist())
 
 
 def new_layout(name):

@@ -80,11 +80,6 @@ def _y(s, z0):
     return s2y(s[None], z0)[0] if s.ndim == 2 else s2y(s, z0)
 
 
-def y_params(network):
-    """Y from S with the network's reference impedance, (N, p, p)."""
-    return _y(network.s, network.z0)
-
-
 def at(network, freq_hz):
     """S at one frequency, real and imaginary parts interpolated linearly, (p, p)."""
     low, high = network.freq_hz[0], network.freq_hz[-1]
