@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
-.PHONY: all setup cells signoff test pytest paper paper-plots models device-survey spiral-check check-spirals spiral-lvs clean
+.PHONY: all setup cells signoff test pytest paper paper-plots models device-survey survey spiral-check check-spirals spiral-lvs clean
 
 all: signoff
 
@@ -35,6 +35,13 @@ paper-plots: $(STAMP)
 device-survey: $(STAMP)
 	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.studies.characterise survey
 
+# GAIN CELL SURVEY AT EVERY CORNER
+SURVEY_OUT ?= doc/da4_survey.md
+
+survey: cells
+	signoff extract signoff/da4.toml gain_cell
+	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.sizing survey --out $(SURVEY_OUT)
+
 # SPIRAL MODEL
 models: $(STAMP)
 	$(BIN)/python -m towpath.spiral_model --out models/inductor2.lib
@@ -54,6 +61,7 @@ pytest: $(STAMP)
 	$(BIN)/pytest -q
 
 test: pytest
+	$(MAKE) survey SURVEY_OUT=build/survey/da4_survey.md
 	$(MAKE) spiral-check SPIRAL_CHECK_FLAGS=--no-plots
 	$(MAKE) check-spirals
 	$(MAKE) spiral-lvs

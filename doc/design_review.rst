@@ -106,17 +106,17 @@ da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gat
      - The common-source da4 oscillates while every row passes. A 0.1 mA, 20 ps kick into a drain node grows to 0.7 to 1.5 V peak to peak at 16.6 to 16.8 GHz at all three corners, while \|S22\| reaches 1.2 to 1.67 above 8 GHz, where no row looks, and μ falls to -0.08.
      - hides a failure
      - A binding row ``stability``, the least μ from 0.05 to 60 GHz, at least 1, at every corner. The sizing runs a kicked transient and chooses the stabilising network with its bandwidth cost counted.
-     - The locked row ``stability`` is copied and listed as ``da4:spec:stability`` on ``signoff/pending``. The sparam bench, the kicked transient and the sizing are not built yet.
+     - The locked row ``stability`` is copied and listed as ``da4:spec:stability`` on ``signoff/pending``. The sparam bench, the kicked transient and the sizing are not built yet; they come with the sizing of da4.
    * - R20
      - The drop across Rd is n·gm·Rd/(gm/ID). A constant-gm bias holds gm·Rd, but gm/ID falls from tt to slow_hot, so the drain line sits at 0.34 to 0.38 V at slow_hot, not 0.45 to 0.65 V. The cascode needs 0.75 V and can't be used.
      - blocks the S21 spare at slow_hot
      - The drop is budgeted from gm/ID at ss and 125 °C, the sizing reports the drain line's level at every corner, and the cascode branch is deleted.
-     - The survey's drop and drain-line level at every corner (``make survey``) and the sizing report. Not built yet.
+     - ``make survey`` (doc/da4_survey.md) budgets the drop from gm/ID at each corner on the extracted gain cell and gives the drain line's level there: 0.326 V at slow_hot, 0.116 V over the cell's vdsat. tests/test_survey.py holds the drop to a hand calculation and reports a line below vdsat. The search for the most S21 at slow_hot is the sizing's, not built yet.
    * - R21
      - The two-port survey as first worded reads the gate load with the drain on Z0/2, where the drain swings only 0.73 times the gate (271 fF at tt, 1 GHz). With all four cells on one drain node the swing is 2.91 times and the same cell loads the gate with 433 fF.
      - hides a failure
      - The survey drives the drain at the line's own swing, all n cells on one drain node, and compares the loaded gate capacitance, with the spiral's and the wiring's, against the section's C.
-     - The survey's three gate loads beside the schematic simulation. Not built yet.
+     - ``make survey`` (doc/da4_survey.md) reads the three gate loads on the extracted cell at every corner, 238, 303 and 499 fF at tt and 1 GHz, and compares the node, with half of each spiral and an estimated tap, against the section's C (540 fF against 318 fF at tt). The all-driving load is held to Cgs + (1 + swing)·Cgd within 10%, and tests/test_survey.py fails a load read without the swing. The schematic simulation beside it comes with the sizing.
    * - R22
      - ``towpath.da(...)`` and ``towpath.spiral(...)`` are calls, so a module towpath/da.py or a subpackage towpath/spiral/ would make ``import towpath.spiral.model`` or ``towpath.da.tile`` fail once the calls are exported. The sizing must also build da4's schematic, which the tiler was to hold.
      - breaks the call API
@@ -126,4 +126,4 @@ da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gat
      - With the decoupling deleted, flatness stays at 0.96 to 1.07 dB and passes, because the on-chip capacitance is what resonates with the lead. That case fails S22 and bw3db instead, and 100 pF left undamped gives 2.2 to 2.5 dB of flatness, which no case covered.
      - hides a failure
      - Two schematic cases: the decoupling deleted must fail S22 and bw3db, and the damping resistor shorted must fail flatness.
-     - Both cases on the schematic of da4. Not built yet, listed with ``towpath:cell:drain_feed``.
+     - Both cases on the schematic of da4. Not built yet; they come with the sizing of da4 and are listed with ``towpath:cell:drain_feed``.

@@ -9,7 +9,7 @@ Both commands set up a fresh machine by themselves. `make setup`, which both run
 | command | what it does |
 |---|---|
 | `make signoff` | builds every cell's GDS and netlist into `build/cells` and runs `signoff run signoff/da4.toml` |
-| `make test` | runs pytest, then `make spiral-check`, `make check-spirals`, `make spiral-lvs` and `make signoff` |
+| `make test` | runs pytest, then `make survey` into `build/survey`, `make spiral-check`, `make check-spirals`, `make spiral-lvs` and `make signoff` |
 
 `.ci/run` installs what is missing, runs `make test` and prints `signoff/pending`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 
@@ -23,6 +23,7 @@ Other targets:
 | `make paper-plots` | the paper reproduction's plots into `build/paper-plots` |
 | `make models` | regenerates `models/inductor2.lib` from `towpath.spiral_model` |
 | `make device-survey` | reruns `benches/device_survey.sp` on the kit's sg13_lv_nmos models and rewrites `benches/device_survey_tt.csv`, which `tests/test_gain_cell_ac.py` holds equal to a fresh run |
+| `make survey` | extracts gain_cell with `signoff extract` and surveys it at every corner of the specification on da4's drain line, writing `doc/da4_survey.md` (`SURVEY_OUT` names another file) |
 | `make spiral-check` | the spiral model, with and without its leads, against the measured SG13G2 2 nH octagon and its openEMS two-port, with its plots and `build/spiral-check/comparison.md` (doc/spiral_model.md). It fails on a miss that signoff/pending does not list |
 | `make check-spirals` | traces the drawn turns of every spiral in `build/cells` and holds their count, opening, width and pitch to nr_r, d, w and w + s in both of its netlists (doc/spiral_lvs.md) |
 | `make spiral-lvs` | the kit's LVS deck on our spirals and on a spiral without whole turns (doc/spiral_lvs.md) |
@@ -54,6 +55,7 @@ The cells can also be drawn one at a time:
 | `towpath/spice/` | the one ngspice runner, the reader and writer of SPICE numbers, the wrdata and Touchstone readers |
 | `towpath/primitives/` | `via` (the one cut filler), `mos`, `pair`, `ring` and `spiral` |
 | `towpath/spiral_model/` | the spiral's lumped model and the writer of `models/inductor2.lib` |
+| `towpath/sizing/` | the corners of the specification and the survey of the extracted gain cell on da4's drain line |
 | `towpath/theory.py` | the paper's equations and the image impedances |
 | `towpath/cells.py`, `cli.py` | da4's named cells and the `towpath` command |
 | `towpath/checks/` | our own layout checks (spiral turns) |
