@@ -19,7 +19,9 @@ class Pin:
     direction: str = "inout"
 
     def __post_init__(self):
-        if not isinstance(self.box, db.DBox):
+        if self.layer is None and self.box is None:
+            pass  # a pin of a cell that is not drawn yet
+        elif not isinstance(self.box, db.DBox):
             raise TypeError(f"pin {self.name} has a {type(self.box).__name__} for its box, not a DBox")
         if self.direction not in DIRECTIONS:
             raise ValueError(f"pin {self.name} has direction {self.direction!r}, not one of {', '.join(DIRECTIONS)}")
@@ -37,7 +39,13 @@ class Cell:
         check_name(self.name)
 
     @property
+    def drawn(self):
+        return self.layout is not None
+
+    @property
     def top(self):
+        if not self.drawn:
+            raise ValueError(f"{self.name} has no layout: {self.info.get('layout', 'it is not drawn')}")
         return self.layout.cell(self.name)
 
     def pin(self, name):
@@ -50,6 +58,8 @@ class Cell:
         return to_spice(self.circuit, title=f"{self.name}, written by towpath")
 
     def write_gds(self, path):
+        if not self.drawn:
+            raise ValueError(f"{self.name} has no layout to write: {self.info.get('layout', 'it is not drawn')}")
         path = Path(path)
         _atomic(path, self._gds_writer())
         return path
@@ -62,10 +72,9 @@ class Cell:
     def files(self, folder):
         """The files of the cell in folder, each with the function that writes it."""
         folder = Path(folder)
-        files = {
-            folder / f"{self.name}.gds": self._gds_writer(),
-            folder / f"{self.name}.spice": self._spice_writer(),
-        }
+        files = {folder / f"{self.name}.spice": self._spice_writer()}
+        if self.drawn:
+            files[folder / f"{self.name}.gds"] = self._gds_writer()
         extracted = self.info.get("extracted")
         if extracted:
             path = folder / f"{self.name}_extracted.spice"

@@ -129,3 +129,39 @@ def to_spice(top, title=None):
             raise ValueError(f"two different circuits are named {name}")
     header = f"* {title}\n" if title else ""
     return header + "\n\n".join(circuit.body() for circuit in circuits) + "\n"
+
+
+def circuit_from_spice(text):
+    """One .subckt of kit devices, as written by a generator that gives SPICE text, as a Circuit. Anything
+    but a kit device (an ideal element, a model card, an instance of another subcircuit) is refused."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError(f"a continuation line comes first: {raw!r}")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    if len(lines) < 2 or not lines[0].lower().startswith(".subckt ") or not lines[-1].lower().startswith(".ends"):
+        raise ValueError("the text is not one .subckt ... .ends")
+    words = lines[0].split()
+    if len(words) < 3:
+        raise ValueError(f"the subcircuit has no ports: {lines[0]!r}")
+    circuit = Circuit(words[1], words[2:])
+    for line in lines[1:-1]:
+        words = line.split()
+        if not words[0].upper().startswith("X"):
+            raise ValueError(f"{circuit.name} holds {line!r}, which is not an instance of a kit device")
+        first = next((k for k, word in enumerate(words) if "=" in word), len(words))
+        positional, assignments = words[1:first], words[first:]
+        model = positional[-1] if positional else ""
+        if model not in KIT_DEVICES:
+            raise ValueError(f"{circuit.name} holds {line!r}, whose model {model!r} is not a kit device")
+        if any("=" not in word for word in assignments):
+            raise ValueError(f"{circuit.name}: can't read {line!r}")
+        params = dict(word.split("=", 1) for word in assignments)
+        circuit.add_device(model, tuple(positional[:-1]), **params)
+    return circuit

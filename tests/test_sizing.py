@@ -1,0 +1,180 @@
+import math
+
+import pytest
+
+from towpath.netlist import circuit_from_spice, to_spice
+from towpath.sizing import da as sizing
+from towpath.sizing.amplifier import ROWS, pick, shortfall
+from towpath.sizing.passives import PassiveError, mim, mim_value, resistor
+
+LOADS = sizing.Loads(gate_cell=334e-15, gate_least=238e-15, drain_cell=169e-15, spiral=34.6e-15, tap=6.1e-15)
+
+
+# LINE VALUES
+def test_section_against_hand_calculation():
+    # C = 1/(pi·20 GHz·50 ohm) = 318.3 fF, L = 50²·C = 0.7958 nH
+    line = sizing.line(20e9, 50.0, 1.7, 4, LOADS.drain_cell + LOADS.spiral + LOADS.tap)
+    assert line.capacitance == pytest.approx(318.31e-15, rel=1e-4)
+    assert line.inductance == pytest.approx(0.79577e-9, rel=1e-4)
+
+    # m = 1/1.7: L m/2 = 0.2341 nH, C1 = (1 - m²) C/(2m) = 176.9 fF, C2 = m C/2 = 93.6 fF
+    m = 1 / 1.7
+    assert line.termination.l == pytest.approx(m * 0.79577e-9 / 2, rel=1e-4)
+    assert line.termination.c1 == pytest.approx((1 - m**2) * 318.31e-15 / (2 * m), rel=1e-4)
+    assert line.termination.c2 == pytest.approx(m * 318.31e-15 / 2, rel=1e-4)
+
+
+def test_padding_brings_inner_nodes_to_c():
+    load = LOADS.drain_cell + LOADS.spiral + LOADS.tap
+    line = sizing.line(20e9, 50.0, 1.7, 4, load)
+    inner = line.padding[1]
+    assert inner.farad == pytest.approx(318.31e-15 - load, rel=0.02)
+    assert line.padding[0] is None and line.padding[3] is None  # the end nodes already hold more than C/2
+
+
+def test_gate_line_heavier_than_c_gets_no_padding():
+    line = sizing.line(20e9, 50.0, 1.7, 4, LOADS.gate_cell + LOADS.spiral + LOADS.tap)
+    assert all(pad is None for pad in line.padding)
+
+
+# BAD INPUT
+@pytest.mark.parametrize("stages", [0, 1, 17, 2.5, True])
+def test_bad_stage_count_fails(stages):
+    with pytest.raises(sizing.SizingError, match="stages"):
+        sizing.check_inputs(stages, "pi", "bisected-t", 1.7, 50, "20G", "ihp-sg13g2")
+
+
+@pytest.mark.parametrize("stages", [2, 16])
+def test_stage_count_just_inside_passes(stages):
+    sizing.check_inputs(stages, "pi", "bisected-t", 1.7, 50, "20G", "ihp-sg13g2")
+
+
+@pytest.mark.parametrize("z0", [0, -50, "0", 9.99, 200.01])
+def test_bad_z0_fails(z0):
+    with pytest.raises(sizing.SizingError, match="z0"):
+        sizing.check_inputs(4, "pi", "bisected-t", 1.7, z0, "20G", "ihp-sg13g2")
+
+
+@pytest.mark.parametrize("fc", ["0", "-20G", 0.0, "fast"])
+def test_bad_fc_fails(fc):
+    with pytest.raises(sizing.SizingError, match="fc"):
+        sizing.check_inputs(4, "pi", "bisected-t", 1.7, 50, fc, "ihp-sg13g2")
+
+
+def test_fc_beyond_the_cell_fails_and_just_inside_passes():
+    limit = sizing.fc_limit(50.0, LOADS)
+    # 1/(pi·50·(238 + 34.6 + 6.1) fF) = 22.84 GHz
+    assert limit == pytest.approx(1 / (math.pi * 50 * 278.7e-15), rel=1e-4)
+    sizing.check_inputs(4, "pi", "bisected-t", 1.7, 50, limit * 0.999, "ihp-sg13g2", limit)
+    with pytest.raises(sizing.SizingError, match="least gate load"):
+        sizing.check_inputs(4, "pi", "bisected-t", 1.7, 50, limit * 1.001, "ihp-sg13g2", limit)
+
+
+@pytest.mark.parametrize("m", [0.99, 0.59, 4.01, "x"])
+def test_m_outside_the_bisected_t_range_fails(m):
+    with pytest.raises(sizing.SizingError, match="m "):
+        sizing.check_inputs(4, "pi", "bisected-t", m, 50, "20G", "ihp-sg13g2")
+
+
+@pytest.mark.parametrize("m", [1.0, 4.0])
+def test_m_just_inside_passes(m):
+    sizing.check_inputs(4, "pi", "bisected-t", m, 50, "20G", "ihp-sg13g2")
+
+
+def test_unknown_line_termination_and_kit_fail():
+    with pytest.raises(sizing.SizingError, match="line"):
+        sizing.check_inputs(4, "t", "bisected-t", 1.7, 50, "20G", "ihp-sg13g2")
+    with pytest.raises(sizing.SizingError, match="termination"):
+        sizing.check_inputs(4, "pi", "bisected-pi", 1.7, 50, "20G", "ihp-sg13g2")
+    with pytest.raises(sizing.SizingError, match="nokit"):
+        sizing.check_inputs(4, "pi", "bisected-t", 1.7, 50, "20G", "nokit")
+
+
+# PASSIVES
+def test_rppd_termination_against_hand_calculation():
+    # four bodies 3 um wide: each 200 ohm = 260·l/3.006 + 2·35e-6/3e-6 = 176.7 + 23.3 ohm, so l = 2.043 um
+    part = resistor("rppd", 50.0, 3.0, count=4)
+    assert part.l == pytest.approx(2.045, abs=0.005)
+    assert part.ohm == pytest.approx(50.0, rel=0.005)
+
+
+def test_resistor_shorter_than_half_a_micron_fails():
+    with pytest.raises(PassiveError, match="under 0.5 um"):
+        resistor("rsil", 6.0, 2.0)
+
+
+def test_mim_against_hand_calculation():
+    # 100 fF: 1.5 fF/um2·s² + 0.16 fF/um·s = 100 fF, s = 8.11 um
+    plate = mim(100e-15)
+    assert plate.count == 1
+    assert plate.farad == pytest.approx(100e-15, rel=0.005)
+    # 110 pF takes plates of at most 75 um: 8.45 pF each, so 14 of them
+    bank = mim(110e-12)
+    assert bank.count == math.ceil(110e-12 / mim_value(75, 75))
+    assert bank.farad == pytest.approx(110e-12, rel=0.005)
+
+
+def test_mim_below_half_the_least_plate_is_left_out():
+    assert mim(mim_value(7, 7) / 2 * 0.99) is None
+    assert mim(mim_value(7, 7) / 2 * 1.01).w == 7
+
+
+# THE SCHEMATIC
+def test_schematic_holds_kit_devices_only():
+    design = sizing.size(4, 1.7, 50, 20e9, LOADS, line_loss_ohm=200)
+    bias = circuit_from_spice(".subckt da4_bias VDD VSS OUT\nXM1 OUT OUT VSS VSS sg13_lv_nmos w=9u l=0.13u ng=2\n"
+                              ".ends da4_bias")
+    decap = circuit_from_spice(".subckt da4_decap VDD VSS\nXM1 VSS VDD VSS VSS sg13_lv_nmos w=10u l=1u ng=2\n"
+                               ".ends da4_decap")
+    text = to_spice(sizing.schematic(design, bias, decap))
+    body = text[text.index(".subckt da4 "):]
+    kinds = {line.split()[0][:2] for line in body.splitlines()[1:-1]}
+    assert kinds <= {"XC", "XL", "XR", "XM", "Xb", "Xc", "Xd"}
+    assert body.count("gain_cell") == 4
+    assert body.count("inductor2") == 10  # n - 1 line spirals and two bisected-T spirals on each line
+    assert " m=" not in text
+
+
+def test_netlist_reader_refuses_ideal_elements():
+    with pytest.raises(ValueError, match="not an instance of a kit device"):
+        circuit_from_spice(".subckt da4_bias VDD VSS OUT\nR1 OUT VSS 1k\n.ends")
+    with pytest.raises(ValueError, match="not a kit device"):
+        circuit_from_spice(".subckt da4_bias VDD VSS OUT\nX1 OUT VSS other\n.ends")
+    with pytest.raises(ValueError, match="subckt"):
+        circuit_from_spice("XM1 a b c d sg13_lv_nmos")
+
+
+# THE PICK
+def _figures(**changes):
+    figures = {"s21_1g_db": 8.0, "bw3db_ghz": 12.0, "s11_worst_db": -12.0, "s22_worst_db": -12.0,
+               "flatness_db": 1.0, "mu_min": 1.1, "idd_ma": 14.0}
+    figures.update(changes)
+    return figures
+
+
+def test_shortfall_just_past_each_limit():
+    assert shortfall(_figures()) == 0
+    for name, (sense, limit, scale) in ROWS.items():
+        past = limit - 0.01 * scale if sense == "min" else limit + 0.01 * scale
+        assert shortfall(_figures(**{name: past})) == pytest.approx(0.01)
+
+
+def test_shortfall_of_a_missing_figure_fails():
+    figures = _figures()
+    del figures["mu_min"]
+    with pytest.raises(KeyError):
+        shortfall(figures)
+
+
+def test_pick_prefers_a_design_that_meets_every_row_in_both_orders():
+    good = {"tt": _figures(), "slow_hot": _figures(s21_1g_db=7.2)}
+    unstable = {"tt": _figures(mu_min=0.9), "slow_hot": _figures(s21_1g_db=7.9)}
+    assert pick({"a": good, "b": unstable}) == "a"
+    assert pick({"b": unstable, "a": good}) == "a"
+
+
+def test_pick_takes_the_most_gain_at_slow_hot_in_both_orders():
+    low = {"tt": _figures(), "slow_hot": _figures(s21_1g_db=7.2)}
+    high = {"tt": _figures(), "slow_hot": _figures(s21_1g_db=7.6)}
+    assert pick({"low": low, "high": high}) == "high"
+    assert pick({"high": high, "low": low}) == "high"

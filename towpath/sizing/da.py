@@ -1,0 +1,255 @@
+import math
+from dataclasses import dataclass, field, replace
+
+from towpath.netlist import Circuit, check_name, length_text
+from towpath.sizing.passives import Mim, PassiveError, Resistor, mim, resistor
+from towpath.spice.numbers import spice_number
+from towpath.theory import BisectedT
+
+LINES = ("pi",)
+TERMINATIONS = ("bisected-t",)
+TERMINATION_MODELS = ("rppd", "rsil")
+STAGES = (2, 16)
+M_PAPER = (1.0, 4.0)  # the paper's m, from the constant-k section (m = 1) to usual m = 0.25
+Z0_OHM = (10.0, 200.0)
+PORTS = ["RFIN", "RFOUT", "VDD", "VSS"]
+
+
+class SizingError(ValueError):
+    pass
+
+
+# NODE LOADS
+@dataclass(frozen=True)
+class Loads:
+    """Capacitance at a line node other than the padding, in F, at the corner the sizing reads."""
+
+    gate_cell: float  # one cell's gate load at the top of the band, all cells driving
+    gate_least: float  # one cell's gate load with its drain grounded, the least it can be
+    drain_cell: float  # one cell's Cdd
+    spiral: float  # half of each of the two spirals at a node
+    tap: float  # the tap from the line to the cell
+
+
+# ONE LINE
+@dataclass(frozen=True)
+class Line:
+    fc: float  # Hz
+    z0: float  # ohm
+    inductance: float  # H a section, Z0²·C
+    capacitance: float  # F a section, 1/(pi·fc·Z0)
+    termination: BisectedT
+    padding: tuple  # Mim or None at each node, the first and last at the line's ends
+    spiral: object  # the section's spiral
+    term_spiral: object  # the bisected-T's spiral
+    c1: object  # Mim across the bisected-T's inductor
+    c2: object  # Mim at the line's end node
+
+
+SPIRAL_SPACE_UM = 2.5
+
+
+def _spiral(inductance, width_um):
+    from towpath.spiral_model.synthesis import synthesise
+
+    return synthesise(inductance, w=width_um, s=SPIRAL_SPACE_UM)
+
+
+def line(fc, z0, m_paper, stages, load, spiral_w=8.0):
+    """L and C a section from fc and Z0 (eq. 2 and 3), the bisected-T ends from m (eq. 5), and the MIM
+    added at each node to bring the node to C (inner nodes) or C/2 (end nodes, where C2 joins)."""
+    capacitance = 1 / (math.pi * fc * z0)
+    inductance = z0**2 * capacitance
+    termination = BisectedT.from_line(inductance, capacitance, m_paper)
+    padding = []
+    for k in range(stages):
+        target = capacitance / 2 if k in (0, stages - 1) else capacitance
+        padding.append(mim(max(0.0, target - load)))
+    return Line(fc, z0, inductance, capacitance, termination, tuple(padding), _spiral(inductance, spiral_w),
+                _spiral(termination.l, spiral_w), mim(termination.c1), mim(termination.c2))
+
+
+# THE AMPLIFIER
+@dataclass(frozen=True)
+class Design:
+    name: str
+    stages: int
+    z0: float
+    m_paper: float
+    gate: Line
+    drain: Line
+    cell_fingers: tuple  # fingers of 4.5 um in each stage's cell
+    stabiliser: object  # Resistor in series with each cell's gate, or None
+    rg: Resistor
+    rd: Resistor
+    cg: Mim
+    feed: Resistor  # from the bias output to the Rg-Cg junction
+    line_loss: object = None  # Resistor across each gate-line spiral, or None
+    gm_rd: float = 1.75  # what the bias generator holds
+    extra: dict = field(default_factory=dict)
+
+    @property
+    def mim_area_um2(self):
+        """Every MIM plate's area: Cg, C1 and C2 at both ends of both lines, and the padding."""
+        ends = [part for line in (self.gate, self.drain) for part in (line.c1, line.c2) if part]
+        pads = [pad for line in (self.gate, self.drain) for pad in line.padding if pad]
+        return self.cg.area_um2 + 2 * sum(part.area_um2 for part in ends) + sum(pad.area_um2 for pad in pads)
+
+
+def check_inputs(stages, line_kind, term, m, z0, fc, kit, fc_limit=None):
+    """Every bad input of `towpath da`, each with its value and the allowed range, before anything is sized."""
+    from towpath.tech import KITS
+
+    if kit not in KITS:
+        raise SizingError(f"unknown kit {kit!r}: towpath sizes for {', '.join(KITS)}")
+    if isinstance(stages, bool) or not isinstance(stages, int) or not STAGES[0] <= stages <= STAGES[1]:
+        raise SizingError(f"stages {stages!r}: a distributed amplifier takes {STAGES[0]} to {STAGES[1]} stages")
+    if line_kind not in LINES:
+        raise SizingError(f"line {line_kind!r}: towpath sizes {', '.join(LINES)} lines")
+    if term not in TERMINATIONS:
+        raise SizingError(f"termination {term!r}: towpath sizes {', '.join(TERMINATIONS)} terminations")
+    values = {}
+    for what, value, unit in (("m", m, ""), ("z0", z0, "ohm"), ("fc", fc, "Hz")):
+        try:
+            values[what] = spice_number(value, unit) if isinstance(value, str) else float(value)
+        except (TypeError, ValueError):
+            raise SizingError(f"{what} {value!r} is not a number") from None
+        if not math.isfinite(values[what]):
+            raise SizingError(f"{what} {value!r} is not a finite number")
+    if not M_PAPER[0] <= values["m"] <= M_PAPER[1]:
+        raise SizingError(f"m {values['m']:g}: the bisected-T section exists for m from {M_PAPER[0]:g} to "
+                          f"{M_PAPER[1]:g} in the paper's convention (usual m from 1 to {1 / M_PAPER[1]:g})")
+    if not Z0_OHM[0] <= values["z0"] <= Z0_OHM[1]:
+        raise SizingError(f"z0 {values['z0']:g} ohm: towpath sizes lines of {Z0_OHM[0]:g} to {Z0_OHM[1]:g} ohm")
+    if not values["fc"] > 0:
+        raise SizingError(f"fc {values['fc']:g} Hz: the cutoff must be above 0")
+    if fc_limit is not None and values["fc"] > fc_limit:
+        raise SizingError(f"fc {values['fc'] / 1e9:g} GHz: the gain cell's least gate load with the spiral and the "
+                          f"tap reaches only {fc_limit / 1e9:.3g} GHz at {values['z0']:g} ohm, so fc must lie above 0 "
+                          f"and at most that")
+    return values["m"], values["z0"], values["fc"]
+
+
+def fc_limit(z0, loads):
+    """The highest cutoff whose section C still holds the gate node's least capacitance."""
+    return 1 / (math.pi * z0 * (loads.gate_least + loads.spiral + loads.tap))
+
+
+def size(stages, m_paper, z0, fc, loads, name="da4", fc_drain=None, stabiliser_ohm=0.0, cell_fingers=40,
+         termination_model="rppd", cg_farad=110e-12, feed_ohm=1000.0, line_loss_ohm=0.0, gm_rd=1.75, gate_spiral_w=8.0,
+         drain_spiral_w=8.0):
+    """The passives of da4 for given line cutoffs and node loads."""
+    check_name(name)
+    if termination_model not in TERMINATION_MODELS:
+        raise SizingError(f"termination model {termination_model!r} is not one of {', '.join(TERMINATION_MODELS)}")
+    gate = line(fc, z0, m_paper, stages, loads.gate_cell + loads.spiral + loads.tap, gate_spiral_w)
+    drain = line(fc_drain or fc, z0, m_paper, stages, loads.drain_cell + loads.spiral + loads.tap, drain_spiral_w)
+
+    # TERMINATIONS AND BIAS FEED
+    try:
+        if termination_model == "rppd":
+            rg = resistor("rppd", z0, 3.0, count=4)
+            rd = resistor("rppd", z0, 3.0, count=4)
+        else:
+            rg = resistor("rsil", z0, 0.8)
+            rd = resistor("rsil", z0, 0.8)
+        feed = resistor("rppd", feed_ohm, 1.0)
+        stabiliser = resistor("rsil", stabiliser_ohm, 8.0) if stabiliser_ohm > 0 else None
+        line_loss = resistor("rppd", line_loss_ohm, 2.0) if line_loss_ohm > 0 else None
+    except PassiveError as error:
+        raise SizingError(str(error)) from None
+    fingers = (cell_fingers,) * stages if isinstance(cell_fingers, int) else tuple(cell_fingers)
+    if len(fingers) != stages or any(f < 2 or f % 2 for f in fingers):
+        raise SizingError(f"cell fingers {fingers}: an even count from 2 for each of the {stages} stages")
+    return Design(name, stages, z0, m_paper, gate, drain, fingers, stabiliser, rg, rd, mim(cg_farad), feed, line_loss,
+                  gm_rd)
+
+
+# THE SCHEMATIC
+def _add_resistor(circuit, part, a, b):
+    for _ in range(part.count):
+        circuit.add_device(part.model, (a, b, "VSS"), w=length_text(part.w), l=length_text(part.l), b=0)
+
+
+def _add_mim(circuit, part, a, b):
+    if part is None:
+        return
+    for _ in range(part.count):
+        circuit.add_device("cap_rfcmim", (a, b, "VSS"), w=length_text(part.w), l=length_text(part.l),
+                           wfeed=length_text(min(5.0, part.w - 1.2)))
+
+
+def _add_spiral(circuit, spiral, a, b):
+    circuit.add_device("inductor2", (a, b, "VSS"), w=length_text(spiral.w), s=length_text(spiral.s),
+                       d=length_text(spiral.d), nr_r=spiral.turns)
+
+
+def _bisected_t(circuit, line_values, inner, outer):
+    """The end section: C2 at the line's end node, the inductor with C1 across it to the outside."""
+    _add_mim(circuit, line_values.c2, inner, "VSS")
+    _add_spiral(circuit, line_values.term_spiral, inner, outer)
+    _add_mim(circuit, line_values.c1, inner, outer)
+
+
+def gain_cell_circuit(fingers):
+    """The schematic of a gain cell of `fingers` fingers of 4.5 um, two joined halves and two dummies, as
+    the drawn gain_cell (40 fingers) has."""
+    from towpath.cells import GAIN_CELL
+
+    name = "gain_cell" if fingers == 2 * GAIN_CELL["nf"] else f"gain_cell_nf{fingers}"
+    circuit = Circuit(name, ["D", "G", "VSS"])
+    finger = spice_number(GAIN_CELL["w"], "m", -6)
+    half = fingers // 2
+    for _ in range(2):
+        circuit.add_device("sg13_lv_nmos", ("D", "G", "VSS", "VSS"), w=length_text(finger * half), l=GAIN_CELL["l"],
+                           ng=half)
+    for _ in range(2):
+        circuit.add_device("sg13_lv_nmos", ("VSS", "VSS", "VSS", "VSS"),
+                           w=length_text(finger * GAIN_CELL["dummies"]), l=GAIN_CELL["l"], ng=GAIN_CELL["dummies"])
+    return circuit
+
+
+def schematic(design, bias, decap):
+    """da4 from kit devices and our spiral model, with the bias generator and decoupling circuits given."""
+    top = Circuit(design.name, list(PORTS))
+    n = design.stages
+    cells = {}
+    for f in design.cell_fingers:
+        cells.setdefault(f, gain_cell_circuit(f))
+
+    # GATE LINE
+    _bisected_t(top, design.gate, "g1", "RFIN")
+    for k in range(1, n):
+        _add_spiral(top, design.gate.spiral, f"g{k}", f"g{k + 1}")
+        if design.line_loss:
+            _add_resistor(top, design.line_loss, f"g{k}", f"g{k + 1}")
+    _bisected_t(top, design.gate, f"g{n}", "gt")
+    for k in range(1, n + 1):
+        _add_mim(top, design.gate.padding[k - 1], f"g{k}", "VSS")
+
+    # GATE TERMINATION AND BIAS FEED
+    _add_resistor(top, design.rg, "gt", "gc")
+    _add_mim(top, design.cg, "gc", "VSS")
+    _add_resistor(top, design.feed, "bias", "gc")
+    top.add_instance(bias, ("VDD", "VSS", "bias"), name="bias")
+
+    # DRAIN LINE
+    _add_resistor(top, design.rd, "VDD", "dt")
+    _bisected_t(top, design.drain, "d1", "dt")
+    for k in range(1, n):
+        _add_spiral(top, design.drain.spiral, f"d{k}", f"d{k + 1}")
+    _bisected_t(top, design.drain, f"d{n}", "RFOUT")
+    for k in range(1, n + 1):
+        _add_mim(top, design.drain.padding[k - 1], f"d{k}", "VSS")
+
+    # GAIN CELLS
+    for k in range(1, n + 1):
+        gate = f"g{k}"
+        if design.stabiliser:
+            gate = f"gs{k}"
+            _add_resistor(top, design.stabiliser, f"g{k}", gate)
+        top.add_instance(cells[design.cell_fingers[k - 1]], (f"d{k}", gate, "VSS"), name=f"cell{k}")
+
+    # SUPPLY
+    top.add_instance(decap, ("VDD", "VSS"), name="decap")
+    return top
