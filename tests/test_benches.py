@@ -1,0 +1,223 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from towpath.sizing import benches
+from towpath.sizing.benches import BENCH_FIGURES, BenchError, bench_deck, read_figures, run_bench, run_benches
+from towpath.sizing.corners import load_corners
+from towpath.sizing.stability import mu
+from towpath.studies.paper_checks import FigureError
+
+CASES = Path(__file__).resolve().parent / "cases"
+ROLLOFF = CASES / "bench_rolloff.sp"
+FLAT = CASES / "bench_flat.sp"
+FEEDBACK = CASES / "bench_feedback.sp"
+
+# THE BENCHES' TEST CONDITIONS
+Z0 = 50.0
+BLOCK = 1e-9  # F, each port's DC block
+LEAD_L = 1e-9  # H, the supply lead
+LEAD_R = 0.1  # ohm
+
+# bench_rolloff.sp
+R_IN = 100.0
+R_OUT = 200.0
+GM_POLE = 1e-3
+R_POLE = 1e3
+C_POLE = 31.831e-15
+GM_OUT = 75e-3
+R_DD = 119.9
+
+# bench_feedback.sp
+FB_R_IN = 100.0
+FB_R_F = 1e3
+FB_GM = 50e-3
+FB_C_OUT = 0.2e-12
+FB_R_OUT = 100.0
+
+LOG = """s21_1g_db           =  1.187086e+01
+bw3db_ghz           =  5.184291e+00
+s11_worst_db        =  -9.538534e+00 at=  1.002277e+08
+s22_worst_db        =  -4.436664e+00 at=  1.002277e+08
+s21_max_db          =  1.186997e+01 at=  1.002277e+08
+s21_min_db          =  6.371123e+00 at=  7.981779e+09
+flatness_db = 2.748929e+00
+mu_min              =  1.666427e+00 at=  5.000000e+07
+"""
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return next(c for c in load_corners() if c.name == "tt")
+
+
+@pytest.fixture(scope="module")
+def rolloff(tt, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rolloff")
+    return run_bench("sparam", tt, ROLLOFF, folder) | run_bench("dc", tt, ROLLOFF, folder)
+
+
+def _db(value):
+    return 20 * math.log10(abs(value))
+
+
+def _block_impedance(frequency):
+    return 1 / (2j * math.pi * frequency * BLOCK)
+
+
+def _reflection(impedance, frequency):
+    """A port's reflection through its DC block into a one-port load."""
+    z = impedance + _block_impedance(frequency)
+    return (z - Z0) / (z + Z0)
+
+
+# STABILITY FACTOR
+# S11 = 0.5j, S22 = 0.5, S12 = 0.1 and S21 = x give S22 - Δ·conj(S11) = 0.375 - 0.05j·x, so
+# mu = 0.75 / (|0.375 - 0.05j·x| + 0.1·x), which crosses 1 at x = 3.386.
+@pytest.mark.parametrize("x, stable", [(3.3, True), (3.5, False)])
+def test_mu_against_hand_value(x, stable):
+    hand = 0.75 / (math.hypot(0.375, 0.05 * x) + 0.1 * x)
+    value = mu(0.5j, 0.1, x, 0.5)
+    assert isinstance(value, float)
+    assert value == pytest.approx(hand, rel=1e-12)
+    assert (value > 1) == stable
+
+
+def test_mu_of_arrays():
+    x = np.array([3.3, 3.5])
+    values = mu(np.full(2, 0.5j), np.full(2, 0.1), x, np.full(2, 0.5))
+    assert values == pytest.approx(0.75 / (np.hypot(0.375, 0.05 * x) + 0.1 * x), rel=1e-12)
+
+
+# FIGURES AGAINST HAND CALCULATIONS
+def test_s21_at_1g_and_bandwidth_of_one_pole(rolloff):
+    # 4/3 V at RFIN, 1 V on the pole at low frequency, 75 mA into 200 ohm || 50 ohm: S21 = 4
+    pole = 1 / (2 * math.pi * R_POLE * C_POLE)
+    low = 2 * R_IN / (R_IN + Z0) * GM_POLE * R_POLE * GM_OUT * R_OUT * Z0 / (R_OUT + Z0)
+    assert low == pytest.approx(4.0)
+    at_1g = (1 + (1e9 / pole) ** 2)
+    assert rolloff["s21_1g_db"] == pytest.approx(_db(low) - 10 * math.log10(at_1g), abs=1e-3)
+    assert rolloff["bw3db_ghz"] == pytest.approx(pole * math.sqrt(at_1g * 10 ** 0.3 - 1) / 1e9, rel=1e-3)
+
+
+def test_input_and_output_match(rolloff):
+    # resistive ports, worst at the band's low end where the DC block adds 1.6 ohm of reactance
+    assert rolloff["s11_worst_db"] == pytest.approx(_db(_reflection(R_IN, 0.1e9)), abs=1e-3)
+    assert rolloff["s22_worst_db"] == pytest.approx(_db(_reflection(R_OUT, 0.1e9)), abs=1e-3)
+
+
+def test_flatness_of_one_pole(rolloff):
+    # The sweep's last point below 8 GHz is 7.98 GHz, which reads 0.0075 dB less.
+    pole = 1 / (2 * math.pi * R_POLE * C_POLE)
+    drop = 10 * math.log10((1 + (8e9 / pole) ** 2) / (1 + (0.1e9 / pole) ** 2))
+    assert rolloff["flatness_db"] == pytest.approx(drop / 2, abs=0.01)
+
+
+def test_supply_current(rolloff, tt):
+    assert rolloff["idd_ma"] == pytest.approx(tt.vdd / (R_DD + LEAD_R) * 1e3, rel=1e-5)
+
+
+def _feedback_s(frequency):
+    """S of bench_feedback.sp with the supply lead and both DC blocks, from its Y matrix by hand."""
+    omega = 2 * np.pi * frequency
+    y = np.empty((len(frequency), 2, 2), dtype=complex)
+    y[:, 0, 0] = 1 / FB_R_IN + 1 / FB_R_F
+    y[:, 0, 1] = -1 / FB_R_F
+    y[:, 1, 0] = -FB_GM - 1 / FB_R_F
+    y[:, 1, 1] = 1 / FB_R_F + 1j * omega * FB_C_OUT + 1 / (FB_R_OUT + LEAD_R + 1j * omega * LEAD_L)
+    z = np.linalg.inv(y) + np.eye(2) * _block_impedance(frequency)[:, None, None]
+    return (z - Z0 * np.eye(2)) @ np.linalg.inv(z + Z0 * np.eye(2))
+
+
+def test_least_mu_with_feedback(tt, tmp_path):
+    frequency = 0.05e9 * 10 ** np.linspace(0, math.log10(1200), 20001)
+    s = _feedback_s(frequency)
+    hand = mu(s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]).min()
+    swapped = mu(s[:, 1, 1], s[:, 1, 0], s[:, 0, 1], s[:, 0, 0]).min()
+    assert hand < 1 and abs(swapped - hand) > 0.5
+    assert run_bench("sparam", tt, FEEDBACK, tmp_path)["mu_min"] == pytest.approx(hand, rel=1e-4)
+
+
+def test_s21_that_never_falls_3db_fails_the_run(tt, tmp_path):
+    # ngspice's failed measure is an error, so no bandwidth is made up
+    with pytest.raises(BenchError, match="bw3db_ghz"):
+        run_bench("sparam", tt, FLAT, tmp_path)
+
+
+# READING NGSPICE'S OUTPUT
+def test_output_is_read():
+    figures = read_figures("sparam", LOG)
+    assert set(figures) == set(BENCH_FIGURES["sparam"])
+    assert figures["mu_min"] == pytest.approx(1.666427)
+
+
+def test_missing_output_fails():
+    with pytest.raises(FigureError):
+        read_figures("sparam", "")
+
+
+def test_truncated_output_fails():
+    with pytest.raises(FigureError, match="missing"):
+        read_figures("sparam", LOG[: LOG.index("flatness_db")])
+
+
+def test_garbled_output_fails():
+    with pytest.raises(FigureError):
+        read_figures("sparam", LOG.replace("5.184291e+00", "5.18429x"))
+
+
+# THE RUNNER
+def test_deck_is_title_corner_netlist_and_bench(tt):
+    lines = bench_deck("dc", tt, ROLLOFF, "/kit").splitlines()
+    assert lines[0] == (benches.BENCHES / "dc.sp").read_text().splitlines()[0]
+    assert lines[1].startswith("* tt:")
+    header = len(tt.header("/kit").splitlines())
+    assert lines[1 + header] == f".include {ROLLOFF}"
+    assert lines[2 + header] == f".include {benches.SPIRAL_MODEL}"
+    assert "Xdut RFIN RFOUT VDD 0 da4" in lines
+
+
+def test_bench_with_its_own_temperature_is_refused(tt, tmp_path, monkeypatch):
+    (tmp_path / "dc.sp").write_text("title\n.temp 27\n.end\n")
+    monkeypatch.setattr(benches, "BENCHES", tmp_path)
+    with pytest.raises(BenchError, match="temp"):
+        bench_deck("dc", tt, ROLLOFF, "/kit")
+
+
+def test_missing_netlist_fails(tt, tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        run_bench("sparam", tt, tmp_path / "da4.spice", tmp_path)
+
+
+def test_missing_bench_fails(tt, tmp_path, monkeypatch):
+    monkeypatch.setattr(benches, "BENCHES", tmp_path)
+    with pytest.raises(BenchError, match="missing"):
+        run_bench("sparam", tt, ROLLOFF, tmp_path)
+
+
+def test_unknown_bench_fails(tt, tmp_path):
+    with pytest.raises(BenchError, match="no bench"):
+        run_bench("noise", tt, ROLLOFF, tmp_path)
+
+
+def test_parallel_runs_match_single_runs(rolloff, tt, tmp_path):
+    corners = {c.name: c for c in load_corners()}
+    jobs = [("sparam", tt, ROLLOFF), ("dc", tt, ROLLOFF), ("dc", corners["slow_hot"], ROLLOFF)]
+    results = run_benches(jobs, tmp_path)
+    assert results["sparam", "tt"] == pytest.approx({k: rolloff[k] for k in BENCH_FIGURES["sparam"]})
+    assert results["dc", "slow_hot"]["idd_ma"] == pytest.approx(corners["slow_hot"].vdd / (R_DD + LEAD_R) * 1e3,
+                                                                 rel=1e-5)
+    assert (tmp_path / "dc/slow_hot/ngspice.log").is_file()
+
+
+def test_parallel_runs_report_every_failure(tt, tmp_path):
+    with pytest.raises(BenchError, match="1 of 2") as error:
+        run_benches([("sparam", tt, FLAT), ("dc", tt, FLAT)], tmp_path)
+    assert "bw3db_ghz" in str(error.value)
+
+
+def test_two_runs_in_one_folder_are_refused(tt, tmp_path):
+    with pytest.raises(BenchError, match="two runs"):
+        run_benches([("dc", tt, ROLLOFF), ("dc", tt, FLAT)], tmp_path)
