@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
-.PHONY: all setup cells signoff test pytest paper paper-plots models device-survey survey spiral-check check-spirals spiral-lvs clean
+.PHONY: all setup cells signoff test pytest paper paper-plots models device-survey survey sizing review-cases spiral-check check-spirals spiral-lvs clean
 
 all: signoff
 
@@ -16,12 +16,22 @@ $(STAMP): pyproject.toml
 setup: $(STAMP)
 
 # LAYOUTS AND NETLISTS
-# The package is run from this tree, so that a copy of the project builds its own sources.
+# The package is run from this tree, so that a copy of the project builds its own sources. Targets that read
+# the cells build them first, unless CELLS is set empty because they are built already (make test).
+CELLS ?= cells
+
+# da4 is sized from the survey of the extracted gain cell, so the cell is extracted before da4 is written.
 cells: $(STAMP)
 	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.cli cells --folder build/cells
+	signoff extract signoff/da4.toml gain_cell
+	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.cli da --stages 4 --line pi --term bisected-t --m 1.7 --z0 50 --fc 20G --name da4 --folder build/cells
+
+# DA4 SIZING REPORT
+sizing: $(CELLS)
+	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.sizing size --report doc/da4_sizing.md
 
 # SIGN-OFF
-signoff: cells
+signoff: $(CELLS)
 	signoff run signoff/da4.toml
 
 # PAPER REPRODUCTION
@@ -38,8 +48,7 @@ device-survey: $(STAMP)
 # GAIN CELL SURVEY AT EVERY CORNER
 SURVEY_OUT ?= doc/da4_survey.md
 
-survey: cells
-	signoff extract signoff/da4.toml gain_cell
+survey: $(CELLS)
 	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.sizing survey --out $(SURVEY_OUT)
 
 # SPIRAL MODEL
@@ -49,23 +58,29 @@ models: $(STAMP)
 spiral-check: $(STAMP)
 	$(BIN)/python -m towpath.studies.spiral_check --out build/spiral-check --figures doc/figures $(SPIRAL_CHECK_FLAGS)
 
+# REVIEW CASES ON THE SCHEMATIC OF DA4
+review-cases: $(CELLS)
+	PYTHONPATH=$(CURDIR) $(BIN)/python tests/run_review_cases.py --out build/review-cases
+
 # SPIRAL LVS STUDY
 spiral-lvs: $(STAMP)
 	PYTHONPATH=$(CURDIR) $(BIN)/python tests/run_spiral_lvs.py --out build/spiral-lvs
 
 # OWN LAYOUT CHECKS
-check-spirals: cells
+check-spirals: $(CELLS)
 	$(BIN)/python -m towpath.checks.spirals build/cells
 
 pytest: $(STAMP)
 	$(BIN)/pytest -q
 
 test: pytest
-	$(MAKE) survey SURVEY_OUT=build/survey/da4_survey.md
+	$(MAKE) cells
+	$(MAKE) survey CELLS= SURVEY_OUT=build/survey/da4_survey.md
+	$(MAKE) review-cases CELLS=
 	$(MAKE) spiral-check SPIRAL_CHECK_FLAGS=--no-plots
-	$(MAKE) check-spirals
+	$(MAKE) check-spirals CELLS=
 	$(MAKE) spiral-lvs
-	$(MAKE) signoff
+	$(MAKE) signoff CELLS=
 
 clean:
 	rm -rf build

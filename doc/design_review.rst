@@ -21,17 +21,17 @@ da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gat
      - Terminations and blocks sized only for loss leave 50 - j42.6 Ω at 0.1 GHz (S11 -8.2 dB at tt, -6.2 dB at fast_cold), and 300 pF of MIM breaks MIM.gR.
      - blocks S11, S22, breaks DRC
      - Cg sized for S11 at 0.1 GHz at the lowest Rg and capacitance, drain termination DC coupled to VDD, all MIM under 150,000 µm².
-     - The sparam bench at fast_cold, signoff drc, the MIM area in the sizing report. Not built yet.
+     - doc/da4_sizing.md (``make sizing``) sizes Cg at 110 pF (14 cap_rfcmim plates) and gives the MIM total, 74,124 µm². ``signoff run`` holds da4's schematic to s11_worst and s22_worst at every corner through benches/sparam.sp (worst S11 -13.1 dB, S22 -11.6 dB, both at slow_hot). signoff drc waits for the drawn da4.
    * - R3
      - A PMOS drain feed at 0.3 V acts as about 65 Ω with 0.26 pF, so S21 and S22 fall and the opened-Rd fault can't fail.
      - blocks S21, S22, breaks the faults check
      - Resistive feed through Rd to VDD, common-source cells unless 0.75 V is left for a cascode at every corner.
-     - The dc and sparam benches at slow_hot and the drain_term_open fault. Not built yet.
+     - The schematic feeds the drain line through Rd in rppd, and ``signoff run`` holds it to s21_1g and s22_worst at slow_hot (7.60 dB, -11.6 dB). The drain_term_open fault waits for the tiler.
    * - R4
      - rsil terminations with a fixed gm move S21 at 1 GHz from 5.3 to 10.4 dB over corners, and slow_hot was wrongly taken as the worst.
      - blocks S21
      - Constant-gm bias on the same resistor material, and the worst corner is found by the sizing.
-     - The sizing report at every corner and the sparam bench at fast_cold. Not built yet.
+     - The bias generator is a beta multiplier on rppd (towpath/sizing/bias.py). doc/da4_sizing.md gives the delivered gm·Rd at every corner (1.61 to 1.64) and reads the worst corner of each row from the simulation (slow_hot for every row but Idd).
    * - R5
      - The kit's LVS deck counts TopMetal2 rings as turns, so a continuous 2.5-turn spiral reads as one turn with d 43% off.
      - breaks LVS
@@ -51,7 +51,7 @@ da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gat
      - Swapping C1 and C2 of the bisected-T at m = 0.59 leaves the worst S11 to 8 GHz at -14.2 dB (tt) and -11.4 dB (slow_hot), so the fault survives s11_worst.
      - breaks the faults check
      - The swap is simulated on the schematic once the terminations exist, and a second entry aims at our termination check.
-     - The bisected_t_caps_swapped and bisected_t_caps_swapped_check faults. Not built yet.
+     - The bisected_t_caps_swapped fault on da4's schematic (``signoff run``) and the review case of the same patch (``make review-cases``). On the sized design the swap fails s11_worst (-8.48 dB), bw3db and flatness. The bisected_t_caps_swapped_check entry waits for the termination check.
    * - R9
      - A start-up time read against the transient's own final value passes a bias that never starts.
      - breaks a check
@@ -66,7 +66,7 @@ da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gat
      - An ideal VDD source lets every row pass with the decoupling deleted. A 1 nH lead against 100 pF peaks S21 by 2.8 dB near 503 MHz.
      - blocks flatness, hidden by the benches
      - Every bench feeds VDD through 1 nH and 0.1 Ω, and the decoupling is damped MOS capacitance.
-     - The sparam and supply benches with the lead, and a schematic case with the decoupling deleted. Not built yet.
+     - benches/sparam.sp and benches/dc.sp feed VDD through 1 nH and 0.1 Ω. ``make review-cases`` runs the decoupling deleted (S22 -8.16 dB and mu 0.70, caught) and the damping resistor shorted (flatness 1.82 dB, caught). The supply bench is not built yet.
    * - R12
      - A spiral model with sheet resistance alone gives Q = 46 at 10 GHz. Skin, proximity and substrate loss cost about 0.5 dB of S21 on a lumped da4.
      - blocks bandwidth and flatness, hidden by the model
@@ -81,49 +81,49 @@ da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gat
      - The user's 1 nF input DC block charges through the bias rppd. With 10 kΩ the drain line needs about 70 µs.
      - blocks start-up
      - The startup bench holds the 1 nF block with a 50 Ω source, and the rppd is sized for it (about 1 kΩ).
-     - The startup bench and the rppd value in the sizing report. Not built yet.
+     - The gate-bias rppd is 1 kΩ in doc/da4_sizing.md. The startup bench is not built yet.
    * - R15
      - rsil terminations (34 to 73 Ω) with a constant-gm bias on rsil give 2.3 and 1.8 dB of flatness on an ideal ladder, against 1.5 dB.
      - blocks flatness and bw3db
      - rppd terminations and bias resistor (44.5 to 55.9 Ω), flatness and bw3db searched at both extreme corners.
-     - The sparam bench at both extreme corners and a schematic case with rsil terminations. Not built yet.
+     - ``signoff run`` holds the rppd terminations at every corner (flatness 0.72 to 1.02 dB). ``make review-cases`` runs rsil terminations on the chosen design: bw3db 8.40 GHz, S22 -9.82 dB and flatness 1.63 dB miss.
    * - R16
      - The gate-drain capacitance of the common-source cell, multiplied by the drain swing, loads the gate line with up to about 490 fF against 318 fF.
      - blocks S11, uses the bandwidth margin
      - The sizing surveys the cell as a loaded two-port and picks common-source or cascode from schematic S11 and bw3db.
-     - The sizing report. The gain cell's extracted gm, Cin and Cout come from ``benches/gain_cell_ac.sp`` (tests/test_gain_cell_ac.py); the two-port survey is not built yet.
+     - doc/da4_survey.md (``make survey``) reads the extracted cell as a two-port on the drain line at every corner, and doc/da4_sizing.md sizes both lines from it. The cell stays common source, and ``signoff run`` holds the schematic to s11_worst and bw3db at every corner (-13.1 dB and 11.06 GHz at worst).
    * - R17
      - The bias output can only source its own current, so slewing 1.1 nF by 0.6 V at 28 µA takes 24 µs before any settling.
      - blocks the startup row
      - The start-up budget includes the slew term, and the sizing report gives the least bias output current at slow_hot.
-     - The startup bench with the real bias generator. Not built yet.
+     - doc/da4_sizing.md gives the bias output's current with OUT held at 0 V at slow_hot. The startup bench is not built yet.
    * - R18
      - One gain cell at half width costs only 0.6 to 0.8 dB of S21, inside the 1 dB spare, so the fault passes s21_1g.
      - breaks the faults check
      - The spare is kept, a survivor is listed, and a second entry aims at our gain-cell width check.
-     - The half_width_cell and half_width_cell_check faults. Not built yet.
+     - The half_width_cell fault (``signoff run``) and the review case of the same patch (``make review-cases``). The half-width cell holds s21_1g (7.22 dB at worst) and survives it, listed as a miss; it fails s11_worst (-9.48 dB), which the entry half_width_cell_s11 holds. The half_width_cell_check entry waits for the width check.
    * - R19
      - The common-source da4 oscillates while every row passes. A 0.1 mA, 20 ps kick into a drain node grows to 0.7 to 1.5 V peak to peak at 16.6 to 16.8 GHz at all three corners, while \|S22\| reaches 1.2 to 1.67 above 8 GHz, where no row looks, and μ falls to -0.08.
      - hides a failure
      - A binding row ``stability``, the least μ from 0.05 to 60 GHz, at least 1, at every corner. The sizing runs a kicked transient and chooses the stabilising network with its bandwidth cost counted.
-     - The locked row ``stability`` is copied and listed as ``da4:spec:stability`` on ``signoff/pending``. The sparam bench, the kicked transient and the sizing are not built yet; they come with the sizing of da4.
+     - ``signoff run`` holds da4's schematic to the row ``stability`` at every corner through benches/sparam.sp (least mu 1.07 at slow_hot). doc/da4_sizing.md gives the kicked transient at every corner (benches/kick.sp, the ringing falls by more than 10,000 in 8 ns) and the stabiliser's cost, and ``make review-cases`` removes the stabiliser (mu -0.69, caught). The row stays on ``signoff/pending`` for the drawn da4.
    * - R20
      - The drop across Rd is n·gm·Rd/(gm/ID). A constant-gm bias holds gm·Rd, but gm/ID falls from tt to slow_hot, so the drain line sits at 0.34 to 0.38 V at slow_hot, not 0.45 to 0.65 V. The cascode needs 0.75 V and can't be used.
      - blocks the S21 spare at slow_hot
      - The drop is budgeted from gm/ID at ss and 125 °C, the sizing reports the drain line's level at every corner, and the cascode branch is deleted.
-     - ``make survey`` (doc/da4_survey.md) budgets the drop from gm/ID at each corner on the extracted gain cell and gives the drain line's level there: 0.326 V at slow_hot, 0.116 V over the cell's vdsat. tests/test_survey.py holds the drop to a hand calculation and reports a line below vdsat. The search for the most S21 at slow_hot is the sizing's, not built yet.
+     - ``make survey`` (doc/da4_survey.md) budgets the drop from gm/ID at each corner on the extracted gain cell and gives the drain line's level there: 0.326 V at slow_hot, 0.116 V over the cell's vdsat. tests/test_survey.py holds the drop to a hand calculation and reports a line below vdsat. doc/da4_sizing.md searches stabiliser, bias and width for the most S21 at slow_hot (7.60 dB) and gives the schematic's drain line at every corner (0.341 V at slow_hot).
    * - R21
      - The two-port survey as first worded reads the gate load with the drain on Z0/2, where the drain swings only 0.73 times the gate (271 fF at tt, 1 GHz). With all four cells on one drain node the swing is 2.91 times and the same cell loads the gate with 433 fF.
      - hides a failure
      - The survey drives the drain at the line's own swing, all n cells on one drain node, and compares the loaded gate capacitance, with the spiral's and the wiring's, against the section's C.
-     - ``make survey`` (doc/da4_survey.md) reads the three gate loads on the extracted cell at every corner, 238, 303 and 499 fF at tt and 1 GHz, and compares the node, with half of each spiral and an estimated tap, against the section's C (540 fF against 318 fF at tt). The all-driving load is held to Cgs + (1 + swing)·Cgd within 10%, and tests/test_survey.py fails a load read without the swing. The schematic simulation beside it comes with the sizing.
+     - ``make survey`` (doc/da4_survey.md) reads the three gate loads on the extracted cell at every corner, 238, 303 and 499 fF at tt and 1 GHz, and compares the node, with half of each spiral and an estimated tap, against the section's C (540 fF against 318 fF at tt). The all-driving load is held to Cgs + (1 + swing)·Cgd within 10%, and tests/test_survey.py fails a load read without the swing. doc/da4_sizing.md sizes the lines with the load at 10 GHz, and the schematic meets s11_worst and bw3db at every corner.
    * - R22
      - ``towpath.da(...)`` and ``towpath.spiral(...)`` are calls, so a module towpath/da.py or a subpackage towpath/spiral/ would make ``import towpath.spiral.model`` or ``towpath.da.tile`` fail once the calls are exported. The sizing must also build da4's schematic, which the tiler was to hold.
      - breaks the call API
      - The model's subpackage is towpath/spiral_model/, the tiler is towpath/tiler.py, and the schematic of da4 is built inside towpath/sizing/, which the tiler imports.
-     - tests/test_package.py: ``towpath.pair`` and ``towpath.spiral`` are callables, no module towpath.pair, towpath.spiral or towpath.da exists, ``towpath.spiral_model`` imports as a package, and nothing under towpath/ reaches into tests/. The tiler and the sizing are not built yet.
+     - tests/test_package.py: ``towpath.pair`` and ``towpath.spiral`` are callables, no module towpath.pair, towpath.spiral or towpath.da exists, ``towpath.spiral_model`` imports as a package, and nothing under towpath/ reaches into tests/. The sizing builds da4's schematic in towpath/sizing/, and ``towpath.da`` is a callable. The tiler is not built yet.
    * - R23
      - With the decoupling deleted, flatness stays at 0.96 to 1.07 dB and passes, because the on-chip capacitance is what resonates with the lead. That case fails S22 and bw3db instead, and 100 pF left undamped gives 2.2 to 2.5 dB of flatness, which no case covered.
      - hides a failure
      - Two schematic cases: the decoupling deleted must fail S22 and bw3db, and the damping resistor shorted must fail flatness.
-     - Both cases on the schematic of da4. Not built yet; they come with the sizing of da4 and are listed with ``towpath:cell:drain_feed``.
+     - Both cases on the schematic of da4 (``make review-cases``). The damping resistor shorted fails flatness (1.82 dB). The decoupling deleted fails S22 (-8.16 dB) and mu (0.70) but holds bw3db (10.69 GHz), so it is listed as ``towpath:miss:review_decoupling_deleted``.

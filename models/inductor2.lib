@@ -1,6 +1,6 @@
 * models/inductor2.lib, written by python -m towpath.spiral_model (make models); edit the generator, not this file
 
-.subckt inductor2 la lb sub w=8u s=2.5u d=100u nr_r=2 csub=1
+.subckt inductor2 la lb sub w=8u s=2.5u d=100u nr_r=2 csub=1 rser=1
 .param mu0=1.256637061e-06 eps_ox=3.630217003e-11 eps_si=1.05364835e-10 oct=3.313708499 pi_=3.141592654 gmd_k=0.2235 t2=3 t1=2 h2=11.23 h1=6.43 hx=2.8 rsh2=0.011 rsh1=0.018 rvia=1.1 epi=3.75e-06 sig_epi=5 sig_bulk=2
 .param kself=0.9687376835 kmutual=0.9822548662
 .param wu={w*1e6} su={s*1e6} du={d*1e6} n={nr_r}
@@ -169,7 +169,7 @@
 .param lshared={2*(f1*m01+f2*m02+f3*m03+f4*m04+f5*m05+f2*m12+f3*m13+f4*m14+f5*m15+f3*m23+f4*m24+f5*m25+f4*m34+f5*m35+f5*m45)}
 
 * SKIN LADDER
-.param rdc={rsh2*track/wu}
+.param rdc={rser*rsh2*track/wu}
 .param rl1={rdc/0.0232166286}
 .param rl2={rdc/0.03714660577}
 .param rl3={rdc/0.05943456923}
@@ -186,7 +186,7 @@
 .param lint={ll1*0.9541057546+ll2*0.8829172513+ll3*0.7747559066+ll4*0.6163928219+ll5*0.4006312578+ll6*0.1517183462}
 .param lser={kself*l_own+kmutual*lshared-lint}
 .param nvia={pow(max(floor((wu-1+1.06)/1.96),1),2)}
-.param rx={max((n-1)*((rsh1-rsh2)*((2+sqrt(2))*wu+2*su)/wu+2*rvia/nvia),1e-6)}
+.param rx={max(rser*(n-1)*((rsh1-rsh2)*((2+sqrt(2))*wu+2*su)/wu+2*rvia/nvia),1e-6)}
 
 * TURN TO TURN AND CROSSOVER
 .param c_couple={(0.03*wu/h2+0.83*t2/h2-0.07*pow(t2/h2,0.222))*pow(su/h2,-1.34)*eps_ox*1e-6}

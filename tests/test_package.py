@@ -9,7 +9,7 @@ PACKAGE = Path(towpath.__file__).parent
 
 
 def test_calls_stay_functions_of_the_package():
-    assert callable(towpath.pair) and callable(towpath.spiral)
+    assert callable(towpath.pair) and callable(towpath.spiral) and callable(towpath.da)
     for name in ("pair", "spiral", "da"):
         assert importlib.util.find_spec(f"towpath.{name}") is None, f"towpath.{name} is a module"
 

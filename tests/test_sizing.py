@@ -178,3 +178,38 @@ def test_pick_takes_the_most_gain_at_slow_hot_in_both_orders():
     high = {"tt": _figures(), "slow_hot": _figures(s21_1g_db=7.6)}
     assert pick({"low": low, "high": high}) == "high"
     assert pick({"high": high, "low": low}) == "high"
+
+
+# THE COMMAND
+@pytest.mark.parametrize("arguments", [["--stages", "1"], ["--stages", "0"], ["--z0", "0"], ["--fc", "0"],
+                                       ["--fc=-20G"], ["--m", "0.5"], ["--line", "t"], ["--term", "bisected-pi"],
+                                       ["--kit", "nokit"], ["--name", "4da"]])
+def test_towpath_da_refuses_bad_input_and_writes_nothing(tmp_path, capsys, arguments):
+    from towpath.cli import main
+
+    folder, runs = tmp_path / "cells", tmp_path / "runs"
+    assert main(["da", *arguments, "--folder", str(folder), "--runs", str(runs)]) == 2
+    assert "towpath:" in capsys.readouterr().err
+    assert not folder.exists() and not runs.exists()
+
+
+def test_choice_record_missing_or_garbled_fails(tmp_path):
+    from towpath.sizing.amplifier import design_from_choice
+
+    with pytest.raises(sizing.SizingError, match="missing"):
+        design_from_choice(tmp_path / "choice.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"stages": 4, "m": 1.7}')
+    with pytest.raises(sizing.SizingError, match="can't be read"):
+        design_from_choice(garbled)
+
+
+def test_choice_record_rebuilds_the_design(tmp_path):
+    from towpath.sizing.amplifier import design_from_choice, write_choice
+
+    path = tmp_path / "choice.json"
+    write_choice(path, 4, 1.7, 50.0, 20e9, "rppd", {"line_loss_ohm": 200.0, "cell_fingers": 32}, LOADS)
+    design = design_from_choice(path)
+    assert design.cell_fingers == (32,) * 4
+    assert design.line_loss.ohm == pytest.approx(200.0, rel=0.01)
+    assert design_from_choice(path, termination_model="rsil").rg.model == "rsil"

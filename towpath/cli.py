@@ -97,6 +97,35 @@ def _run_cells(args):
         _write(CELLS[name](kit=args.kit), args.folder)
 
 
+# DISTRIBUTED AMPLIFIER
+def _da(subcommands):
+    from towpath.sizing.da import LINES, M_PAPER, STAGES, TERMINATIONS, Z0_OHM
+
+    parser = subcommands.add_parser("da", help="size a distributed amplifier at every corner and write its schematic")
+    parser.add_argument("--stages", type=int, default=4, help=f"gain cells, {STAGES[0]} to {STAGES[1]} (default 4)")
+    parser.add_argument("--line", default="pi", help=f"line sections, one of {', '.join(LINES)} (default pi)")
+    parser.add_argument("--term", default="bisected-t",
+                        help=f"line terminations, one of {', '.join(TERMINATIONS)} (default bisected-t)")
+    parser.add_argument("--m", default="1.7", help=f"m of the bisected-T in the paper's convention, {M_PAPER[0]:g} to "
+                        f"{M_PAPER[1]:g} (default 1.7)")
+    parser.add_argument("--z0", default="50", help=f"line impedance in ohm, {Z0_OHM[0]:g} to {Z0_OHM[1]:g} (default 50)")
+    parser.add_argument("--fc", default="20G", help="line cutoff, up to what the gain cell reaches (default 20G)")
+    parser.add_argument("--name", default="da4", help="cell name (default da4)")
+    parser.add_argument("--folder", default="build/cells", help="folder for the netlist (default build/cells)")
+    parser.add_argument("--runs", default="build/sizing", help="run folders of the sizing (default build/sizing)")
+    _kit_argument(parser)
+    parser.set_defaults(run=_run_da)
+
+
+def _run_da(args):
+    from towpath.sizing.amplifier import da
+
+    cell = da(stages=args.stages, line=args.line, term=args.term, m=args.m, z0=args.z0, fc=args.fc, name=args.name,
+              kit=args.kit, folder=args.runs)
+    _write(cell, args.folder)
+    print(f"{cell.name}: schematic only, {cell.info['layout']}")
+
+
 # PAPER REPRODUCTION
 def _paper(subcommands):
     from towpath.studies import paper
@@ -112,6 +141,7 @@ def build_parser():
     _pair(subcommands)
     _spiral(subcommands)
     _cells(subcommands)
+    _da(subcommands)
     _paper(subcommands)
     return parser
 

@@ -16,7 +16,19 @@ def main(argv=None):
                         help="extracted gain_cell netlist (default build/extracted/gain_cell.spice)")
     survey.add_argument("--folder", default="build/survey", help="run folders, one a corner (default build/survey)")
     survey.add_argument("--out", default="doc/da4_survey.md", help="report (default doc/da4_survey.md)")
+    size = commands.add_parser("size", help="size da4, write its schematic and the sizing report")
+    size.add_argument("--folder", default="build/cells", help="folder for da4's netlist (default build/cells)")
+    size.add_argument("--runs", default="build/sizing", help="run folders (default build/sizing)")
+    size.add_argument("--report", default="doc/da4_sizing.md", help="report (default doc/da4_sizing.md)")
+    case = commands.add_parser("case", help="the chosen design through the sparam and dc benches, without a search")
+    case.add_argument("--choice", default="build/sizing/choice.json", help="the sizing's record of its choice")
+    case.add_argument("--folder", required=True, help="run folders")
+    case.add_argument("--termination", choices=("rppd", "rsil"), help="terminations in place of the chosen ones")
     args = parser.parse_args(argv)
+    if args.command == "size":
+        return _size(args)
+    if args.command == "case":
+        return _case(args)
 
     try:
         surveys = sv.survey(args.folder, args.cell)
@@ -38,6 +50,75 @@ def main(argv=None):
                   f"({p['needed_v']:.3f} V)", file=sys.stderr)
     print(f"wrote {args.out}")
     return 0
+
+
+def _size(args):
+    from towpath.sizing import amplifier, bias, decoupling
+    from towpath.sizing.corners import load_corners
+    from towpath.sizing.report import sizing_markdown
+
+    try:
+        cell = amplifier.da(folder=args.runs)
+        result = cell.info["sizing"]
+        cell.write(args.folder)
+        predicted = amplifier.predictions(result)
+        unstabilised = amplifier.without_stabiliser(result, args.runs)
+        design = amplifier.bias_design(result.design)
+        slow = [c for c in load_corners() if c.name == "slow_hot"]
+        held = bias.bench(design, Path(args.runs) / "bias", corners=slow)[0].figures["held_ua"]
+        sizes = amplifier.decap_sizes()
+    except Exception as error:  # noqa: BLE001
+        print(f"sizing: {type(error).__name__}: {error}", file=sys.stderr)
+        return 2
+
+    bias_lines = [f"A beta multiplier of ratio K = {design.k} on rppd ({design.r_ohm:.0f} ohm, "
+                  f"{design.resistor_width_um:g} x {design.resistor_length_um:g} um), {design.core_current * 1e6:.1f} uA "
+                  f"a core branch, a start-up device, and an output replica of {design.replica_fingers} fingers fed at "
+                  f"{design.replica_current * 1e6:.0f} uA through a PMOS mirror of {design.mirror_ratio}. With OUT held "
+                  f"at 0 V at slow_hot it sources {held:.0f} uA."]
+    decap_lines = [f"{sizes.undamped + sizes.damped} sg13_lv_nmos of {sizes.finger_um * sizes.fingers:g} um x "
+                   f"{sizes.length_um:g} um, {sizes.undamped} across VDD and VSS and {sizes.damped} behind "
+                   f"{sizes.rsil_bodies} rsil bodies of {sizes.rsil_width_um:g} x {sizes.rsil_length_um:g} um, "
+                   f"{sizes.capacitance * 1e12:.0f} pF and {sizes.resistance:.2f} ohm at typical."]
+    missed = sorted({name for figures in result.figures.values() for name in figures
+                     if name in amplifier.ROWS and amplifier.shortfall({**_met(), name: figures[name]}) > 0})
+    attempts = [f"- {name}: missed on the schematic, as the tables above give it. The search above is one "
+                "recorded attempt." for name in missed]
+    text = sizing_markdown(result, predicted, unstabilised, bias_lines, decap_lines, attempts)
+    Path(args.report).write_text(text)
+    for corner, figures in result.figures.items():
+        print(corner + ": " + ", ".join(f"{name} {figures[name]:.4g}" for name in amplifier.ROWS))
+    print(f"wrote {args.report} and {Path(args.folder) / (cell.name + '.spice')}")
+    return 0
+
+
+def _case(args):
+    import json
+
+    from towpath.netlist import to_spice
+    from towpath.sizing import amplifier
+    from towpath.sizing.corners import load_corners
+
+    try:
+        changes = {"termination_model": args.termination} if args.termination else {}
+        design = amplifier.design_from_choice(args.choice, **changes)
+        folder = Path(args.folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        netlist = folder / f"{design.name}.spice"
+        netlist.write_text(to_spice(amplifier.final_circuit(design), title=f"{design.name}, written by towpath"))
+        figures = amplifier.run_netlist(netlist, folder, load_corners())
+    except Exception as error:  # noqa: BLE001
+        print(f"case: {type(error).__name__}: {error}", file=sys.stderr)
+        return 2
+    print(json.dumps(figures))
+    return 0
+
+
+def _met():
+    """Figures that meet every row, for reading one row's shortfall alone."""
+    from towpath.sizing.amplifier import ROWS
+
+    return {name: limit + (1 if sense == "min" else -1) for name, (sense, limit, _) in ROWS.items()}
 
 
 if __name__ == "__main__":

@@ -26,12 +26,14 @@ ROWS = {  # figure: (sense, limit, scale of one unit of shortfall)
 }
 
 # THE SEARCH
-# The stabiliser is loss in the gate line, an rppd across each gate-line spiral, with or without a series
-# resistance in each cell's gate, and the bias sets gm·Rd. The line cutoffs and m are the caller's.
+# The stabiliser is loss in the gate line, an rppd across each gate-line spiral. A series resistance in each
+# cell's gate (stabiliser_ohm) is left out of the grid: it cost bandwidth without holding mu at fast_cold.
+# The line cutoffs and m are the caller's.
 SEARCH = {
-    "line_loss_ohm": (150.0, 200.0, 250.0, 300.0, 400.0),
-    "stabiliser_ohm": (0.0, 3.0),
-    "gm_rd": (1.65, 1.75, 1.85),
+    "line_loss_ohm": (175.0, 200.0, 225.0),
+    "gm_rd": (1.75, 1.9, 2.05),
+    "cell_fingers": (32, 40),
+    "gate_spiral_w": (8.0, 12.0),
 }
 
 
@@ -69,8 +71,21 @@ class Sizing:
     surveys: list
     loads: object
     search: dict = field(default_factory=dict)  # key: {corner: figures}
-    figures: dict = field(default_factory=dict)  # the chosen design's {corner: figures}
+    figures: dict = field(default_factory=dict)  # the chosen design's {corner: figures}, every bench
+    worst: dict = field(default_factory=dict)  # row: (corner, figure), read from the simulation
+    raised: dict = field(default_factory=dict)  # the worst S21 corner again with spiral R raised
     cell_netlist: str = ""
+
+
+RAISED_SPIRAL_R = 1.3  # the model's largest Q error against the measured octagon
+
+
+def worst_corners(figures):
+    """Each row's worst corner and figure, as the simulation gives them."""
+    from towpath.sizing.corners import worst
+
+    return {name: worst({corner: values[name] for corner, values in figures.items()}, sense)
+            for name, (sense, _, _) in ROWS.items()}
 
 
 def loads_from_survey(surveys, corner="tt"):
@@ -82,35 +97,60 @@ def loads_from_survey(surveys, corner="tt"):
     top = f"{round(sv.LOAD_HZ[-1] / 1e9)}g"
     return sizing.Loads(gate_cell=point[f"load_all_ff_{top}"] * 1e-15, gate_least=point["load_grounded_ff_1g"] * 1e-15,
                         drain_cell=point["cdd_ff"] * 1e-15, spiral=sv.spiral_node_capacitance() * 1e-15,
-                        tap=sv.tap_capacitance() * 1e-15)
+                        tap=sv.tap_capacitance() * 1e-15, fingers=sv._finger()[2])
 
 
 def pins():
     return [Pin(name, None, None, direction) for name, direction in PIN_DIRECTIONS.items()]
 
 
+def bias_design(design):
+    from towpath.cells import GAIN_CELL
+    from towpath.sizing.bias import size_bias
+
+    finger = sv.spice_number(GAIN_CELL["w"], "m", -6)
+    return size_bias(finger * design.cell_fingers[0], design.gm_rd, design.z0)
+
+
+def decap_sizes(kit="ihp-sg13g2"):
+    from towpath.sizing.decoupling import size_decap
+
+    return size_decap(kit=kit)
+
+
 def circuits(design, kit="ihp-sg13g2"):
     """The bias generator and the decoupling for a design, as circuits of kit devices."""
-    from towpath.sizing.bias import bias_circuit
-    from towpath.sizing.decoupling import decoupling_circuit
+    from towpath.netlist import circuit_from_spice
+    from towpath.sizing.decoupling import decap_circuit
 
-    return bias_circuit(design), decoupling_circuit(design)
+    return circuit_from_spice(bias_design(design).subckt_text()), decap_circuit(decap_sizes(kit))
 
 
-def netlist_text(design, kit="ihp-sg13g2"):
+def final_circuit(design, kit="ihp-sg13g2"):
+    """da4 as its schematic is written, once the search has chosen the design."""
     bias, decap = circuits(design, kit)
-    return to_spice(sizing.schematic(design, bias, decap), title=f"{design.name}, written by towpath")
+    return sizing.schematic(design, bias, decap)
 
 
-def simulate(design, folder, corners, kit="ihp-sg13g2", workers=None):
-    """The sparam and dc benches on the design's schematic at each corner: {corner: figures}."""
-    from towpath.sizing.benches import run_bench
+def netlist_text(design, kit="ihp-sg13g2", rser=1.0):
+    bias, decap = circuits(design, kit)
+    return to_spice(sizing.schematic(design, bias, decap, rser), title=f"{design.name}, written by towpath")
 
+
+def simulate(design, folder, corners, kit="ihp-sg13g2", workers=None, benches=("sparam", "dc"), rser=1.0):
+    """Benches on the design's schematic at each corner: {corner: figures}."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{design.name}.spice"
-    netlist.write_text(netlist_text(design, kit))
-    jobs = [(bench, corner) for corner in corners for bench in ("sparam", "dc")]
+    netlist.write_text(netlist_text(design, kit, rser))
+    return run_netlist(netlist, folder, corners, kit, workers, benches)
+
+
+def run_netlist(netlist, folder, corners, kit="ihp-sg13g2", workers=None, benches=("sparam", "dc")):
+    """Benches on a written netlist of da4 at each corner: {corner: figures}."""
+    from towpath.sizing.benches import run_bench
+
+    jobs = [(bench, corner) for corner in corners for bench in benches]
     workers = workers or max(1, min(len(jobs), (os.cpu_count() or 2) - 2))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         runs = list(pool.map(lambda job: run_bench(job[0], job[1], netlist, folder, kit=kit), jobs))
@@ -147,8 +187,74 @@ def da(stages=4, line="pi", term="bisected-t", m=1.7, z0=50, fc="20G", name="da4
         results[key] = simulate(designs[key], folder / "search" / tag, corners, kit)
     best = pick(results)
     design = designs[best]
-    result = Sizing(design, surveys, loads, results, results[best], str(cell_netlist))
 
-    bias, decap = circuits(design, kit)
-    circuit = sizing.schematic(design, bias, decap)
-    return Cell(name, None, circuit, pins(), {"layout": NOT_DRAWN, "sizing": result})
+    # THE CHOSEN DESIGN: EVERY SIZING BENCH, AND THE WORST S21 CORNER WITH SPIRAL R RAISED
+    figures = simulate(design, folder / "chosen", corners, kit, benches=("sparam", "dc", "op", "kick"))
+    worst = worst_corners(figures)
+    corner = next(c for c in corners if c.name == worst["s21_1g_db"][0])
+    raised = simulate(design, folder / "raised", [corner], kit, benches=("sparam",), rser=RAISED_SPIRAL_R)
+    shown = cell_netlist.resolve()
+    shown = shown.relative_to(sv.ROOT) if shown.is_relative_to(sv.ROOT) else shown
+    result = Sizing(design, surveys, loads, results, figures, worst, raised, str(shown))
+
+    write_choice(folder / CHOICE, stages, m, z0, fc, termination_model, dict(best), loads)
+    return Cell(name, None, final_circuit(design, kit), pins(), {"layout": NOT_DRAWN, "sizing": result})
+
+
+# THE CHOICE
+# The search's choice and the loads it sized with, so that a case can rebuild the design without the survey.
+CHOICE = "choice.json"
+
+
+def write_choice(path, stages, m, z0, fc, termination_model, choice, loads):
+    import json
+    from dataclasses import asdict
+
+    record = {"stages": stages, "m": m, "z0": z0, "fc": fc, "termination_model": termination_model,
+              "choice": choice, "loads": asdict(loads)}
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def design_from_choice(path, name="da4", **changes):
+    """The chosen design rebuilt from its record, with any argument of size() changed."""
+    import json
+
+    path = Path(path)
+    if not path.is_file():
+        raise sizing.SizingError(f"{path} is missing: size da4 first (make cells)")
+    try:
+        record = json.loads(path.read_text())
+        loads = sizing.Loads(**record["loads"])
+        arguments = {"name": name, "termination_model": record["termination_model"], **record["choice"], **changes}
+        return sizing.size(record["stages"], record["m"], record["z0"], record["fc"], loads, **arguments)
+    except (KeyError, TypeError, ValueError) as error:
+        raise sizing.SizingError(f"{path} can't be read: {error}") from None
+
+
+# HAND PREDICTIONS
+def predictions(result):
+    """S21 at 1 GHz, Idd and the drain line's level at each corner by hand, from the survey's cell at the gate
+    bias that the op bench reads: the gate line matched, so each gate sees half the source, and n cells into
+    Rd, the port and their own gds."""
+    design = result.design
+    n = design.stages
+    share = design.cell_fingers[0] / result.loads.fingers
+    bias = bias_design(design)
+    bias_ma = (2 * bias.core_current + bias.replica_current) * 1e3
+    found = {}
+    for survey in result.surveys:
+        point = sv.at_vgs(survey.rows, result.figures[survey.corner.name]["gate_v"])
+        gm, gds = point["gm_ms"] * 1e-3 * share, point["gds_ms"] * 1e-3 * share
+        load = 1 / (1 / point["rd_ohm"] + 1 / design.z0 + n * gds)
+        current = n * point["id_ma"] * share
+        found[survey.corner.name] = {"s21_1g_db": 20 * math.log10(n * gm * load), "idd_ma": current + bias_ma,
+                                     "line_v": survey.corner.vdd - current * 1e-3 * point["rd_ohm"]}
+    return found
+
+
+def without_stabiliser(result, folder, kit="ihp-sg13g2"):
+    """The chosen design with no loss in its gate line, through the sparam bench at every corner."""
+    from dataclasses import replace
+
+    design = replace(result.design, line_loss=None)
+    return simulate(design, Path(folder) / "unstabilised", load_corners(), kit, benches=("sparam",))

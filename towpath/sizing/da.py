@@ -29,6 +29,7 @@ class Loads:
     drain_cell: float  # one cell's Cdd
     spiral: float  # half of each of the two spirals at a node
     tap: float  # the tap from the line to the cell
+    fingers: int = 40  # of the surveyed cell
 
 
 # ONE LINE
@@ -142,8 +143,11 @@ def size(stages, m_paper, z0, fc, loads, name="da4", fc_drain=None, stabiliser_o
     check_name(name)
     if termination_model not in TERMINATION_MODELS:
         raise SizingError(f"termination model {termination_model!r} is not one of {', '.join(TERMINATION_MODELS)}")
-    gate = line(fc, z0, m_paper, stages, loads.gate_cell + loads.spiral + loads.tap, gate_spiral_w)
-    drain = line(fc_drain or fc, z0, m_paper, stages, loads.drain_cell + loads.spiral + loads.tap, drain_spiral_w)
+    # The survey reads the drawn cell, and a cell of other width loads the lines in proportion.
+    scale = (cell_fingers if isinstance(cell_fingers, int) else max(cell_fingers)) / loads.fingers
+    gate = line(fc, z0, m_paper, stages, loads.gate_cell * scale + loads.spiral + loads.tap, gate_spiral_w)
+    drain = line(fc_drain or fc, z0, m_paper, stages, loads.drain_cell * scale + loads.spiral + loads.tap,
+                 drain_spiral_w)
 
     # TERMINATIONS AND BIAS FEED
     try:
@@ -179,15 +183,16 @@ def _add_mim(circuit, part, a, b):
                            wfeed=length_text(min(5.0, part.w - 1.2)))
 
 
-def _add_spiral(circuit, spiral, a, b):
+def _add_spiral(circuit, spiral, a, b, rser=1.0):
+    extra = {} if rser == 1.0 else {"rser": f"{rser:g}"}
     circuit.add_device("inductor2", (a, b, "VSS"), w=length_text(spiral.w), s=length_text(spiral.s),
-                       d=length_text(spiral.d), nr_r=spiral.turns)
+                       d=length_text(spiral.d), nr_r=spiral.turns, **extra)
 
 
-def _bisected_t(circuit, line_values, inner, outer):
+def _bisected_t(circuit, line_values, inner, outer, rser=1.0):
     """The end section: C2 at the line's end node, the inductor with C1 across it to the outside."""
     _add_mim(circuit, line_values.c2, inner, "VSS")
-    _add_spiral(circuit, line_values.term_spiral, inner, outer)
+    _add_spiral(circuit, line_values.term_spiral, inner, outer, rser)
     _add_mim(circuit, line_values.c1, inner, outer)
 
 
@@ -209,8 +214,9 @@ def gain_cell_circuit(fingers):
     return circuit
 
 
-def schematic(design, bias, decap):
-    """da4 from kit devices and our spiral model, with the bias generator and decoupling circuits given."""
+def schematic(design, bias, decap, rser=1.0):
+    """da4 from kit devices and our spiral model, with the bias generator and decoupling circuits given.
+    rser scales the series resistance of every spiral in the model, for the run with the model's Q error."""
     top = Circuit(design.name, list(PORTS))
     n = design.stages
     cells = {}
@@ -218,12 +224,12 @@ def schematic(design, bias, decap):
         cells.setdefault(f, gain_cell_circuit(f))
 
     # GATE LINE
-    _bisected_t(top, design.gate, "g1", "RFIN")
+    _bisected_t(top, design.gate, "g1", "RFIN", rser)
     for k in range(1, n):
-        _add_spiral(top, design.gate.spiral, f"g{k}", f"g{k + 1}")
+        _add_spiral(top, design.gate.spiral, f"g{k}", f"g{k + 1}", rser)
         if design.line_loss:
             _add_resistor(top, design.line_loss, f"g{k}", f"g{k + 1}")
-    _bisected_t(top, design.gate, f"g{n}", "gt")
+    _bisected_t(top, design.gate, f"g{n}", "gt", rser)
     for k in range(1, n + 1):
         _add_mim(top, design.gate.padding[k - 1], f"g{k}", "VSS")
 
@@ -235,10 +241,10 @@ def schematic(design, bias, decap):
 
     # DRAIN LINE
     _add_resistor(top, design.rd, "VDD", "dt")
-    _bisected_t(top, design.drain, "d1", "dt")
+    _bisected_t(top, design.drain, "d1", "dt", rser)
     for k in range(1, n):
-        _add_spiral(top, design.drain.spiral, f"d{k}", f"d{k + 1}")
-    _bisected_t(top, design.drain, f"d{n}", "RFOUT")
+        _add_spiral(top, design.drain.spiral, f"d{k}", f"d{k + 1}", rser)
+    _bisected_t(top, design.drain, f"d{n}", "RFOUT", rser)
     for k in range(1, n + 1):
         _add_mim(top, design.drain.padding[k - 1], f"d{k}", "VSS")
 

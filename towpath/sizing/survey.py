@@ -230,6 +230,9 @@ def deck(corner, kit_root, cell=CELL, stages=STAGES, vgs_mv=VGS_MV):
         "",
         "  * GATE LOADS: DRAIN GROUNDED, ONE CELL DRIVING THE LINE, ALL CELLS DRIVING IT",
         *(line for f in LOAD_HZ for line in _loads(f)),
+        "",
+        "  * Every analysis keeps its plot, so a step's plots go once its figures are printed.",
+        "  destroy all",
         "end",
         ".endc",
         ".end",
@@ -288,6 +291,20 @@ def operating_point(rows, gm_rd=GM_RD):
             return point
     raise SurveyError(f"gm·Rd never reaches {gm_rd:g} between VGS {steps[0] / 1000:g} and {steps[-1] / 1000:g} V "
                       f"(it runs from {min(products):.3g} to {max(products):.3g})")
+
+
+def at_vgs(rows, vgs):
+    """Every figure of the sweep at one VGS, interpolated linearly between the two steps about it."""
+    steps = sorted(rows)
+    for k in range(1, len(steps)):
+        low, high = steps[k - 1] / 1000, steps[k] / 1000
+        if low <= vgs <= high:
+            t = (vgs - low) / (high - low)
+            a, b = rows[steps[k - 1]], rows[steps[k]]
+            point = {name: a[name] + t * (b[name] - a[name]) for name in a if name != "vgs"}
+            point["vgs"] = vgs
+            return point
+    raise SurveyError(f"VGS {vgs:g} V lies outside the sweep, {steps[0] / 1000:g} to {steps[-1] / 1000:g} V")
 
 
 def drain_budget(vdd, gm_rd, gm_id, vdsat, stages=STAGES):

@@ -38,7 +38,7 @@ def lib_text(stack, factors):
     lines = [
         f"* models/inductor2.lib, written by {GENERATOR}; edit the generator, not this file",
         "",
-        ".subckt inductor2 la lb sub w=8u s=2.5u d=100u nr_r=2 csub=1",
+        ".subckt inductor2 la lb sub w=8u s=2.5u d=100u nr_r=2 csub=1 rser=1",
         ".param " + " ".join(f"{name}={_number(value)}" for name, value in constants.items()),
         f".param kself={_number(factors[0])} kmutual={_number(factors[1])}",
         ".param wu={w*1e6} su={s*1e6} du={d*1e6} n={nr_r}",
@@ -68,7 +68,7 @@ def lib_text(stack, factors):
             lines.append(f".param m{tag}={{mu0*sqrt(r{i}*r{j})*((2/k{tag}-k{tag})*kk{tag}-2/k{tag}*ee{tag})}}")
             pairs.append(f"f{j}*m{tag}")
     lines.append(f".param lshared={{2*({'+'.join(pairs)})}}")
-    lines += ["", "* SKIN LADDER", ".param rdc={rsh2*track/wu}"]
+    lines += ["", "* SKIN LADDER", ".param rdc={rser*rsh2*track/wu}"]
     for k, fraction in enumerate(fractions):
         lines.append(f".param rl{k + 1}={{rdc/{_number(fraction)}}}")
     deeper = [float(fractions[k + 1:].sum()) for k in range(len(fractions))]
@@ -82,7 +82,7 @@ def lib_text(stack, factors):
         ".param lser={kself*l_own+kmutual*lshared-lint}",
         f".param nvia={{pow(max(floor((wu-{2 * TOPVIA2.margin:g}+{TOPVIA2.space:g})"
         f"/{TOPVIA2.size + TOPVIA2.space:g}),1),2)}}",
-        ".param rx={max((n-1)*((rsh1-rsh2)*((2+sqrt(2))*wu+2*su)/wu+2*rvia/nvia),1e-6)}",
+        ".param rx={max(rser*(n-1)*((rsh1-rsh2)*((2+sqrt(2))*wu+2*su)/wu+2*rvia/nvia),1e-6)}",
         "",
         "* TURN TO TURN AND CROSSOVER",
         ".param c_couple={(0.03*wu/h2+0.83*t2/h2-0.07*pow(t2/h2,0.222))*pow(su/h2,-1.34)*eps_ox*1e-6}",

@@ -8,8 +8,8 @@ Both commands set up a fresh machine by themselves. `make setup`, which both run
 
 | command | what it does |
 |---|---|
-| `make signoff` | builds every cell's GDS and netlist into `build/cells` and runs `signoff run signoff/da4.toml` |
-| `make test` | runs pytest, then `make survey` into `build/survey`, `make spiral-check`, `make check-spirals`, `make spiral-lvs` and `make signoff` |
+| `make signoff` | builds every cell's GDS and netlist and da4's schematic into `build/cells` and runs `signoff run signoff/da4.toml` |
+| `make test` | runs pytest, then `make cells` once, `make survey` into `build/survey`, `make review-cases`, `make spiral-check`, `make check-spirals`, `make spiral-lvs` and `make signoff` |
 
 `.ci/run` installs what is missing, runs `make test` and prints `signoff/pending`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 
@@ -18,7 +18,9 @@ Other targets:
 | command | what it does |
 |---|---|
 | `make setup` | the virtual environment and the `towpath` command |
-| `make cells` | every signed-off cell (gain_cell, pair_example, lg) into `build/cells` |
+| `make cells` | every drawn cell (gain_cell, pair_example, lg) into `build/cells`, then extracts gain_cell with `signoff extract` and sizes da4 from it with `towpath da`, which writes `build/cells/da4.spice` and `build/sizing/choice.json` |
+| `make sizing` | sizes da4 and writes its sizing report, `doc/da4_sizing.md` |
+| `make review-cases` | the schematic cases of the design review on the chosen da4, each a patch on a copy of the project, into `build/review-cases/results.md`. It fails on a survivor that signoff/pending does not list |
 | `make paper` | the ideal reproduction of the π-filtering paper's design example (doc/paper_reproduction.md) |
 | `make paper-plots` | the paper reproduction's plots into `build/paper-plots` |
 | `make models` | regenerates `models/inductor2.lib` from `towpath.spiral_model` |
@@ -35,7 +37,10 @@ The cells can also be drawn one at a time:
 .venv/bin/towpath pair --dev sg13_lv_nmos --w 2u --l 0.13u --nf 8 --dummies 2 --ring p+ --out cells/pair.gds
 .venv/bin/towpath spiral --L 0.8n --metal TopMetal2 --out cells/lg.gds
 .venv/bin/towpath cells --folder build/cells gain_cell
+.venv/bin/towpath da --stages 4 --line pi --term bisected-t --m 1.7 --z0 50 --fc 20G --name da4
 ```
+
+`towpath da` sizes a distributed amplifier at every corner of the specification and writes its schematic into `build/cells`, and `towpath.da(stages=4, line="pi", term="bisected-t", m=1.7, z0=50, fc="20G", name="da4")` returns it as a `Cell` that holds the netlist and the pins and, until the tiler is built, no layout (its `info["layout"]` says so). It surveys the extracted gain cell (`build/extracted/gain_cell.spice`, written by `signoff extract signoff/da4.toml gain_cell`), searches the stabiliser, the bias and the cell width through `benches/sparam.sp` and `benches/dc.sp` in ngspice, and refuses a bad stage count, impedance, cutoff, m, line, termination or kit before anything is run.
 
 `--out` is the GDS file of the one cell that a command draws. Its stem names the cell, and the netlists are written beside it, all of a cell's files or none. Without `--out` the cell is named from its parameters and written under `build/pair/` or `build/spiral/`. Every size is checked against the kit's range before anything is drawn, and `--help` lists the allowed devices, rings, metals and kits. From Python, `towpath.pair(dev="sg13_lv_nmos", w="2u", l="0.13u", nf=8, dummies=2, ring="p+", name="pair")` and `towpath.spiral(L="0.8n", metal="TopMetal2", name="lg")` return the same `Cell`s as the two commands above, and without `name` they take the same name as the command without `--out`. `towpath spiral` finds the whole number of turns and the inner diameter that reach the inductance in our model (`--w` and `--s` set the track, 8 µm and 2.5 µm by default), and writes the GDS with its netlist and the extracted netlist that sign-off simulates beside it.
 
@@ -55,7 +60,7 @@ The cells can also be drawn one at a time:
 | `towpath/spice/` | the one ngspice runner, the reader and writer of SPICE numbers, the wrdata and Touchstone readers |
 | `towpath/primitives/` | `via` (the one cut filler), `mos`, `pair`, `ring` and `spiral` |
 | `towpath/spiral_model/` | the spiral's lumped model and the writer of `models/inductor2.lib` |
-| `towpath/sizing/` | the corners of the specification and the survey of the extracted gain cell on da4's drain line |
+| `towpath/sizing/` | the corners of the specification, the survey of the extracted gain cell on da4's drain line, the sizing of da4's lines, terminations, bias generator and decoupling, its schematic, and the runner of its benches |
 | `towpath/theory.py` | the paper's equations and the image impedances |
 | `towpath/cells.py`, `cli.py` | da4's named cells and the `towpath` command |
 | `towpath/checks/` | our own layout checks (spiral turns) |
@@ -64,4 +69,4 @@ The cells can also be drawn one at a time:
 | `models/` | `inductor2.lib`, our spiral model, generated by `make models` |
 | `signoff/` | `da4.toml`, the copied `da4.limits.toml` and `pending` |
 | `doc/` | design notes and the design review table |
-| `tests/` | pytest, with `tests/cases/` for inputs we write, `tests/fixtures/` for files taken from elsewhere, `tests/faults/` for the planted fault patches and `tests/run_spiral_lvs.py`, which runs the spiral LVS study with the wrong geometries that test code draws |
+| `tests/` | pytest, with `tests/cases/` for inputs we write, `tests/fixtures/` for files taken from elsewhere, `tests/faults/` for the planted fault patches, `tests/cases/review/` for the patches of the design review's schematic cases, `tests/run_spiral_lvs.py`, which runs the spiral LVS study with the wrong geometries that test code draws, and `tests/run_review_cases.py`, which runs the review cases |
