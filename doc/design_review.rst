@@ -21,7 +21,7 @@ da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gat
      - Terminations and blocks sized only for loss leave 50 - j42.6 Ω at 0.1 GHz (S11 -8.2 dB at tt, -6.2 dB at fast_cold), and 300 pF of MIM breaks MIM.gR.
      - blocks S11, S22, breaks DRC
      - Cg sized for S11 at 0.1 GHz at the lowest Rg and capacitance, drain termination DC coupled to VDD, all MIM under 150,000 µm².
-     - doc/da4_sizing.md (``make sizing``) sizes Cg at 110 pF (14 cap_rfcmim plates) and gives the MIM total, 74,124 µm². ``signoff run`` holds da4's schematic to s11_worst and s22_worst at every corner through benches/sparam.sp (worst S11 -13.1 dB, S22 -11.6 dB, both at slow_hot). signoff drc waits for the drawn da4.
+     - doc/da4_sizing.md (``make sizing``) sizes Cg at 108 pF (13 cap_rfcmim plates) for S11 of -15 dB at 0.1 GHz with bcs parts and gives the MIM total, 72,696 µm². ``signoff run`` holds da4's schematic to s11_worst and s22_worst at every corner through benches/sparam.sp (worst S11 -13.1 dB, S22 -11.6 dB, both at slow_hot). signoff drc waits for the drawn da4.
    * - R3
      - A PMOS drain feed at 0.3 V acts as about 65 Ω with 0.26 pF, so S21 and S22 fall and the opened-Rd fault can't fail.
      - blocks S21, S22, breaks the faults check

@@ -213,3 +213,25 @@ def test_choice_record_rebuilds_the_design(tmp_path):
     assert design.cell_fingers == (32,) * 4
     assert design.line_loss.ohm == pytest.approx(200.0, rel=0.01)
     assert design_from_choice(path, termination_model="rsil").rg.model == "rsil"
+
+
+# CG
+def test_cg_against_hand_calculation():
+    # at bcs Rg = 50 x 234/260 = 45 ohm; S11 = -15 dB needs |(45 - 50 - jX)/(95 - jX)| = 0.1778, X = 16.4 ohm,
+    # so Cg = 1/(2 pi 0.1 GHz 16.4 ohm) = 97.0 pF at bcs and 107.8 pF at typical
+    assert sizing.cg_for_s11(50.0) == pytest.approx(107.8e-12, rel=0.01)
+    assert sizing.s11_of_termination(45.0, 97.0e-12, 50.0) == pytest.approx(-15.0, abs=0.05)
+
+
+def test_cg_never_below_the_least():
+    assert sizing.cg_for_s11(50.0, s11_db=-11.0) == pytest.approx(100e-12)
+
+
+def test_cg_that_rg_alone_cannot_reach_fails():
+    with pytest.raises(sizing.SizingError, match="alone"):
+        sizing.cg_for_s11(50.0, s11_db=-30.0)
+
+
+@pytest.mark.parametrize("z0", [10.0, 200.0])
+def test_z0_just_inside_passes(z0):
+    sizing.check_inputs(4, "pi", "bisected-t", 1.7, z0, "20G", "ihp-sg13g2")

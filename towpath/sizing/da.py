@@ -131,13 +131,42 @@ def check_inputs(stages, line_kind, term, m, z0, fc, kit, fc_limit=None):
     return values["m"], values["z0"], values["fc"]
 
 
+# CG
+# Cg sets S11 at the bottom of the band, where the gate line is short and RFIN sees Rg in series with Cg. It
+# is sized at the corner with the lowest rppd and the least MIM (bcs: 234 of 260 ohm/sq, 0.9 of the MIM).
+CG_HZ = 0.1e9
+CG_S11_DB = -15.0  # 5 dB inside the row, for the lines and the port's DC block
+CG_LOW_R = 234.0 / 260.0
+CG_LOW_C = 0.9
+CG_LEAST = 100e-12  # the plan's least Cg
+
+
+def s11_of_termination(rg, cg, z0, frequency=CG_HZ):
+    """S11 in dB of Rg in series with Cg against z0."""
+    z = rg + 1 / (2j * math.pi * frequency * cg)
+    return 20 * math.log10(abs((z - z0) / (z + z0)))
+
+
+def cg_for_s11(z0, s11_db=CG_S11_DB, frequency=CG_HZ):
+    """The least Cg (F, at typical) that holds S11 of Rg and Cg to s11_db at the bcs corner, and at least the
+    plan's 100 pF."""
+    rg = z0 * CG_LOW_R
+    if s11_of_termination(rg, 1.0, z0, frequency) > s11_db:
+        raise SizingError(f"Rg of {rg:.3g} ohm alone leaves S11 above {s11_db:g} dB against {z0:g} ohm")
+    low, high = 1e-12, 1e-6
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if s11_of_termination(rg, middle, z0, frequency) > s11_db else (low, middle)
+    return max(high / CG_LOW_C, CG_LEAST)
+
+
 def fc_limit(z0, loads):
     """The highest cutoff whose section C still holds the gate node's least capacitance."""
     return 1 / (math.pi * z0 * (loads.gate_least + loads.spiral + loads.tap))
 
 
 def size(stages, m_paper, z0, fc, loads, name="da4", fc_drain=None, stabiliser_ohm=0.0, cell_fingers=40,
-         termination_model="rppd", cg_farad=110e-12, feed_ohm=1000.0, line_loss_ohm=0.0, gm_rd=1.75, gate_spiral_w=8.0,
+         termination_model="rppd", cg_farad=None, feed_ohm=1000.0, line_loss_ohm=0.0, gm_rd=1.75, gate_spiral_w=8.0,
          drain_spiral_w=8.0):
     """The passives of da4 for given line cutoffs and node loads."""
     check_name(name)
@@ -165,8 +194,8 @@ def size(stages, m_paper, z0, fc, loads, name="da4", fc_drain=None, stabiliser_o
     fingers = (cell_fingers,) * stages if isinstance(cell_fingers, int) else tuple(cell_fingers)
     if len(fingers) != stages or any(f < 2 or f % 2 for f in fingers):
         raise SizingError(f"cell fingers {fingers}: an even count from 2 for each of the {stages} stages")
-    return Design(name, stages, z0, m_paper, gate, drain, fingers, stabiliser, rg, rd, mim(cg_farad), feed, line_loss,
-                  gm_rd)
+    cg = mim(cg_farad or cg_for_s11(z0))
+    return Design(name, stages, z0, m_paper, gate, drain, fingers, stabiliser, rg, rd, cg, feed, line_loss, gm_rd)
 
 
 # THE SCHEMATIC

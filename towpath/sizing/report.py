@@ -224,7 +224,7 @@ def sizing_markdown(result, predictions, stabiliser_cost, bias_lines, decap_line
         ("series gate resistance", _resistor(design.stabiliser)),
         ("Rg", _resistor(design.rg)),
         ("Rd", _resistor(design.rd)),
-        ("Cg", _mim(design.cg)),
+        ("Cg", f"{_mim(design.cg)}, the least for S11 of Rg and Cg of -15 dB at 0.1 GHz with bcs parts"),
         ("gate bias feed", _resistor(design.feed)),
         ("MIM in all", f"{design.mim_area_um2:,.0f} um2, under 150,000 um2"
                        if design.mim_area_um2 < 150000 else f"{design.mim_area_um2:,.0f} um2, OVER 150,000 um2"),

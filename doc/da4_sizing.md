@@ -35,9 +35,9 @@ The survey reads the drawn cell of 40 fingers at gm·Rd = 1.75. The sizing scale
 | series gate resistance | none |
 | Rg | rppd, 4 x 3 x 2.045 um, 50.05 ohm at typical |
 | Rd | rppd, 4 x 3 x 2.045 um, 50.05 ohm at typical |
-| Cg | 14 x cap_rfcmim 72.32 x 72.32 um, 109995.8 fF at typical |
+| Cg | 13 x cap_rfcmim 74.315 x 74.315 um, 107847.6 fF at typical, the least for S11 of Rg and Cg of -15 dB at 0.1 GHz with bcs parts |
 | gate bias feed | rppd, 1 x 1 x 3.6 um, 1000.42 ohm at typical |
-| MIM in all | 74,124 um2, under 150,000 um2 |
+| MIM in all | 72,696 um2, under 150,000 um2 |
 
 ### VDD decoupling
 
@@ -53,21 +53,21 @@ Simulated on the schematic through benches/sparam.sp and benches/dc.sp. The hand
 
 | row | corner | limit | predicted | simulated | margin |  |
 |---|---|---|---|---|---|---|
-| S21 at 1 GHz | tt | 7 dB | 8.2 | 8.473 | +1.47 | met |
-| S21 at 1 GHz | slow_hot | 7 dB | 6.2 | 7.601 | +0.601 | met |
-| S21 at 1 GHz | fast_cold | 7 dB | 8.96 | 8.786 | +1.79 | met |
+| S21 at 1 GHz | tt | 7 dB | 8.2 | 8.472 | +1.47 | met |
+| S21 at 1 GHz | slow_hot | 7 dB | 6.2 | 7.6 | +0.6 | met |
+| S21 at 1 GHz | fast_cold | 7 dB | 8.96 | 8.785 | +1.79 | met |
 | bw3db | tt | 10 GHz |  | 13.07 | +3.07 | met |
 | bw3db | slow_hot | 10 GHz |  | 11.06 | +1.06 | met |
 | bw3db | fast_cold | 10 GHz |  | 13.7 | +3.7 | met |
 | S11 worst | tt | -10 dB |  | -14.19 | +4.19 | met |
 | S11 worst | slow_hot | -10 dB |  | -13.13 | +3.13 | met |
-| S11 worst | fast_cold | -10 dB |  | -14.82 | +4.82 | met |
+| S11 worst | fast_cold | -10 dB |  | -14.68 | +4.68 | met |
 | S22 worst | tt | -10 dB |  | -12.39 | +2.39 | met |
 | S22 worst | slow_hot | -10 dB |  | -11.58 | +1.58 | met |
 | S22 worst | fast_cold | -10 dB |  | -12.97 | +2.97 | met |
-| flatness | tt | 1.5 dB |  | 0.8867 | +0.613 | met |
-| flatness | slow_hot | 1.5 dB |  | 1.019 | +0.481 | met |
-| flatness | fast_cold | 1.5 dB |  | 0.7245 | +0.776 | met |
+| flatness | tt | 1.5 dB |  | 0.8907 | +0.609 | met |
+| flatness | slow_hot | 1.5 dB |  | 1.022 | +0.478 | met |
+| flatness | fast_cold | 1.5 dB |  | 0.7306 | +0.769 | met |
 | least mu | tt | 1 |  | 1.075 | +0.0747 | met |
 | least mu | slow_hot | 1 |  | 1.07 | +0.0696 | met |
 | least mu | fast_cold | 1 |  | 1.082 | +0.0818 | met |
@@ -79,11 +79,11 @@ Worst corner of each row, from the simulation:
 
 | row | worst corner | figure |
 |---|---|---|
-| S21 at 1 GHz | slow_hot | 7.601 |
+| S21 at 1 GHz | slow_hot | 7.6 |
 | bw3db | slow_hot | 11.06 |
 | S11 worst | slow_hot | -13.13 |
 | S22 worst | slow_hot | -11.58 |
-| flatness | slow_hot | 1.019 |
+| flatness | slow_hot | 1.022 |
 | least mu | slow_hot | 1.07 |
 | Idd | slow_hot | 14.08 |
 
@@ -103,9 +103,9 @@ The stabiliser is loss in the gate line, an rppd across each gate-line spiral. b
 
 | corner | least mu | ringing 1 to 3 ns V p-p | 8 ns later V p-p | ratio |
 |---|---|---|---|---|
-| tt | 1.075 | 0.00184 | 8.54e-09 | 4.64e-06 |
-| slow_hot | 1.070 | 0.00168 | 8.01e-09 | 4.77e-06 |
-| fast_cold | 1.082 | 0.00177 | 9.68e-09 | 5.48e-06 |
+| tt | 1.075 | 0.00184 | 8.56e-09 | 4.65e-06 |
+| slow_hot | 1.070 | 0.00168 | 8.02e-09 | 4.78e-06 |
+| fast_cold | 1.082 | 0.00177 | 9.71e-09 | 5.49e-06 |
 
 Its cost, against the same design without it:
 
@@ -122,11 +122,11 @@ The worst S21 corner, slow_hot, again with every spiral's series resistance rais
 | row | figure | margin |  |
 |---|---|---|---|
 | S21 at 1 GHz | 7.53 | +0.53 | met |
-| bw3db | 10.78 | +0.777 | met |
+| bw3db | 10.78 | +0.778 | met |
 | S11 worst | -13.24 | +3.24 | met |
 | S22 worst | -11.83 | +1.83 | met |
-| flatness | 1.061 | +0.439 | met |
-| least mu | 1.07 | +0.0698 | met |
+| flatness | 1.063 | +0.437 | met |
+| least mu | 1.07 | +0.0699 | met |
 
 ## Search
 
@@ -138,37 +138,37 @@ Grid: line_loss_ohm 175, 200, 225; gm_rd 1.75, 1.9, 2.05; cell_fingers 32, 40; g
 |---|---|---|---|---|---|---|---|---|---|
 | cell_fingers 32, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 225 | 0.000 | 7.60 | 7.6 | 11.1 | -13.1 | -11.6 | 1.02 | 1.07 | 14.1 |
 | cell_fingers 32, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 200 | 0.000 | 7.60 | 7.6 | 10.5 | -13.4 | -11.6 | 1.08 | 1.07 | 14.1 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 175 | 0.000 | 7.60 | 7.6 | 10 | -13.8 | -11.6 | 1.15 | 1.07 | 14.1 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 225 | 0.000 | 7.59 | 7.59 | 11.6 | -12.9 | -11.6 | 0.995 | 1.07 | 14.1 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 200 | 0.000 | 7.59 | 7.59 | 10.7 | -13.2 | -11.6 | 1.05 | 1.07 | 14.1 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 175 | 0.000 | 7.60 | 7.6 | 10 | -13.8 | -11.6 | 1.16 | 1.07 | 14.1 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 225 | 0.000 | 7.59 | 7.59 | 11.6 | -12.9 | -11.6 | 0.998 | 1.07 | 14.1 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 200 | 0.000 | 7.59 | 7.59 | 10.7 | -13.2 | -11.6 | 1.06 | 1.07 | 14.1 |
 | cell_fingers 32, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 175 | 0.000 | 7.59 | 7.59 | 10.2 | -13.6 | -11.6 | 1.13 | 1.07 | 14.1 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 225 | 0.000 | 7.36 | 7.36 | 11.1 | -13.1 | -10.9 | 1 | 1.07 | 15.1 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 200 | 0.000 | 7.36 | 7.36 | 10.5 | -13.3 | -10.9 | 1.06 | 1.07 | 15.1 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 225 | 0.000 | 7.36 | 7.36 | 11.1 | -13.1 | -10.9 | 1.01 | 1.07 | 15.1 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 200 | 0.000 | 7.36 | 7.36 | 10.5 | -13.3 | -10.9 | 1.07 | 1.07 | 15.1 |
 | cell_fingers 32, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 175 | 0.000 | 7.36 | 7.36 | 10 | -13.7 | -10.9 | 1.14 | 1.07 | 15.1 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 225 | 0.000 | 7.35 | 7.35 | 11.6 | -12.8 | -11 | 0.979 | 1.07 | 15.1 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 225 | 0.000 | 7.35 | 7.35 | 11.6 | -12.8 | -11 | 0.982 | 1.07 | 15.1 |
 | cell_fingers 32, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 200 | 0.000 | 7.35 | 7.35 | 10.7 | -13.1 | -10.9 | 1.04 | 1.07 | 15.1 |
 | cell_fingers 32, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 175 | 0.000 | 7.35 | 7.35 | 10.2 | -13.4 | -10.9 | 1.12 | 1.07 | 15.1 |
 | cell_fingers 32, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 225 | 0.000 | 7.33 | 7.33 | 11.1 | -13.1 | -10.9 | 1 | 1.07 | 15.2 |
 | cell_fingers 32, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 200 | 0.000 | 7.33 | 7.33 | 10.5 | -13.3 | -10.9 | 1.06 | 1.07 | 15.2 |
 | cell_fingers 32, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 175 | 0.000 | 7.33 | 7.33 | 10 | -13.7 | -10.9 | 1.14 | 1.07 | 15.2 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 225 | 0.000 | 7.32 | 7.32 | 11.6 | -12.8 | -10.9 | 0.977 | 1.07 | 15.2 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 225 | 0.000 | 7.32 | 7.32 | 11.6 | -12.8 | -10.9 | 0.98 | 1.07 | 15.2 |
 | cell_fingers 32, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 200 | 0.000 | 7.32 | 7.32 | 10.7 | -13.1 | -10.9 | 1.04 | 1.07 | 15.2 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 175 | 0.000 | 7.32 | 7.32 | 10.2 | -13.4 | -10.9 | 1.11 | 1.07 | 15.2 |
-| cell_fingers 40, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 225 | 0.907 | 8.06 | 8.06 | 9.13 | -11.1 | -10.5 | 1.36 | 0.996 | 13.8 |
-| cell_fingers 40, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 225 | 1.240 | 8.07 | 8.07 | 9.02 | -11.4 | -10.5 | 1.38 | 1.04 | 13.8 |
-| cell_fingers 40, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 200 | 1.471 | 8.06 | 8.06 | 8.94 | -11.4 | -10.5 | 1.42 | 1.07 | 13.8 |
-| cell_fingers 40, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 200 | 1.743 | 8.07 | 8.07 | 8.83 | -11.6 | -10.5 | 1.44 | 1.07 | 13.8 |
-| cell_fingers 40, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 200 | 1.781 | 7.94 | 7.94 | 8.89 | -11.1 | -9.94 | 1.43 | 1.07 | 15.1 |
-| cell_fingers 40, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 225 | 1.846 | 7.95 | 7.95 | 8.96 | -11.1 | -9.91 | 1.39 | 0.976 | 15.1 |
-| cell_fingers 40, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 200 | 2.058 | 7.95 | 7.95 | 8.78 | -11.3 | -9.91 | 1.45 | 1.07 | 15.1 |
-| cell_fingers 40, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 175 | 2.097 | 8.05 | 8.05 | 8.71 | -11.6 | -10.5 | 1.5 | 1.07 | 13.8 |
-| cell_fingers 40, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 175 | 2.570 | 8.07 | 8.07 | 8.61 | -11.9 | -10.5 | 1.52 | 1.07 | 13.8 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 175 | 0.000 | 7.32 | 7.32 | 10.2 | -13.4 | -10.9 | 1.12 | 1.07 | 15.2 |
+| cell_fingers 40, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 225 | 0.906 | 8.06 | 8.06 | 9.13 | -11.1 | -10.5 | 1.36 | 0.996 | 13.8 |
+| cell_fingers 40, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 225 | 1.237 | 8.07 | 8.07 | 9.02 | -11.4 | -10.5 | 1.39 | 1.04 | 13.8 |
+| cell_fingers 40, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 200 | 1.468 | 8.05 | 8.05 | 8.94 | -11.4 | -10.5 | 1.42 | 1.07 | 13.8 |
+| cell_fingers 40, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 200 | 1.741 | 8.07 | 8.07 | 8.83 | -11.6 | -10.5 | 1.45 | 1.07 | 13.8 |
+| cell_fingers 40, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 200 | 1.778 | 7.93 | 7.93 | 8.89 | -11.1 | -9.94 | 1.43 | 1.07 | 15.1 |
+| cell_fingers 40, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 225 | 1.843 | 7.95 | 7.95 | 8.97 | -11.1 | -9.91 | 1.4 | 0.976 | 15.1 |
+| cell_fingers 40, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 200 | 2.056 | 7.95 | 7.95 | 8.79 | -11.3 | -9.91 | 1.46 | 1.07 | 15.1 |
+| cell_fingers 40, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 175 | 2.093 | 8.05 | 8.05 | 8.71 | -11.6 | -10.5 | 1.5 | 1.07 | 13.8 |
+| cell_fingers 40, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 175 | 2.571 | 8.07 | 8.07 | 8.61 | -11.9 | -10.5 | 1.52 | 1.07 | 13.8 |
 | cell_fingers 40, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 175 | 2.613 | 7.93 | 7.93 | 8.66 | -11.3 | -9.94 | 1.51 | 1.07 | 15.1 |
-| cell_fingers 40, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 200 | 2.684 | 7.26 | 7.26 | 8.94 | -10.9 | -9.14 | 1.4 | 1.04 | 16.4 |
-| cell_fingers 40, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 175 | 3.087 | 7.95 | 7.95 | 8.57 | -11.6 | -9.91 | 1.53 | 1.07 | 15.1 |
-| cell_fingers 40, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 200 | 3.119 | 7.28 | 7.28 | 8.83 | -11.1 | -9.12 | 1.43 | 1.08 | 16.4 |
-| cell_fingers 40, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 225 | 3.250 | 7.94 | 7.94 | 9.08 | -10.9 | -9.94 | 1.37 | 0.871 | 15.1 |
-| cell_fingers 40, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 175 | 3.689 | 7.26 | 7.26 | 8.7 | -11.1 | -9.14 | 1.48 | 1.08 | 16.4 |
+| cell_fingers 40, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 200 | 2.682 | 7.26 | 7.26 | 8.94 | -10.9 | -9.14 | 1.4 | 1.04 | 16.4 |
+| cell_fingers 40, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 175 | 3.088 | 7.95 | 7.95 | 8.57 | -11.6 | -9.91 | 1.53 | 1.07 | 15.1 |
+| cell_fingers 40, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 200 | 3.114 | 7.27 | 7.27 | 8.83 | -11.1 | -9.12 | 1.43 | 1.08 | 16.4 |
+| cell_fingers 40, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 225 | 3.249 | 7.93 | 7.93 | 9.08 | -10.9 | -9.94 | 1.37 | 0.871 | 15.1 |
+| cell_fingers 40, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 175 | 3.685 | 7.26 | 7.26 | 8.7 | -11.1 | -9.14 | 1.48 | 1.08 | 16.4 |
 | cell_fingers 40, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 225 | 3.989 | 7.28 | 7.28 | 9.02 | -11 | -9.12 | 1.37 | 0.918 | 16.4 |
-| cell_fingers 40, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 175 | 4.102 | 7.27 | 7.27 | 8.6 | -11.4 | -9.12 | 1.51 | 1.08 | 16.4 |
-| cell_fingers 40, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 225 | 8.759 | 7.26 | 7.26 | 9.15 | -10.7 | -9.14 | 1.34 | 0.655 | 16.4 |
+| cell_fingers 40, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 175 | 4.104 | 7.27 | 7.27 | 8.6 | -11.4 | -9.12 | 1.51 | 1.08 | 16.4 |
+| cell_fingers 40, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 225 | 8.761 | 7.26 | 7.26 | 9.16 | -10.7 | -9.14 | 1.34 | 0.655 | 16.4 |
