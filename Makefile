@@ -68,7 +68,7 @@ spiral-lvs: $(STAMP)
 
 # OWN LAYOUT CHECKS
 check-spirals: $(CELLS)
-	$(BIN)/python -m towpath.checks.spirals build/cells
+	$(BIN)/python -m towpath.checks.spirals build/cells --schematic-only da4
 
 pytest: $(STAMP)
 	$(BIN)/pytest -q

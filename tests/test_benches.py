@@ -221,3 +221,13 @@ def test_parallel_runs_report_every_failure(tt, tmp_path):
 def test_two_runs_in_one_folder_are_refused(tt, tmp_path):
     with pytest.raises(BenchError, match="two runs"):
         run_benches([("dc", tt, ROLLOFF), ("dc", tt, FLAT)], tmp_path)
+
+
+# KICKED TRANSIENT
+def test_kick_decay_of_a_tank_against_its_envelope(tt, tmp_path):
+    # a parallel tank of 1 kohm, 1 nH and 1 pF rings at 5 GHz inside exp(-t/(2RC)), 2RC = 2 ns, so the peak to
+    # peak ringing 9 ns after the kick window opens at 1.1 ns is exp(-7.9/2) = 0.0193 of the first
+    figures = run_bench("kick", tt, CASES / "bench_kick_tank.sp", tmp_path)
+    assert figures["kick_growth"] == pytest.approx(math.exp(-7.9 / 2), rel=0.15)
+    # 0.1 mA for about 25 ps puts 2.5 fC on 1 pF, so the first swing is about 2.5 mV each way
+    assert figures["ring_early_v"] == pytest.approx(5e-3, rel=0.3)

@@ -361,3 +361,23 @@ def test_folder_without_spirals(tmp_path, capsys):
 def test_folder_command_cannot_run(tmp_path, argv):
     argv[0] = str(tmp_path / argv[0])
     assert main(argv) == 2
+
+
+# CELLS THAT ARE NOT DRAWN YET
+def _schematic_only(folder):
+    (folder / "da4.spice").write_text(".subckt da4 A B VSS\nXL1 A B VSS inductor2 w=8u s=2.5u d=100u nr_r=2\n"
+                                      ".ends da4\n")
+
+
+def test_schematic_only_cell_is_named_and_not_checked(drawn, tmp_path, capsys):
+    folder = copy_cell(drawn[0], tmp_path / "cells")
+    _schematic_only(folder)
+    assert main([str(folder)]) == 1
+    assert main([str(folder), "--schematic-only", "da4"]) == 0
+    assert "da4 *: schematic only" in capsys.readouterr().out
+
+
+def test_schematic_only_given_for_a_drawn_or_absent_cell_fails(drawn, tmp_path):
+    folder = copy_cell(drawn[0], tmp_path / "cells")
+    assert main([str(folder), "--schematic-only", "demo"]) == 2
+    assert main([str(folder), "--schematic-only", "da4"]) == 2

@@ -590,6 +590,8 @@ def main(argv=None):
                                                  "nr_r, w, s and d of its netlists")
     parser.add_argument("folder", nargs="?", default="build/cells", help="folder of cell GDS and netlists")
     parser.add_argument("--kit", default="ihp-sg13g2")
+    parser.add_argument("--schematic-only", action="append", default=[], metavar="CELL",
+                        help="a cell that has a netlist and, by design, no layout yet; it is named and not checked")
     args = parser.parse_args(argv)
 
     folder = Path(args.folder)
@@ -602,7 +604,17 @@ def main(argv=None):
         return 2
 
     failed, spirals = [], 0
-    for name, (layout, netlist, extracted) in _cells(folder).items():
+    cells = _cells(folder)
+    for name in args.schematic_only:
+        layout, netlist, _ = cells.get(name, (None, None, None))
+        if netlist is None or layout is not None:
+            print(f"check-spirals: {name} is given as schematic only, but {folder} holds "
+                  f"{'no netlist of it' if netlist is None else 'its layout'}", file=sys.stderr)
+            return 2
+    for name, (layout, netlist, extracted) in cells.items():
+        if name in args.schematic_only:
+            print(f"{name} *: schematic only, so its spirals are not checked until it is drawn")
+            continue
         results = _check_cell(name, layout, netlist, extracted, args.kit)
         for result in results:
             print(result.line())

@@ -67,6 +67,7 @@ def _size(args):
         slow = [c for c in load_corners() if c.name == "slow_hot"]
         held = bias.bench(design, Path(args.runs) / "bias", corners=slow)[0].figures["held_ua"]
         sizes = amplifier.decap_sizes()
+        readings = amplifier.second_readings(result)
     except Exception as error:  # noqa: BLE001
         print(f"sizing: {type(error).__name__}: {error}", file=sys.stderr)
         return 2
@@ -84,7 +85,7 @@ def _size(args):
                      if name in amplifier.ROWS and amplifier.shortfall({**_met(), name: figures[name]}) > 0})
     attempts = [f"- {name}: missed on the schematic, as the tables above give it. The search above is one "
                 "recorded attempt." for name in missed]
-    text = sizing_markdown(result, predicted, unstabilised, bias_lines, decap_lines, attempts)
+    text = sizing_markdown(result, predicted, unstabilised, bias_lines, decap_lines, attempts, readings)
     Path(args.report).write_text(text)
     for corner, figures in result.figures.items():
         print(corner + ": " + ", ".join(f"{name} {figures[name]:.4g}" for name in amplifier.ROWS))

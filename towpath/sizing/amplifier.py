@@ -258,3 +258,32 @@ def without_stabiliser(result, folder, kit="ihp-sg13g2"):
 
     design = replace(result.design, line_loss=None)
     return simulate(design, Path(folder) / "unstabilised", load_corners(), kit, benches=("sparam",))
+
+
+# SECOND READINGS OF THE OP BENCH
+CURRENT_TOLERANCE = 0.10  # the cells' current against Idd less the bias generator's sized current
+RD_TOLERANCE = 0.02  # Rd at typical against the kit's rppd expression
+GM_TOLERANCE = 0.15  # the schematic cell's gm against the survey's extracted cell at the same gate bias
+
+
+def second_readings(result, typical="tt"):
+    """The op bench's figures at the typical corner against a second calculation: {what: (reading, second,
+    ratio, tolerance)}. A ratio outside its tolerance raises a SurveyError."""
+    design = result.design
+    figures = result.figures.get(typical)
+    survey = next((s for s in result.surveys if s.corner.name == typical), None)
+    if figures is None or survey is None:
+        raise sv.SurveyError(f"no {typical} corner to read the op bench at")
+    bias = bias_design(design)
+    share = design.cell_fingers[0] / result.loads.fingers
+    point = sv.at_vgs(survey.rows, figures["gate_v"])
+    checks = {
+        "cells' current against Idd less the bias generator's sized current": (
+            figures["cells_ma"], figures["idd_ma"] - (2 * bias.core_current + bias.replica_current) * 1e3,
+            CURRENT_TOLERANCE),
+        "Rd against the kit's rppd expression": (figures["rd_ohm"], design.rd.ohm, RD_TOLERANCE),
+        "first cell's gm against the survey's at the same gate bias": (
+            figures["cell_gm_ms"], point["gm_ms"] * share, GM_TOLERANCE),
+    }
+    return {what: (*sv.ratio_check(what, reading, second, tolerance), tolerance)
+            for what, (reading, second, tolerance) in checks.items()}

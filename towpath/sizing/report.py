@@ -172,7 +172,7 @@ def _margin(name, value):
     return value - limit if sense == "min" else limit - value
 
 
-def sizing_markdown(result, predictions, stabiliser_cost, bias_lines, decap_lines, attempts):
+def sizing_markdown(result, predictions, stabiliser_cost, bias_lines, decap_lines, attempts, readings):
     """doc/da4_sizing.md from a Sizing."""
     from towpath.sizing.amplifier import ROWS, SEARCH, shortfall
 
@@ -267,6 +267,12 @@ def sizing_markdown(result, predictions, stabiliser_cost, bias_lines, decap_line
                       _f(result.figures[c]["rd_drop_v"]), _f(result.figures[c]["cells_ma"], 2),
                       _f(result.figures[c]["rd_ohm"], 2), _f(result.figures[c]["cell_gm_ms"], 2),
                       _f(result.figures[c]["gm_rd"])) for c in corners])
+
+    lines += ["", "The op bench's figures at tt against a second calculation (the sizing fails outside the tolerance):",
+              ""]
+    lines += _table(("reading against", "reading", "second", "ratio", "tolerance"),
+                    [(what, f"{reading:.4g}", f"{second:.4g}", f"{ratio:.4f}", f"±{tolerance:g}")
+                     for what, (reading, second, ratio, tolerance) in readings.items()])
 
     # STABILISER
     lines += ["", "## Stabiliser", "",

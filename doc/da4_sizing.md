@@ -97,6 +97,14 @@ From benches/op.sp on the schematic. The bias generator was sized for gm·Rd = 1
 | slow_hot | 0.341 | 0.414 | 0.621 | 0.621 | 0.731 | 13.32 | 54.84 | 29.41 | 1.613 |
 | fast_cold | 0.700 | 0.739 | 0.567 | 0.567 | 0.612 | 13.44 | 45.55 | 35.91 | 1.635 |
 
+The op bench's figures at tt against a second calculation (the sizing fails outside the tolerance):
+
+| reading against | reading | second | ratio | tolerance |
+|---|---|---|---|---|
+| cells' current against Idd less the bias generator's sized current | 12.91 | 12.88 | 1.0027 | ±0.1 |
+| Rd against the kit's rppd expression | 49.97 | 50.05 | 0.9983 | ±0.02 |
+| first cell's gm against the survey's at the same gate bias | 32.81 | 30.83 | 1.0641 | ±0.15 |
+
 ## Stabiliser
 
 The stabiliser is loss in the gate line, an rppd across each gate-line spiral. benches/kick.sp drives a 0.1 mA, 20 ps current pulse into the second drain node and compares the ringing there 1 to 3 ns after it with the ringing 8 ns later.
