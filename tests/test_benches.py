@@ -231,3 +231,20 @@ def test_kick_decay_of_a_tank_against_its_envelope(tt, tmp_path):
     assert figures["kick_growth"] == pytest.approx(math.exp(-7.9 / 2), rel=0.15)
     # 0.1 mA for about 25 ps puts 2.5 fC on 1 pF, so the first swing is about 2.5 mV each way
     assert figures["ring_early_v"] == pytest.approx(5e-3, rel=0.3)
+
+
+def test_bandwidth_is_read_above_1g_only(tt, tmp_path):
+    # The notch at 0.5 GHz takes S21 more than 3 dB below its 1 GHz value there, and the bench must read the
+    # fall above 1 GHz, where the pole node's impedance drops to 0.708 of its value at 1 GHz.
+    def pole_node(frequency):
+        w = 2 * math.pi * frequency
+        notch = 300 + 1j * w * 100e-9 + 1 / (1j * w * 1.01321e-12)
+        return abs(1 / (1 / R_POLE + 1j * w * C_POLE + 1 / notch))
+
+    frequency = np.linspace(0.3e9, 20e9, 200001)
+    level = np.array([pole_node(f) for f in frequency]) / pole_node(1e9)
+    assert level[frequency < 1e9].min() < 10 ** (-3 / 20)
+    above = (frequency > 1e9) & (level < 10 ** (-3 / 20))
+    hand = frequency[above][0]
+    figures = run_bench("sparam", tt, CASES / "bench_dip.sp", tmp_path)
+    assert figures["bw3db_ghz"] == pytest.approx(hand / 1e9, rel=0.01)
