@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
-.PHONY: all setup cells signoff test pytest paper paper-plots models device-survey survey sizing review-cases spiral-check check-spirals spiral-lvs clean
+.PHONY: all setup cells signoff test pytest paper paper-plots models device-survey survey sizing mc crossings review-cases spiral-check check-spirals spiral-lvs clean
 
 all: signoff
 
@@ -19,6 +19,7 @@ setup: $(STAMP)
 # The package is run from this tree, so that a copy of the project builds its own sources. Targets that read
 # the cells build them first, unless CELLS is set empty because they are built already (make test).
 CELLS ?= cells
+MC_SAMPLES ?= 300
 
 # da4 is sized from the survey of the extracted gain cell, so the cell is extracted before da4 is written.
 cells: $(STAMP)
@@ -28,7 +29,7 @@ cells: $(STAMP)
 
 # DA4 SIZING REPORT
 sizing: $(CELLS)
-	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.sizing size --report doc/da4_sizing.md
+	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.sizing size --report doc/da4_sizing.md --mc-samples $(MC_SAMPLES)
 
 # SIGN-OFF
 signoff: $(CELLS)
@@ -57,6 +58,14 @@ models: $(STAMP)
 
 spiral-check: $(STAMP)
 	$(BIN)/python -m towpath.studies.spiral_check --out build/spiral-check --figures doc/figures $(SPIRAL_CHECK_FLAGS)
+
+# MONTE CARLO OF S21 AT 1 GHZ, OUTSIDE CI
+mc: $(CELLS)
+	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.sizing.montecarlo --samples $(MC_SAMPLES) --out doc/da4_mc.md
+
+# CROSSINGS, OUTSIDE CI
+crossings: $(CELLS)
+	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.sizing.crossings --out doc/da4_crossings.md
 
 # REVIEW CASES ON THE SCHEMATIC OF DA4
 review-cases: $(CELLS)

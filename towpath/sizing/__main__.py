@@ -20,6 +20,7 @@ def main(argv=None):
     size.add_argument("--folder", default="build/cells", help="folder for da4's netlist (default build/cells)")
     size.add_argument("--runs", default="build/sizing", help="run folders (default build/sizing)")
     size.add_argument("--report", default="doc/da4_sizing.md", help="report (default doc/da4_sizing.md)")
+    size.add_argument("--mc-samples", type=int, default=300, help="mismatch samples of S21 at 1 GHz (default 300)")
     case = commands.add_parser("case", help="the chosen design through the sparam and dc benches, without a search")
     case.add_argument("--choice", default="build/sizing/choice.json", help="the sizing's record of its choice")
     case.add_argument("--folder", required=True, help="run folders")
@@ -53,7 +54,7 @@ def main(argv=None):
 
 
 def _size(args):
-    from towpath.sizing import amplifier, bias, decoupling
+    from towpath.sizing import amplifier, bias, montecarlo
     from towpath.sizing.corners import load_corners
     from towpath.sizing.report import sizing_markdown
 
@@ -68,6 +69,8 @@ def _size(args):
         held = bias.bench(design, Path(args.runs) / "bias", corners=slow)[0].figures["held_ua"]
         sizes = amplifier.decap_sizes()
         readings = amplifier.second_readings(result)
+        mc_command, (mc_values, mc_spread) = montecarlo.run(args.mc_samples)
+        mc = montecarlo.statistics(mc_values)
     except Exception as error:  # noqa: BLE001
         print(f"sizing: {type(error).__name__}: {error}", file=sys.stderr)
         return 2
@@ -85,7 +88,11 @@ def _size(args):
                      if name in amplifier.ROWS and amplifier.shortfall({**_met(), name: figures[name]}) > 0})
     attempts = [f"- {name}: missed on the schematic, as the tables above give it. The search above is one "
                 "recorded attempt." for name in missed]
-    text = sizing_markdown(result, predicted, unstabilised, bias_lines, decap_lines, attempts, readings)
+    mc_lines = [f"`{' '.join(mc_command)}` on the schematic just written: {mc['count']} mismatch samples at tt give "
+                f"S21 at 1 GHz of {mc['mean']:.3f} dB mean, {mc['sigma']:.4f} dB sigma (signoff's own "
+                f"{mc_spread:.4f} dB) and {mc['least']:.3f} dB least (sample {mc['least_sample']}), "
+                f"{mc['least'] - montecarlo.LIMIT_DB:+.3f} dB from the row."]
+    text = sizing_markdown(result, predicted, unstabilised, bias_lines, decap_lines, attempts, readings, mc_lines)
     Path(args.report).write_text(text)
     for corner, figures in result.figures.items():
         print(corner + ": " + ", ".join(f"{name} {figures[name]:.4g}" for name in amplifier.ROWS))

@@ -172,7 +172,7 @@ def _margin(name, value):
     return value - limit if sense == "min" else limit - value
 
 
-def sizing_markdown(result, predictions, stabiliser_cost, bias_lines, decap_lines, attempts, readings):
+def sizing_markdown(result, predictions, stabiliser_cost, bias_lines, decap_lines, attempts, readings, mc_lines):
     """doc/da4_sizing.md from a Sizing."""
     from towpath.sizing.amplifier import ROWS, SEARCH, shortfall
 
@@ -288,6 +288,9 @@ def sizing_markdown(result, predictions, stabiliser_cost, bias_lines, decap_line
                     [(c, f"{result.figures[c]['s21_1g_db']:.2f} / {stabiliser_cost[c]['s21_1g_db']:.2f}",
                       f"{result.figures[c]['bw3db_ghz']:.2f} / {stabiliser_cost[c]['bw3db_ghz']:.2f}",
                       f"{result.figures[c]['mu_min']:.3f} / {stabiliser_cost[c]['mu_min']:.3f}") for c in corners])
+
+    # MISMATCH
+    lines += ["", "## S21 at 1 GHz over mismatch", "", *mc_lines]
 
     # SPIRAL R RAISED
     (corner, figures), = result.raised.items()

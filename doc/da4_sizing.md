@@ -123,6 +123,10 @@ Its cost, against the same design without it:
 | slow_hot | 7.60 / 7.60 | 11.06 / 15.33 | 1.070 / 0.306 |
 | fast_cold | 8.79 / 8.79 | 13.70 / 15.52 | 1.082 / -0.693 |
 
+## S21 at 1 GHz over mismatch
+
+`signoff sim signoff/da4.toml sparam --corner tt --schematic --samples 300` on the schematic just written: 300 mismatch samples at tt give S21 at 1 GHz of 8.486 dB mean, 0.0981 dB sigma (signoff's own 0.0981 dB) and 8.110 dB least (sample 235), +1.110 dB from the row.
+
 ## Spiral resistance raised by 30%
 
 The worst S21 corner, slow_hot, again with every spiral's series resistance raised by 30% (rser = 1.3 in models/inductor2.lib), the model's largest Q error against the measured octagon on either reading of its leads.
