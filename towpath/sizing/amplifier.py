@@ -27,8 +27,8 @@ ROWS = {  # figure: (sense, limit, scale of one unit of shortfall)
 
 # THE SEARCH
 # The stabiliser is loss in the gate line, an rppd across each gate-line spiral. A series resistance in each
-# cell's gate (stabiliser_ohm) is left out of the grid: it cost bandwidth without holding mu at fast_cold.
-# The line cutoffs and m are the caller's.
+# cell's gate (stabiliser_ohm) is an option of size() that the grid leaves out. The line cutoffs and m are the
+# caller's.
 SEARCH = {
     "line_loss_ohm": (175.0, 200.0, 225.0),
     "gm_rd": (1.75, 1.9, 2.05),
