@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
-.PHONY: all setup cells signoff test pytest paper paper-plots models device-survey survey sizing mc crossings review-cases spiral-check check-spirals spiral-lvs clean
+.PHONY: all setup cells signoff test pytest paper paper-plots models device-survey survey sizing mc crossings noise review-cases spiral-check check-spirals spiral-lvs clean
 
 all: signoff
 
@@ -62,6 +62,10 @@ spiral-check: $(STAMP)
 # MONTE CARLO OF S21 AT 1 GHZ, OUTSIDE CI
 mc: $(CELLS)
 	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.sizing.montecarlo --samples $(MC_SAMPLES) --out doc/da4_mc.md
+
+# NOISE FIGURE AGAINST THE HAND TERMS
+noise: $(CELLS)
+	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.sizing.noise
 
 # CROSSINGS, OUTSIDE CI
 crossings: $(CELLS)

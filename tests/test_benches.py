@@ -199,7 +199,7 @@ def test_missing_bench_fails(tt, tmp_path, monkeypatch):
 
 def test_unknown_bench_fails(tt, tmp_path):
     with pytest.raises(BenchError, match="no bench"):
-        run_bench("noise", tt, ROLLOFF, tmp_path)
+        run_bench("nobench", tt, ROLLOFF, tmp_path)
 
 
 def test_parallel_runs_match_single_runs(rolloff, tt, tmp_path):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from towpath.sizing import benches, noise
+from towpath.sizing import noise
 from towpath.sizing.benches import BenchError, read_figures, run_bench
 from towpath.sizing.corners import load_corners
 from towpath.sizing.survey import spiceinit
@@ -42,12 +42,6 @@ SUPPLY_LOG = """ Reference value :  1.00000e+08
 No. of Data Rows : 1
 vdd_rejection_db = 8.031595e+00
 """
-
-
-@pytest.fixture(autouse=True)
-def bench_figures(monkeypatch):
-    monkeypatch.setitem(benches.BENCH_FIGURES, "noise", ("nf_2g_db",))
-    monkeypatch.setitem(benches.BENCH_FIGURES, "supply", ("vdd_rejection_db",))
 
 
 @pytest.fixture(scope="module")

@@ -17,6 +17,8 @@ BENCH_FIGURES = {
     "dc": ("idd_ma",),
     "op": ("line_v", "gate_v", "bias_v", "rd_drop_v", "cell_gm_ms", "cells_ma", "rd_ohm", "gm_rd"),
     "kick": ("ring_early_v", "ring_late_v", "kick_growth"),
+    "noise": ("nf_2g_db",),
+    "supply": ("vdd_rejection_db",),
 }
 
 # The runner supplies these, as signoff does, so a bench of its own would hold a second and different copy.

@@ -4,9 +4,9 @@ import sys
 from pathlib import Path
 
 from towpath.sizing import survey as sv
+from towpath.sizing.amplifier import run_netlist
 from towpath.sizing.corners import load_corners
 
-BOLTZMANN = 1.380649e-23  # J/K
 T0_KELVIN = 290.0  # the source's standard temperature
 FREQUENCY = 2e9  # Hz, where nf_2g_db is read
 SOURCE_OHM = 50.0
@@ -104,8 +104,6 @@ def hand_readings(figures, corners, tolerance=EXCESS_TOLERANCE):
 
 
 def main(argv=None):
-    from towpath.sizing.amplifier import run_netlist
-
     parser = argparse.ArgumentParser(prog="python -m towpath.sizing.noise",
                                      description="da4's noise figure at every corner against the hand terms")
     parser.add_argument("--netlist", default="build/cells/da4.spice", help="da4 (default build/cells/da4.spice)")
