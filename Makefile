@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
-.PHONY: all setup cells signoff test pytest paper paper-plots models device-survey survey sizing mc crossings noise review-cases spiral-check check-spirals spiral-lvs clean
+.PHONY: all setup cells signoff test pytest paper paper-plots models device-survey survey sizing mc crossings noise startup review-cases spiral-check check-spirals spiral-lvs clean
 
 all: signoff
 
@@ -66,6 +66,10 @@ mc: $(CELLS)
 # NOISE FIGURE AGAINST THE HAND TERMS
 noise: $(CELLS)
 	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.sizing.noise
+
+# START-UP BENCH BESIDE ITS BUDGET
+startup: $(CELLS)
+	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.sizing.startup
 
 # CROSSINGS, OUTSIDE CI
 crossings: $(CELLS)

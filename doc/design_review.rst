@@ -56,7 +56,7 @@ da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gat
      - A start-up time read against the transient's own final value passes a bias that never starts.
      - breaks a check
      - The row "started" holds the current at the end of the transient to at least 5 mA, and a fault removes the start-up device.
-     - The startup bench and the startup_device_removed fault. Not built yet.
+     - ``signoff run`` holds da4's schematic to ``started`` through benches/startup.sp (13.5 to 14.1 mA at the end). The startup_device_removed fault survives, because the bias generator starts without its start-up group in the kit's models (9.2 to 10.4 µs on a patched copy), and it is listed as ``da4:faults:startup_device_removed``.
    * - R10
      - VDD-to-output rejection is about 6 dB with Rd returning the drain line to VDD, against the 20 dB stretch row.
      - stretch row out of reach
@@ -76,12 +76,12 @@ da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gat
      - The start-up bench accepted 2% on the gate and 20 mV on the drain line, so a gate with τ = 3.5 µs reports 17.5 µs and passes, yet needs about 22 µs to 1%.
      - hides a spec failure
      - startup_us is the last instant at which either node is outside 1% of its own final value.
-     - The startup bench on a slow bias, kept as a case. Not built yet.
+     - benches/startup.sp reads the last instant outside 1% of each node's own final value (towpath/sizing/startup.py, tests/test_startup.py). ``make review-cases`` runs slow_bias (Cg raised twentyfold): 30.3 µs at worst, caught, where the old 2% and 20 mV windows would pass tt and fast_cold.
    * - R14
      - The user's 1 nF input DC block charges through the bias rppd. With 10 kΩ the drain line needs about 70 µs.
      - blocks start-up
      - The startup bench holds the 1 nF block with a 50 Ω source, and the rppd is sized for it (about 1 kΩ).
-     - The gate-bias rppd is 1 kΩ in doc/da4_sizing.md. The startup bench is not built yet.
+     - The gate-bias rppd is 1 kΩ in doc/da4_sizing.md, and benches/startup.sp drives RFIN from 50 Ω through the 1 nF block. ``make review-cases`` runs feed_10k: 85.6 µs at worst, caught.
    * - R15
      - rsil terminations (34 to 73 Ω) with a constant-gm bias on rsil give 2.3 and 1.8 dB of flatness on an ideal ladder, against 1.5 dB.
      - blocks flatness and bw3db
@@ -96,7 +96,7 @@ da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gat
      - The bias output can only source its own current, so slewing 1.1 nF by 0.6 V at 28 µA takes 24 µs before any settling.
      - blocks the startup row
      - The start-up budget includes the slew term, and the sizing report gives the least bias output current at slow_hot.
-     - doc/da4_sizing.md gives the bias output's current with OUT held at 0 V at slow_hot. The startup bench is not built yet.
+     - doc/da4_sizing.md gives the start-up budget beside benches/startup.sp at every corner, with the bias output's current with OUT held at 0 V (least 409 µA, at fast_cold). ``signoff run`` holds the schematic to ``startup`` (10.4 µs at slow_hot).
    * - R18
      - One gain cell at half width costs only 0.6 to 0.8 dB of S21, inside the 1 dB spare, so the fault passes s21_1g.
      - breaks the faults check

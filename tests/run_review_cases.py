@@ -11,7 +11,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from towpath.sizing.amplifier import ROWS  # noqa: E402
+from towpath.sizing.amplifier import ROWS as BENCH_ROWS  # noqa: E402
+from towpath.sizing.startup import limits  # noqa: E402
+
+ROWS = {**BENCH_ROWS, **{name: (sense, limit, 1.0) for name, (sense, limit) in limits().items()}}
 
 CHOICE = ROOT / "build/sizing/choice.json"
 PENDING = ROOT / "signoff/pending"
@@ -30,6 +33,8 @@ CASES = {
     "half_width_cell": ("tests/faults/half_width_cell.patch", None, ("s21_1g_db",), "R18"),
     "bisected_t_caps_swapped": ("tests/faults/bisected_t_caps_swapped.patch", None, ("s11_worst_db",), "R8"),
     "rsil_terminations": (None, "rsil", (), "R15"),
+    "feed_10k": ("tests/cases/review/feed_10k.patch", None, ("startup_us",), "R14"),
+    "slow_bias": ("tests/cases/review/slow_bias.patch", None, ("startup_us",), "R13"),
 }
 
 
@@ -107,7 +112,7 @@ def markdown(results, found):
     names = list(ROWS)
     lines = ["# da4 review cases", "",
              "Each case is a patch on a copy of the project (or a sizing option), run on the chosen design "
-             "through the sparam and dc benches at every corner. Each cell gives the worst figure over the "
+             "through the sparam, dc and startup benches at every corner. Each cell gives the worst figure over the "
              "corners, with a star where it misses its row.", "",
              "| case | review | must fail | " + " | ".join(names) + " | result |",
              "|---|---|---|" + "---|" * len(names) + "---|"]

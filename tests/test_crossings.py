@@ -28,7 +28,7 @@ def test_listed_miss_passes_and_listed_meeting_crossing_is_stale():
     figures = {"a": {"s21_1g": 6.0, "s22_worst": -12.0}, "b": {"s21_1g": 8.0, "s22_worst": -12.0}}
     misses, problems = judge(figures, LIMITS, {"a", "b"})
     assert misses["a"] == ["s21_1g"] and problems == [
-        "b meets every row, so towpath:crossing:b must go from signoff/pending"]
+        "b meets every row, so towpath:miss:crossing_b must go from signoff/pending"]
 
 
 def test_values_are_read_at_one_corner(tmp_path):

@@ -21,7 +21,8 @@ def main(argv=None):
     size.add_argument("--runs", default="build/sizing", help="run folders (default build/sizing)")
     size.add_argument("--report", default="doc/da4_sizing.md", help="report (default doc/da4_sizing.md)")
     size.add_argument("--mc-samples", type=int, default=300, help="mismatch samples of S21 at 1 GHz (default 300)")
-    case = commands.add_parser("case", help="the chosen design through the sparam and dc benches, without a search")
+    case = commands.add_parser("case", help="the chosen design through the sparam, dc and startup benches, without a "
+                                               "search")
     case.add_argument("--choice", default="build/sizing/choice.json", help="the sizing's record of its choice")
     case.add_argument("--folder", required=True, help="run folders")
     case.add_argument("--termination", choices=("rppd", "rsil"), help="terminations in place of the chosen ones")
@@ -54,7 +55,7 @@ def main(argv=None):
 
 
 def _size(args):
-    from towpath.sizing import amplifier, bias, montecarlo
+    from towpath.sizing import amplifier, bias, montecarlo, startup
     from towpath.sizing.corners import load_corners
     from towpath.sizing.report import sizing_markdown
 
@@ -69,6 +70,8 @@ def _size(args):
         held = bias.bench(design, Path(args.runs) / "bias", corners=slow)[0].figures["held_ua"]
         sizes = amplifier.decap_sizes()
         readings = amplifier.second_readings(result)
+        starts = startup.run(Path(args.folder) / f"{cell.name}.spice", Path(args.runs) / "startup",
+                             Path(args.runs) / amplifier.CHOICE)
         mc_command, (mc_values, mc_spread) = montecarlo.run(args.mc_samples)
         mc = montecarlo.statistics(mc_values)
     except Exception as error:  # noqa: BLE001
@@ -92,7 +95,13 @@ def _size(args):
                 f"S21 at 1 GHz of {mc['mean']:.3f} dB mean, {mc['sigma']:.4f} dB sigma (signoff's own "
                 f"{mc_spread:.4f} dB) and {mc['least']:.3f} dB least (sample {mc['least_sample']}), "
                 f"{mc['least'] - montecarlo.LIMIT_DB:+.3f} dB from the row."]
-    text = sizing_markdown(result, predicted, unstabilised, bias_lines, decap_lines, attempts, readings, mc_lines)
+    start_rows = [(r.corner.name, f"{r.startup_us:.2f}", f"{r.settlings['gate'].time_us:.2f}",
+                   f"{r.settlings['line'].time_us:.2f}", f"{r.idd_end_ma:.2f}", f"{r.budget_us:.2f}",
+                   f"{r.startup_us / r.budget_us:.3f}", f"{r.inputs['capacitance'] * 1e9:.3f}",
+                   f"{r.inputs['output_a'] * 1e6:.0f}", f"{r.inputs['feed_ohm']:.0f}", f"{1 / r.inputs['gm_out']:.0f}",
+                   f"{r.inputs['gain']:.2f}") for r in starts]
+    text = sizing_markdown(result, predicted, unstabilised, bias_lines, decap_lines, attempts, readings, mc_lines,
+                           start_rows)
     Path(args.report).write_text(text)
     for corner, figures in result.figures.items():
         print(corner + ": " + ", ".join(f"{name} {figures[name]:.4g}" for name in amplifier.ROWS))
@@ -104,7 +113,7 @@ def _case(args):
     import json
 
     from towpath.netlist import to_spice
-    from towpath.sizing import amplifier
+    from towpath.sizing import amplifier, startup
     from towpath.sizing.corners import load_corners
 
     try:
@@ -115,6 +124,8 @@ def _case(args):
         netlist = folder / f"{design.name}.spice"
         netlist.write_text(to_spice(amplifier.final_circuit(design), title=f"{design.name}, written by towpath"))
         figures = amplifier.run_netlist(netlist, folder, load_corners())
+        for corner, values in startup.figures(startup.run(netlist, folder, budget=False)).items():
+            figures[corner].update(values)
     except Exception as error:  # noqa: BLE001
         print(f"case: {type(error).__name__}: {error}", file=sys.stderr)
         return 2

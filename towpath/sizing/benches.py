@@ -19,6 +19,7 @@ BENCH_FIGURES = {
     "kick": ("ring_early_v", "ring_late_v", "kick_growth"),
     "noise": ("nf_2g_db",),
     "supply": ("vdd_rejection_db",),
+    "startup": ("idd_end_ma",),
 }
 
 # The runner supplies these, as signoff does, so a bench of its own would hold a second and different copy.
@@ -38,10 +39,15 @@ def bench_file(bench):
     return path
 
 
-def bench_deck(bench, corner, netlist, kit_root):
+def bench_deck(bench, corner, netlist, kit_root, path=None):
     """The bench as ngspice runs it at one corner on one netlist of da4: its title line, the corner's models,
-    temperature and supply, the netlist and the spiral model, then the rest of the bench."""
-    path = bench_file(bench)
+    temperature and supply, the netlist and the spiral model, then the rest of the bench. `path` gives
+    another deck for the same bench."""
+    if path is None:
+        path = bench_file(bench)
+    elif not Path(path).is_file():
+        raise BenchError(f"{path} is missing")
+    path = Path(path)
     title, _, rest = path.read_text().partition("\n")
     supplied = _SUPPLIED.search(rest)
     if supplied:

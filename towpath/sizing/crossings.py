@@ -13,7 +13,7 @@ PENDING = "signoff/pending"
 COMMAND = "make crossings (python -m towpath.sizing.crossings)"
 BENCHES = ("sparam", "dc")
 LOCKED = ("tt", "slow_hot", "fast_cold")
-LISTED = "towpath:crossing:"
+LISTED = "towpath:miss:crossing_"
 TIMEOUT = 600  # s for one bench at one crossing
 
 

@@ -172,7 +172,8 @@ def _margin(name, value):
     return value - limit if sense == "min" else limit - value
 
 
-def sizing_markdown(result, predictions, stabiliser_cost, bias_lines, decap_lines, attempts, readings, mc_lines):
+def sizing_markdown(result, predictions, stabiliser_cost, bias_lines, decap_lines, attempts, readings, mc_lines,
+                    start_rows):
     """doc/da4_sizing.md from a Sizing."""
     from towpath.sizing.amplifier import ROWS, SEARCH, shortfall
 
@@ -288,6 +289,19 @@ def sizing_markdown(result, predictions, stabiliser_cost, bias_lines, decap_line
                     [(c, f"{result.figures[c]['s21_1g_db']:.2f} / {stabiliser_cost[c]['s21_1g_db']:.2f}",
                       f"{result.figures[c]['bw3db_ghz']:.2f} / {stabiliser_cost[c]['bw3db_ghz']:.2f}",
                       f"{result.figures[c]['mu_min']:.3f} / {stabiliser_cost[c]['mu_min']:.3f}") for c in corners])
+
+    # START-UP
+    lines += ["", "## Start-up", "",
+              "benches/startup.sp on the schematic just written, beside the budget t = C·Vg/Iout + (Rppd + 1/gm_out)"
+              "·C·ln(Av·Vg/(0.01·Vd)) with C = Cg + 1 nF at the corner's MIM, Iout the bias output's current with OUT "
+              "held at 0 V (towpath/sizing/bias.py's bench), Rppd the gate feed at the corner, gm_out the output "
+              "replica's gm, Av = n·gm·Rd from the op bench, and Vg and Vd the final gate and line levels. The "
+              "start-up time is the last instant at which the gate line (g1) or the drain line (d4) is outside 1% "
+              "of its own final value.", ""]
+    lines += _table(("corner", "startup us", "gate us", "line us", "Idd at the end mA", "budget us", "ratio", "C nF",
+                     "Iout uA", "Rppd ohm", "1/gm_out ohm", "Av"), start_rows)
+    least = min(start_rows, key=lambda row: float(row[8]))
+    lines += ["", f"The least bias output current is {least[8]} uA, at {least[0]}."]
 
     # MISMATCH
     lines += ["", "## S21 at 1 GHz over mismatch", "", *mc_lines]

@@ -7,10 +7,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from towpath.sizing.benches import _SUPPLIED, BENCHES, SPIRAL_MODEL, BenchError, run_bench
-from towpath.sizing.bias import INPUT_BLOCK, settle_hand_us
+from towpath.sizing import amplifier, bias
+from towpath.sizing.benches import BENCHES, BenchError, bench_deck, run_bench
 from towpath.sizing.corners import LIMITS, load_corners, worst
-from towpath.sizing.survey import STAGES, spiceinit
+from towpath.sizing.survey import spiceinit
 from towpath.spice.network import NetworkError, number, read_lines, where
 from towpath.spice.numbers import spice_number
 from towpath.spice.runner import SimulationError, run_ngspice
@@ -65,17 +65,8 @@ def bench_timing(text):
 
 
 def startup_deck(corner, netlist, kit_root, bench=BENCH):
-    """The bench as ngspice runs it, in the form of benches.bench_deck: title, corner, netlist, spiral
-    model, then the rest of the bench."""
-    bench = Path(bench)
-    if not bench.is_file():
-        raise BenchError(f"{bench} is missing")
-    title, _, rest = bench.read_text().partition("\n")
-    supplied = _SUPPLIED.search(rest)
-    if supplied:
-        raise BenchError(f"{bench} has a line of its own that the runner supplies: {supplied.group(0).strip()!r}")
-    return "\n".join([title, corner.header(kit_root), f".include {Path(netlist).resolve()}",
-                      f".include {SPIRAL_MODEL}", rest])
+    """The bench as ngspice runs it, as benches.bench_deck writes every bench."""
+    return bench_deck("startup", corner, netlist, kit_root, bench)
 
 
 # WAVEFORMS
@@ -199,18 +190,18 @@ def budget_inputs(corner, design, levels, op, output):
     at 0 V and its replica's gm from the bias bench, n·gm·Rd from the op bench, and the final levels."""
     if corner.cap not in CAP_SCALE:
         raise StartupError(f"corner {corner.name}: capacitors {corner.cap!r} are not one of {', '.join(CAP_SCALE)}")
-    return {"capacitance": design.cg.farad * CAP_SCALE[corner.cap] + INPUT_BLOCK,
+    return {"capacitance": design.cg.farad * CAP_SCALE[corner.cap] + bias.INPUT_BLOCK,
             "gate_v": levels["gate"],
             "line_v": levels["line"],
             "output_a": output["held_ua"] * 1e-6,
             "feed_ohm": design.feed.ohm * op["rd_ohm"] / design.rd.ohm,
             "gm_out": output["replica_gm_ms"] * 1e-3,
-            "gain": STAGES * op["gm_rd"]}
+            "gain": design.stages * op["gm_rd"]}
 
 
 def budget_us(inputs, band=BAND):
     """t = C·Vg/Iout + (Rppd + 1/gm_out)·C·ln(Av·Vg/(band·Vd)), in us."""
-    return settle_hand_us(band=band, **inputs)
+    return bias.settle_hand_us(band=band, **inputs)
 
 
 # THE ROWS
@@ -219,7 +210,10 @@ def limits(path=LIMITS):
     path = Path(path)
     if not path.is_file():
         raise StartupError(f"{path} is missing")
-    specs = tomllib.loads(path.read_text()).get("spec", [])
+    try:
+        specs = tomllib.loads(path.read_text()).get("spec", [])
+    except tomllib.TOMLDecodeError as error:
+        raise StartupError(f"{path} can't be read: {error}") from None
     found = {}
     for name, figure in ROWS.items():
         rows = [row for row in specs if row.get("figure") == figure]
@@ -258,9 +252,6 @@ def run(netlist=NETLIST, folder=FOLDER, choice=CHOICE, cell=GAIN_CELL, corners=N
         budget=True, workers=WORKERS):
     """The startup bench at every corner on a netlist of da4 and, with budget, the op bench on the same
     netlist and the bias generator's bench for the design in choice, at most `workers` ngspice runs at once."""
-    from towpath.sizing import amplifier
-    from towpath.sizing import bias as bias_bench
-
     corners = corners or load_corners()
     workers = max(1, min(workers, WORKERS))
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -272,8 +263,7 @@ def run(netlist=NETLIST, folder=FOLDER, choice=CHOICE, cell=GAIN_CELL, corners=N
         return results
 
     design = amplifier.design_from_choice(choice)
-    outputs = bias_bench.bench(amplifier.bias_design(design), Path(folder) / "bias", cell, corners, kit,
-                               workers=workers)
+    outputs = bias.bench(amplifier.bias_design(design), Path(folder) / "bias", cell, corners, kit, workers=workers)
     for result, output in zip(results, outputs):
         levels = {key: s.final for key, s in result.settlings.items()}
         result.inputs = budget_inputs(result.corner, design, levels, ops[result.corner.name], output.figures)
@@ -281,28 +271,34 @@ def run(netlist=NETLIST, folder=FOLDER, choice=CHOICE, cell=GAIN_CELL, corners=N
     return results
 
 
+def figures(results):
+    """{corner: {startup_us, idd_end_ma}} of a run at every corner."""
+    return {r.corner.name: {"startup_us": r.startup_us, "idd_end_ma": r.idd_end_ma} for r in results}
+
+
 def report_lines(results, rows):
-    lines = [f"{'corner':<10} {'startup us':>10} {'gate us':>8} {'line us':>8} {'idd end mA':>10} {'budget us':>9} "
-             f"{'ratio':>6} {'C nF':>6} {'Vg V':>6} {'Vd V':>6} {'Iout uA':>7} {'Rppd ohm':>8} {'1/gm ohm':>8} "
-             f"{'Av':>5}  rows"]
+    budget = all(r.inputs for r in results)
+    header = f"{'corner':<10} {'startup us':>10} {'gate us':>8} {'line us':>8} {'idd end mA':>10}"
+    if budget:
+        header += (f" {'budget us':>9} {'ratio':>6} {'C nF':>6} {'Vg V':>6} {'Vd V':>6} {'Iout uA':>7} "
+                   f"{'Rppd ohm':>8} {'1/gm ohm':>8} {'Av':>5}")
+    lines = [header + "  rows"]
     for r in results:
-        missed = misses({"startup_us": r.startup_us, "idd_end_ma": r.idd_end_ma}, rows)
         gate, line = r.settlings["gate"], r.settlings["line"]
         text = (f"{r.corner.name:<10} {r.startup_us:10.3f} {gate.time_us:8.3f} {line.time_us:8.3f} "
-                f"{r.idd_end_ma:10.3f} ")
-        if r.inputs:
+                f"{r.idd_end_ma:10.3f}")
+        if budget:
             i = r.inputs
-            text += (f"{r.budget_us:9.3f} {r.startup_us / r.budget_us:6.3f} {i['capacitance'] * 1e9:6.3f} "
+            text += (f" {r.budget_us:9.3f} {r.startup_us / r.budget_us:6.3f} {i['capacitance'] * 1e9:6.3f} "
                      f"{i['gate_v']:6.3f} {i['line_v']:6.3f} {i['output_a'] * 1e6:7.0f} {i['feed_ohm']:8.0f} "
                      f"{1 / i['gm_out']:8.0f} {i['gain']:5.2f}")
-        else:
-            text += " " * 76
+        missed = misses({"startup_us": r.startup_us, "idd_end_ma": r.idd_end_ma}, rows)
         lines.append(text + "  " + ("; ".join(missed) if missed else "met"))
         lines += [f"  {s.node} has not settled" for s in r.settlings.values() if not s.settled]
-    worst_start = worst({r.corner.name: r.startup_us for r in results}, "max")
-    worst_idd = worst({r.corner.name: r.idd_end_ma for r in results}, "min")
-    lines.append(f"latest start-up {worst_start[1]:.3f} us at {worst_start[0]}, least end current "
-                 f"{worst_idd[1]:.3f} mA at {worst_idd[0]}")
+    latest = worst({r.corner.name: r.startup_us for r in results}, "max")
+    least = worst({r.corner.name: r.idd_end_ma for r in results}, "min")
+    lines.append(f"latest start-up {latest[1]:.3f} us at {latest[0]}, least end current {least[1]:.3f} mA at "
+                 f"{least[0]}")
     return lines
 
 

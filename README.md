@@ -22,6 +22,7 @@ Other targets:
 | `make sizing` | sizes da4 and writes its sizing report, `doc/da4_sizing.md`, with S21 at 1 GHz over `MC_SAMPLES` mismatch samples (300 by default) |
 | `make mc` | S21 at 1 GHz of da4's schematic over `MC_SAMPLES` mismatch samples at tt with `signoff sim`, into `doc/da4_mc.md` (outside CI, which holds 30) |
 | `make noise` | da4's noise figure at 2 GHz at every corner through `benches/noise.sp` against the hand terms of Rg, the cells' channel noise and Rd, and fails where they part |
+| `make startup` | runs `benches/startup.sp` at every corner on `build/cells/da4.spice` beside its start-up budget |
 | `make crossings` | da4's schematic at the crossings of `signoff/crossings.toml` (ss at -40 °C, ff at 125 °C and 1.08 V, ss with bcs parts, ff with wcs parts) with `signoff sim`, into `doc/da4_crossings.md`. It fails on a missed row that signoff/pending does not list |
 | `make review-cases` | the schematic cases of the design review on the chosen da4, each a patch on a copy of the project, into `build/review-cases/results.md`. It fails on a survivor that signoff/pending does not list |
 | `make paper` | the ideal reproduction of the π-filtering paper's design example (doc/paper_reproduction.md) |

@@ -123,6 +123,18 @@ Its cost, against the same design without it:
 | slow_hot | 7.60 / 7.60 | 11.06 / 15.33 | 1.070 / 0.306 |
 | fast_cold | 8.79 / 8.79 | 13.70 / 15.52 | 1.082 / -0.693 |
 
+## Start-up
+
+benches/startup.sp on the schematic just written, beside the budget t = C·Vg/Iout + (Rppd + 1/gm_out)·C·ln(Av·Vg/(0.01·Vd)) with C = Cg + 1 nF at the corner's MIM, Iout the bias output's current with OUT held at 0 V (towpath/sizing/bias.py's bench), Rppd the gate feed at the corner, gm_out the output replica's gm, Av = n·gm·Rd from the op bench, and Vg and Vd the final gate and line levels. The start-up time is the last instant at which the gate line (g1) or the drain line (d4) is outside 1% of its own final value.
+
+| corner | startup us | gate us | line us | Idd at the end mA | budget us | ratio | C nF | Iout uA | Rppd ohm | 1/gm_out ohm | Av |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 9.00 | 6.47 | 9.00 | 13.54 | 10.60 | 0.850 | 1.108 | 431 | 999 | 240 | 6.56 |
+| slow_hot | 10.41 | 7.04 | 10.41 | 14.08 | 12.05 | 0.864 | 1.119 | 515 | 1096 | 244 | 6.45 |
+| fast_cold | 7.85 | 5.84 | 7.85 | 14.05 | 9.43 | 0.833 | 1.097 | 409 | 910 | 232 | 6.54 |
+
+The least bias output current is 409 uA, at fast_cold.
+
 ## S21 at 1 GHz over mismatch
 
 `signoff sim signoff/da4.toml sparam --corner tt --schematic --samples 300` on the schematic just written: 300 mismatch samples at tt give S21 at 1 GHz of 8.486 dB mean, 0.0981 dB sigma (signoff's own 0.0981 dB) and 8.110 dB least (sample 235), +1.110 dB from the row.
