@@ -1,6 +1,6 @@
 import pytest
 
-from towpath.sizing.crossings import CrossingError, crossings, judge, read_values, rows
+from towpath.sizing.crossings import CrossingError, crossings, judge, rows, values_at
 
 LIMITS = {"s21_1g": ("sparam", "min", 7.0, "dB"), "s22_worst": ("sparam", "max", -10.0, "dB")}
 
@@ -34,15 +34,15 @@ def test_listed_miss_passes_and_listed_meeting_crossing_is_stale():
 def test_values_are_read_at_one_corner(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\ns21_1g,tt,8.4,dB,schematic\ns21_1g,ff_hot,5.7,dB,schematic\n")
-    assert read_values(path, "ff_hot", ["s21_1g"]) == {"s21_1g": 5.7}
+    assert values_at(path, "ff_hot", ["s21_1g"]) == {"s21_1g": 5.7}
     with pytest.raises(CrossingError, match="lacks"):
-        read_values(path, "ss_cold", ["s21_1g"])
+        values_at(path, "ss_cold", ["s21_1g"])
 
 
 def test_missing_and_garbled_values_fail(tmp_path):
     with pytest.raises(CrossingError, match="missing"):
-        read_values(tmp_path / "values.csv", "ff_hot", ["s21_1g"])
+        values_at(tmp_path / "values.csv", "ff_hot", ["s21_1g"])
     path = tmp_path / "garbled.csv"
     path.write_text("row,where,value\ns21_1g,ff_hot,5.7dB\n")
     with pytest.raises(CrossingError, match="can't read"):
-        read_values(path, "ff_hot", ["s21_1g"])
+        values_at(path, "ff_hot", ["s21_1g"])

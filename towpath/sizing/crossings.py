@@ -1,10 +1,9 @@
 import argparse
-import csv
-import math
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
+
+from towpath.sizing.sim import SimError, read_values, signoff_sim
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/crossings.toml"
@@ -50,26 +49,12 @@ def rows(limits=LIMITS, root=ROOT):
     return found
 
 
-def read_values(path, corner, wanted):
+def values_at(path, corner, wanted):
     """The rows' figures at one corner from the values.csv of `signoff sim`."""
-    path = Path(path)
-    if not path.is_file():
-        raise CrossingError(f"{path} is missing")
-    found = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise CrossingError(f"{path} lacks the columns row, where and value")
-        for record in reader:
-            if record["row"] not in wanted or record["where"] != corner:
-                continue
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise CrossingError(f"{path}: can't read {record!r}") from None
-            if not math.isfinite(value):
-                raise CrossingError(f"{path}: {record!r} is not a finite number")
-            found[record["row"]] = value
+    try:
+        found = {row: value for row, where, value in read_values(path, wanted) if where == corner}
+    except SimError as error:
+        raise CrossingError(str(error)) from None
     missing = [row for row in wanted if row not in found]
     if missing:
         raise CrossingError(f"{path} lacks {', '.join(missing)} at {corner}")
@@ -102,21 +87,12 @@ def judge(figures, limits, listed):
 def simulate(corner, config=CONFIG, root=ROOT):
     figures = {}
     limits = rows(root=root)
-    name = Path(config).stem
     for bench in BENCHES:
-        command = ["signoff", "sim", config, bench, "--corner", corner, "--schematic", "--samples", "0"]
-        path = Path(root) / "build/signoff" / f"{name}.sim.{bench}" / "spec" / "values.csv"
-        path.unlink(missing_ok=True)
         try:
-            done = subprocess.run(command, cwd=root, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                                  timeout=TIMEOUT, check=False)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise CrossingError(f"{' '.join(command)} did not run: {error}") from None
-        # signoff sim exits 1 where a row is missed, and the values it read are still written
-        if done.returncode not in (0, 1):
-            raise CrossingError(f"{' '.join(command)} failed ({done.returncode}): {done.stderr.strip()[-1000:]}")
-        wanted = [row for row, (b, *_) in limits.items() if b == bench]
-        figures.update(read_values(path, corner, wanted))
+            _, path = signoff_sim(config, bench, corner, 0, TIMEOUT, root)
+        except SimError as error:
+            raise CrossingError(str(error)) from None
+        figures.update(values_at(path, corner, [row for row, (b, *_) in limits.items() if b == bench]))
     return figures
 
 

@@ -1,10 +1,9 @@
 import argparse
-import csv
 import math
-import subprocess
 import sys
-import tomllib
 from pathlib import Path
+
+from towpath.sizing.sim import SimError, read_values, signoff_sim
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/da4.toml"
@@ -20,40 +19,21 @@ class MonteCarloError(RuntimeError):
     pass
 
 
-def values_path(config=CONFIG, root=ROOT):
-    path = Path(root) / config
-    if not path.is_file():
-        raise MonteCarloError(f"{config} is missing")
-    name = tomllib.loads(path.read_text()).get("name", path.stem)
-    return Path(root) / "build/signoff" / f"{name}.sim.sparam" / "spec" / "values.csv"
-
-
 def read_samples(path, samples):
     """S21 at 1 GHz of every mismatch sample, and signoff's own sigma, from the values.csv of `signoff sim`."""
-    path = Path(path)
-    if not path.is_file():
-        raise MonteCarloError(f"{path} is missing")
+    try:
+        records = read_values(path, (ROW, SPREAD))
+    except SimError as error:
+        raise MonteCarloError(str(error)) from None
     found, spread = {}, None
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise MonteCarloError(f"{path} lacks the columns row, where and value")
-        for record in reader:
-            if record["row"] not in (ROW, SPREAD):
-                continue
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise MonteCarloError(f"{path}: can't read {record!r}") from None
-            if not math.isfinite(value):
-                raise MonteCarloError(f"{path}: {record!r} is not a finite number")
-            if record["row"] == SPREAD:
-                spread = value
-                continue
-            words = (record["where"] or "").split()
-            if len(words) != 3 or words[1] != "sample" or not words[2].isdigit():
-                raise MonteCarloError(f"{path}: can't read the sample of {record['where']!r}")
-            found[int(words[2])] = value
+    for row, where, value in records:
+        if row == SPREAD:
+            spread = value
+            continue
+        words = where.split()
+        if len(words) != 3 or words[1] != "sample" or not words[2].isdigit():
+            raise MonteCarloError(f"{path}: can't read the sample of {where!r}")
+        found[int(words[2])] = value
     missing = [k for k in range(1, samples + 1) if k not in found]
     if missing or len(found) != samples:
         raise MonteCarloError(f"{path} holds {len(found)} samples, not {samples}"
@@ -74,16 +54,10 @@ def statistics(values):
 
 
 def run(samples, config=CONFIG, root=ROOT):
-    command = ["signoff", "sim", config, "sparam", "--corner", "tt", "--schematic", "--samples", str(samples)]
-    path = values_path(config, root)
-    path.unlink(missing_ok=True)
     try:
-        done = subprocess.run(command, cwd=root, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                              timeout=TIMEOUT, check=False)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise MonteCarloError(f"{' '.join(command)} did not run: {error}") from None
-    if done.returncode != 0:
-        raise MonteCarloError(f"{' '.join(command)} failed ({done.returncode}): {done.stderr.strip()[-1000:]}")
+        command, path = signoff_sim(config, "sparam", "tt", samples, TIMEOUT, root)
+    except SimError as error:
+        raise MonteCarloError(str(error)) from None
     return command, read_samples(path, samples)
 
 
