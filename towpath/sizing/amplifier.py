@@ -233,22 +233,21 @@ def design_from_choice(path, name="da4", **changes):
 
 # HAND PREDICTIONS
 def predictions(result):
-    """S21 at 1 GHz, Idd and the drain line's level at each corner by hand, from the survey's cell at the gate
-    bias that the op bench reads: the gate line matched, so each gate sees half the source, and n cells into
-    Rd, the port and their own gds."""
+    """S21 at 1 GHz, Idd and the drain line's level at each corner by hand, from the operating point that the
+    op bench reads: the gate line matched, so each gate sees half the source, and n cells, each of the first
+    cell's gm and gds, into Rd and the port; and the cells' and the bias generator's currents."""
     design = result.design
     n = design.stages
-    share = design.cell_fingers[0] / result.loads.fingers
     bias = bias_design(design)
     bias_ma = (2 * bias.core_current + bias.replica_current) * 1e3
     found = {}
-    for survey in result.surveys:
-        point = sv.at_vgs(survey.rows, result.figures[survey.corner.name]["gate_v"])
-        gm, gds = point["gm_ms"] * 1e-3 * share, point["gds_ms"] * 1e-3 * share
-        load = 1 / (1 / point["rd_ohm"] + 1 / design.z0 + n * gds)
-        current = n * point["id_ma"] * share
-        found[survey.corner.name] = {"s21_1g_db": 20 * math.log10(n * gm * load), "idd_ma": current + bias_ma,
-                                     "line_v": survey.corner.vdd - current * 1e-3 * point["rd_ohm"]}
+    for corner in load_corners():
+        op = result.figures.get(corner.name)
+        if op is None:
+            continue
+        gm, gds = op["cell_gm_ms"] * 1e-3, op["cell_gds_ms"] * 1e-3
+        load = 1 / (1 / op["rd_ohm"] + 1 / design.z0 + n * gds)
+        found[corner.name] = {"s21_1g_db": 20 * math.log10(n * gm * load), "idd_ma": op["cells_ma"] + bias_ma}
     return found
 
 

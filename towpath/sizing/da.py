@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass
 
 from towpath.netlist import Circuit, check_name, length_text
 from towpath.sizing.passives import Mim, PassiveError, Resistor, mim, resistor
@@ -86,8 +86,7 @@ class Design:
     cg: Mim
     feed: Resistor  # from the bias output to the Rg-Cg junction
     line_loss: object = None  # Resistor across each gate-line spiral, or None
-    gm_rd: float = 1.75  # what the bias generator holds
-    extra: dict = field(default_factory=dict)
+    gm_rd: float = 1.75  # what the bias generator is sized to hold
 
     @property
     def mim_area_um2(self):

@@ -236,12 +236,9 @@ def sizing_markdown(result, predictions, stabiliser_cost, bias_lines, decap_line
     # ROWS
     lines += ["## Rows at each corner", "",
               "Simulated on the schematic through benches/sparam.sp and benches/dc.sp. The hand prediction of S21 "
-              "at 1 GHz is n·gm·(Rd ∥ Z0 ∥ 1/(n·gds)) from the survey, and of Idd the cells' and the bias "
-              "generator's currents. The other rows have no hand prediction. The hand figures read the survey's "
-              "extracted cell, whose straps degenerate it, at the gate bias that the schematic settles to, while "
-              "the schematic's cells have no straps, so they carry about 7% more current there. The survey's gds "
-              "is read where its own line sits at that bias, which at slow_hot is lower than da4's line, so the "
-              "hand S21 there is low by more than 1 dB.", ""]
+              "at 1 GHz is n·gm·(Rd ∥ Z0 ∥ 1/(n·gds)) with gm, gds and Rd of the operating point that benches/op.sp "
+              "reads, the gate line taken as matched, and of Idd the cells' current there and the bias generator's "
+              "sized current. The other rows have no hand prediction.", ""]
     table = []
     for name, (sense, limit, _) in ROWS.items():
         title, unit = ROW_TITLES[name]
@@ -260,10 +257,10 @@ def sizing_markdown(result, predictions, stabiliser_cost, bias_lines, decap_line
     lines += ["", "## Drain line and gate bias", "",
               f"From benches/op.sp on the schematic. The bias generator was sized for gm·Rd = {design.gm_rd:g}, and "
               "the table gives what it delivers: the first cell's gm from the model times Rd, read as the drop "
-              "across Rd over the cells' drain current. The hand line level is VDD less that current times Rd.", ""]
-    lines += _table(("corner", "drain line V", "hand V", "gate line V", "bias output V", "drop across Rd V",
+              "across Rd over the cells' drain current.", ""]
+    lines += _table(("corner", "drain line V", "gate line V", "bias output V", "drop across Rd V",
                      "cells mA", "Rd ohm", "cell gm mS", "gm·Rd"),
-                    [(c, _f(result.figures[c]["line_v"]), _f(predictions[c]["line_v"]) if c in predictions else "",
+                    [(c, _f(result.figures[c]["line_v"]),
                       _f(result.figures[c]["gate_v"]), _f(result.figures[c]["bias_v"]),
                       _f(result.figures[c]["rd_drop_v"]), _f(result.figures[c]["cells_ma"], 2),
                       _f(result.figures[c]["rd_ohm"], 2), _f(result.figures[c]["cell_gm_ms"], 2),

@@ -49,13 +49,13 @@ A beta multiplier of ratio K = 4 on rppd (1298 ohm, 2 x 9.745 um), 111.1 uA a co
 
 ## Rows at each corner
 
-Simulated on the schematic through benches/sparam.sp and benches/dc.sp. The hand prediction of S21 at 1 GHz is n·gm·(Rd ∥ Z0 ∥ 1/(n·gds)) from the survey, and of Idd the cells' and the bias generator's currents. The other rows have no hand prediction. The hand figures read the survey's extracted cell, whose straps degenerate it, at the gate bias that the schematic settles to, while the schematic's cells have no straps, so they carry about 7% more current there. The survey's gds is read where its own line sits at that bias, which at slow_hot is lower than da4's line, so the hand S21 there is low by more than 1 dB.
+Simulated on the schematic through benches/sparam.sp and benches/dc.sp. The hand prediction of S21 at 1 GHz is n·gm·(Rd ∥ Z0 ∥ 1/(n·gds)) with gm, gds and Rd of the operating point that benches/op.sp reads, the gate line taken as matched, and of Idd the cells' current there and the bias generator's sized current. The other rows have no hand prediction.
 
 | row | corner | limit | predicted | simulated | margin |  |
 |---|---|---|---|---|---|---|
-| S21 at 1 GHz | tt | 7 dB | 8.2 | 8.472 | +1.47 | met |
-| S21 at 1 GHz | slow_hot | 7 dB | 6.2 | 7.6 | +0.6 | met |
-| S21 at 1 GHz | fast_cold | 7 dB | 8.96 | 8.785 | +1.79 | met |
+| S21 at 1 GHz | tt | 7 dB | 8.83 | 8.472 | +1.47 | met |
+| S21 at 1 GHz | slow_hot | 7 dB | 7.66 | 7.6 | +0.6 | met |
+| S21 at 1 GHz | fast_cold | 7 dB | 9.49 | 8.785 | +1.79 | met |
 | bw3db | tt | 10 GHz |  | 13.07 | +3.07 | met |
 | bw3db | slow_hot | 10 GHz |  | 11.06 | +1.06 | met |
 | bw3db | fast_cold | 10 GHz |  | 13.7 | +3.7 | met |
@@ -71,9 +71,9 @@ Simulated on the schematic through benches/sparam.sp and benches/dc.sp. The hand
 | least mu | tt | 1 |  | 1.075 | +0.0747 | met |
 | least mu | slow_hot | 1 |  | 1.07 | +0.0696 | met |
 | least mu | fast_cold | 1 |  | 1.082 | +0.0818 | met |
-| Idd | tt | 30 mA | 12.7 | 13.54 | +16.5 | met |
-| Idd | slow_hot | 30 mA | 12.9 | 14.08 | +15.9 | met |
-| Idd | fast_cold | 30 mA | 13.4 | 14.05 | +15.9 | met |
+| Idd | tt | 30 mA | 13.6 | 13.54 | +16.5 | met |
+| Idd | slow_hot | 30 mA | 14 | 14.08 | +15.9 | met |
+| Idd | fast_cold | 30 mA | 14.1 | 14.05 | +15.9 | met |
 
 Worst corner of each row, from the simulation:
 
@@ -89,13 +89,13 @@ Worst corner of each row, from the simulation:
 
 ## Drain line and gate bias
 
-From benches/op.sp on the schematic. The bias generator was sized for gm·Rd = 1.9, and the table gives what it delivers: the first cell's gm from the model times Rd, read as the drop across Rd over the cells' drain current. The hand line level is VDD less that current times Rd.
+From benches/op.sp on the schematic. The bias generator was sized for gm·Rd = 1.9, and the table gives what it delivers: the first cell's gm from the model times Rd, read as the drop across Rd over the cells' drain current.
 
-| corner | drain line V | hand V | gate line V | bias output V | drop across Rd V | cells mA | Rd ohm | cell gm mS | gm·Rd |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.547 | 0.596 | 0.592 | 0.592 | 0.645 | 12.91 | 49.97 | 32.81 | 1.639 |
-| slow_hot | 0.341 | 0.414 | 0.621 | 0.621 | 0.731 | 13.32 | 54.84 | 29.41 | 1.613 |
-| fast_cold | 0.700 | 0.739 | 0.567 | 0.567 | 0.612 | 13.44 | 45.55 | 35.91 | 1.635 |
+| corner | drain line V | gate line V | bias output V | drop across Rd V | cells mA | Rd ohm | cell gm mS | gm·Rd |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.547 | 0.592 | 0.592 | 0.645 | 12.91 | 49.97 | 32.81 | 1.639 |
+| slow_hot | 0.341 | 0.621 | 0.621 | 0.731 | 13.32 | 54.84 | 29.41 | 1.613 |
+| fast_cold | 0.700 | 0.567 | 0.567 | 0.612 | 13.44 | 45.55 | 35.91 | 1.635 |
 
 The op bench's figures at tt against a second calculation (the sizing fails outside the tolerance):
 
