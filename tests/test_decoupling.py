@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from towpath.netlist import circuit_from_spice
+from towpath.sizing import corners
 from towpath.sizing import decoupling as dc
 from towpath.sizing.corners import load_corners
 from towpath.sizing.survey import spiceinit
@@ -165,7 +166,7 @@ def test_command_fails_and_writes_no_report(tmp_path, monkeypatch, capsys):
 
 
 def test_missing_kit_models_fail(tmp_path, monkeypatch, sizes):
-    monkeypatch.setattr(dc, "OSDI", ("libs.tech/ngspice/osdi/absent.osdi",))
+    monkeypatch.setattr(corners, "OSDI", ("libs.tech/ngspice/osdi/absent.osdi",))
     with pytest.raises(dc.DecouplingError, match="absent"):
         dc.run(tmp_path / "run", sizes)
 

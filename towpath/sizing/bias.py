@@ -8,7 +8,7 @@ from pathlib import Path
 from towpath.cells import GAIN_CELL
 from towpath.netlist import Device, length_text
 from towpath.primitives.mos import finger_limits
-from towpath.sizing.corners import OSDI, load_corners, worst
+from towpath.sizing.corners import CornerError, load_corners, simulation_root, worst
 from towpath.sizing.survey import (RD_WIDTH_UM, RPPD_CONTACT, RPPD_SHEET, RPPD_WIDEN_UM, STAGES, Z0, SurveyError,
                                    ratio_check, rppd_length_um, spiceinit)
 from towpath.spice.numbers import spice_number
@@ -484,10 +484,10 @@ def bench(design=None, folder=FOLDER, cell=CELL, corners=None, kit="ihp-sg13g2",
     cell = Path(cell)
     if not cell.is_file():
         raise BiasError(f"{cell} is missing: draw the gain cell first (make cells)")
-    kit_root = load_tech(kit).root
-    for path in (kit_root / "libs.tech/ngspice/models", *(kit_root / osdi for osdi in OSDI)):
-        if not path.exists():
-            raise BiasError(f"{path} is missing")
+    try:
+        kit_root = simulation_root(kit)
+    except CornerError as error:
+        raise BiasError(str(error)) from None
     corners = corners or load_corners()
     text = bias_text or design.subckt_text()
     with ThreadPoolExecutor(max_workers=max(1, min(workers, WORKERS))) as pool:

@@ -38,6 +38,17 @@ class Corner:
         ])
 
 
+def simulation_root(kit="ihp-sg13g2"):
+    """The kit's root, once its ngspice models and the OSDI models that the decks load are there."""
+    from towpath.tech import load_tech
+
+    root = load_tech(kit).root
+    for path in (root / MODELS, *(root / osdi for osdi in OSDI)):
+        if not path.exists():
+            raise CornerError(f"{path} is missing")
+    return root
+
+
 def corner(entry):
     """One [[corner]] table of a limits file as a Corner, or a CornerError naming what is wrong."""
     if not isinstance(entry, dict):

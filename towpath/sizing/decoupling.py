@@ -9,7 +9,7 @@ import numpy as np
 
 from towpath.netlist import Circuit, length_text, to_spice
 from towpath.primitives.mos import DEVICES, finger_limits, least_finger
-from towpath.sizing.corners import OSDI, load_corners, worst
+from towpath.sizing.corners import CornerError, load_corners, simulation_root, worst
 from towpath.sizing.survey import RD_WIDTH_UM, Z0, SurveyError, ratio_check, rppd_length_um, spiceinit
 from towpath.spice.numbers import spice_text
 from towpath.spice.runner import SimulationError, run_ngspice
@@ -471,10 +471,10 @@ def run_corner(corner, folder, kit_root, sizes, timeout=TIMEOUT):
 def run(folder="build/decoupling", sizes=None, corners=None, kit="ihp-sg13g2"):
     """Every corner, at most WORKERS at once, one ngspice thread each."""
     sizes = sizes or size_decap(kit=kit)
-    kit_root = load_tech(kit).root
-    for path in (kit_root / "libs.tech/ngspice/models", *(kit_root / osdi for osdi in OSDI)):
-        if not path.exists():
-            raise DecouplingError(f"{path} is missing")
+    try:
+        kit_root = simulation_root(kit)
+    except CornerError as error:
+        raise DecouplingError(str(error)) from None
     corners = corners or load_corners()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = [pool.submit(run_corner, c, folder, kit_root, sizes) for c in corners]

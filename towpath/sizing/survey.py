@@ -6,10 +6,9 @@ from pathlib import Path
 
 from towpath.cells import GAIN_CELL
 from towpath.spice.numbers import spice_number, spice_text
-from towpath.sizing.corners import OSDI, load_corners
+from towpath.sizing.corners import OSDI, CornerError, load_corners, simulation_root
 from towpath.spice.runner import run_ngspice
 from towpath.studies.paper_checks import FigureError, parse_figures
-from towpath.tech import load_tech
 
 ROOT = Path(__file__).resolve().parents[2]
 CELL = ROOT / "build/extracted/gain_cell.spice"
@@ -430,10 +429,10 @@ def survey(folder="build/survey", cell=CELL, corners=None, kit="ihp-sg13g2", wor
     cell = Path(cell)
     if not cell.is_file():
         raise SurveyError(f"{cell} is missing: extract the gain cell first (signoff extract signoff/da4.toml gain_cell)")
-    kit_root = load_tech(kit).root
-    for path in (kit_root / "libs.tech/ngspice/models", *(kit_root / osdi for osdi in OSDI)):
-        if not path.exists():
-            raise SurveyError(f"{path} is missing")
+    try:
+        kit_root = simulation_root(kit)
+    except CornerError as error:
+        raise SurveyError(str(error)) from None
     corners = corners or load_corners()
     workers = workers or max(1, min(len(corners), os.cpu_count() or 1))
     with ThreadPoolExecutor(max_workers=workers) as pool:
