@@ -73,11 +73,13 @@ class Sizing:
     search: dict = field(default_factory=dict)  # key: {corner: figures}
     figures: dict = field(default_factory=dict)  # the chosen design's {corner: figures}, every bench
     worst: dict = field(default_factory=dict)  # row: (corner, figure), read from the simulation
-    raised: dict = field(default_factory=dict)  # the worst S21 corner again with spiral R raised
+    raised: dict = field(default_factory=dict)  # scale: {the worst S21 corner: figures} with spiral R raised
     cell_netlist: str = ""
 
 
-RAISED_SPIRAL_R = 1.3  # the model's largest Q error against the measured octagon
+# The plan's 30%, and the spiral model's largest Q error against the measured octagon, 35.9% at 10 GHz on the
+# reading without leads (doc/spiral_model.md)
+RAISED_SPIRAL_R = (1.3, 1.36)
 
 
 def worst_corners(figures):
@@ -192,7 +194,8 @@ def da(stages=4, line="pi", term="bisected-t", m=1.7, z0=50, fc="20G", name="da4
     figures = simulate(design, folder / "chosen", corners, kit, benches=("sparam", "dc", "op", "kick"))
     worst = worst_corners(figures)
     corner = next(c for c in corners if c.name == worst["s21_1g_db"][0])
-    raised = simulate(design, folder / "raised", [corner], kit, benches=("sparam",), rser=RAISED_SPIRAL_R)
+    raised = {scale: simulate(design, folder / f"raised_{scale:g}", [corner], kit, benches=("sparam",), rser=scale)
+              for scale in RAISED_SPIRAL_R}
     shown = cell_netlist.resolve()
     shown = shown.relative_to(sv.ROOT) if shown.is_relative_to(sv.ROOT) else shown
     result = Sizing(design, surveys, loads, results, figures, worst, raised, str(shown))

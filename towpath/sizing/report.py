@@ -304,14 +304,17 @@ def sizing_markdown(result, predictions, stabiliser_cost, bias_lines, decap_line
     lines += ["", "## S21 at 1 GHz over mismatch", "", *mc_lines]
 
     # SPIRAL R RAISED
-    (corner, figures), = result.raised.items()
-    lines += ["", "## Spiral resistance raised by 30%", "",
-              f"The worst S21 corner, {corner}, again with every spiral's series resistance raised by 30% (rser = 1.3 "
-              "in models/inductor2.lib), the model's largest Q error against the measured octagon on either reading "
-              "of its leads.", ""]
-    lines += _table(("row", "figure", "margin", ""),
-                    [(ROW_TITLES[name][0], f"{figures[name]:.4g}", f"{_margin(name, figures[name]):+.3g}",
-                      "met" if _margin(name, figures[name]) >= 0 else "missed") for name in figures])
+    scales = list(result.raised)
+    (corner, _), = result.raised[scales[0]].items()
+    lines += ["", "## Spiral resistance raised", "",
+              f"The worst S21 corner, {corner}, again with every spiral's series resistance raised (rser in "
+              "models/inductor2.lib): by 30% as the plan asks, and by 36%, the model's largest Q error against the "
+              "measured octagon (35.9% at 10 GHz on the reading without its leads).", ""]
+    lines += _table(("row", *(f"rser {scale:g}" for scale in scales), "margin at the largest", ""),
+                    [(ROW_TITLES[name][0], *(f"{result.raised[scale][corner][name]:.4g}" for scale in scales),
+                      f"{_margin(name, result.raised[scales[-1]][corner][name]):+.3g}",
+                      "met" if all(_margin(name, result.raised[scale][corner][name]) >= 0 for scale in scales)
+                      else "missed") for name in result.raised[scales[0]][corner]])
 
     # SEARCH
     lines += ["", "## Search", "",

@@ -139,18 +139,18 @@ The least bias output current is 409 uA, at fast_cold.
 
 `signoff sim signoff/da4.toml sparam --corner tt --schematic --samples 300` on the schematic just written: 300 mismatch samples at tt give S21 at 1 GHz of 8.486 dB mean, 0.0981 dB sigma (signoff's own 0.0981 dB) and 8.110 dB least (sample 235), +1.110 dB from the row.
 
-## Spiral resistance raised by 30%
+## Spiral resistance raised
 
-The worst S21 corner, slow_hot, again with every spiral's series resistance raised by 30% (rser = 1.3 in models/inductor2.lib), the model's largest Q error against the measured octagon on either reading of its leads.
+The worst S21 corner, slow_hot, again with every spiral's series resistance raised (rser in models/inductor2.lib): by 30% as the plan asks, and by 36%, the model's largest Q error against the measured octagon (35.9% at 10 GHz on the reading without its leads).
 
-| row | figure | margin |  |
-|---|---|---|---|
-| S21 at 1 GHz | 7.53 | +0.53 | met |
-| bw3db | 10.78 | +0.778 | met |
-| S11 worst | -13.24 | +3.24 | met |
-| S22 worst | -11.83 | +1.83 | met |
-| flatness | 1.063 | +0.437 | met |
-| least mu | 1.07 | +0.0699 | met |
+| row | rser 1.3 | rser 1.36 | margin at the largest |  |
+|---|---|---|---|---|
+| S21 at 1 GHz | 7.53 | 7.515 | +0.515 | met |
+| bw3db | 10.78 | 10.73 | +0.727 | met |
+| S11 worst | -13.24 | -13.27 | +3.27 | met |
+| S22 worst | -11.83 | -11.88 | +1.88 | met |
+| flatness | 1.063 | 1.072 | +0.428 | met |
+| least mu | 1.07 | 1.07 | +0.0699 | met |
 
 ## Search
 

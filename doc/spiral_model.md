@@ -63,7 +63,7 @@ The reference benches hold the model at the measured geometry (w = 12 µm, s = 3
 
 The two readings disagree, and nothing in the fixture decides between them. The ref reading misses on series R, and the bare reading misses on Q and Csh. The openEMS two-port, which holds the leads by construction, reads 1.672 nH and 1.56 Ω at 0.1 GHz against 1.739 nH and 1.64 Ω for ref and 1.689 nH and 1.47 Ω for bare, and a lower Q than either die, so it does not decide between them either.
 
-A designer must allow for the worse reading of each figure. For Q that is bare, where the model overstates the measured Q by up to 35.9% (10 GHz, die x5y8, port 2). The plan's sizing reruns the worst corner with the spiral's series resistance raised by 30%, which covers the ref reading (+17.5%) but not this one. Lowering the model's Q by 36% needs the series resistance raised by about 36%, less where the substrate's loss takes part of it.
+A designer must allow for the worse reading of each figure. For Q that is bare, where the model overstates the measured Q by up to 35.9% (10 GHz, die x5y8, port 2). The plan's sizing reruns the worst corner with the spiral's series resistance raised by 30%, which covers the ref reading (+17.5%) but not this one. Lowering the model's Q by 36% needs the series resistance raised by about 36%, less where the substrate's loss takes part of it. The sizing (doc/da4_sizing.md, `make sizing`) therefore runs the worst corner with the series resistance raised by 30% and by 36%, and da4's schematic meets every row at both.
 
 Both ref misses come from the DC resistance. With the kit's nominal sheet resistances the ref model has 1.64 Ω at 0.1 GHz against 1.51 Ω and 1.48 Ω measured, and the openEMS two-port with the same nominal conductivities has 1.56 Ω. About half of the offset is therefore the model's own, 5% above openEMS, and the rest is the silicon of both dies, 3 to 5% below the kit's typical values. The resistance at 10 GHz is mostly that DC value times the skin ratio. Die x5y8 reads 2.10 Ω there against 2.52 Ω on die x2y7, so no single value lies within 20% of both unless it is between 2.02 and 2.52 Ω. The library holds the kit's nominal resistances, and no parameter has been fitted to the measurement. The bare misses have no cause shown by a run here. The model leaves out both the proximity effect and the ground ring around the measured spiral. Every miss is listed in signoff/pending as `towpath:miss:spiral_model_<row>`.
 
