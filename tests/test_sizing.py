@@ -38,13 +38,13 @@ def test_gate_line_heavier_than_c_gets_no_padding():
 
 
 # BAD INPUT
-@pytest.mark.parametrize("stages", [0, 1, 17, 2.5, True])
+@pytest.mark.parametrize("stages", [0, 1, 3, 5, 17, 2.5, True])
 def test_bad_stage_count_fails(stages):
     with pytest.raises(sizing.SizingError, match="stages"):
         sizing.check_inputs(stages, "pi", "bisected-t", 1.7, 50, "20G", "ihp-sg13g2")
 
 
-@pytest.mark.parametrize("stages", [2, 16])
+@pytest.mark.parametrize("stages", [4])
 def test_stage_count_just_inside_passes(stages):
     sizing.check_inputs(stages, "pi", "bisected-t", 1.7, 50, "20G", "ihp-sg13g2")
 

@@ -102,7 +102,7 @@ def _da(subcommands):
     from towpath.sizing.da import LINES, M_PAPER, STAGES, TERMINATIONS, Z0_OHM
 
     parser = subcommands.add_parser("da", help="size a distributed amplifier at every corner and write its schematic")
-    parser.add_argument("--stages", type=int, default=4, help=f"gain cells, {STAGES[0]} to {STAGES[1]} (default 4)")
+    parser.add_argument("--stages", type=int, default=4, help=f"gain cells, {STAGES[0]} to {STAGES[1]} for now (default 4)")
     parser.add_argument("--line", default="pi", help=f"line sections, one of {', '.join(LINES)} (default pi)")
     parser.add_argument("--term", default="bisected-t",
                         help=f"line terminations, one of {', '.join(TERMINATIONS)} (default bisected-t)")

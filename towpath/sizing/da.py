@@ -9,7 +9,9 @@ from towpath.theory import BisectedT
 LINES = ("pi",)
 TERMINATIONS = ("bisected-t",)
 TERMINATION_MODELS = ("rppd", "rsil")
-STAGES = (2, 16)
+# The sizing's op and kick benches read da4's four cells and its second drain node by name, so the sizing
+# takes four stages until they read any count.
+STAGES = (4, 4)
 M_PAPER = (1.0, 4.0)  # the paper's m, from the constant-k section (m = 1) to usual m = 0.25
 Z0_OHM = (10.0, 200.0)
 PORTS = ["RFIN", "RFOUT", "VDD", "VSS"]
@@ -103,7 +105,8 @@ def check_inputs(stages, line_kind, term, m, z0, fc, kit, fc_limit=None):
     if kit not in KITS:
         raise SizingError(f"unknown kit {kit!r}: towpath sizes for {', '.join(KITS)}")
     if isinstance(stages, bool) or not isinstance(stages, int) or not STAGES[0] <= stages <= STAGES[1]:
-        raise SizingError(f"stages {stages!r}: a distributed amplifier takes {STAGES[0]} to {STAGES[1]} stages")
+        raise SizingError(f"stages {stages!r}: towpath sizes {STAGES[0]} to {STAGES[1]} stages, because its op and "
+                          "kick benches read the cells and drain nodes of da4 by name")
     if line_kind not in LINES:
         raise SizingError(f"line {line_kind!r}: towpath sizes {', '.join(LINES)} lines")
     if term not in TERMINATIONS:

@@ -44,7 +44,7 @@ The cells can also be drawn one at a time:
 .venv/bin/towpath da --stages 4 --line pi --term bisected-t --m 1.7 --z0 50 --fc 20G --name da4
 ```
 
-`towpath da` sizes a distributed amplifier at every corner of the specification and writes its schematic into `build/cells`, and `towpath.da(stages=4, line="pi", term="bisected-t", m=1.7, z0=50, fc="20G", name="da4")` returns it as a `Cell` that holds the netlist and the pins and, until the tiler is built, no layout (its `info["layout"]` says so). It surveys the extracted gain cell (`build/extracted/gain_cell.spice`, written by `signoff extract signoff/da4.toml gain_cell`), searches the stabiliser, the bias and the cell width through `benches/sparam.sp` and `benches/dc.sp` in ngspice, and refuses a bad stage count, impedance, cutoff, m, line, termination or kit before anything is run.
+`towpath da` sizes a distributed amplifier at every corner of the specification and writes its schematic into `build/cells`, and `towpath.da(stages=4, line="pi", term="bisected-t", m=1.7, z0=50, fc="20G", name="da4")` returns it as a `Cell` that holds the netlist and the pins and, until the tiler is built, no layout (its `info["layout"]` says so). It surveys the extracted gain cell (`build/extracted/gain_cell.spice`, written by `signoff extract signoff/da4.toml gain_cell`), searches the stabiliser, the bias and the cell width through `benches/sparam.sp` and `benches/dc.sp` in ngspice, and refuses a bad stage count, impedance, cutoff, m, line, termination or kit before anything is run. It sizes four stages for now, because its op and kick benches read da4's cells and drain nodes by name.
 
 `--out` is the GDS file of the one cell that a command draws. Its stem names the cell, and the netlists are written beside it, all of a cell's files or none. Without `--out` the cell is named from its parameters and written under `build/pair/` or `build/spiral/`. Every size is checked against the kit's range before anything is drawn, and `--help` lists the allowed devices, rings, metals and kits. From Python, `towpath.pair(dev="sg13_lv_nmos", w="2u", l="0.13u", nf=8, dummies=2, ring="p+", name="pair")` and `towpath.spiral(L="0.8n", metal="TopMetal2", name="lg")` return the same `Cell`s as the two commands above, and without `name` they take the same name as the command without `--out`. `towpath spiral` finds the whole number of turns and the inner diameter that reach the inductance in our model (`--w` and `--s` set the track, 8 µm and 2.5 µm by default), and writes the GDS with its netlist and the extracted netlist that sign-off simulates beside it.
 
