@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
-.PHONY: all setup cells signoff test pytest paper paper-plots models device-survey survey sizing mc crossings noise startup review-cases spiral-check check-spirals spiral-lvs clean
+.PHONY: all setup cells signoff test pytest paper paper-plots models device-survey survey sizing mc crossings noise startup views review-cases spiral-check check-spirals spiral-lvs clean
 
 all: signoff
 
@@ -75,6 +75,10 @@ startup: $(CELLS)
 crossings: $(CELLS)
 	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.sizing.crossings --out doc/da4_crossings.md
 
+# HAND-OVER VIEWS
+views: $(CELLS)
+	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.checks.views --folder build/views
+
 # REVIEW CASES ON THE SCHEMATIC OF DA4
 review-cases: $(CELLS)
 	PYTHONPATH=$(CURDIR) $(BIN)/python tests/run_review_cases.py --out build/review-cases
@@ -94,6 +98,7 @@ test: pytest
 	$(MAKE) cells
 	$(MAKE) survey CELLS= SURVEY_OUT=build/survey/da4_survey.md
 	$(MAKE) review-cases CELLS=
+	$(MAKE) views CELLS=
 	$(MAKE) spiral-check SPIRAL_CHECK_FLAGS=--no-plots
 	$(MAKE) check-spirals CELLS=
 	$(MAKE) spiral-lvs
