@@ -31,7 +31,7 @@ da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gat
      - rsil terminations with a fixed gm move S21 at 1 GHz from 5.3 to 10.4 dB over corners, and slow_hot was wrongly taken as the worst.
      - blocks S21
      - Constant-gm bias on the same resistor material, and the worst corner is found by the sizing.
-     - The bias generator is a beta multiplier on rppd (towpath/sizing/bias.py). doc/da4_sizing.md gives the delivered gm·Rd at every corner (1.61 to 1.64) and reads the worst corner of each row from the simulation (slow_hot for every row but Idd).
+     - The bias generator is a beta multiplier on rppd (towpath/sizing/bias.py). doc/da4_sizing.md gives the delivered gm·Rd at every corner (1.61 to 1.64) and reads the worst corner of each row from the simulation (slow_hot for every row).
    * - R5
      - The kit's LVS deck counts TopMetal2 rings as turns, so a continuous 2.5-turn spiral reads as one turn with d 43% off.
      - breaks LVS
