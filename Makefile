@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
-.PHONY: all setup cells signoff test pytest paper paper-plots models device-survey survey sizing mc crossings noise startup views review-cases spiral-check check-spirals spiral-lvs clean
+.PHONY: all setup cells signoff test pytest paper paper-plots models device-survey survey sizing mc crossings noise startup views check-schematic review-cases spiral-check check-spirals spiral-lvs clean
 
 all: signoff
 
@@ -75,6 +75,10 @@ startup: $(CELLS)
 crossings: $(CELLS)
 	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.sizing.crossings --out doc/da4_crossings.md
 
+# DA4'S SCHEMATIC AGAINST THE SIZING'S RECORD
+check-schematic: $(CELLS)
+	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.checks.schematic
+
 # HAND-OVER VIEWS
 views: $(CELLS)
 	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.checks.views --folder build/views
@@ -99,6 +103,7 @@ test: pytest
 	$(MAKE) survey CELLS= SURVEY_OUT=build/survey/da4_survey.md
 	$(MAKE) review-cases CELLS=
 	$(MAKE) views CELLS=
+	$(MAKE) check-schematic CELLS=
 	$(MAKE) spiral-check SPIRAL_CHECK_FLAGS=--no-plots
 	$(MAKE) check-spirals CELLS=
 	$(MAKE) spiral-lvs

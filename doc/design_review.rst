@@ -51,12 +51,12 @@ da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gat
      - Swapping C1 and C2 of the bisected-T at m = 0.59 leaves the worst S11 to 8 GHz at -14.2 dB (tt) and -11.4 dB (slow_hot), so the fault survives s11_worst.
      - breaks the faults check
      - The swap is simulated on the schematic once the terminations exist, and a second entry aims at our termination check.
-     - The bisected_t_caps_swapped fault on da4's schematic (``signoff run``) and the review case of the same patch (``make review-cases``). On the sized design the swap fails s11_worst (-8.48 dB), bw3db and flatness. The bisected_t_caps_swapped_check entry waits for the termination check.
+     - The bisected_t_caps_swapped fault on da4's schematic (``signoff run``) and the review case of the same patch (``make review-cases``). On the sized design the swap fails s11_worst (-8.48 dB), bw3db and flatness. The bisected_t_caps_swapped_check entry catches it in ``make check-schematic``, which holds C1 and C2 to the sizing's record; the check of the drawn values waits for the tiler.
    * - R9
      - A start-up time read against the transient's own final value passes a bias that never starts.
      - breaks a check
      - The row "started" holds the current at the end of the transient to at least 5 mA, and a fault removes the start-up device.
-     - ``signoff run`` holds da4's schematic to ``started`` through benches/startup.sp (13.5 to 14.1 mA at the end). The startup_device_removed fault survives, because the bias generator starts without its start-up group in the kit's models (9.2 to 10.4 µs on a patched copy), and it is listed as ``da4:faults:startup_device_removed``.
+     - ``signoff run`` holds da4's schematic to ``started`` through benches/startup.sp (13.5 to 14.1 mA at the end). The startup_device_removed fault survives, because the bias generator starts without its start-up group in the kit's models (9.2 to 10.4 µs on a patched copy), and it is listed as ``da4:faults:startup_device_removed``. The entry startup_device_removed_check catches it in ``make check-schematic``.
    * - R10
      - VDD-to-output rejection is about 6 dB with Rd returning the drain line to VDD, against the 20 dB stretch row.
      - stretch row out of reach
@@ -101,7 +101,7 @@ da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gat
      - One gain cell at half width costs only 0.6 to 0.8 dB of S21, inside the 1 dB spare, so the fault passes s21_1g.
      - breaks the faults check
      - The spare is kept, a survivor is listed, and a second entry aims at our gain-cell width check.
-     - The half_width_cell fault (``signoff run``) and the review case of the same patch (``make review-cases``). The half-width cell holds s21_1g (7.22 dB at worst) and survives it, listed as a miss; it fails s11_worst (-9.48 dB), which the entry half_width_cell_s11 holds. The half_width_cell_check entry waits for the width check.
+     - The half_width_cell fault (``signoff run``) and the review case of the same patch (``make review-cases``). The half-width cell holds s21_1g (7.22 dB at worst) and survives it, listed as a miss; it fails s11_worst (-9.48 dB), which the entry half_width_cell_s11 holds, and the entry half_width_cell_check catches it in ``make check-schematic``; the check of drawn widths waits for the tiler.
    * - R19
      - The common-source da4 oscillates while every row passes. A 0.1 mA, 20 ps kick into a drain node grows to 0.7 to 1.5 V peak to peak at 16.6 to 16.8 GHz at all three corners, while \|S22\| reaches 1.2 to 1.67 above 8 GHz, where no row looks, and μ falls to -0.08.
      - hides a failure

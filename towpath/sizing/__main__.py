@@ -55,6 +55,7 @@ def main(argv=None):
 
 
 def _size(args):
+    from towpath.checks.schematic import write_record
     from towpath.sizing import amplifier, bias, montecarlo, startup
     from towpath.sizing.corners import load_corners
     from towpath.sizing.report import sizing_markdown
@@ -63,6 +64,7 @@ def _size(args):
         cell = amplifier.da(folder=args.runs)
         result = cell.info["sizing"]
         cell.write(args.folder)
+        write_record((Path(args.folder) / f"{cell.name}.spice").read_text())
         predicted = amplifier.predictions(result)
         unstabilised = amplifier.without_stabiliser(result, args.runs)
         design = amplifier.bias_design(result.design)
@@ -105,7 +107,7 @@ def _size(args):
     Path(args.report).write_text(text)
     for corner, figures in result.figures.items():
         print(corner + ": " + ", ".join(f"{name} {figures[name]:.4g}" for name in amplifier.ROWS))
-    print(f"wrote {args.report} and {Path(args.folder) / (cell.name + '.spice')}")
+    print(f"wrote {args.report}, views/da4_sizing.json and {Path(args.folder) / (cell.name + '.spice')}")
     return 0
 
 
