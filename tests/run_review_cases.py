@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from towpath.sizing.amplifier import ROWS as BENCH_ROWS  # noqa: E402
+from towpath.sizing.corners import misses  # noqa: E402
 from towpath.sizing.startup import limits  # noqa: E402
 
 ROWS = {**BENCH_ROWS, **{name: (sense, limit, 1.0) for name, (sense, limit) in limits().items()}}
@@ -45,8 +46,7 @@ class CaseError(RuntimeError):
 def missed(figures, name):
     """The corners at which a row misses its limit."""
     sense, limit, _ = ROWS[name]
-    return [corner for corner, values in figures.items()
-            if (values[name] < limit if sense == "min" else values[name] > limit)]
+    return [corner for corner, values in figures.items() if misses(values[name], sense, limit)]
 
 
 def run_case(name, folder, choice=CHOICE):

@@ -235,3 +235,16 @@ def test_cg_that_rg_alone_cannot_reach_fails():
 @pytest.mark.parametrize("z0", [10.0, 200.0])
 def test_z0_just_inside_passes(z0):
     sizing.check_inputs(4, "pi", "bisected-t", 1.7, z0, "20G", "ihp-sg13g2")
+
+
+def test_the_sizings_rows_are_the_specifications():
+    import tomllib
+
+    from towpath.sizing.amplifier import ROWS
+    from towpath.sizing.corners import LIMITS
+
+    specs = {spec["figure"].split(".", 1)[1]: spec for spec in tomllib.loads(LIMITS.read_text())["spec"]
+             if spec["figure"].split(".")[0] in ("sparam", "dc") and not spec.get("samples") and not spec.get("stretch")}
+    assert set(specs) == set(ROWS)
+    for name, (sense, limit, _) in ROWS.items():
+        assert specs[name][sense] == limit

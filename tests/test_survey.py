@@ -208,3 +208,12 @@ def test_worst_greatest_in_both_orders():
 def test_worst_refuses_bad_input(values, sense):
     with pytest.raises(ValueError):
         worst(values, sense)
+
+
+def test_misses_just_past_each_sense_and_refuses_a_bad_one():
+    from towpath.sizing.corners import misses
+
+    assert misses(6.99, "min", 7.0) and not misses(7.0, "min", 7.0)
+    assert misses(-9.99, "max", -10.0) and not misses(-10.0, "max", -10.0)
+    with pytest.raises(ValueError):
+        misses(7.0, "least", 7.0)

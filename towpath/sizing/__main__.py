@@ -57,7 +57,7 @@ def main(argv=None):
 def _size(args):
     from towpath.checks.schematic import write_record
     from towpath.sizing import amplifier, bias, montecarlo, startup
-    from towpath.sizing.corners import load_corners
+    from towpath.sizing.corners import load_corners, misses
     from towpath.sizing.report import sizing_markdown
 
     try:
@@ -89,8 +89,8 @@ def _size(args):
                    f"{sizes.length_um:g} um, {sizes.undamped} across VDD and VSS and {sizes.damped} behind "
                    f"{sizes.rsil_bodies} rsil bodies of {sizes.rsil_width_um:g} x {sizes.rsil_length_um:g} um, "
                    f"{sizes.capacitance * 1e12:.0f} pF and {sizes.resistance:.2f} ohm at typical."]
-    missed = sorted({name for figures in result.figures.values() for name in figures
-                     if name in amplifier.ROWS and amplifier.shortfall({**_met(), name: figures[name]}) > 0})
+    missed = sorted({name for figures in result.figures.values() for name, (sense, limit, _) in amplifier.ROWS.items()
+                     if misses(figures[name], sense, limit)})
     attempts = [f"- {name}: missed on the schematic, as the tables above give it. The search above is one "
                 "recorded attempt." for name in missed]
     mc_lines = [f"`{' '.join(mc_command)}` on the schematic just written: {mc['count']} mismatch samples at tt give "
@@ -133,13 +133,6 @@ def _case(args):
         return 2
     print(json.dumps(figures))
     return 0
-
-
-def _met():
-    """Figures that meet every row, for reading one row's shortfall alone."""
-    from towpath.sizing.amplifier import ROWS
-
-    return {name: limit + (1 if sense == "min" else -1) for name, (sense, limit, _) in ROWS.items()}
 
 
 if __name__ == "__main__":

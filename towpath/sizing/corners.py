@@ -91,6 +91,13 @@ def load_corners(path=LIMITS):
     return corners
 
 
+def misses(value, sense, limit):
+    """Whether a figure misses a row with a lower limit (sense "min") or an upper one ("max")."""
+    if sense not in ("min", "max"):
+        raise ValueError(f"sense {sense!r} is not min or max")
+    return value < limit if sense == "min" else value > limit
+
+
 def worst(values, sense):
     """The corner name whose value is worst, with the value: sense "min" for a row with a lower limit (the
     least value is worst), "max" for one with an upper limit. A tie goes to the corner named first."""

@@ -3,6 +3,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from towpath.sizing.corners import misses
 from towpath.sizing.sim import SimError, read_values, signoff_sim
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -61,10 +62,6 @@ def values_at(path, corner, wanted):
     return found
 
 
-def missed(value, sense, limit):
-    return value < limit if sense == "min" else value > limit
-
-
 def listed_crossings(path=PENDING, root=ROOT):
     path = Path(root) / path
     if not path.is_file():
@@ -74,14 +71,14 @@ def listed_crossings(path=PENDING, root=ROOT):
 
 def judge(figures, limits, listed):
     """The rows each crossing misses, and the problems: an unlisted miss, or a listed crossing that meets all."""
-    misses, problems = {}, []
+    missed, problems = {}, []
     for corner, values in figures.items():
-        misses[corner] = [row for row, (_, sense, limit, _) in limits.items() if missed(values[row], sense, limit)]
-        if misses[corner] and corner not in listed:
-            problems.append(f"{corner} misses {', '.join(misses[corner])} and is not listed as {LISTED}{corner}")
-        if not misses[corner] and corner in listed:
+        missed[corner] = [row for row, (_, sense, limit, _) in limits.items() if misses(values[row], sense, limit)]
+        if missed[corner] and corner not in listed:
+            problems.append(f"{corner} misses {', '.join(missed[corner])} and is not listed as {LISTED}{corner}")
+        if not missed[corner] and corner in listed:
             problems.append(f"{corner} meets every row, so {LISTED}{corner} must go from {PENDING}")
-    return misses, problems
+    return missed, problems
 
 
 def simulate(corner, config=CONFIG, root=ROOT):

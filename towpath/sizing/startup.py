@@ -10,6 +10,7 @@ from pathlib import Path
 from towpath.sizing import amplifier, bias
 from towpath.sizing.benches import BENCHES, BenchError, bench_deck, run_bench
 from towpath.sizing.corners import LIMITS, load_corners, worst
+from towpath.sizing.corners import misses as misses_limit
 from towpath.sizing.survey import spiceinit
 from towpath.spice.network import NetworkError, number, read_lines, where
 from towpath.spice.numbers import spice_number
@@ -229,7 +230,7 @@ def misses(figures, rows):
     missed = []
     for name, (sense, limit) in rows.items():
         value = figures[name]
-        if (value < limit) if sense == "min" else (value > limit):
+        if misses_limit(value, sense, limit):
             missed.append(f"{name} {value:.4g} against {sense} {limit:g}")
     return missed
 
