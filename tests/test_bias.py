@@ -11,7 +11,7 @@ from towpath.sizing.corners import Corner, load_corners
 from towpath.sizing.survey import spiceinit
 from towpath.spice import runner
 from towpath.spice.runner import SimulationError, run_ngspice
-from towpath.studies.paper_checks import FigureError, parse_figures
+from towpath.spice.figures import FigureError, parse_figures
 from towpath.tech import load_tech
 
 CASES = Path(__file__).parent / "cases"

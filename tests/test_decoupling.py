@@ -10,7 +10,7 @@ from towpath.sizing.corners import load_corners
 from towpath.sizing.survey import spiceinit
 from towpath.spice import runner
 from towpath.spice.runner import SimulationError, run_ngspice
-from towpath.studies.paper_checks import FigureError
+from towpath.spice.figures import FigureError
 from towpath.tech import TechError, load_tech
 
 CASES = Path(__file__).parent / "cases"

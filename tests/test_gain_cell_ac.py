@@ -8,7 +8,7 @@ from towpath.studies import characterise
 from towpath.cells import gain_cell
 from towpath.studies.characterise import (FIGURES, GAIN_CELL_VGS, GAIN_CELL_WIDTH, SURVEY, SurveyError, compare,
                                   gain_cell_ac, hand_figures, hold, ratio_within, read_survey, run_survey, survey_text)
-from towpath.studies.paper_checks import FigureError
+from towpath.spice.figures import FigureError
 from towpath.spice import runner
 from towpath.spice.runner import SimulationError
 

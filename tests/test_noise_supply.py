@@ -8,7 +8,7 @@ from towpath.sizing.benches import BenchError, read_figures, run_bench
 from towpath.sizing.corners import load_corners
 from towpath.sizing.survey import spiceinit
 from towpath.spice.runner import run_ngspice
-from towpath.studies.paper_checks import FigureError, parse_figures
+from towpath.spice.figures import FigureError, parse_figures
 from towpath.tech import load_tech
 
 CASES = Path(__file__).resolve().parent / "cases"

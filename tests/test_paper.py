@@ -6,15 +6,14 @@ import pytest
 
 from towpath import theory
 from towpath.studies import paper
+from towpath.spice.figures import FigureError, parse_figures
 from towpath.studies.paper_checks import (
-    FigureError,
     better,
     check_cutoff,
     check_gain,
     check_image_impedances,
     check_image_point,
     claims,
-    parse_figures,
     worst,
 )
 from towpath.spice import runner

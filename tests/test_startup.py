@@ -12,7 +12,7 @@ from towpath.sizing.benches import BenchError
 from towpath.sizing.corners import Corner, load_corners
 from towpath.sizing.startup import StartupError
 from towpath.spice import runner
-from towpath.studies.paper_checks import parse_figures
+from towpath.spice.figures import parse_figures
 
 CASES = Path(__file__).parent / "cases"
 RC = CASES / "startup_rc.sp"

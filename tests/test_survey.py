@@ -4,7 +4,7 @@ import pytest
 
 from towpath.sizing import survey as sv
 from towpath.sizing.corners import Corner, CornerError, corner, load_corners, worst
-from towpath.studies.paper_checks import FigureError
+from towpath.spice.figures import FigureError
 
 STEPS = (500, 525)
 

@@ -5,7 +5,8 @@ import pytest
 
 from towpath import theory
 from towpath.studies.paper import IMAGE_GRID, M_SWEEP
-from towpath.studies.paper_checks import FigureError, best_m, check_image_impedances, check_m_sweep
+from towpath.spice.figures import FigureError
+from towpath.studies.paper_checks import best_m, check_image_impedances, check_m_sweep
 
 L, C = theory.LINE_L, theory.LINE_C
 

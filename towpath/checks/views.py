@@ -8,7 +8,7 @@ from pathlib import Path
 
 from towpath.sizing.corners import CornerError, load_corners, simulation_root
 from towpath.spice.runner import SimulationError, run_ngspice
-from towpath.studies.paper_checks import FigureError, parse_figures
+from towpath.spice.figures import FigureError, parse_figures
 
 ROOT = Path(__file__).resolve().parents[2]
 VIEWS = ROOT / "views"

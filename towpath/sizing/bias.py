@@ -13,7 +13,7 @@ from towpath.sizing.survey import (RD_WIDTH_UM, RPPD_CONTACT, RPPD_SHEET, RPPD_W
                                    ratio_check, rppd_length_um, spiceinit)
 from towpath.spice.numbers import spice_number
 from towpath.spice.runner import SimulationError, run_ngspice
-from towpath.studies.paper_checks import FigureError, parse_figures
+from towpath.spice.figures import FigureError, parse_figures
 from towpath.tech import Limit, load_tech
 
 ROOT = Path(__file__).resolve().parents[2]

@@ -13,7 +13,7 @@ from towpath.sizing.corners import CornerError, load_corners, simulation_root, w
 from towpath.sizing.survey import RD_WIDTH_UM, Z0, SurveyError, ratio_check, rppd_length_um, spiceinit
 from towpath.spice.numbers import spice_text
 from towpath.spice.runner import SimulationError, run_ngspice
-from towpath.studies.paper_checks import FigureError, parse_figures
+from towpath.spice.figures import FigureError, parse_figures
 from towpath.tech import Limit, load_tech
 
 COMMAND = "python -m towpath.sizing.decoupling"

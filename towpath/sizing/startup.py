@@ -15,7 +15,7 @@ from towpath.sizing.survey import spiceinit
 from towpath.spice.network import NetworkError, number, read_lines, where
 from towpath.spice.numbers import spice_number
 from towpath.spice.runner import SimulationError, run_ngspice
-from towpath.studies.paper_checks import FigureError, parse_figures
+from towpath.spice.figures import FigureError, parse_figures
 from towpath.tech import load_tech
 
 ROOT = Path(__file__).resolve().parents[2]

@@ -8,7 +8,7 @@ from towpath.cells import GAIN_CELL
 from towpath.spice.numbers import spice_number, spice_text
 from towpath.sizing.corners import OSDI, CornerError, load_corners, simulation_root
 from towpath.spice.runner import run_ngspice
-from towpath.studies.paper_checks import FigureError, parse_figures
+from towpath.spice.figures import FigureError, parse_figures
 
 ROOT = Path(__file__).resolve().parents[2]
 CELL = ROOT / "build/extracted/gain_cell.spice"

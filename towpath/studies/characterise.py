@@ -5,7 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from towpath.studies.paper_checks import FigureError, parse_figures
+from towpath.spice.figures import FigureError, parse_figures
 from towpath.spice.runner import SimulationError, run_ngspice
 from towpath.tech import load_tech
 

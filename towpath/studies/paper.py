@@ -5,15 +5,14 @@ import numpy as np
 
 from towpath import theory
 from towpath.studies.paper_checks import (
-    FigureError,
     check_cutoff,
     check_gain,
     check_image_impedances,
     check_image_point,
     check_m_sweep,
     claims,
-    parse_figures,
 )
+from towpath.spice.figures import FigureError, parse_figures
 from towpath.spice.numbers import spice_number, spice_text
 from towpath.spice.runner import SimulationError, run_ngspice
 

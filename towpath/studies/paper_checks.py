@@ -2,19 +2,14 @@ import math
 import re
 from dataclasses import dataclass
 
+from towpath.spice.figures import FigureError
+
 # LIMITS
 GAIN_LIMIT_DB = 0.2
 CUTOFF_LIMIT = 0.10  # relative to eq. 2
 IMAGE_LIMIT = 0.005  # relative, ABCD against eqs. 4 and 5 and the ngspice point
 M_TARGET = 1.7
 M_NEAR = 0.1  # paper's m
-
-_FIGURE_START = re.compile(r"^\s*([A-Za-z_]\w*)\s*=")
-_FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+at=\s*\S+)?\s*$")
-
-
-class FigureError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -38,33 +33,6 @@ class Claim:
 
 
 # NGSPICE OUTPUT
-def parse_figures(text, names):
-    """Figures printed as `name = value` by meas or print, for exactly the names asked for."""
-    wanted = set(names)
-    found = {}
-    for line in text.splitlines():
-        start = _FIGURE_START.match(line)
-        if not start or start.group(1) not in wanted:
-            continue
-        name = start.group(1)
-        match = _FIGURE_LINE.match(line)
-        if not match:
-            raise FigureError(f"garbled figure line: {line.strip()!r}")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise FigureError(f"garbled value for {name}: {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise FigureError(f"{name} is not a finite number: {line.strip()!r}")
-        if name in found and found[name] != value:
-            raise FigureError(f"{name} printed twice with different values")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise FigureError(f"missing figures: {', '.join(missing)}")
-    return found
-
-
 def _finite(name, value):
     if not isinstance(value, (int, float, complex)) or not math.isfinite(abs(value)):
         raise FigureError(f"{name} is not a finite number: {value!r}")

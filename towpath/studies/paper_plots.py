@@ -10,7 +10,7 @@ import numpy as np  # noqa: E402
 
 from towpath import theory  # noqa: E402
 from towpath.studies import paper  # noqa: E402
-from towpath.studies.paper_checks import FigureError  # noqa: E402
+from towpath.spice.figures import FigureError  # noqa: E402
 from towpath.spice.runner import SimulationError  # noqa: E402
 
 FIG6_M = (1.0, 1.3, 1.5, 1.7, 2.0, 2.5)
