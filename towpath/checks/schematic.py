@@ -4,105 +4,9 @@ import sys
 from collections import Counter
 from pathlib import Path
 
-from towpath.spice.numbers import spice_number
+from towpath.sizing.record import GENERATOR, KEYS, RECORD, ROOT, SchematicError, record
 
-ROOT = Path(__file__).resolve().parents[2]
 NETLIST = ROOT / "build/cells/da4.spice"
-RECORD = ROOT / "views/da4_sizing.json"
-GENERATOR = "make sizing (python -m towpath.sizing size)"
-CELL = "da4"
-BIAS = "da4_bias"
-GROUND = "VSS"
-
-
-class SchematicError(RuntimeError):
-    pass
-
-
-# READING THE NETLIST
-def subcircuits(text):
-    """{name: (ports, [(model, nodes, params)])} of every .subckt in a netlist written by towpath."""
-    found, current = {}, None
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if current is not None or len(words) < 2:
-                raise SchematicError(f"line {number}: {line!r} opens a subcircuit where none can start")
-            current = words[1]
-            found[current] = (words[2:], [])
-        elif keyword == ".ends":
-            if current is None:
-                raise SchematicError(f"line {number}: .ends with no .subckt")
-            current = None
-        elif keyword.startswith("x") and current is not None:
-            first = next((k for k, word in enumerate(words) if "=" in word), len(words))
-            if first < 4 or any("=" not in word for word in words[first:]):
-                raise SchematicError(f"line {number}: can't read {line!r}")
-            params = dict(word.split("=", 1) for word in words[first:])
-            found[current][1].append((words[first - 1], tuple(words[1:first - 1]), params))
-        else:
-            raise SchematicError(f"line {number}: can't read {line!r}")
-    if current is not None:
-        raise SchematicError(f"the subcircuit {current} has no .ends")
-    if CELL not in found:
-        raise SchematicError(f"the netlist holds no .subckt {CELL}")
-    return found
-
-
-def _um(text):
-    return round(spice_number(text, "m", -6), 4)
-
-
-def cell_fingers(circuits):
-    """The fingers that drive the drain of each gain cell of da4, in the order of its cells."""
-    fingers = []
-    for model, nodes, _ in circuits[CELL][1]:
-        if model not in circuits or model == BIAS or len(nodes) != 3:
-            continue
-        ports, devices = circuits[model]
-        gate = ports[1]
-        fingers.append(sum(int(params.get("ng", 1)) for kind, pins, params in devices
-                           if kind.startswith("sg13_") and pins[1] == gate and pins[0] != pins[2]))
-    return fingers
-
-
-def terminations(circuits):
-    """Each bisected-T's C1 (the MIM across its spiral) and C2 (a MIM from its line-side node to ground), as
-    {outer node: {"c1": [w, l, count], "c2": [[w, l, count], ...]}}. The line side is the node that another
-    spiral also reaches."""
-    devices = circuits[CELL][1]
-    spirals = [nodes[:2] for model, nodes, _ in devices if model == "inductor2"]
-    reach = Counter(node for pair in spirals for node in pair)
-    mims = [(nodes[:2], params) for model, nodes, params in devices if model == "cap_rfcmim"]
-    found = {}
-    for a, b in spirals:
-        if reach[a] > 1 and reach[b] > 1:
-            continue
-        inner, outer = (a, b) if reach[a] > 1 else (b, a)
-        across = Counter((_um(p["w"]), _um(p["l"])) for pins, p in mims if set(pins) == {inner, outer})
-        shunt = Counter((_um(p["w"]), _um(p["l"])) for pins, p in mims if set(pins) == {inner, GROUND})
-        found[outer] = {"c1": sorted([*size, count] for size, count in across.items()),
-                        "c2": sorted([*size, count] for size, count in shunt.items())}
-    return found
-
-
-def bias_devices(circuits):
-    """The bias generator's devices as sorted lines of model, nodes and sizes."""
-    if BIAS not in circuits:
-        raise SchematicError(f"the netlist holds no .subckt {BIAS}")
-    return sorted(" ".join([model, *nodes, *(f"{k}={v}" for k, v in sorted(params.items()))])
-                  for model, nodes, params in circuits[BIAS][1])
-
-
-def record(text):
-    """What the check holds: the cells' fingers, the bisected-T MIMs and the bias generator's devices."""
-    circuits = subcircuits(text)
-    return {"cell_fingers": cell_fingers(circuits), "terminations": terminations(circuits),
-            "bias": bias_devices(circuits)}
 
 
 # THE COMPARISON
@@ -118,6 +22,21 @@ def differences(found, expected):
             problems.append(f"the bisected-T at {node} has C1 {have and have['c1']} and C2 {have and have['c2']} "
                             f"(w, l, count), where the sizing has C1 {want and want['c1']} and C2 "
                             f"{want and want['c2']}")
+    for nodes in sorted(set(found["cell_finger_um"]) | set(expected["cell_finger_um"])):
+        have, want = found["cell_finger_um"].get(nodes), expected["cell_finger_um"].get(nodes)
+        if have != want:
+            problems.append(f"the gain cell on {_between(nodes)} has fingers of {_widths(have)}, where the "
+                            f"sizing has {_widths(want)}")
+    for nodes in sorted(set(found["spirals"]) | set(expected["spirals"])):
+        have, want = found["spirals"].get(nodes), expected["spirals"].get(nodes)
+        if have != want:
+            problems.append(f"the spiral between {_between(nodes)} is {_spirals(have, 'missing')}, where the "
+                            f"sizing has {_spirals(want, 'none')}")
+    for nodes in sorted(set(found["resistors"]) | set(expected["resistors"])):
+        have, want = found["resistors"].get(nodes), expected["resistors"].get(nodes)
+        if have != want:
+            problems.append(f"the resistor group between {_between(nodes)} has {_bodies(have)}, where the sizing "
+                            f"has {_bodies(want)}")
     missing = sorted((Counter(expected["bias"]) - Counter(found["bias"])).elements())
     extra = sorted((Counter(found["bias"]) - Counter(expected["bias"])).elements())
     if missing or extra:
@@ -126,27 +45,60 @@ def differences(found, expected):
     return problems
 
 
+def _between(nodes):
+    """'g3 g4' as 'g3 and g4', and 'VDD damped in da4_decap' as 'VDD and damped in da4_decap'."""
+    a, b, *rest = nodes.split()
+    return " ".join([f"{a} and {b}", *rest])
+
+
+def _um(value):
+    return f"{value:.10g}u"
+
+
+def _widths(widths):
+    return " and ".join(f"{width:.10g} um" for width in widths) if widths else "no width"
+
+
+def _spirals(sizes, empty):
+    if not sizes:
+        return empty
+    return " and ".join(f"w={_um(size['w'])} s={_um(size['s'])} d={_um(size['d'])} nr_r={size['nr_r']}"
+                        for size in sizes)
+
+
+def _bodies(bodies):
+    if not bodies:
+        return "no body"
+    return " and ".join(f"{count} {model} bod{'y' if count == 1 else 'ies'} of w={_um(w)} l={_um(l)}"
+                        for model, w, l, count in bodies)
+
+
 def read_record(path=RECORD):
     path = Path(path)
     if not path.is_file():
         raise SchematicError(f"{path} is missing: {GENERATOR} writes it")
     try:
         data = json.loads(path.read_text())
-        return {key: data[key] for key in ("cell_fingers", "terminations", "bias")}
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
+    except json.JSONDecodeError as error:
         raise SchematicError(f"{path} can't be read: {error}") from None
-
-
-def write_record(text, path=RECORD):
-    data = {"generated_by": f"{GENERATOR}, from the schematic it writes; edit towpath/sizing/, not this file",
-            **record(text)}
-    Path(path).write_text(json.dumps(data, indent=1) + "\n")
+    if not isinstance(data, dict):
+        raise SchematicError(f"{path} can't be read: it holds no object")
+    absent = [key for key in KEYS if key not in data]
+    if absent:
+        raise SchematicError(f"{path} can't be read: it lacks {', '.join(absent)}, so {GENERATOR} must write it "
+                             "again")
+    kinds = {"cell_fingers": list, "cell_finger_um": dict, "terminations": dict, "spirals": dict, "resistors": dict,
+             "bias": list}
+    wrong = [key for key in KEYS if not isinstance(data[key], kinds[key])]
+    if wrong:
+        raise SchematicError(f"{path} can't be read: {', '.join(wrong)} is not of its form")
+    return {key: data[key] for key in KEYS}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m towpath.checks.schematic",
                                      description="hold da4's schematic to the sizing's record of its cells, "
-                                                 "bisected-T sections and bias generator")
+                                                 "bisected-T sections, spirals, resistors and bias generator")
     parser.add_argument("--netlist", default=str(NETLIST), help="da4's schematic (default build/cells/da4.spice)")
     parser.add_argument("--record", default=str(RECORD), help="the sizing's record (default views/da4_sizing.json)")
     args = parser.parse_args(argv)
@@ -160,6 +112,7 @@ def main(argv=None):
         return 2
     problems = differences(found, expected)
     print(f"cells {found['cell_fingers']} fingers, {len(found['terminations'])} bisected-T sections, "
+          f"{sum(map(len, found['spirals'].values()))} spirals, {len(found['resistors'])} resistor groups, "
           f"{len(found['bias'])} bias devices")
     for problem in problems:
         print(f"check-schematic: {problem}")

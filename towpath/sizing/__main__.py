@@ -55,9 +55,9 @@ def main(argv=None):
 
 
 def _size(args):
-    from towpath.checks.schematic import write_record
     from towpath.sizing import amplifier, bias, montecarlo, startup
     from towpath.sizing.corners import load_corners, misses
+    from towpath.sizing.record import write_record
     from towpath.sizing.report import sizing_markdown
 
     try:
