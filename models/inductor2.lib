@@ -1,7 +1,7 @@
 * models/inductor2.lib, written by python -m towpath.spiral_model (make models); edit the generator, not this file
 
-.subckt inductor2 la lb sub w=8u s=2.5u d=100u nr_r=2 csub=1 rser=1
-.param mu0=1.256637061e-06 eps_ox=3.630217003e-11 eps_si=1.05364835e-10 oct=3.313708499 pi_=3.141592654 gmd_k=0.2235 t2=3 t1=2 h2=11.23 h1=6.43 hx=2.8 rsh2=0.011 rsh1=0.018 rvia=1.1 epi=3.75e-06 sig_epi=5 sig_bulk=2
+.subckt inductor2 la lb sub w=8u s=2.5u d=100u nr_r=2 csub=1 rser=1 rscale=1
+.param mu0=1.256637061e-06 eps_ox=3.630217003e-11 eps_si=1.05364835e-10 oct=3.313708499 pi_=3.141592654 gmd_k=0.2235 t2=3 t1=2 h2=11.23 h1=6.43 hx=2.8 rsh2=0.011 rsh1=0.018 rvia=1.1 epi=3.75e-06 sig_epi=5 sig_bulk=2 tcm2=0.0038 tcm1=0.0037
 .param kself=0.9687376835 kmutual=0.9822548662
 .param wu={w*1e6} su={s*1e6} du={d*1e6} n={nr_r}
 .param outer={du+2*n*wu+2*(n-1)*su}
@@ -169,7 +169,7 @@
 .param lshared={2*(f1*m01+f2*m02+f3*m03+f4*m04+f5*m05+f2*m12+f3*m13+f4*m14+f5*m15+f3*m23+f4*m24+f5*m25+f4*m34+f5*m35+f5*m45)}
 
 * SKIN LADDER
-.param rdc={rser*rsh2*track/wu}
+.param rdc={rscale*rser*rsh2*track/wu}
 .param rl1={rdc/0.0232166286}
 .param rl2={rdc/0.03714660577}
 .param rl3={rdc/0.05943456923}
@@ -177,16 +177,18 @@
 .param rl5={rdc/0.1521524972}
 .param rl6={rdc/0.2434439955}
 .param rl7={rdc/0.3895103929}
-.param ll1={mu0*track*0.03018161718*t2/2/(2*wu)*1e-6}
-.param ll2={mu0*track*0.0482905875*t2/2/(2*wu)*1e-6}
-.param ll3={mu0*track*0.07726493999*t2/2/(2*wu)*1e-6}
-.param ll4={mu0*track*0.123623904*t2/2/(2*wu)*1e-6}
-.param ll5={mu0*track*0.1977982464*t2/2/(2*wu)*1e-6}
-.param ll6={mu0*track*0.3164771942*t2/2/(2*wu)*1e-6}
+.param ll1={rscale*mu0*track*0.03018161718*t2/2/(2*wu)*1e-6}
+.param ll2={rscale*mu0*track*0.0482905875*t2/2/(2*wu)*1e-6}
+.param ll3={rscale*mu0*track*0.07726493999*t2/2/(2*wu)*1e-6}
+.param ll4={rscale*mu0*track*0.123623904*t2/2/(2*wu)*1e-6}
+.param ll5={rscale*mu0*track*0.1977982464*t2/2/(2*wu)*1e-6}
+.param ll6={rscale*mu0*track*0.3164771942*t2/2/(2*wu)*1e-6}
 .param lint={ll1*0.9541057546+ll2*0.8829172513+ll3*0.7747559066+ll4*0.6163928219+ll5*0.4006312578+ll6*0.1517183462}
 .param lser={kself*l_own+kmutual*lshared-lint}
 .param nvia={pow(max(floor((wu-1+1.06)/1.96),1),2)}
-.param rx={max(rser*(n-1)*((rsh1-rsh2)*((2+sqrt(2))*wu+2*su)/wu+2*rvia/nvia),1e-6)}
+.param bridge={(2+sqrt(2))*wu+2*su}
+.param rx={max(rscale*rser*(n-1)*((rsh1-rsh2)*bridge/wu+2*rvia/nvia),1e-6)}
+.param tcx={(n-1)*((rsh1*tcm1-rsh2*tcm2)*bridge/wu+2*rvia*tcm1/nvia)/max((n-1)*((rsh1-rsh2)*bridge/wu+2*rvia/nvia),1e-6)}
 
 * TURN TO TURN AND CROSSOVER
 .param c_couple={(0.03*wu/h2+0.83*t2/h2-0.07*pow(t2/h2,0.222))*pow(su/h2,-1.34)*eps_ox*1e-6}
@@ -202,21 +204,21 @@
 .param rbulk={eps_si/(sig_bulk*c_geometric)}
 
 * SERIES BRANCH
-Rl1 la x1 {rl1}
+Rl1 la x1 {rl1} tc1={tcm2}
 Ll1 la m1 {ll1}
-Rl2 m1 x1 {rl2}
+Rl2 m1 x1 {rl2} tc1={tcm2}
 Ll2 m1 m2 {ll2}
-Rl3 m2 x1 {rl3}
+Rl3 m2 x1 {rl3} tc1={tcm2}
 Ll3 m2 m3 {ll3}
-Rl4 m3 x1 {rl4}
+Rl4 m3 x1 {rl4} tc1={tcm2}
 Ll4 m3 m4 {ll4}
-Rl5 m4 x1 {rl5}
+Rl5 m4 x1 {rl5} tc1={tcm2}
 Ll5 m4 m5 {ll5}
-Rl6 m5 x1 {rl6}
+Rl6 m5 x1 {rl6} tc1={tcm2}
 Ll6 m5 m6 {ll6}
-Rl7 m6 x1 {rl7}
+Rl7 m6 x1 {rl7} tc1={tcm2}
 Lser x1 x2 {lser}
-Rx x2 lb {rx}
+Rx x2 lb {rx} tc1={tcx}
 Cturns la lb {cturns}
 
 * SHUNT TO THE SUBSTRATE
@@ -235,14 +237,14 @@ Cbulk_lb epi_lb sub {c_geometric}
 * A straight TopMetal1 lead of length l beside its partner at the centre distance pitch, which
 * carries the return current. Its oxide and substrate network sits at node a.
 .subckt spiral_lead a b sub w=12u l=57u pitch=15u csub=1
-.param mu0=1.256637061e-06 eps_ox=3.630217003e-11 eps_si=1.05364835e-10 pi_=3.141592654 gmd_k=0.2235 t1=2 h1=6.43 rsh1=0.018 epi=3.75e-06 sig_epi=5 sig_bulk=2
+.param mu0=1.256637061e-06 eps_ox=3.630217003e-11 eps_si=1.05364835e-10 pi_=3.141592654 gmd_k=0.2235 t1=2 h1=6.43 rsh1=0.018 epi=3.75e-06 sig_epi=5 sig_bulk=2 tcm1=0.0037
 .param wu={w*1e6} lu={l*1e6} pu={pitch*1e6}
 .param g1={gmd_k*(wu+t1)} q1={lu/g1} q2={lu/pu}
 .param lself={2e-7*lu*1e-6*(ln(q1+sqrt(1+q1*q1))-sqrt(1+1/(q1*q1))+1/q1)}
 .param lpair={2e-7*lu*1e-6*(ln(q2+sqrt(1+q2*q2))-sqrt(1+1/(q2*q2))+1/q2)}
 .param cox={eps_ox/(h1*1e-6)*1e-12*lu*wu+2*1.4*pow(t1/h1,0.222)*eps_ox*1e-6*lu}
 .param footprint={lu*wu*1e-12} c_geometric={pi_*eps_si*lu*1e-6/ln(4*lu/wu)}
-R1 a x {rsh1*lu/wu}
+R1 a x {rsh1*lu/wu} tc1={tcm1}
 L1 x b {lself-lpair}
 Cox a ox {csub*cox}
 Repi ox epi {epi/(sig_epi*footprint)}

@@ -81,6 +81,30 @@ def test_dc_resistance_against_squares(stack):
     assert model(REFERENCE, stack, lib_factors()).r_dc == pytest.approx(hand, rel=0.02)
 
 
+@pytest.mark.parametrize("temperature", [-40.0, 27.0, 125.0])
+def test_resistance_follows_the_metals_temperature_coefficient(stack, temperature):
+    # 3800 ppm/K on TopMetal2 and 3700 ppm/K on TopMetal1 and the vias, from 27 C
+    squares = 8 * math.tan(math.pi / 8) * (212 + 242) / 12
+    bridge = (2 + math.sqrt(2)) * 12 + 2 * 3
+    tm2, tm1 = 0.011 * (1 + 3800e-6 * (temperature - 27)), 0.018 * (1 + 3700e-6 * (temperature - 27))
+    hand = squares * tm2 + (tm1 - tm2) * bridge / 12 + 2 * 1.1 * (1 + 3700e-6 * (temperature - 27)) / 36
+    assert model(REFERENCE, stack, lib_factors(), temperature).r_dc == pytest.approx(hand, rel=0.02)
+
+
+def test_flat_raise_holds_at_every_frequency(stack):
+    factors = lib_factors()
+    plain, flat = model(REFERENCE, stack, factors), model(REFERENCE, stack, factors, rscale=1.36)
+    resistivity = model(REFERENCE, stack, factors, rser=1.36)
+    assert flat.r_dc == pytest.approx(1.36 * plain.r_dc, rel=1e-9)
+    omega = 2 * math.pi * 10e9
+    z_plain, z_flat, z_resistivity = (m.series_impedance(10e9) for m in (plain, flat, resistivity))
+    assert z_flat.real == pytest.approx(1.36 * z_plain.real, rel=1e-9)
+    assert z_flat.imag / omega == pytest.approx(z_plain.imag / omega, rel=0.01)
+    # rser is a higher resistivity, so the skin effect takes back part of its raise at 10 GHz
+    assert resistivity.r_dc == pytest.approx(1.36 * plain.r_dc, rel=1e-9)
+    assert z_resistivity.real < 1.25 * z_plain.real
+
+
 def test_ladder_follows_the_skin_effect(stack):
     frequency = np.array([0.1e9, 1e9, 2e9, 5e9, 10e9, 20e9, 30e9])
     for metal in ("TopMetal2", "TopMetal1"):
@@ -98,6 +122,21 @@ def test_subcircuit_equals_the_python_model(tmp_path, stack):
     lumped = model(REFERENCE, stack, lib_factors())
     identity = np.eye(2)
     for frequency in (1e9, 10e9):
+        index = int(np.argmin(abs(network.freq_hz - frequency)))
+        s = network.s[index]
+        y = (identity - s) @ np.linalg.inv(identity + s) / network.z0
+        expected = np.linalg.inv(lumped.y_matrix(network.freq_hz[index])[0])
+        assert np.allclose(np.linalg.inv(y), expected, rtol=0.01, atol=0)
+
+
+@pytest.mark.parametrize("temperature, rscale", [(125.0, 1.0), (-40.0, 1.0), (125.0, 1.36)])
+def test_subcircuit_equals_the_python_model_hot_cold_and_raised(tmp_path, stack, temperature, rscale):
+    deck = spiral_sim.design_deck(REFERENCE).replace("nr_r=2", f"nr_r=2 rscale={rscale:g}")
+    deck = deck.replace(".control", f".temp {temperature:g}\n.control")
+    network = spiral_sim.run_deck(deck, tmp_path)
+    lumped = model(REFERENCE, stack, lib_factors(), temperature, rscale=rscale)
+    identity = np.eye(2)
+    for frequency in (0.1e9, 1e9, 10e9):
         index = int(np.argmin(abs(network.freq_hz - frequency)))
         s = network.s[index]
         y = (identity - s) @ np.linalg.inv(identity + s) / network.z0

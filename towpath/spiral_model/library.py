@@ -8,7 +8,7 @@ from towpath.cell import _atomic
 from towpath.spiral_model.geometry import OCTAGON, SpiralError
 from towpath.spiral_model.inductance import AGM_STEPS, GMD_FACTOR, MAX_TURNS, fit_factors
 from towpath.spiral_model.resistance import TOPVIA2, ladder_fractions
-from towpath.spiral_model.stack import EPS0, MU0, STACK, load_stack
+from towpath.spiral_model.stack import EPS0, MU0, STACK, TEMPERATURE_COEFFICIENT, load_stack
 
 LIB = Path("models/inductor2.lib")
 ROOT = Path(__file__).resolve().parents[2]
@@ -33,12 +33,13 @@ def lib_text(stack, factors):
         "pi_": math.pi, "gmd_k": GMD_FACTOR, "t2": thickness2, "t1": thickness1, "h2": height2, "h1": height1,
         "hx": gap_tm1, "rsh2": stack.sheet_ohm["TopMetal2"], "rsh1": stack.sheet_ohm["TopMetal1"],
         "rvia": stack.topvia2_ohm, "epi": STACK["epi_um"] * 1e-6, "sig_epi": STACK["epi_s_per_m"],
-        "sig_bulk": STACK["bulk_s_per_m"],
+        "sig_bulk": STACK["bulk_s_per_m"], "tcm2": TEMPERATURE_COEFFICIENT["TopMetal2"],
+        "tcm1": TEMPERATURE_COEFFICIENT["TopMetal1"],
     }
     lines = [
         f"* models/inductor2.lib, written by {GENERATOR}; edit the generator, not this file",
         "",
-        ".subckt inductor2 la lb sub w=8u s=2.5u d=100u nr_r=2 csub=1 rser=1",
+        ".subckt inductor2 la lb sub w=8u s=2.5u d=100u nr_r=2 csub=1 rser=1 rscale=1",
         ".param " + " ".join(f"{name}={_number(value)}" for name, value in constants.items()),
         f".param kself={_number(factors[0])} kmutual={_number(factors[1])}",
         ".param wu={w*1e6} su={s*1e6} du={d*1e6} n={nr_r}",
@@ -68,21 +69,23 @@ def lib_text(stack, factors):
             lines.append(f".param m{tag}={{mu0*sqrt(r{i}*r{j})*((2/k{tag}-k{tag})*kk{tag}-2/k{tag}*ee{tag})}}")
             pairs.append(f"f{j}*m{tag}")
     lines.append(f".param lshared={{2*({'+'.join(pairs)})}}")
-    lines += ["", "* SKIN LADDER", ".param rdc={rser*rsh2*track/wu}"]
+    lines += ["", "* SKIN LADDER", ".param rdc={rscale*rser*rsh2*track/wu}"]
     for k, fraction in enumerate(fractions):
         lines.append(f".param rl{k + 1}={{rdc/{_number(fraction)}}}")
     deeper = [float(fractions[k + 1:].sum()) for k in range(len(fractions))]
     internal = []
     for k in range(len(fractions) - 1):
         gap = float(centres[k + 1] - centres[k])
-        lines.append(f".param ll{k + 1}={{mu0*track*{_number(gap)}*t2/2/(2*wu)*1e-6}}")
+        lines.append(f".param ll{k + 1}={{rscale*mu0*track*{_number(gap)}*t2/2/(2*wu)*1e-6}}")
         internal.append(f"ll{k + 1}*{_number(deeper[k] ** 2)}")
     lines.append(f".param lint={{{'+'.join(internal)}}}")
     lines += [
         ".param lser={kself*l_own+kmutual*lshared-lint}",
         f".param nvia={{pow(max(floor((wu-{2 * TOPVIA2.margin:g}+{TOPVIA2.space:g})"
         f"/{TOPVIA2.size + TOPVIA2.space:g}),1),2)}}",
-        ".param rx={max(rser*(n-1)*((rsh1-rsh2)*((2+sqrt(2))*wu+2*su)/wu+2*rvia/nvia),1e-6)}",
+        ".param bridge={(2+sqrt(2))*wu+2*su}",
+        ".param rx={max(rscale*rser*(n-1)*((rsh1-rsh2)*bridge/wu+2*rvia/nvia),1e-6)}",
+        ".param tcx={(n-1)*((rsh1*tcm1-rsh2*tcm2)*bridge/wu+2*rvia*tcm1/nvia)/max((n-1)*((rsh1-rsh2)*bridge/wu+2*rvia/nvia),1e-6)}",
         "",
         "* TURN TO TURN AND CROSSOVER",
         ".param c_couple={(0.03*wu/h2+0.83*t2/h2-0.07*pow(t2/h2,0.222))*pow(su/h2,-1.34)*eps_ox*1e-6}",
@@ -98,15 +101,15 @@ def lib_text(stack, factors):
         ".param rbulk={eps_si/(sig_bulk*c_geometric)}",
         "",
         "* SERIES BRANCH",
-        "Rl1 la x1 {rl1}",
+        "Rl1 la x1 {rl1} tc1={tcm2}",
     ]
     for k in range(1, len(fractions)):
         top = "la" if k == 1 else f"m{k - 1}"
         lines.append(f"Ll{k} {top} m{k} {{ll{k}}}")
-        lines.append(f"Rl{k + 1} m{k} x1 {{rl{k + 1}}}")
+        lines.append(f"Rl{k + 1} m{k} x1 {{rl{k + 1}}} tc1={{tcm2}}")
     lines += [
         "Lser x1 x2 {lser}",
-        "Rx x2 lb {rx}",
+        "Rx x2 lb {rx} tc1={tcx}",
         "Cturns la lb {cturns}",
         "",
         "* SHUNT TO THE SUBSTRATE",
@@ -126,14 +129,15 @@ def lib_text(stack, factors):
         "* carries the return current. Its oxide and substrate network sits at node a.",
         ".subckt spiral_lead a b sub w=12u l=57u pitch=15u csub=1",
         ".param " + " ".join(f"{name}={_number(constants[name])}" for name in
-                             ("mu0", "eps_ox", "eps_si", "pi_", "gmd_k", "t1", "h1", "rsh1", "epi", "sig_epi", "sig_bulk")),
+                             ("mu0", "eps_ox", "eps_si", "pi_", "gmd_k", "t1", "h1", "rsh1", "epi", "sig_epi", "sig_bulk",
+                              "tcm1")),
         ".param wu={w*1e6} lu={l*1e6} pu={pitch*1e6}",
         ".param g1={gmd_k*(wu+t1)} q1={lu/g1} q2={lu/pu}",
         ".param lself={2e-7*lu*1e-6*(ln(q1+sqrt(1+q1*q1))-sqrt(1+1/(q1*q1))+1/q1)}",
         ".param lpair={2e-7*lu*1e-6*(ln(q2+sqrt(1+q2*q2))-sqrt(1+1/(q2*q2))+1/q2)}",
         ".param cox={eps_ox/(h1*1e-6)*1e-12*lu*wu+2*1.4*pow(t1/h1,0.222)*eps_ox*1e-6*lu}",
         ".param footprint={lu*wu*1e-12} c_geometric={pi_*eps_si*lu*1e-6/ln(4*lu/wu)}",
-        "R1 a x {rsh1*lu/wu}",
+        "R1 a x {rsh1*lu/wu} tc1={tcm1}",
         "L1 x b {lself-lpair}",
         "Cox a ox {csub*cox}",
         "Repi ox epi {epi/(sig_epi*footprint)}",

@@ -9,7 +9,7 @@ from towpath.spiral_model.geometry import OCTAGON, Spiral, crossover_length
 from towpath.spiral_model.inductance import closed_inductance
 from towpath.spiral_model.resistance import (ladder_elements, ladder_impedance, ladder_internal_inductance,
                                              topvia2_count)
-from towpath.spiral_model.stack import STACK
+from towpath.spiral_model.stack import STACK, T0_C, temperature_factor
 
 
 @dataclass(frozen=True)
@@ -42,19 +42,25 @@ class Model:
         return y
 
 
-def model(spiral, stack, factors):
+def model(spiral, stack, factors, temperature_c=T0_C, rser=1.0, rscale=1.0):
+    """The lumped spiral at a temperature. rser scales the metals' resistivity (the skin ladder's resistors
+    and the crossovers), so its raise falls with frequency. rscale scales the whole series impedance of the
+    ladder and the crossovers, a raise that holds at every frequency, with the DC inductance kept."""
     thickness = stack.thickness_um["TopMetal2"]
     height = STACK["height_um"]["TopMetal2"]
     length = spiral.track_um
 
     # SERIES BRANCH
-    resistance = stack.sheet_ohm["TopMetal2"] * length / spiral.w
+    resistance = rser * stack.sheet_at("TopMetal2", temperature_c) * length / spiral.w
     ladder_r, ladder_l = ladder_elements(resistance, length, spiral.w, thickness)
+    ladder_r = [rscale * r for r in ladder_r]
+    ladder_l = [rscale * inductor for inductor in ladder_l]
     l_series = closed_inductance(spiral, thickness, factors) - ladder_internal_inductance(ladder_r, ladder_l)
     crossings = spiral.turns - 1
     bridge = crossover_length(spiral)
-    r_extra = crossings * ((stack.sheet_ohm["TopMetal1"] - stack.sheet_ohm["TopMetal2"]) * bridge / spiral.w
-                           + 2 * stack.topvia2_ohm / topvia2_count(spiral.w))
+    r_extra = rscale * rser * crossings * (
+        (stack.sheet_at("TopMetal1", temperature_c) - stack.sheet_at("TopMetal2", temperature_c)) * bridge / spiral.w
+        + 2 * stack.topvia2_ohm * temperature_factor("TopMetal1", temperature_c) / topvia2_count(spiral.w))
 
     # TURN TO TURN AND CROSSOVER
     # Neighbouring turns, and the tracks at a crossover, differ by about one turn's share of the voltage.

@@ -20,6 +20,13 @@ STACK = {
     "bulk_s_per_m": 2.0,
 }
 ITF = "libs.tech/parasitics/itf/sg13g2_typ.itf"
+
+# TEMPERATURE
+# The stack file holds no temperature coefficient. These are TC1RSTM2 and TC1RSTM1 of the SG13G2 Process
+# Specification (Rev. 1.2, section 2.13), measured at T0 = 27 °C (section 1.2). The specification gives
+# none for TopVia2, so the crossover's vias take TopMetal1's.
+TEMPERATURE_COEFFICIENT = {"TopMetal2": 3800e-6, "TopMetal1": 3700e-6}  # per K
+T0_C = 27.0
 METALS = ("TopMetal2", "TopMetal1")
 
 
@@ -31,6 +38,14 @@ class Stack:
 
     def conductivity(self, metal):
         return 1.0 / (self.sheet_ohm[metal] * self.thickness_um[metal] * 1e-6)
+
+    def sheet_at(self, metal, temperature_c=T0_C):
+        """Sheet resistance at a temperature, from the process specification's linear coefficient."""
+        return self.sheet_ohm[metal] * temperature_factor(metal, temperature_c)
+
+
+def temperature_factor(metal, temperature_c):
+    return 1.0 + TEMPERATURE_COEFFICIENT[metal] * (temperature_c - T0_C)
 
 
 def _itf_numbers(body, what, keys):

@@ -38,6 +38,10 @@ A sum over segments can't be written as `.param` expressions. The library theref
 
 The skin effect is modelled as a ladder for a flat track that carries its current on both faces. The half thickness is cut into seven layers, each 1.6 times thicker than the one above it. Layer k has R = Rdc·(t/2)/dk, and the flux between the centres of layers k and k + 1, a distance g apart, gives L = μ0·l·g/(2W). The ladder follows the exact slab impedance Rdc·k·coth(k), with k = (1 + j)·t/(2δ), within 3% in R up to 30 GHz for both top metals. Proximity effect, the crowding of current across the width by the field of the neighbouring turns, is not modelled.
 
+### Temperature
+
+The metals' resistance follows the linear temperature coefficients of the SG13G2 Process Specification (Rev. 1.2, section 2.13): 3800 ppm/K for TopMetal2 (TC1RSTM2) and 3700 ppm/K for TopMetal1 (TC1RSTM1), from the 27 °C at which the specification's parameters are measured (section 1.2). The kit's stack file holds no coefficient. The specification gives none for TopVia2, so the crossover's vias take TopMetal1's. In the library each resistor of the skin ladder, the crossover resistor and the lead's resistor carry `tc1`, so ngspice applies the corner's temperature. At 125 °C the metal is 37% more resistive than at 27 °C, and at -40 °C 25% less. Because the skin depth grows with the resistivity, R at 10 GHz rises less than at DC. tests/test_spiral_model.py holds the DC resistance at -40, 27 and 125 °C to a hand calculation and the library to the Python model at 125 °C and -40 °C. The measured octagon is compared at 27 °C, where the coefficient changes nothing, and its data states no temperature.
+
 ### Capacitance and substrate
 
 Cox is the parallel-plate capacitance of the track (3.23 aF/µm² at 11.23 µm) plus the Sakurai and Tamaru fringe term on the band's inner and outer edges. Neighbouring turns couple by Sakurai and Tamaru's coupling term. Both the sidewall coupling and the crossovers see about one turn's share of the voltage, so they enter Cturns weighted by (1/n)². The substrate below each half of the track is the EPI layer crossed vertically, in series with the spreading into the bulk. The geometric capacitance of the spreading is that of a thin ring electrode on a half space, 2π²·ε·b / ln(32b/W), capped by that of the disc of the same outer area. Its resistance follows from R·C = ε/σ of the bulk. The model does not include the ground ring around the measured spiral.
@@ -63,7 +67,9 @@ The reference benches hold the model at the measured geometry (w = 12 µm, s = 3
 
 The two readings disagree, and nothing in the fixture decides between them. The ref reading misses on series R, and the bare reading misses on Q and Csh. The openEMS two-port, which holds the leads by construction, reads 1.672 nH and 1.56 Ω at 0.1 GHz against 1.739 nH and 1.64 Ω for ref and 1.689 nH and 1.47 Ω for bare, and a lower Q than either die, so it does not decide between them either.
 
-A designer must allow for the worse reading of each figure. For Q that is bare, where the model overstates the measured Q by up to 35.9% (10 GHz, die x5y8, port 2). The plan's sizing reruns the worst corner with the spiral's series resistance raised by 30%, which covers the ref reading (+17.5%) but not this one. Lowering the model's Q by 36% needs the series resistance raised by about 36%, less where the substrate's loss takes part of it. The sizing (doc/da4_sizing.md, `make sizing`) therefore runs the worst corner with the series resistance raised by 30% and by 36%, and da4's schematic meets every row at both.
+A designer must allow for the worse reading of each figure. For Q that is bare, where the model overstates the measured Q by up to 35.9% (10 GHz, die x5y8, port 2). The plan's sizing reruns the worst corner with the spiral's series resistance raised by 30%, which covers the ref reading (+17.5%) but not this one. Lowering the model's Q by 36% needs the series resistance raised by about 36% at 10 GHz, less where the substrate's loss takes part of it.
+
+The library has two parameters for such a raise. `rser` scales the metals' resistivity, that is the skin ladder's resistors and the crossovers. A higher resistivity also deepens the skin depth, so on the line spiral `rser = 1.36` raises R by 36% at DC but by only about 19% at 10 GHz, and covers about half of the Q error. `rscale` scales the ladder's resistors and inductors and the crossovers together, which raises the series impedance of the metal by the same factor at every frequency. The partial inductance less the ladder's DC internal inductance is kept, so L at DC is unchanged, and at 10 GHz it moves by 0.15% on the measured octagon's geometry. tests/test_spiral_model.py holds both against the Python model. The sizing (doc/da4_sizing.md, `make sizing`) runs the worst corner with `rscale` at 1.3 and 1.36, on top of the temperature coefficient below.
 
 Both ref misses come from the DC resistance. With the kit's nominal sheet resistances the ref model has 1.64 Ω at 0.1 GHz against 1.51 Ω and 1.48 Ω measured, and the openEMS two-port with the same nominal conductivities has 1.56 Ω. About half of the offset is therefore the model's own, 5% above openEMS, and the rest is the silicon of both dies, 3 to 5% below the kit's typical values. The resistance at 10 GHz is mostly that DC value times the skin ratio. Die x5y8 reads 2.10 Ω there against 2.52 Ω on die x2y7, so no single value lies within 20% of both unless it is between 2.02 and 2.52 Ω. The library holds the kit's nominal resistances, and no parameter has been fitted to the measurement. The bare misses have no cause shown by a run here. The model leaves out both the proximity effect and the ground ring around the measured spiral. Every miss is listed in signoff/pending as `towpath:miss:spiral_model_<row>`.
 
