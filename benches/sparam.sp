@@ -22,14 +22,15 @@ Xdut RFIN RFOUT VDD 0 da4
 set num_threads=1
 
 * PORT 1 DRIVEN, THEN PORT 2
-* meas with when crashes ngspice 45 on an sp plot, so the S-parameters come from two ac sweeps. At 1000
-* points a decade (steps of 0.23%) the least mu is read within 0.6% even at the sharp dip of a lumped da4
-* without its stabiliser, and bw3db within 0.01%.
-ac dec 1000 0.05g 60g
+* meas with when crashes ngspice 45 on an sp plot, so the S-parameters come from two ac sweeps. The grid is
+* linear in steps of 10 MHz. It holds 0.05, 0.1, 1, 8 and 60 GHz as points, and every figure taken at or up to a
+* band edge is read at the edge itself. The steps are 0.23% of the frequency at 4.3 GHz and 0.06% at 16 GHz,
+* where the least mu of a line without its stabiliser dips sharply.
+ac lin 5996 0.05g 60g
 set forward = $curplot
 alter @vport1[acmag] = 0
 alter @vport2[acmag] = 2
-ac dec 1000 0.05g 60g
+ac lin 5996 0.05g 60g
 let s11 = {$forward}.v(port1) - 1
 let s21 = {$forward}.v(port2)
 let s12 = v(port1)

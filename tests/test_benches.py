@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -8,12 +9,13 @@ from towpath.sizing import benches
 from towpath.sizing.benches import BENCH_FIGURES, BenchError, bench_deck, read_figures, run_bench, run_benches
 from towpath.sizing.corners import load_corners
 from towpath.sizing.stability import mu
-from towpath.studies.paper_checks import FigureError
+from towpath.spice.figures import FigureError
 
 CASES = Path(__file__).resolve().parent / "cases"
 ROLLOFF = CASES / "bench_rolloff.sp"
 FLAT = CASES / "bench_flat.sp"
 FEEDBACK = CASES / "bench_feedback.sp"
+EDGES = CASES / "bench_edges.sp"
 
 # THE BENCHES' TEST CONDITIONS
 Z0 = 50.0
@@ -37,13 +39,27 @@ FB_GM = 50e-3
 FB_C_OUT = 0.2e-12
 FB_R_OUT = 100.0
 
+# bench_edges.sp
+EDGE_L_IN = 3e-9
+EDGE_R_SHUNT = 100.0
+EDGE_R_OUT = 100.0
+EDGE_L_OUT = 0.3e-9
+
+# THE SWEEP GRID
+BAND_EDGES = (0.05e9, 0.1e9, 1e9, 8e9, 60e9)
+COARSEST_STEP = 10e6  # Hz
+COARSEST_RATIO = 10 ** (1 / 1000) - 1  # the step of 1000 points a decade
+_SWEEP = re.compile(r"^\s*\.?ac\b.*$", re.IGNORECASE | re.MULTILINE)
+_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.IGNORECASE)
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
 LOG = """s21_1g_db           =  1.187086e+01
 bw3db_ghz           =  5.184291e+00
-s11_worst_db        =  -9.538534e+00 at=  1.002277e+08
-s22_worst_db        =  -4.436664e+00 at=  1.002277e+08
-s21_max_db          =  1.186997e+01 at=  1.002277e+08
-s21_min_db          =  6.371123e+00 at=  7.981779e+09
-flatness_db = 2.748929e+00
+s11_worst_db        =  -9.538516e+00 at=  1.000000e+08
+s22_worst_db        =  -4.436662e+00 at=  1.000000e+08
+s21_max_db          =  1.203880e+01 at=  1.000000e+08
+s21_min_db          =  6.526698e+00 at=  8.000000e+09
+flatness_db = 2.756051e+00
 mu_min              =  1.666427e+00 at=  5.000000e+07
 """
 
@@ -109,10 +125,9 @@ def test_input_and_output_match(rolloff):
 
 
 def test_flatness_of_one_pole(rolloff):
-    # The sweep's last point below 8 GHz is 7.98 GHz, which reads 0.0075 dB less.
     pole = 1 / (2 * math.pi * R_POLE * C_POLE)
     drop = 10 * math.log10((1 + (8e9 / pole) ** 2) / (1 + (0.1e9 / pole) ** 2))
-    assert rolloff["flatness_db"] == pytest.approx(drop / 2, abs=0.01)
+    assert rolloff["flatness_db"] == pytest.approx(drop / 2, abs=1e-3)
 
 
 def test_supply_current(rolloff, tt):
@@ -140,10 +155,129 @@ def test_least_mu_with_feedback(tt, tmp_path):
     assert run_bench("sparam", tt, FEEDBACK, tmp_path)["mu_min"] == pytest.approx(hand, rel=1e-4)
 
 
+def _edges_s(frequency):
+    """S of bench_edges.sp with both DC blocks, from the Z matrix of its T by hand."""
+    omega = 2 * np.pi * frequency
+    z11 = _block_impedance(frequency) + 1j * omega * EDGE_L_IN + EDGE_R_SHUNT
+    z22 = _block_impedance(frequency) + EDGE_R_OUT + 1j * omega * EDGE_L_OUT + EDGE_R_SHUNT
+    z21 = EDGE_R_SHUNT
+    determinant = (z11 + Z0) * (z22 + Z0) - z21 ** 2
+    s11 = ((z11 - Z0) * (z22 + Z0) - z21 ** 2) / determinant
+    s22 = ((z11 + Z0) * (z22 - Z0) - z21 ** 2) / determinant
+    s21 = 2 * Z0 * z21 / determinant
+    return s11, s21, s21, s22
+
+
+def test_match_and_mu_are_read_at_the_band_edges(tt, tmp_path):
+    # S11 rises over the whole band and mu is least at 60 GHz. The nearest points of a sweep of 1000 a decade,
+    # 7.9818 and 59.862 GHz, read further from the edge values than the tolerances.
+    frequency = np.linspace(0.05e9, 60e9, 59951)
+    s = _edges_s(frequency)
+    band = (frequency >= 0.1e9) & (frequency <= 8e9)
+    assert np.all(np.diff(np.abs(s[0][band])) > 0)
+    assert np.argmin(mu(*s)) == len(frequency) - 1
+    s11_edge, s11_near = (_db(_edges_s(f)[0]) for f in (8e9, 7.981779e9))
+    mu_edge, mu_near = (mu(*_edges_s(f)) for f in (60e9, 59.862e9))
+    assert s11_edge - s11_near > 1e-3 and mu_near - mu_edge > 1e-4
+
+    figures = run_bench("sparam", tt, EDGES, tmp_path)
+    assert figures["s11_worst_db"] == pytest.approx(s11_edge, abs=1e-3)
+    assert figures["mu_min"] == pytest.approx(mu_edge, abs=1e-4)
+    log = (tmp_path / "sparam/tt/ngspice.log").read_text()
+    assert re.search(r"^s11_worst_db\s*=\s*\S+\s+at=\s*8\.000000e\+09\s*$", log, re.MULTILINE)
+    assert re.search(r"^mu_min\s*=\s*\S+\s+at=\s*6\.000000e\+10\s*$", log, re.MULTILINE)
+
+
 def test_s21_that_never_falls_3db_fails_the_run(tt, tmp_path):
     # ngspice's failed measure is an error, so no bandwidth is made up
     with pytest.raises(BenchError, match="bw3db_ghz"):
         run_bench("sparam", tt, FLAT, tmp_path)
+
+
+# THE SWEEP GRID
+def _spice_number(word):
+    match = _NUMBER.fullmatch(word)
+    if not match:
+        raise ValueError(f"{word!r} is not a number")
+    return float(match.group(1)) * _SCALE.get((match.group(2) or "").lower(), 1)
+
+
+def sweep_grid(text):
+    """The frequencies of a deck's ac sweeps, which must all be the same."""
+    grids = []
+    for line in _SWEEP.findall(text):
+        words = line.split()
+        kind = words[1].lower() if len(words) > 1 else ""
+        if len(words) != 5 or kind not in ("lin", "dec", "oct") or not words[2].isdigit():
+            raise ValueError(f"unparsed sweep: {line.strip()!r}")
+        count = int(words[2])
+        start, stop = (_spice_number(word) for word in words[3:])
+        if count < (2 if kind == "lin" else 1) or not 0 < start < stop:
+            raise ValueError(f"empty sweep: {line.strip()!r}")
+        if kind == "lin":
+            grids.append(start + (stop - start) / (count - 1) * np.arange(count))
+        else:
+            ratio = (10 if kind == "dec" else 2) ** (1 / count)
+            steps = math.floor(math.log(stop / start) / math.log(ratio) + 1e-9)
+            grids.append(start * ratio ** np.arange(steps + 1))
+    if not grids:
+        raise ValueError("no ac sweep")
+    if any(len(grid) != len(grids[0]) or not np.allclose(grid, grids[0], rtol=1e-12, atol=0) for grid in grids):
+        raise ValueError("the ac sweeps differ")
+    return grids[0]
+
+
+def grid_faults(grid):
+    """The band edges that are no point of the grid, and the first step coarser than the limit."""
+    faults = [f"no point at {edge / 1e9:g} GHz" for edge in BAND_EDGES if np.abs(grid - edge).min() > 1e-9 * edge]
+    steps = np.diff(grid)
+    coarse = np.flatnonzero(steps > np.maximum(COARSEST_STEP, COARSEST_RATIO * grid[:-1]) * (1 + 1e-9))
+    if coarse.size:
+        faults.append(f"a step of {steps[coarse[0]] / 1e6:.6g} MHz at {grid[coarse[0]] / 1e9:.6g} GHz")
+    return faults
+
+
+def _with_sweep(line):
+    return _SWEEP.sub(lambda _: line, (benches.BENCHES / "sparam.sp").read_text())
+
+
+def test_bench_sweeps_hold_the_band_edges():
+    grid = sweep_grid((benches.BENCHES / "sparam.sp").read_text())
+    assert grid_faults(grid) == []
+
+
+@pytest.mark.parametrize("sweep, faults", [
+    ("ac lin 11991 0.05g 60g", []),
+    ("ac dec 1000 0.05g 60g", ["no point at 0.1 GHz", "no point at 1 GHz", "no point at 8 GHz", "no point at 60 GHz"]),
+    ("ac lin 5996 0.05g 60.001g", ["no point at 0.1 GHz", "no point at 1 GHz", "no point at 8 GHz",
+                                   "no point at 60 GHz", "a step of 10.0002 MHz at 0.05 GHz"]),
+    ("ac lin 5995 0.05g 60g", ["no point at 0.1 GHz", "no point at 1 GHz", "no point at 8 GHz",
+                               "a step of 10.0017 MHz at 0.05 GHz"]),
+    ("ac lin 4797 50meg 60ghz", ["a step of 12.5 MHz at 0.05 GHz"]),
+    ("ac lin 1200 0.05g 60g", ["a step of 50 MHz at 0.05 GHz"]),
+])
+def test_sweep_faults_are_found(sweep, faults):
+    assert grid_faults(sweep_grid(_with_sweep(sweep))) == faults
+
+
+@pytest.mark.parametrize("sweep, reason", [
+    ("ac lin 59x6 0.05g 60g", "unparsed"),
+    ("ac lin 5996 0.05g", "unparsed"),
+    ("ac log 5996 0.05g 60g", "unparsed"),
+    ("ac lin 5996 0.05g 60q9", "not a number"),
+    ("ac lin 5996 60g 0.05g", "empty"),
+    ("* no sweep", "no ac sweep"),
+])
+def test_garbled_or_missing_sweep_fails(sweep, reason):
+    with pytest.raises(ValueError, match=reason):
+        sweep_grid(_with_sweep(sweep))
+
+
+def test_sweeps_that_differ_fail():
+    text = (benches.BENCHES / "sparam.sp").read_text()
+    first = _SWEEP.search(text)
+    with pytest.raises(ValueError, match="differ"):
+        sweep_grid(text[:first.start()] + "ac lin 5995 0.05g 60g" + text[first.end():])
 
 
 # READING NGSPICE'S OUTPUT
