@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gate and drain lines, bisected-T m-derived terminations and ten octagonal spirals, placed beside noisy digital logic. Its plan went through three reviews before any design work (R1 to R18), and a later review added R19 to R23. For every failing case we keep its severity, the fix that the plan took, and the test or run in this project that covers it. Where that part is not built yet, the row says so and the item stays on ``signoff/pending``.
+da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gate and drain lines, bisected-T m-derived terminations and ten octagonal spirals, placed beside noisy digital logic. Its plan went through three reviews before any design work (R1 to R18), a later review added R19 to R23, and a fifth review of the floorplan added R24 to R28. For every failing case we keep its severity, the fix that the plan took, and the test or run in this project that covers it. Where that part is not built yet, the row says so and the item stays on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -61,12 +61,12 @@ da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gat
      - VDD-to-output rejection is about 6 dB with Rd returning the drain line to VDD, against the 20 dB stretch row.
      - stretch row out of reach
      - Stays printed as unmet.
-     - The supply bench. Not built yet, listed as ``towpath:stretch:vdd_rejection``.
+     - benches/supply.sp, which ``signoff run`` runs on da4's schematic at every corner: 7.36 to 9.10 dB at 100 MHz against the stretch row's 20 dB. The row stays printed as unmet and is listed as ``towpath:stretch:vdd_rejection``.
    * - R11
      - An ideal VDD source lets every row pass with the decoupling deleted. A 1 nH lead against 100 pF peaks S21 by 2.8 dB near 503 MHz.
      - blocks flatness, hidden by the benches
      - Every bench feeds VDD through 1 nH and 0.1 Ω, and the decoupling is damped MOS capacitance.
-     - benches/sparam.sp and benches/dc.sp feed VDD through 1 nH and 0.1 Ω. ``make review-cases`` runs the decoupling deleted (S22 -8.16 dB and mu 0.70, caught) and the damping resistor shorted (flatness 1.82 dB, caught). The supply bench is not built yet.
+     - benches/sparam.sp and benches/dc.sp feed VDD through 1 nH and 0.1 Ω. ``make review-cases`` runs the decoupling deleted (S22 -8.16 dB and mu 0.70, caught) and the damping resistor shorted (flatness 1.82 dB, caught). benches/supply.sp feeds VDD through the same lead and reads the rejection from VDD to RFOUT.
    * - R12
      - A spiral model with sheet resistance alone gives Q = 46 at 10 GHz. Skin, proximity and substrate loss cost about 0.5 dB of S21 on a lumped da4.
      - blocks bandwidth and flatness, hidden by the model
@@ -127,3 +127,28 @@ da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gat
      - hides a failure
      - Two schematic cases: the decoupling deleted must fail S22 and bw3db, and the damping resistor shorted must fail flatness.
      - Both cases on the schematic of da4 (``make review-cases``). The damping resistor shorted fails flatness (1.82 dB). The decoupling deleted fails S22 (-8.16 dB) and mu (0.70) but holds bw3db (10.69 GHz), so it is listed as ``towpath:miss:review_decoupling_deleted``.
+   * - R24
+     - With Rg, Cg and the gate feed placed after the east gate termination, the east drain termination ends 0.41 to 0.62 mm short of RFOUT. That TopMetal2 strip is 0.40 to 0.62 nH that no netlist holds, and in a lumped da4 it moves worst S22 from -13.0 to -9.0 dB and bw3db down by 1.3 to 2.2 GHz, while extraction makes the signed-off figures look slightly better.
+     - hides a failure
+     - Each RF pin within 30 µm of its termination section. Every RF trace outside the spiral chain (RFIN to Tg, Td to RFOUT, Tg to Rg, Rd to Td) gets a 0.05 nH budget, computed from the GDS with the filament sum, printed and put in the stitched netlist. The area is taken from the drawn block.
+     - Not built yet. It comes with the tiler and the whole da4 layout, whose floorplan study prints the trace table, and with the stitched extraction of da4.
+   * - R25
+     - A stabiliser or a bisected-T C1 drawn across the spiral's own leads leaves 0.12 to 0.14 nH of trace outside it, while the stitched netlist puts it across the whole section. At 16.6 GHz the netlist then shows 27 Ω of series loss against 19 to 20 Ω in silicon, and with fast-corner cells the least μ falls from 2.25 to 0.84.
+     - hides a failure (R19)
+     - Each stabiliser and each C1 drawn from tap to tap, across the spiral and both half traces, as the netlist has it, and a schematic case in the sizing report with the trace outside the stabiliser.
+     - Not built yet. It comes with the termination sections (tg and td, held by the termination check) and with the tiler and the whole da4 layout.
+   * - R26
+     - The kit's LVS deck reads all TopMetal1 and TopMetal2 inside the IND outline as the inductor. A trace along the IND edge reads as w = 4 µm or as a third turn, and a single-turn spiral's s is read from the gap between its leads, so leads drawn wider apart read as s = 7 µm on all four termination spirals. The LVS study ran lone spirals only.
+     - breaks LVS of da4, found late
+     - Nothing but the spiral's own metal inside IND, traces leaving each pin at right angles to the IND edge for at least their own width, and leads kept s apart inside IND. The LVS study adds two joined spirals and the sizing's single-turn spiral.
+     - Not built yet. It comes with the tiler and the whole da4 layout, and with the termination sections, whose single-turn spirals the spiral check holds.
+   * - R27
+     - Every transistor of da4 already sits in a closed p+ VSS ring of its own (each ``pair`` and each cap_rfcmim draws one), so a guard check that looks for any closed ring passes with the tiler's guard ring removed or cut.
+     - breaks the faults check
+     - The guard ring is the one closed p+ VSS ring whose single hole holds every gain-cell and bias transistor, and the check names it. Cases: the outer ring removed with the cell rings kept and a gap of one contact pitch must fail, the cell rings removed with the outer ring kept must pass.
+     - Not built yet. It comes with the guard ring check (``make check-guard``) and the guard_ring_removed fault, listed as ``towpath:check:guard_ring`` and ``towpath:fault:guard_ring_removed``.
+   * - R28
+     - The coupling study's test, S21 at 1 GHz within 0.1 dB, can't see coupling. Row neighbours couple with k = -0.014 to -0.030, and k = -0.03 moves S21 at 1 GHz by 0.016 dB but worst S22 by 0.5 dB and bw3db by 0.2 GHz.
+     - minor
+     - The coupled case is held to every row at every corner against its limit, and its shift from the uncoupled figures is reported.
+     - Not built yet. It comes with the coupling case of da4's extraction.
