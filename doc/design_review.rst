@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gate and drain lines, bisected-T m-derived terminations and ten octagonal spirals, placed beside noisy digital logic. Its plan went through three reviews before any design work (R1 to R18), a later review added R19 to R23, and a fifth review of the floorplan added R24 to R28. For every failing case we keep its severity, the fix that the plan took, and the test or run in this project that covers it. Where that part is not built yet, the row says so and the item stays on ``signoff/pending``.
+da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gate and drain lines, bisected-T m-derived terminations and ten octagonal spirals, placed beside noisy digital logic. Its plan went through three reviews before any design work (R1 to R18), a later review added R19 to R23, a fifth review of the floorplan added R24 to R28, and a review of the sized end nodes added R29 to R33. For every failing case we keep its severity, the fix that the plan took, and the test or run in this project that covers it. Where that part is not built yet, the row says so and the item stays on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,28 @@ da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gat
      - minor
      - The coupled case is held to every row at every corner against its limit, and its shift from the uncoupled figures is reported.
      - Not built yet. It comes with the coupling case of da4's extraction.
+   * - R29
+     - The end nodes of the gate line held a whole cell (307.7 fF) beside C2 (93.6 fF) where the bisected-T needs C/2 + mC/2 = 252.8 fF, and the sizing dropped the excess. Its repair raises the gate line's m to 0.933, so its bisected-T has 22 fF of C1 and no C2, and the C1 and C2 swap of the planted fault then moves worst S11 by only 0.02 dB in a lumped da4.
+     - hides a failure
+     - The sizing computes every node against its target, refuses an inner node above C, lets an end node's load take the place of C2 and raises m where it takes all of it (doc/da4_sizing.md, "Line nodes"). The swap fault is aimed at the drain line, whose C1 and C2 remain, and at ``make check-schematic``.
+     - tests/test_sizing.py holds the node rule. ``make check-schematic`` catches the swap (bisected_t_caps_swapped_check). Whether the swap still fails s11_worst is given by ``signoff run``, and a survivor is listed in ``signoff/pending``.
+   * - R30
+     - The gate bisected-T's C1 of 22 fF is below the smallest cap_rfcmim (7 µm square, about 75 fF), so a check against the sized value would fail every legal layout.
+     - minor
+     - Every MIM is rounded to drawable cap_rfcmim plates or left out below half the smallest plate, and the report gives the sized and the drawn value. The schematic and the sizing's record hold the drawn one.
+     - doc/da4_sizing.md ("Chosen sizes and values") and ``views/da4_sizing.json``, which ``make check-schematic`` holds.
+   * - R31
+     - The node rule reads one load at tt for every node and corner, while the cell's gate load moves by about -5% at slow_hot and +7% at fast_cold, more than the 10.7 fF left under C at the inner gate nodes.
+     - hides a failure
+     - The report gives every node's load at each corner's own operating point against C and against the end target. A refusal at every corner and an end section set per end are not built.
+     - doc/da4_sizing.md ("Line nodes"). The refusal at every corner is not done, and the extracted da4 at every corner will judge the rows.
+   * - R32
+     - With m = 0.933 the gate line's end presents 46.8 Ω at 8 GHz and 34 to 37 Ω at 14.5 to 15.5 GHz, where m = 0.59 stays within 50 to 52.5 Ω. Worst S22 rises by 0.5 to 0.8 dB, and coupling between the spirals may take a further 0.8 dB at slow_hot.
+     - degrades margin
+     - S22 is held on the schematic at every corner, and on the extracted da4 with coupling once it exists.
+     - ``signoff run`` on the schematic (worst S22 -11.41 dB at slow_hot). The coupled case comes with da4's extraction.
+   * - R33
+     - The plan still gives m = 1.7 for both lines and single-turn spirals for all four termination sections, while the gate line's sections now have m = 0.933 and a two-turn 0.371 nH spiral.
+     - minor
+     - The plan's circuit, floorplan and planted-fault text must follow the sized values, and the coupling study must include the new spiral.
+     - Not done here. The plan is not part of this project's tree.

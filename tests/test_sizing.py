@@ -32,9 +32,88 @@ def test_padding_brings_inner_nodes_to_c():
     assert line.padding[0] is None and line.padding[3] is None  # the end nodes already hold more than C/2
 
 
-def test_gate_line_heavier_than_c_gets_no_padding():
-    line = sizing.line(20e9, 50.0, 1.7, 4, LOADS.gate_cell + LOADS.spiral + LOADS.tap)
-    assert all(pad is None for pad in line.padding)
+# NODE CAPACITANCE AGAINST ITS TARGET
+C_HZ20 = 1 / (math.pi * 20e9 * 50.0)  # 318.3 fF
+M = 1 / 1.7
+END = C_HZ20 / 2 * (1 + M)  # 252.8 fF
+
+
+def test_inner_node_over_c_is_refused():
+    with pytest.raises(sizing.SizingError, match=r"node g2 holds 319\.3 fF"):
+        sizing.line(20e9, 50.0, 1.7, 4, [200e-15, C_HZ20 + 1e-15, 200e-15, 200e-15], prefix="g")
+
+
+def test_inner_node_at_c_is_accepted():
+    line = sizing.line(20e9, 50.0, 1.7, 4, [200e-15, C_HZ20 - 0.1e-15, 200e-15, 200e-15], prefix="g")
+    assert line.nodes[1].padding is None and line.nodes[1].excess == pytest.approx(-0.1e-15, abs=1e-18)
+
+
+def test_padded_end_node_just_over_its_target_is_reported():
+    line = sizing.line(20e9, 50.0, 1.7, 4, C_HZ20 / 2 + 1e-15, ends="padded")
+    first, last = line.nodes[0], line.nodes[-1]
+    assert first.padding is None and first.c2.farad == pytest.approx(M * C_HZ20 / 2, rel=0.02)
+    assert first.target == pytest.approx(END)
+    assert first.excess == pytest.approx(1e-15 + first.c2.farad - M * C_HZ20 / 2, abs=1e-18)
+    assert last.excess == first.excess
+
+
+def test_padded_end_node_just_under_c_half_is_padded():
+    line = sizing.line(20e9, 50.0, 1.7, 4, C_HZ20 / 2 - 80e-15, ends="padded")
+    assert line.nodes[0].padding.farad == pytest.approx(80e-15, rel=0.02)
+    assert line.nodes[0].drawn == pytest.approx(END, rel=0.01)
+
+
+def test_end_load_between_c_half_and_target_takes_the_place_of_c2():
+    load = C_HZ20 / 2 + 40e-15
+    line = sizing.line(20e9, 50.0, 1.7, 4, load)
+    assert line.m == pytest.approx(M)
+    assert line.nodes[0].padding is None
+    assert line.nodes[0].c2.farad == pytest.approx(END - load, rel=0.02)
+    assert line.nodes[0].drawn == pytest.approx(END, rel=0.005)
+
+
+def test_end_load_just_over_its_target_raises_m():
+    # m = 2·load/C - 1, and the section is derived again from it: L = m·L/2, C1 = (1 - m²)·C/(2m), no C2
+    load = END + 1e-15
+    line = sizing.line(20e9, 50.0, 1.7, 4, load)
+    m = 2 * load / C_HZ20 - 1
+    assert line.m == pytest.approx(m) and line.m > M
+    assert line.termination.l == pytest.approx(m * 0.79577e-9 / 2, rel=1e-4)
+    assert line.termination.c1 == pytest.approx((1 - m**2) * C_HZ20 / (2 * m), rel=1e-6)
+    assert line.nodes[0].c2 is None and line.nodes[0].excess == pytest.approx(0.0, abs=1e-18)
+
+
+def test_end_node_over_a_whole_c_is_refused():
+    with pytest.raises(sizing.SizingError, match="node n1"):
+        sizing.line(20e9, 50.0, 1.7, 4, C_HZ20 + 1e-15)
+
+
+@pytest.mark.parametrize("order", [(1, 0), (0, 1)], ids=["heavier first", "heavier last"])
+def test_unequal_end_excesses_are_each_reported(order):
+    ends = (C_HZ20 / 2 + 150e-15, C_HZ20 / 2 + 20e-15)
+    first, last = ends[order[0]], ends[order[1]]
+    padded = sizing.line(20e9, 50.0, 1.7, 4, [first, 250e-15, 250e-15, last], ends="padded")
+    c2 = padded.nodes[0].c2.farad
+    assert padded.nodes[0].excess == pytest.approx(first + c2 - END, abs=1e-18)
+    assert padded.nodes[-1].excess == pytest.approx(last + c2 - END, abs=1e-18)
+
+    # the heavier end sets m for both, and the lighter end takes C2 up to the same target
+    absorbed = sizing.line(20e9, 50.0, 1.7, 4, [first, 250e-15, 250e-15, last])
+    assert absorbed.m == pytest.approx(2 * max(ends) / C_HZ20 - 1)
+    heavy, light = (absorbed.nodes[0], absorbed.nodes[-1]) if first > last else (absorbed.nodes[-1], absorbed.nodes[0])
+    assert heavy.c2 is None and heavy.excess == pytest.approx(0.0, abs=1e-18)
+    assert light.c2.farad == pytest.approx(max(ends) - min(ends), rel=0.02)
+
+
+@pytest.mark.parametrize("loads", [[200e-15] * 3, [200e-15] * 5, "garbled"])
+def test_wrong_count_of_node_loads_is_refused(loads):
+    with pytest.raises((sizing.SizingError, ValueError)):
+        sizing.line(20e9, 50.0, 1.7, 4, loads)
+
+
+def test_unknown_end_rule_is_refused():
+    with pytest.raises(sizing.SizingError, match="ends"):
+        sizing.line(20e9, 50.0, 1.7, 4, 200e-15, ends="dropped")
 
 
 # BAD INPUT
@@ -121,7 +200,7 @@ def test_mim_below_half_the_least_plate_is_left_out():
 
 # THE SCHEMATIC
 def test_schematic_holds_kit_devices_only():
-    design = sizing.size(4, 1.7, 50, 20e9, LOADS, line_loss_ohm=200)
+    design = sizing.size(4, 1.7, 50, 20e9, LOADS, line_loss_ohm=200, cell_fingers=32)
     bias = circuit_from_spice(".subckt da4_bias VDD VSS OUT\nXM1 OUT OUT VSS VSS sg13_lv_nmos w=9u l=0.13u ng=2\n"
                               ".ends da4_bias")
     decap = circuit_from_spice(".subckt da4_decap VDD VSS\nXM1 VSS VDD VSS VSS sg13_lv_nmos w=10u l=1u ng=2\n"

@@ -30,9 +30,9 @@ ROWS = {  # figure: (sense, limit, scale of one unit of shortfall)
 # cell's gate (stabiliser_ohm) is an option of size() that the grid leaves out. The line cutoffs and m are the
 # caller's.
 SEARCH = {
-    "line_loss_ohm": (175.0, 200.0, 225.0),
+    "line_loss_ohm": (200.0, 225.0, 250.0),
     "gm_rd": (1.75, 1.9, 2.05),
-    "cell_fingers": (32, 40),
+    "cell_fingers": (30, 32),
     "gate_spiral_w": (8.0, 12.0),
 }
 
@@ -75,10 +75,13 @@ class Sizing:
     worst: dict = field(default_factory=dict)  # row: (corner, figure), read from the simulation
     raised: dict = field(default_factory=dict)  # scale: {the worst S21 corner: figures} with spiral R raised
     cell_netlist: str = ""
+    refused: dict = field(default_factory=dict)  # key: why size() refused it
+    padded: object = None  # the chosen design with its end nodes padded to C/2 beside the whole C2
+    padded_figures: dict = field(default_factory=dict)  # its {corner: figures}
 
 
 # The plan's 30%, and the spiral model's largest Q error against the measured octagon, 35.9% at 10 GHz on the
-# reading without leads (doc/spiral_model.md)
+# reading without leads (doc/spiral_model.md), each as rscale, a raise at every frequency
 RAISED_SPIRAL_R = (1.3, 1.36)
 
 
@@ -134,17 +137,17 @@ def final_circuit(design, kit="ihp-sg13g2"):
     return sizing.schematic(design, bias, decap)
 
 
-def netlist_text(design, kit="ihp-sg13g2", rser=1.0):
+def netlist_text(design, kit="ihp-sg13g2", rscale=1.0):
     bias, decap = circuits(design, kit)
-    return to_spice(sizing.schematic(design, bias, decap, rser), title=f"{design.name}, written by towpath")
+    return to_spice(sizing.schematic(design, bias, decap, rscale), title=f"{design.name}, written by towpath")
 
 
-def simulate(design, folder, corners, kit="ihp-sg13g2", workers=None, benches=("sparam", "dc"), rser=1.0):
+def simulate(design, folder, corners, kit="ihp-sg13g2", workers=None, benches=("sparam", "dc"), rscale=1.0):
     """Benches on the design's schematic at each corner: {corner: figures}."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{design.name}.spice"
-    netlist.write_text(netlist_text(design, kit, rser))
+    netlist.write_text(netlist_text(design, kit, rscale))
     return run_netlist(netlist, folder, corners, kit, workers, benches)
 
 
@@ -178,15 +181,22 @@ def da(stages=4, line="pi", term="bisected-t", m=1.7, z0=50, fc="20G", name="da4
     sizing.check_inputs(stages, line, term, m, z0, fc, kit, sizing.fc_limit(z0, loads))
 
     # SEARCH
-    results, designs = {}, {}
+    # A design whose line nodes hold more than the line allows is refused by size() and not simulated.
+    results, designs, refused = {}, {}, {}
     keys = list(search)
     for values in itertools.product(*(search[key] for key in keys)):
         choice = dict(zip(keys, values))
         key = tuple(sorted(choice.items()))
-        designs[key] = sizing.size(stages, m, z0, fc, loads, name=name, termination_model=termination_model,
-                                   **choice)
+        try:
+            designs[key] = sizing.size(stages, m, z0, fc, loads, name=name, termination_model=termination_model,
+                                       **choice)
+        except sizing.SizingError as error:
+            refused[key] = str(error)
+            continue
         tag = "_".join(f"{value:g}" for value in values)
         results[key] = simulate(designs[key], folder / "search" / tag, corners, kit)
+    if not results:
+        raise sizing.SizingError("size() refused every design of the search: " + "; ".join(sorted(set(refused.values()))))
     best = pick(results)
     design = designs[best]
 
@@ -194,11 +204,15 @@ def da(stages=4, line="pi", term="bisected-t", m=1.7, z0=50, fc="20G", name="da4
     figures = simulate(design, folder / "chosen", corners, kit, benches=("sparam", "dc", "op", "kick"))
     worst = worst_corners(figures)
     corner = next(c for c in corners if c.name == worst["s21_1g_db"][0])
-    raised = {scale: simulate(design, folder / f"raised_{scale:g}", [corner], kit, benches=("sparam",), rser=scale)
+    raised = {scale: simulate(design, folder / f"raised_{scale:g}", [corner], kit, benches=("sparam",), rscale=scale)
               for scale in RAISED_SPIRAL_R}
+    padded = sizing.size(stages, m, z0, fc, loads, name=name, termination_model=termination_model,
+                         ends="padded", **dict(best))
+    padded_figures = simulate(padded, folder / "padded_ends", corners, kit)
     shown = cell_netlist.resolve()
     shown = shown.relative_to(sv.ROOT) if shown.is_relative_to(sv.ROOT) else shown
-    result = Sizing(design, surveys, loads, results, figures, worst, raised, str(shown))
+    result = Sizing(design, surveys, loads, results, figures, worst, raised, str(shown), refused, padded,
+                    padded_figures)
 
     write_choice(folder / CHOICE, stages, m, z0, fc, termination_model, dict(best), loads)
     return Cell(name, None, final_circuit(design, kit), pins(), {"layout": NOT_DRAWN, "sizing": result})

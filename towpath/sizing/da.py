@@ -35,6 +35,29 @@ class Loads:
 
 
 # ONE LINE
+ENDS = ("absorbed", "padded")
+
+
+@dataclass(frozen=True)
+class Node:
+    """A line node's capacitance against what the line needs there, in F."""
+
+    name: str
+    load: float  # the cell, half of each spiral and the tap
+    target: float  # C inside the line, C/2 + mC/2 at its ends
+    padding: object = None  # Mim
+    c2: object = None  # Mim of the bisected-T at an end node
+
+    @property
+    def drawn(self):
+        return self.load + sum(part.farad for part in (self.padding, self.c2) if part)
+
+    @property
+    def excess(self):
+        """What the node holds above its target, negative where it holds less."""
+        return self.drawn - self.target
+
+
 @dataclass(frozen=True)
 class Line:
     fc: float  # Hz
@@ -46,7 +69,9 @@ class Line:
     spiral: object  # the section's spiral
     term_spiral: object  # the bisected-T's spiral
     c1: object  # Mim across the bisected-T's inductor
-    c2: object  # Mim at the line's end node
+    c2: object  # Mim at the first end node, or None; Node.c2 holds each end's
+    nodes: tuple = ()  # Node at each node, the first and last at the line's ends
+    m: float = 0.0  # usual m of the bisected-T sections as sized
 
 
 SPIRAL_SPACE_UM = 2.5
@@ -58,18 +83,52 @@ def _spiral(inductance, width_um):
     return synthesise(inductance, w=width_um, s=SPIRAL_SPACE_UM)
 
 
-def line(fc, z0, m_paper, stages, load, spiral_w=8.0):
-    """L and C a section from fc and Z0 (eq. 2 and 3), the bisected-T ends from m (eq. 5), and the MIM
-    added at each node to bring the node to C (inner nodes) or C/2 (end nodes, where C2 joins)."""
+def end_section(capacitance, m_usual, load):
+    """The usual m of the bisected-T for an end node that already holds `load` (F). The end node must hold
+    C/2 + mC/2 in all. A load above C/2 takes the place of part of C2, and a load above C/2 + mC/2 raises m
+    until C2 is 0, up to m = 1, a whole C at the end node."""
+    if load <= capacitance / 2 * (1 + m_usual):
+        return m_usual
+    if load > capacitance:
+        raise SizingError(f"an end node holds {load * 1e15:.1f} fF, more than a whole section's "
+                          f"{capacitance * 1e15:.1f} fF, which no bisected-T can take")
+    return 2 * load / capacitance - 1
+
+
+def line(fc, z0, m_paper, stages, load, spiral_w=8.0, prefix="n", ends="absorbed"):
+    """L and C a section from fc and Z0 (eq. 2 and 3), the bisected-T ends from m (eq. 5), and every node's
+    capacitance against its target: C inside the line, C/2 + mC/2 at the ends. `load` is the capacitance
+    that each node holds before padding, one value for every node or one a node. A node inside the line that
+    holds more than C is refused. With ends "absorbed" an end node's load above C/2 takes the place of C2, and
+    where the heavier end takes all of it, m of both ends rises until that end's target is what it holds
+    (end_section). With ends "padded" each end node is padded to C/2 beside the whole C2, and an excess stays
+    in Node.excess."""
+    if ends not in ENDS:
+        raise SizingError(f"ends {ends!r} is not one of {', '.join(ENDS)}")
+    loads = [float(load)] * stages if isinstance(load, (int, float)) else [float(value) for value in load]
+    if len(loads) != stages:
+        raise SizingError(f"{len(loads)} node loads for a line of {stages} nodes")
     capacitance = 1 / (math.pi * fc * z0)
     inductance = z0**2 * capacitance
-    termination = BisectedT.from_line(inductance, capacitance, m_paper)
-    padding = []
-    for k in range(stages):
-        target = capacitance / 2 if k in (0, stages - 1) else capacitance
-        padding.append(mim(max(0.0, target - load)))
-    return Line(fc, z0, inductance, capacitance, termination, tuple(padding), _spiral(inductance, spiral_w),
-                _spiral(termination.l, spiral_w), mim(termination.c1), mim(termination.c2))
+    m_usual = 1 / m_paper
+    for k, value in enumerate(loads):
+        if value > capacitance:
+            raise SizingError(f"node {prefix}{k + 1} holds {value * 1e15:.1f} fF of cell, spiral and tap, more than "
+                              f"the section's C of {capacitance * 1e15:.1f} fF at fc {fc / 1e9:g} GHz and {z0:g} ohm")
+    m_end = end_section(capacitance, m_usual, max(loads[0], loads[-1])) if ends == "absorbed" else m_usual
+    termination = BisectedT.from_line(inductance, capacitance, 1 / m_end)
+    target_end = capacitance / 2 * (1 + m_end)
+    nodes = []
+    for k, value in enumerate(loads):
+        if k in (0, stages - 1):
+            pad = mim(max(0.0, capacitance / 2 - value))
+            c2_value = target_end - max(value, capacitance / 2) if ends == "absorbed" else termination.c2
+            nodes.append(Node(f"{prefix}{k + 1}", value, target_end, pad, mim(c2_value) if c2_value > 0 else None))
+        else:
+            nodes.append(Node(f"{prefix}{k + 1}", value, capacitance, mim(capacitance - value)))
+    c1 = mim(termination.c1) if termination.c1 > 0 else None
+    return Line(fc, z0, inductance, capacitance, termination, tuple(node.padding for node in nodes),
+                _spiral(inductance, spiral_w), _spiral(termination.l, spiral_w), c1, nodes[0].c2, tuple(nodes), m_end)
 
 
 # THE AMPLIFIER
@@ -93,9 +152,10 @@ class Design:
     @property
     def mim_area_um2(self):
         """Every MIM plate's area: Cg, C1 and C2 at both ends of both lines, and the padding."""
-        ends = [part for line in (self.gate, self.drain) for part in (line.c1, line.c2) if part]
-        pads = [pad for line in (self.gate, self.drain) for pad in line.padding if pad]
-        return self.cg.area_um2 + 2 * sum(part.area_um2 for part in ends) + sum(pad.area_um2 for pad in pads)
+        c1 = [line.c1 for line in (self.gate, self.drain) if line.c1]
+        nodes = [part for line in (self.gate, self.drain) for node in line.nodes for part in (node.padding, node.c2)
+                 if part]
+        return self.cg.area_um2 + 2 * sum(part.area_um2 for part in c1) + sum(part.area_um2 for part in nodes)
 
 
 def check_inputs(stages, line_kind, term, m, z0, fc, kit, fc_limit=None):
@@ -169,16 +229,21 @@ def fc_limit(z0, loads):
 
 def size(stages, m_paper, z0, fc, loads, name="da4", fc_drain=None, stabiliser_ohm=0.0, cell_fingers=40,
          termination_model="rppd", cg_farad=None, feed_ohm=1000.0, line_loss_ohm=0.0, gm_rd=1.75, gate_spiral_w=8.0,
-         drain_spiral_w=8.0):
+         drain_spiral_w=8.0, ends="absorbed"):
     """The passives of da4 for given line cutoffs and node loads."""
     check_name(name)
     if termination_model not in TERMINATION_MODELS:
         raise SizingError(f"termination model {termination_model!r} is not one of {', '.join(TERMINATION_MODELS)}")
-    # The survey reads the drawn cell, and a cell of other width loads the lines in proportion.
-    scale = (cell_fingers if isinstance(cell_fingers, int) else max(cell_fingers)) / loads.fingers
-    gate = line(fc, z0, m_paper, stages, loads.gate_cell * scale + loads.spiral + loads.tap, gate_spiral_w)
-    drain = line(fc_drain or fc, z0, m_paper, stages, loads.drain_cell * scale + loads.spiral + loads.tap,
-                 drain_spiral_w)
+    fingers = (cell_fingers,) * stages if isinstance(cell_fingers, int) else tuple(cell_fingers)
+    if len(fingers) != stages or any(f < 2 or f % 2 for f in fingers):
+        raise SizingError(f"cell fingers {fingers}: an even count from 2 for each of the {stages} stages")
+
+    # The survey reads the drawn cell, and a cell of other width loads its nodes in proportion.
+    wiring = loads.spiral + loads.tap
+    gate = line(fc, z0, m_paper, stages, [loads.gate_cell * f / loads.fingers + wiring for f in fingers],
+                gate_spiral_w, "g", ends)
+    drain = line(fc_drain or fc, z0, m_paper, stages, [loads.drain_cell * f / loads.fingers + wiring for f in fingers],
+                 drain_spiral_w, "d", ends)
 
     # TERMINATIONS AND BIAS FEED
     try:
@@ -193,9 +258,6 @@ def size(stages, m_paper, z0, fc, loads, name="da4", fc_drain=None, stabiliser_o
         line_loss = resistor("rppd", line_loss_ohm, 2.0) if line_loss_ohm > 0 else None
     except PassiveError as error:
         raise SizingError(str(error)) from None
-    fingers = (cell_fingers,) * stages if isinstance(cell_fingers, int) else tuple(cell_fingers)
-    if len(fingers) != stages or any(f < 2 or f % 2 for f in fingers):
-        raise SizingError(f"cell fingers {fingers}: an even count from 2 for each of the {stages} stages")
     cg = mim(cg_farad or cg_for_s11(z0))
     return Design(name, stages, z0, m_paper, gate, drain, fingers, stabiliser, rg, rd, cg, feed, line_loss, gm_rd)
 
@@ -214,17 +276,17 @@ def _add_mim(circuit, part, a, b):
                            wfeed=length_text(min(5.0, part.w - 1.2)))
 
 
-def _add_spiral(circuit, spiral, a, b, rser=1.0):
-    extra = {} if rser == 1.0 else {"rser": f"{rser:g}"}
+def _add_spiral(circuit, spiral, a, b, rscale=1.0):
+    extra = {} if rscale == 1.0 else {"rscale": f"{rscale:g}"}
     circuit.add_device("inductor2", (a, b, "VSS"), w=length_text(spiral.w), s=length_text(spiral.s),
                        d=length_text(spiral.d), nr_r=spiral.turns, **extra)
 
 
-def _bisected_t(circuit, line_values, inner, outer, rser=1.0):
+def _bisected_t(circuit, line_values, node, outer, rscale=1.0):
     """The end section: C2 at the line's end node, the inductor with C1 across it to the outside."""
-    _add_mim(circuit, line_values.c2, inner, "VSS")
-    _add_spiral(circuit, line_values.term_spiral, inner, outer, rser)
-    _add_mim(circuit, line_values.c1, inner, outer)
+    _add_mim(circuit, node.c2, node.name, "VSS")
+    _add_spiral(circuit, line_values.term_spiral, node.name, outer, rscale)
+    _add_mim(circuit, line_values.c1, node.name, outer)
 
 
 def gain_cell_circuit(fingers):
@@ -245,9 +307,10 @@ def gain_cell_circuit(fingers):
     return circuit
 
 
-def schematic(design, bias, decap, rser=1.0):
+def schematic(design, bias, decap, rscale=1.0):
     """da4 from kit devices and our spiral model, with the bias generator and decoupling circuits given.
-    rser scales the series resistance of every spiral in the model, for the run with the model's Q error."""
+    rscale raises the series resistance of every spiral at every frequency, for the run with the model's Q
+    error."""
     top = Circuit(design.name, list(PORTS))
     n = design.stages
     cells = {}
@@ -255,12 +318,12 @@ def schematic(design, bias, decap, rser=1.0):
         cells.setdefault(f, gain_cell_circuit(f))
 
     # GATE LINE
-    _bisected_t(top, design.gate, "g1", "RFIN", rser)
+    _bisected_t(top, design.gate, design.gate.nodes[0], "RFIN", rscale)
     for k in range(1, n):
-        _add_spiral(top, design.gate.spiral, f"g{k}", f"g{k + 1}", rser)
+        _add_spiral(top, design.gate.spiral, f"g{k}", f"g{k + 1}", rscale)
         if design.line_loss:
             _add_resistor(top, design.line_loss, f"g{k}", f"g{k + 1}")
-    _bisected_t(top, design.gate, f"g{n}", "gt", rser)
+    _bisected_t(top, design.gate, design.gate.nodes[-1], "gt", rscale)
     for k in range(1, n + 1):
         _add_mim(top, design.gate.padding[k - 1], f"g{k}", "VSS")
 
@@ -272,10 +335,10 @@ def schematic(design, bias, decap, rser=1.0):
 
     # DRAIN LINE
     _add_resistor(top, design.rd, "VDD", "dt")
-    _bisected_t(top, design.drain, "d1", "dt", rser)
+    _bisected_t(top, design.drain, design.drain.nodes[0], "dt", rscale)
     for k in range(1, n):
-        _add_spiral(top, design.drain.spiral, f"d{k}", f"d{k + 1}", rser)
-    _bisected_t(top, design.drain, f"d{n}", "RFOUT", rser)
+        _add_spiral(top, design.drain.spiral, f"d{k}", f"d{k + 1}", rscale)
+    _bisected_t(top, design.drain, design.drain.nodes[-1], "RFOUT", rscale)
     for k in range(1, n + 1):
         _add_mim(top, design.drain.padding[k - 1], f"d{k}", "VSS")
 

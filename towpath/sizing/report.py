@@ -215,12 +215,15 @@ def sizing_markdown(result, predictions, stabiliser_cost, bias_lines, decap_line
         ("drain line", f"C {d.capacitance * 1e15:.1f} fF, L {d.inductance * 1e9:.4f} nH a section, fc {d.fc / 1e9:g} GHz"),
         ("drain spirals", _spiral(d.spiral)),
         ("drain padding, node 1 to n", ", ".join(_mim(p) for p in d.padding)),
-        ("bisected-T, both lines", f"L {g.termination.l * 1e9:.4f} nH, C1 {g.termination.c1 * 1e15:.1f} fF, "
-                                   f"C2 {g.termination.c2 * 1e15:.1f} fF"),
+        ("gate bisected-T", f"m {g.m:.4g}, L {g.termination.l * 1e9:.4f} nH, C1 {g.termination.c1 * 1e15:.1f} fF, "
+                            f"C2 {g.termination.c2 * 1e15:.1f} fF"),
+        ("drain bisected-T", f"m {d.m:.4g}, L {d.termination.l * 1e9:.4f} nH, C1 {d.termination.c1 * 1e15:.1f} fF, "
+                             f"C2 {d.termination.c2 * 1e15:.1f} fF"),
         ("gate bisected-T spiral", _spiral(g.term_spiral)),
         ("drain bisected-T spiral", _spiral(d.term_spiral)),
-        ("C1, gate and drain", f"{_mim(g.c1)}; {_mim(d.c1)}"),
-        ("C2, gate and drain", f"{_mim(g.c2)}; {_mim(d.c2)}"),
+        ("C1, gate and drain", f"{_mim(g.c1)}; {_mim(d.c1)} (sized {g.termination.c1 * 1e15:.1f} fF and "
+                               f"{d.termination.c1 * 1e15:.1f} fF, and left out under half of the smallest plate)"),
+        ("C2, gate and drain ends", "; ".join(_mim(node.c2) for line in (g, d) for node in (line.nodes[0], line.nodes[-1]))),
         ("stabiliser, across each gate-line spiral", _resistor(design.line_loss)),
         ("series gate resistance", _resistor(design.stabiliser)),
         ("Rg", _resistor(design.rg)),
@@ -232,6 +235,52 @@ def sizing_markdown(result, predictions, stabiliser_cost, bias_lines, decap_line
     ]
     lines += _table(("part", "value"), rows)
     lines += ["", "### VDD decoupling", "", *decap_lines, "", "### Bias generator", "", *bias_lines, ""]
+
+    # LINE NODES
+    lines += ["## Line nodes", "",
+              "Each node's capacitance against what the line needs there: C inside the line, C/2 + mC/2 at its ends, "
+              "where the bisected-T's C2 joins. The load is the cell's gate load (all cells driving, top of the "
+              "band) or its Cdd, half of each spiral and the tap, at tt. Padding and C2 are cap_rfcmim at their "
+              "typical value, and a value under half of the smallest plate is left out. The sizing refuses a line "
+              "whose inner nodes hold more than C. At an end node the load above C/2 takes the place of C2, and "
+              "where it takes all of C2, m of that line's bisected-T rises until the end node's target is what it "
+              "holds. The first table is the chosen design, the second the same design with its end nodes padded to "
+              "C/2 beside the whole C2 of m = 1/1.7, as da4 was sized before the end nodes were repaired.", ""]
+    for title, shown in (("chosen", design), ("end nodes padded to C/2 beside the whole C2", result.padded)):
+        if shown is None:
+            continue
+        lines += [f"{title[0].upper()}{title[1:]} (gate m {shown.gate.m:.4g}, drain m {shown.drain.m:.4g}):", ""]
+        lines += _table(("node", "load fF", "padding", "C2", "holds fF", "target fF", "excess fF"),
+                        [(node.name, f"{node.load * 1e15:.1f}", _mim(node.padding), _mim(node.c2),
+                          f"{node.drawn * 1e15:.1f}", f"{node.target * 1e15:.1f}", f"{node.excess * 1e15:+.1f}")
+                         for line in (shown.gate, shown.drain) for node in line.nodes])
+        lines += [""]
+    top = f"load_all_ff_{round(sv.LOAD_HZ[-1] / 1e9)}g"
+    wiring = (result.loads.spiral + result.loads.tap) * 1e15
+    share = design.cell_fingers[0] / result.loads.fingers
+    lines += ["The sizing reads the loads at tt. The same node at each corner's own operating point, from the survey "
+              "of that corner, against the section's C (the excess of an inner node, and of an end node against "
+              "its target as sized at tt):", ""]
+    corner_rows = []
+    for s in result.surveys:
+        gate = s.point[top] * share + wiring
+        drain = s.point["cdd_ff"] * share + wiring
+        corner_rows.append((s.corner.name, f"{gate:.1f}", f"{gate - g.capacitance * 1e15:+.1f}",
+                            f"{gate - g.nodes[0].target * 1e15:+.1f}", f"{drain:.1f}",
+                            f"{drain - d.capacitance * 1e15:+.1f}"))
+    lines += _table(("corner", "gate node fF", "inner excess fF", "gate end excess fF", "drain node fF",
+                     "inner excess fF"), corner_rows)
+    lines += [""]
+    if result.padded_figures:
+        lines += ["Every row at each corner with the end nodes padded (before) and as chosen (after), through the "
+                  "same benches:", ""]
+        lines += _table(("row", "corner", "before", "after", "change", "margin after"),
+                        [(ROW_TITLES[name][0], corner, f"{result.padded_figures[corner][name]:.4g}",
+                          f"{result.figures[corner][name]:.4g}",
+                          f"{result.figures[corner][name] - result.padded_figures[corner][name]:+.3g}",
+                          f"{_margin(name, result.figures[corner][name]):+.3g}")
+                         for name in ROWS for corner in corners if name in result.padded_figures.get(corner, {})])
+        lines += [""]
 
     # ROWS
     lines += ["## Rows at each corner", "",
@@ -307,10 +356,12 @@ def sizing_markdown(result, predictions, stabiliser_cost, bias_lines, decap_line
     scales = list(result.raised)
     (corner, _), = result.raised[scales[0]].items()
     lines += ["", "## Spiral resistance raised", "",
-              f"The worst S21 corner, {corner}, again with every spiral's series resistance raised (rser in "
-              "models/inductor2.lib): by 30% as the plan asks, and by 36%, the model's largest Q error against the "
-              "measured octagon (35.9% at 10 GHz on the reading without its leads).", ""]
-    lines += _table(("row", *(f"rser {scale:g}" for scale in scales), "margin at the largest", ""),
+              f"The worst S21 corner, {corner}, again with every spiral's series resistance raised at every "
+              "frequency (rscale in models/inductor2.lib, which scales the skin ladder's resistors and inductors "
+              "and the crossovers together), on top of the metals' temperature coefficient at the corner's "
+              "temperature: by 30% as the plan asks, and by 36%, the model's largest Q error against the measured "
+              "octagon (35.9% at 10 GHz on the reading without its leads).", ""]
+    lines += _table(("row", *(f"rscale {scale:g}" for scale in scales), "margin at the largest", ""),
                     [(ROW_TITLES[name][0], *(f"{result.raised[scale][corner][name]:.4g}" for scale in scales),
                       f"{_margin(name, result.raised[scales[-1]][corner][name]):+.3g}",
                       "met" if all(_margin(name, result.raised[scale][corner][name]) >= 0 for scale in scales)
@@ -333,6 +384,10 @@ def sizing_markdown(result, predictions, stabiliser_cost, bias_lines, decap_line
                       f"{sum(shortfall(f) for f in figures.values()):.3f}", f"{figures['slow_hot']['s21_1g_db']:.2f}",
                       *(f"{worst_of[name]:.3g}" for name in ROWS)))
     lines += _table(("design", "shortfall", "S21 slow_hot dB", *(ROW_TITLES[n][0] for n in ROWS)), table)
+    if result.refused:
+        lines += ["", "Refused by the sizing before any simulation:", ""]
+        lines += _table(("design", "why"), [(", ".join(f"{k} {v:g}" for k, v in key), why)
+                                            for key, why in result.refused.items()])
     if attempts:
         lines += ["", "## Rows not met", "", *attempts]
     return "\n".join(lines) + "\n"

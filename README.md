@@ -30,7 +30,7 @@ Other targets:
 | `make models` | regenerates `models/inductor2.lib` from `towpath.spiral_model` |
 | `make device-survey` | reruns `benches/device_survey.sp` on the kit's sg13_lv_nmos models and rewrites `benches/device_survey_tt.csv`, which `tests/test_gain_cell_ac.py` holds equal to a fresh run |
 | `make survey` | extracts gain_cell with `signoff extract` and surveys it at every corner of the specification on da4's drain line, writing `doc/da4_survey.md` (`SURVEY_OUT` names another file) |
-| `make check-schematic` | holds da4's schematic (its cells' fingers, the C1 and C2 of each bisected-T and the bias generator's devices) to `views/da4_sizing.json`, the record that `make sizing` writes |
+| `make check-schematic` | holds da4's schematic (its cells' finger counts and widths, every spiral's w, s, d and turns, every resistor group's bodies, the C1 and C2 of each bisected-T and the bias generator's devices) to `views/da4_sizing.json`, the record that `make sizing` writes |
 | `make views` | netlists `views/da4_tb.sch`, a testbench of the xschem symbol `views/da4.sym`, with xschem in batch, holds the symbol's pins to da4's ports and its supply current at tt to `benches/dc.sp` |
 | `make spiral-check` | the spiral model, with and without its leads, against the measured SG13G2 2 nH octagon and its openEMS two-port, with its plots and `build/spiral-check/comparison.md` (doc/spiral_model.md). It fails on a miss that signoff/pending does not list |
 | `make check-spirals` | traces the drawn turns of every spiral in `build/cells` and holds their count, opening, width and pitch to nr_r, d, w and w + s in both of its netlists (doc/spiral_lvs.md) |
