@@ -259,6 +259,20 @@ def test_pick_takes_the_most_gain_at_slow_hot_in_both_orders():
     assert pick({"high": high, "low": low}) == "high"
 
 
+def test_pick_takes_the_more_stable_of_equal_gains_in_both_orders():
+    steady = {"tt": _figures(mu_min=1.12), "slow_hot": _figures(s21_1g_db=7.611)}
+    marginal = {"tt": _figures(mu_min=1.06), "slow_hot": _figures(s21_1g_db=7.6195)}
+    assert pick({"steady": steady, "marginal": marginal}) == "steady"
+    assert pick({"marginal": marginal, "steady": steady}) == "steady"
+
+
+def test_pick_keeps_gain_ahead_of_mu_past_the_tie():
+    steady = {"tt": _figures(mu_min=1.12), "slow_hot": _figures(s21_1g_db=7.60)}
+    stronger = {"tt": _figures(mu_min=1.06), "slow_hot": _figures(s21_1g_db=7.6101)}
+    assert pick({"steady": steady, "stronger": stronger}) == "stronger"
+    assert pick({"stronger": stronger, "steady": steady}) == "stronger"
+
+
 # THE COMMAND
 @pytest.mark.parametrize("arguments", [["--stages", "1"], ["--stages", "0"], ["--z0", "0"], ["--fc", "0"],
                                        ["--fc=-20G"], ["--m", "0.5"], ["--line", "t"], ["--term", "bisected-pi"],

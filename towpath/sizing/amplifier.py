@@ -51,18 +51,23 @@ def shortfall(figures):
     return total
 
 
+S21_TIE_DB = 0.01
+
+
 def pick(results, corner="slow_hot"):
     """Of {key: {corner: figures}}, the design that meets every row at every corner with the most S21 at
-    `corner`, or else the one with the least summed shortfall, the most S21 there on a tie."""
+    `corner`, or else the one with the least summed shortfall, the most S21 there on a tie. Designs within
+    S21_TIE_DB of the most S21 are taken as equal there, and the one with the larger least mu over the corners
+    wins, because the stabiliser moves mu and not S21 at 1 GHz."""
     if not results:
         raise ValueError("no designs to pick from")
-
-    def rank(key):
-        corners = results[key]
-        short = sum(shortfall(figures) for figures in corners.values())
-        return (short, -corners[corner]["s21_1g_db"])
-
-    return min(results, key=rank)
+    short = {key: sum(shortfall(figures) for figures in corners.values()) for key, corners in results.items()}
+    least = min(short.values())
+    fewest = [key for key in results if short[key] == least]
+    best = max(results[key][corner]["s21_1g_db"] for key in fewest)
+    near = [key for key in fewest if results[key][corner]["s21_1g_db"] >= best - S21_TIE_DB]
+    return max(near, key=lambda key: (min(figures["mu_min"] for figures in results[key].values()),
+                                      results[key][corner]["s21_1g_db"]))
 
 
 @dataclass

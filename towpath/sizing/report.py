@@ -258,18 +258,20 @@ def sizing_markdown(result, predictions, stabiliser_cost, bias_lines, decap_line
     top = f"load_all_ff_{round(sv.LOAD_HZ[-1] / 1e9)}g"
     wiring = (result.loads.spiral + result.loads.tap) * 1e15
     share = design.cell_fingers[0] / result.loads.fingers
-    lines += ["The sizing reads the loads at tt. The same node at each corner's own operating point, from the survey "
-              "of that corner, against the section's C (the excess of an inner node, and of an end node against "
-              "its target as sized at tt):", ""]
+    lines += ["The sizing reads the loads at tt. The same nodes at each corner's own operating point, from the survey "
+              "of that corner, with the padding and C2 as sized, against their targets as sized at tt:", ""]
     corner_rows = []
     for s in result.surveys:
-        gate = s.point[top] * share + wiring
-        drain = s.point["cdd_ff"] * share + wiring
-        corner_rows.append((s.corner.name, f"{gate:.1f}", f"{gate - g.capacitance * 1e15:+.1f}",
-                            f"{gate - g.nodes[0].target * 1e15:+.1f}", f"{drain:.1f}",
-                            f"{drain - d.capacitance * 1e15:+.1f}"))
-    lines += _table(("corner", "gate node fF", "inner excess fF", "gate end excess fF", "drain node fF",
-                     "inner excess fF"), corner_rows)
+        gate_load = s.point[top] * share + wiring
+        drain_load = s.point["cdd_ff"] * share + wiring
+        row = [s.corner.name]
+        for line, load in ((g, gate_load), (d, drain_load)):
+            for node in (line.nodes[1], line.nodes[0]):
+                holds = load + (node.drawn - node.load) * 1e15
+                row += [f"{holds:.1f}", f"{holds - node.target * 1e15:+.1f}"]
+        corner_rows.append(row)
+    lines += _table(("corner", "gate inner fF", "excess fF", "gate end fF", "excess fF", "drain inner fF",
+                     "excess fF", "drain end fF", "excess fF"), corner_rows)
     lines += [""]
     if result.padded_figures:
         lines += ["Every row at each corner with the end nodes padded (before) and as chosen (after), through the "

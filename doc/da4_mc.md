@@ -6,6 +6,6 @@
 
 | samples | mean dB | sigma dB | least dB | least sample | margin of the least dB |
 |---|---|---|---|---|---|
-| 300 | 8.486 | 0.0981 | 8.110 | 235 | +1.110 |
+| 300 | 8.585 | 0.0937 | 8.331 | 36 | +1.331 |
 
-signoff's own sigma of the same samples is 0.0981 dB.
+signoff's own sigma of the same samples is 0.0937 dB.

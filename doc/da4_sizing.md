@@ -26,18 +26,19 @@ The survey reads the drawn cell of 40 fingers at gm·Rd = 1.75. The sizing scale
 | drain line | C 318.3 fF, L 0.7958 nH a section, fc 20 GHz |
 | drain spirals | inductor2 w 8 um, s 2.5 um, d 101.1 um, 2 turns |
 | drain padding, node 1 to n | none, 1 x cap_rfcmim 9.68 x 9.68 um, 142.1 fF at typical, 1 x cap_rfcmim 9.68 x 9.68 um, 142.1 fF at typical, none |
-| bisected-T, both lines | L 0.2341 nH, C1 176.9 fF, C2 93.6 fF |
-| gate bisected-T spiral | inductor2 w 8 um, s 2.5 um, d 103.9 um, 1 turns |
+| gate bisected-T | m 0.933, L 0.3712 nH, C1 22.1 fF, C2 148.5 fF |
+| drain bisected-T | m 0.5882, L 0.2341 nH, C1 176.9 fF, C2 93.6 fF |
+| gate bisected-T spiral | inductor2 w 8 um, s 2.5 um, d 51.55 um, 2 turns |
 | drain bisected-T spiral | inductor2 w 8 um, s 2.5 um, d 103.9 um, 1 turns |
-| C1, gate and drain | 1 x cap_rfcmim 10.81 x 10.81 um, 177.0 fF at typical; 1 x cap_rfcmim 10.81 x 10.81 um, 177.0 fF at typical |
-| C2, gate and drain | 1 x cap_rfcmim 7.845 x 7.845 um, 93.6 fF at typical; 1 x cap_rfcmim 7.845 x 7.845 um, 93.6 fF at typical |
-| stabiliser, across each gate-line spiral | rppd, 1 x 2 x 1.465 um, 224.88 ohm at typical |
+| C1, gate and drain | none; 1 x cap_rfcmim 10.81 x 10.81 um, 177.0 fF at typical (sized 22.1 fF and 176.9 fF, and left out under half of the smallest plate) |
+| C2, gate and drain ends | none; none; 1 x cap_rfcmim 7.09 x 7.09 um, 76.5 fF at typical; 1 x cap_rfcmim 7.09 x 7.09 um, 76.5 fF at typical |
+| stabiliser, across each gate-line spiral | rppd, 1 x 2 x 1.275 um, 200.25 ohm at typical |
 | series gate resistance | none |
 | Rg | rppd, 4 x 3 x 2.045 um, 50.05 ohm at typical |
 | Rd | rppd, 4 x 3 x 2.045 um, 50.05 ohm at typical |
 | Cg | 13 x cap_rfcmim 74.315 x 74.315 um, 107847.6 fF at typical, the least for S11 of Rg and Cg of -15 dB at 0.1 GHz with bcs parts |
 | gate bias feed | rppd, 1 x 1 x 3.6 um, 1000.42 ohm at typical |
-| MIM in all | 72,696 um2, under 150,000 um2 |
+| MIM in all | 72,317 um2, under 150,000 um2 |
 
 ### VDD decoupling
 
@@ -47,45 +48,109 @@ The survey reads the drawn cell of 40 fingers at gm·Rd = 1.75. The sizing scale
 
 A beta multiplier of ratio K = 4 on rppd (1298 ohm, 2 x 9.745 um), 111.1 uA a core branch, a start-up device, and an output replica of 4 fingers fed at 444 uA through a PMOS mirror of 4. With OUT held at 0 V at slow_hot it sources 515 uA.
 
+## Line nodes
+
+Each node's capacitance against what the line needs there: C inside the line, C/2 + mC/2 at its ends, where the bisected-T's C2 joins. The load is the cell's gate load (all cells driving, top of the band) or its Cdd, half of each spiral and the tap, at tt. Padding and C2 are cap_rfcmim at their typical value, and a value under half of the smallest plate is left out. The sizing refuses a line whose inner nodes hold more than C. At an end node the load above C/2 takes the place of C2, and where it takes all of C2, m of that line's bisected-T rises until the end node's target is what it holds. The first table is the chosen design, the second the same design with its end nodes padded to C/2 beside the whole C2 of m = 1/1.7, as da4 was sized before the end nodes were repaired.
+
+Chosen (gate m 0.933, drain m 0.5882):
+
+| node | load fF | padding | C2 | holds fF | target fF | excess fF |
+|---|---|---|---|---|---|---|
+| g1 | 307.7 | none | none | 307.7 | 307.7 | +0.0 |
+| g2 | 307.7 | none | none | 307.7 | 318.3 | -10.7 |
+| g3 | 307.7 | none | none | 307.7 | 318.3 | -10.7 |
+| g4 | 307.7 | none | none | 307.7 | 307.7 | +0.0 |
+| d1 | 176.2 | none | 1 x cap_rfcmim 7.09 x 7.09 um, 76.5 fF at typical | 252.7 | 252.8 | -0.1 |
+| d2 | 176.2 | 1 x cap_rfcmim 9.68 x 9.68 um, 142.1 fF at typical | none | 318.3 | 318.3 | -0.0 |
+| d3 | 176.2 | 1 x cap_rfcmim 9.68 x 9.68 um, 142.1 fF at typical | none | 318.3 | 318.3 | -0.0 |
+| d4 | 176.2 | none | 1 x cap_rfcmim 7.09 x 7.09 um, 76.5 fF at typical | 252.7 | 252.8 | -0.1 |
+
+End nodes padded to C/2 beside the whole C2 (gate m 0.5882, drain m 0.5882):
+
+| node | load fF | padding | C2 | holds fF | target fF | excess fF |
+|---|---|---|---|---|---|---|
+| g1 | 307.7 | none | 1 x cap_rfcmim 7.845 x 7.845 um, 93.6 fF at typical | 401.2 | 252.8 | +148.4 |
+| g2 | 307.7 | none | none | 307.7 | 318.3 | -10.7 |
+| g3 | 307.7 | none | none | 307.7 | 318.3 | -10.7 |
+| g4 | 307.7 | none | 1 x cap_rfcmim 7.845 x 7.845 um, 93.6 fF at typical | 401.2 | 252.8 | +148.4 |
+| d1 | 176.2 | none | 1 x cap_rfcmim 7.845 x 7.845 um, 93.6 fF at typical | 269.8 | 252.8 | +17.0 |
+| d2 | 176.2 | 1 x cap_rfcmim 9.68 x 9.68 um, 142.1 fF at typical | none | 318.3 | 318.3 | -0.0 |
+| d3 | 176.2 | 1 x cap_rfcmim 9.68 x 9.68 um, 142.1 fF at typical | none | 318.3 | 318.3 | -0.0 |
+| d4 | 176.2 | none | 1 x cap_rfcmim 7.845 x 7.845 um, 93.6 fF at typical | 269.8 | 252.8 | +17.0 |
+
+The sizing reads the loads at tt. The same nodes at each corner's own operating point, from the survey of that corner, with the padding and C2 as sized, against their targets as sized at tt:
+
+| corner | gate inner fF | excess fF | gate end fF | excess fF | drain inner fF | excess fF | drain end fF | excess fF |
+|---|---|---|---|---|---|---|---|---|
+| tt | 307.7 | -10.7 | 307.7 | +0.0 | 318.3 | -0.0 | 252.7 | -0.1 |
+| slow_hot | 294.8 | -23.6 | 294.8 | -12.9 | 322.3 | +4.0 | 256.7 | +4.0 |
+| fast_cold | 323.8 | +5.4 | 323.8 | +16.1 | 316.9 | -1.4 | 251.4 | -1.4 |
+
+Every row at each corner with the end nodes padded (before) and as chosen (after), through the same benches:
+
+| row | corner | before | after | change | margin after |
+|---|---|---|---|---|---|
+| S21 at 1 GHz | tt | 8.472 | 8.574 | +0.102 | +1.57 |
+| S21 at 1 GHz | slow_hot | 7.512 | 7.616 | +0.104 | +0.616 |
+| S21 at 1 GHz | fast_cold | 8.808 | 8.908 | +0.0992 | +1.91 |
+| bw3db | tt | 11.89 | 13.41 | +1.52 | +3.41 |
+| bw3db | slow_hot | 10.28 | 12.16 | +1.88 | +2.16 |
+| bw3db | fast_cold | 13.26 | 14.63 | +1.37 | +4.63 |
+| S11 worst | tt | -14.44 | -15.67 | -1.24 | +5.67 |
+| S11 worst | slow_hot | -13.51 | -15.27 | -1.76 | +5.27 |
+| S11 worst | fast_cold | -14.53 | -14.79 | -0.254 | +4.79 |
+| S22 worst | tt | -12.39 | -11.7 | +0.691 | +1.7 |
+| S22 worst | slow_hot | -11.88 | -11.41 | +0.474 | +1.41 |
+| S22 worst | fast_cold | -12.74 | -11.96 | +0.779 | +1.96 |
+| flatness | tt | 0.9561 | 0.7718 | -0.184 | +0.728 |
+| flatness | slow_hot | 1.136 | 0.9291 | -0.207 | +0.571 |
+| flatness | fast_cold | 0.761 | 0.5833 | -0.178 | +0.917 |
+| least mu | tt | 1.074 | 1.13 | +0.056 | +0.13 |
+| least mu | slow_hot | 1.07 | 1.119 | +0.0497 | +0.119 |
+| least mu | fast_cold | 1.081 | 1.123 | +0.0419 | +0.123 |
+| Idd | tt | 13.54 | 13.54 | +0.00014 | +16.5 |
+| Idd | slow_hot | 14.02 | 14.02 | +0.00012 | +16 |
+| Idd | fast_cold | 14.08 | 14.08 | +0.00015 | +15.9 |
+
 ## Rows at each corner
 
 Simulated on the schematic through benches/sparam.sp and benches/dc.sp. The hand prediction of S21 at 1 GHz is n·gm·(Rd ∥ Z0 ∥ 1/(n·gds)) with gm, gds and Rd of the operating point that benches/op.sp reads, the gate line taken as matched, and of Idd the cells' current there and the bias generator's sized current. The other rows have no hand prediction.
 
 | row | corner | limit | predicted | simulated | margin |  |
 |---|---|---|---|---|---|---|
-| S21 at 1 GHz | tt | 7 dB | 8.83 | 8.472 | +1.47 | met |
-| S21 at 1 GHz | slow_hot | 7 dB | 7.66 | 7.6 | +0.6 | met |
-| S21 at 1 GHz | fast_cold | 7 dB | 9.49 | 8.785 | +1.79 | met |
-| bw3db | tt | 10 GHz |  | 13.07 | +3.07 | met |
-| bw3db | slow_hot | 10 GHz |  | 11.06 | +1.06 | met |
-| bw3db | fast_cold | 10 GHz |  | 13.7 | +3.7 | met |
-| S11 worst | tt | -10 dB |  | -14.19 | +4.19 | met |
-| S11 worst | slow_hot | -10 dB |  | -13.13 | +3.13 | met |
-| S11 worst | fast_cold | -10 dB |  | -14.68 | +4.68 | met |
-| S22 worst | tt | -10 dB |  | -12.39 | +2.39 | met |
-| S22 worst | slow_hot | -10 dB |  | -11.58 | +1.58 | met |
-| S22 worst | fast_cold | -10 dB |  | -12.97 | +2.97 | met |
-| flatness | tt | 1.5 dB |  | 0.8907 | +0.609 | met |
-| flatness | slow_hot | 1.5 dB |  | 1.022 | +0.478 | met |
-| flatness | fast_cold | 1.5 dB |  | 0.7306 | +0.769 | met |
-| least mu | tt | 1 |  | 1.075 | +0.0747 | met |
-| least mu | slow_hot | 1 |  | 1.07 | +0.0696 | met |
-| least mu | fast_cold | 1 |  | 1.082 | +0.0818 | met |
+| S21 at 1 GHz | tt | 7 dB | 8.83 | 8.574 | +1.57 | met |
+| S21 at 1 GHz | slow_hot | 7 dB | 7.67 | 7.616 | +0.616 | met |
+| S21 at 1 GHz | fast_cold | 7 dB | 9.49 | 8.908 | +1.91 | met |
+| bw3db | tt | 10 GHz |  | 13.41 | +3.41 | met |
+| bw3db | slow_hot | 10 GHz |  | 12.16 | +2.16 | met |
+| bw3db | fast_cold | 10 GHz |  | 14.63 | +4.63 | met |
+| S11 worst | tt | -10 dB |  | -15.67 | +5.67 | met |
+| S11 worst | slow_hot | -10 dB |  | -15.27 | +5.27 | met |
+| S11 worst | fast_cold | -10 dB |  | -14.79 | +4.79 | met |
+| S22 worst | tt | -10 dB |  | -11.7 | +1.7 | met |
+| S22 worst | slow_hot | -10 dB |  | -11.41 | +1.41 | met |
+| S22 worst | fast_cold | -10 dB |  | -11.96 | +1.96 | met |
+| flatness | tt | 1.5 dB |  | 0.7718 | +0.728 | met |
+| flatness | slow_hot | 1.5 dB |  | 0.9291 | +0.571 | met |
+| flatness | fast_cold | 1.5 dB |  | 0.5833 | +0.917 | met |
+| least mu | tt | 1 |  | 1.13 | +0.13 | met |
+| least mu | slow_hot | 1 |  | 1.119 | +0.119 | met |
+| least mu | fast_cold | 1 |  | 1.123 | +0.123 | met |
 | Idd | tt | 30 mA | 13.6 | 13.54 | +16.5 | met |
-| Idd | slow_hot | 30 mA | 14 | 14.08 | +15.9 | met |
-| Idd | fast_cold | 30 mA | 14.1 | 14.05 | +15.9 | met |
+| Idd | slow_hot | 30 mA | 13.9 | 14.02 | +16 | met |
+| Idd | fast_cold | 30 mA | 14.1 | 14.08 | +15.9 | met |
 
 Worst corner of each row, from the simulation:
 
 | row | worst corner | figure |
 |---|---|---|
-| S21 at 1 GHz | slow_hot | 7.6 |
-| bw3db | slow_hot | 11.06 |
-| S11 worst | slow_hot | -13.13 |
-| S22 worst | slow_hot | -11.58 |
-| flatness | slow_hot | 1.022 |
-| least mu | slow_hot | 1.07 |
-| Idd | slow_hot | 14.08 |
+| S21 at 1 GHz | slow_hot | 7.616 |
+| bw3db | slow_hot | 12.16 |
+| S11 worst | fast_cold | -14.79 |
+| S22 worst | slow_hot | -11.41 |
+| flatness | slow_hot | 0.9291 |
+| least mu | slow_hot | 1.119 |
+| Idd | fast_cold | 14.08 |
 
 ## Drain line and gate bias
 
@@ -94,8 +159,8 @@ From benches/op.sp on the schematic. The bias generator was sized for gm·Rd = 1
 | corner | drain line V | gate line V | bias output V | drop across Rd V | cells mA | Rd ohm | cell gm mS | gm·Rd |
 |---|---|---|---|---|---|---|---|---|
 | tt | 0.547 | 0.592 | 0.592 | 0.645 | 12.91 | 49.97 | 32.81 | 1.639 |
-| slow_hot | 0.341 | 0.621 | 0.621 | 0.731 | 13.32 | 54.84 | 29.41 | 1.613 |
-| fast_cold | 0.700 | 0.567 | 0.567 | 0.612 | 13.44 | 45.55 | 35.91 | 1.635 |
+| slow_hot | 0.342 | 0.621 | 0.621 | 0.728 | 13.27 | 54.84 | 29.42 | 1.613 |
+| fast_cold | 0.700 | 0.567 | 0.567 | 0.613 | 13.47 | 45.55 | 35.91 | 1.636 |
 
 The op bench's figures at tt against a second calculation (the sizing fails outside the tolerance):
 
@@ -111,17 +176,17 @@ The stabiliser is loss in the gate line, an rppd across each gate-line spiral. b
 
 | corner | least mu | ringing 1 to 3 ns V p-p | 8 ns later V p-p | ratio |
 |---|---|---|---|---|
-| tt | 1.075 | 0.00184 | 8.56e-09 | 4.65e-06 |
-| slow_hot | 1.070 | 0.00168 | 8.02e-09 | 4.78e-06 |
-| fast_cold | 1.082 | 0.00177 | 9.71e-09 | 5.49e-06 |
+| tt | 1.130 | 0.00143 | 9.05e-09 | 6.31e-06 |
+| slow_hot | 1.119 | 0.00134 | 8.22e-09 | 6.11e-06 |
+| fast_cold | 1.123 | 0.00135 | 1.04e-08 | 7.68e-06 |
 
 Its cost, against the same design without it:
 
 | corner | S21 at 1 GHz dB with / without | bw3db GHz with / without | least mu with / without |
 |---|---|---|---|
-| tt | 8.47 / 8.48 | 13.07 / 15.45 | 1.075 / 0.102 |
-| slow_hot | 7.60 / 7.60 | 11.06 / 15.33 | 1.070 / 0.306 |
-| fast_cold | 8.79 / 8.79 | 13.70 / 15.52 | 1.082 / -0.693 |
+| tt | 8.57 / 8.58 | 13.41 / 17.83 | 1.130 / -0.908 |
+| slow_hot | 7.62 / 7.62 | 12.16 / 18.25 | 1.119 / -0.900 |
+| fast_cold | 8.91 / 8.91 | 14.63 / 17.55 | 1.123 / -1.148 |
 
 ## Start-up
 
@@ -130,69 +195,69 @@ benches/startup.sp on the schematic just written, beside the budget t = C·Vg/Io
 | corner | startup us | gate us | line us | Idd at the end mA | budget us | ratio | C nF | Iout uA | Rppd ohm | 1/gm_out ohm | Av |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 9.00 | 6.47 | 9.00 | 13.54 | 10.60 | 0.850 | 1.108 | 431 | 999 | 240 | 6.56 |
-| slow_hot | 10.41 | 7.04 | 10.41 | 14.08 | 12.05 | 0.864 | 1.119 | 515 | 1096 | 244 | 6.45 |
-| fast_cold | 7.85 | 5.84 | 7.85 | 14.05 | 9.43 | 0.833 | 1.097 | 409 | 910 | 232 | 6.54 |
+| slow_hot | 10.47 | 7.04 | 10.47 | 14.02 | 12.10 | 0.866 | 1.119 | 515 | 1096 | 244 | 6.45 |
+| fast_cold | 7.82 | 5.84 | 7.82 | 14.08 | 9.42 | 0.831 | 1.097 | 409 | 910 | 232 | 6.54 |
 
 The least bias output current is 409 uA, at fast_cold.
 
 ## S21 at 1 GHz over mismatch
 
-`signoff sim signoff/da4.toml sparam --corner tt --schematic --samples 300` on the schematic just written: 300 mismatch samples at tt give S21 at 1 GHz of 8.486 dB mean, 0.0981 dB sigma (signoff's own 0.0981 dB) and 8.110 dB least (sample 235), +1.110 dB from the row.
+`signoff sim signoff/da4.toml sparam --corner tt --schematic --samples 300` on the schematic just written: 300 mismatch samples at tt give S21 at 1 GHz of 8.585 dB mean, 0.0937 dB sigma (signoff's own 0.0937 dB) and 8.331 dB least (sample 36), +1.331 dB from the row.
 
 ## Spiral resistance raised
 
-The worst S21 corner, slow_hot, again with every spiral's series resistance raised (rser in models/inductor2.lib): by 30% as the plan asks, and by 36%, the model's largest Q error against the measured octagon (35.9% at 10 GHz on the reading without its leads).
+The worst S21 corner, slow_hot, again with every spiral's series resistance raised at every frequency (rscale in models/inductor2.lib, which scales the skin ladder's resistors and inductors and the crossovers together), on top of the metals' temperature coefficient at the corner's temperature: by 30% as the plan asks, and by 36%, the model's largest Q error against the measured octagon (35.9% at 10 GHz on the reading without its leads).
 
-| row | rser 1.3 | rser 1.36 | margin at the largest |  |
+| row | rscale 1.3 | rscale 1.36 | margin at the largest |  |
 |---|---|---|---|---|
-| S21 at 1 GHz | 7.53 | 7.515 | +0.515 | met |
-| bw3db | 10.78 | 10.73 | +0.727 | met |
-| S11 worst | -13.24 | -13.27 | +3.27 | met |
-| S22 worst | -11.83 | -11.88 | +1.88 | met |
-| flatness | 1.063 | 1.072 | +0.428 | met |
-| least mu | 1.07 | 1.07 | +0.0699 | met |
+| S21 at 1 GHz | 7.512 | 7.491 | +0.491 | met |
+| bw3db | 11.61 | 11.51 | +1.51 | met |
+| S11 worst | -14.84 | -14.75 | +4.75 | met |
+| S22 worst | -11.73 | -11.79 | +1.79 | met |
+| flatness | 1.026 | 1.045 | +0.455 | met |
+| least mu | 1.12 | 1.12 | +0.12 | met |
 
 ## Search
 
 Every design of the grid, through the sparam and dc benches at every corner. The shortfall adds up how far each row falls short at each corner, in units of 1 dB, 1 GHz, 0.5 dB of flatness, 0.1 of mu and 1 mA.
 
-Grid: line_loss_ohm 175, 200, 225; gm_rd 1.75, 1.9, 2.05; cell_fingers 32, 40; gate_spiral_w 8, 12
+Grid: line_loss_ohm 200, 225, 250; gm_rd 1.75, 1.9, 2.05; cell_fingers 30, 32; gate_spiral_w 8, 12
 
 | design | shortfall | S21 slow_hot dB | S21 at 1 GHz | bw3db | S11 worst | S22 worst | flatness | least mu | Idd |
 |---|---|---|---|---|---|---|---|---|---|
-| cell_fingers 32, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 225 | 0.000 | 7.60 | 7.6 | 11.1 | -13.1 | -11.6 | 1.02 | 1.07 | 14.1 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 200 | 0.000 | 7.60 | 7.6 | 10.5 | -13.4 | -11.6 | 1.08 | 1.07 | 14.1 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 175 | 0.000 | 7.60 | 7.6 | 10 | -13.8 | -11.6 | 1.16 | 1.07 | 14.1 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 225 | 0.000 | 7.59 | 7.59 | 11.6 | -12.9 | -11.6 | 0.998 | 1.07 | 14.1 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 200 | 0.000 | 7.59 | 7.59 | 10.7 | -13.2 | -11.6 | 1.06 | 1.07 | 14.1 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 175 | 0.000 | 7.59 | 7.59 | 10.2 | -13.6 | -11.6 | 1.13 | 1.07 | 14.1 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 225 | 0.000 | 7.36 | 7.36 | 11.1 | -13.1 | -10.9 | 1.01 | 1.07 | 15.1 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 200 | 0.000 | 7.36 | 7.36 | 10.5 | -13.3 | -10.9 | 1.07 | 1.07 | 15.1 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 175 | 0.000 | 7.36 | 7.36 | 10 | -13.7 | -10.9 | 1.14 | 1.07 | 15.1 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 225 | 0.000 | 7.35 | 7.35 | 11.6 | -12.8 | -11 | 0.982 | 1.07 | 15.1 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 200 | 0.000 | 7.35 | 7.35 | 10.7 | -13.1 | -10.9 | 1.04 | 1.07 | 15.1 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 175 | 0.000 | 7.35 | 7.35 | 10.2 | -13.4 | -10.9 | 1.12 | 1.07 | 15.1 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 225 | 0.000 | 7.33 | 7.33 | 11.1 | -13.1 | -10.9 | 1 | 1.07 | 15.2 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 200 | 0.000 | 7.33 | 7.33 | 10.5 | -13.3 | -10.9 | 1.06 | 1.07 | 15.2 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 175 | 0.000 | 7.33 | 7.33 | 10 | -13.7 | -10.9 | 1.14 | 1.07 | 15.2 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 225 | 0.000 | 7.32 | 7.32 | 11.6 | -12.8 | -10.9 | 0.98 | 1.07 | 15.2 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 200 | 0.000 | 7.32 | 7.32 | 10.7 | -13.1 | -10.9 | 1.04 | 1.07 | 15.2 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 175 | 0.000 | 7.32 | 7.32 | 10.2 | -13.4 | -10.9 | 1.12 | 1.07 | 15.2 |
-| cell_fingers 40, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 225 | 0.906 | 8.06 | 8.06 | 9.13 | -11.1 | -10.5 | 1.36 | 0.996 | 13.8 |
-| cell_fingers 40, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 225 | 1.237 | 8.07 | 8.07 | 9.02 | -11.4 | -10.5 | 1.39 | 1.04 | 13.8 |
-| cell_fingers 40, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 200 | 1.468 | 8.05 | 8.05 | 8.94 | -11.4 | -10.5 | 1.42 | 1.07 | 13.8 |
-| cell_fingers 40, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 200 | 1.741 | 8.07 | 8.07 | 8.83 | -11.6 | -10.5 | 1.45 | 1.07 | 13.8 |
-| cell_fingers 40, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 200 | 1.778 | 7.93 | 7.93 | 8.89 | -11.1 | -9.94 | 1.43 | 1.07 | 15.1 |
-| cell_fingers 40, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 225 | 1.843 | 7.95 | 7.95 | 8.97 | -11.1 | -9.91 | 1.4 | 0.976 | 15.1 |
-| cell_fingers 40, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 200 | 2.056 | 7.95 | 7.95 | 8.79 | -11.3 | -9.91 | 1.46 | 1.07 | 15.1 |
-| cell_fingers 40, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 175 | 2.093 | 8.05 | 8.05 | 8.71 | -11.6 | -10.5 | 1.5 | 1.07 | 13.8 |
-| cell_fingers 40, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 175 | 2.571 | 8.07 | 8.07 | 8.61 | -11.9 | -10.5 | 1.52 | 1.07 | 13.8 |
-| cell_fingers 40, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 175 | 2.613 | 7.93 | 7.93 | 8.66 | -11.3 | -9.94 | 1.51 | 1.07 | 15.1 |
-| cell_fingers 40, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 200 | 2.682 | 7.26 | 7.26 | 8.94 | -10.9 | -9.14 | 1.4 | 1.04 | 16.4 |
-| cell_fingers 40, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 175 | 3.088 | 7.95 | 7.95 | 8.57 | -11.6 | -9.91 | 1.53 | 1.07 | 15.1 |
-| cell_fingers 40, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 200 | 3.114 | 7.27 | 7.27 | 8.83 | -11.1 | -9.12 | 1.43 | 1.08 | 16.4 |
-| cell_fingers 40, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 225 | 3.249 | 7.93 | 7.93 | 9.08 | -10.9 | -9.94 | 1.37 | 0.871 | 15.1 |
-| cell_fingers 40, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 175 | 3.685 | 7.26 | 7.26 | 8.7 | -11.1 | -9.14 | 1.48 | 1.08 | 16.4 |
-| cell_fingers 40, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 225 | 3.989 | 7.28 | 7.28 | 9.02 | -11 | -9.12 | 1.37 | 0.918 | 16.4 |
-| cell_fingers 40, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 175 | 4.104 | 7.27 | 7.27 | 8.6 | -11.4 | -9.12 | 1.51 | 1.08 | 16.4 |
-| cell_fingers 40, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 225 | 8.761 | 7.26 | 7.26 | 9.16 | -10.7 | -9.14 | 1.34 | 0.655 | 16.4 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 225 | 0.000 | 7.62 | 7.62 | 12.8 | -14.8 | -11.4 | 0.898 | 1.07 | 14.1 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 200 | 0.000 | 7.62 | 7.62 | 12.2 | -14.8 | -11.4 | 0.929 | 1.12 | 14.1 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 200 | 0.000 | 7.61 | 7.61 | 12.4 | -14.6 | -11.5 | 0.897 | 1.12 | 14.1 |
+| cell_fingers 30, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 225 | 0.000 | 7.42 | 7.42 | 13 | -14.8 | -12.3 | 0.864 | 1.09 | 13.3 |
+| cell_fingers 30, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 200 | 0.000 | 7.42 | 7.42 | 12.4 | -14.8 | -12.3 | 0.92 | 1.09 | 13.3 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 225 | 0.000 | 7.41 | 7.41 | 13.3 | -14.7 | -12.3 | 0.839 | 1.09 | 13.3 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 200 | 0.000 | 7.41 | 7.41 | 12.7 | -14.7 | -12.3 | 0.888 | 1.09 | 13.3 |
+| cell_fingers 30, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 225 | 0.000 | 7.36 | 7.36 | 12.9 | -14.8 | -11.7 | 0.841 | 1.1 | 14.4 |
+| cell_fingers 30, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 200 | 0.000 | 7.36 | 7.36 | 12.3 | -14.8 | -11.7 | 0.899 | 1.1 | 14.4 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 200 | 0.000 | 7.35 | 7.35 | 12.6 | -14.6 | -11.8 | 0.866 | 1.1 | 14.4 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 200 | 0.000 | 7.34 | 7.34 | 12.1 | -14.8 | -10.9 | 0.895 | 1.12 | 15 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 200 | 0.000 | 7.33 | 7.33 | 12.3 | -14.6 | -10.9 | 0.859 | 1.12 | 15 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 200 | 0.000 | 7.31 | 7.31 | 12.1 | -14.8 | -10.8 | 0.892 | 1.12 | 15.3 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 200 | 0.000 | 7.30 | 7.3 | 12.3 | -14.6 | -10.9 | 0.856 | 1.12 | 15.3 |
+| cell_fingers 30, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 200 | 0.173 | 6.83 | 6.83 | 12.2 | -14.7 | -10.9 | 0.849 | 1.1 | 15.6 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 200 | 0.184 | 6.82 | 6.82 | 12.5 | -14.6 | -11 | 0.816 | 1.1 | 15.6 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 225 | 0.200 | 7.35 | 7.35 | 13.2 | -14.6 | -11.8 | 0.809 | 0.98 | 14.4 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 225 | 0.210 | 7.61 | 7.61 | 13.1 | -14.6 | -11.5 | 0.871 | 0.979 | 14.1 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 225 | 0.245 | 7.34 | 7.34 | 12.7 | -14.8 | -10.9 | 0.847 | 0.975 | 15 |
+| cell_fingers 30, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 225 | 0.697 | 6.83 | 6.83 | 12.8 | -14.7 | -10.9 | 0.79 | 0.948 | 15.6 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 225 | 0.722 | 7.31 | 7.31 | 12.7 | -14.8 | -10.8 | 0.842 | 0.928 | 15.3 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 225 | 2.219 | 7.33 | 7.33 | 13 | -14.6 | -10.9 | 0.819 | 0.778 | 15 |
+| cell_fingers 30, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 250 | 2.356 | 7.42 | 7.42 | 13.7 | -14.8 | -12.3 | 0.842 | 0.764 | 13.3 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 225 | 2.512 | 6.82 | 6.82 | 13.1 | -14.6 | -11 | 0.756 | 0.767 | 15.6 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 225 | 2.696 | 7.30 | 7.3 | 13 | -14.6 | -10.9 | 0.813 | 0.73 | 15.3 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 250 | 4.959 | 7.41 | 7.41 | 14.1 | -14.7 | -12.3 | 0.819 | 0.587 | 13.3 |
+| cell_fingers 30, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 250 | 5.612 | 7.36 | 7.36 | 13.6 | -14.8 | -11.7 | 0.813 | 0.53 | 14.4 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 250 | 7.005 | 7.62 | 7.62 | 13.6 | -14.8 | -11.4 | 0.878 | 0.482 | 14.1 |
+| cell_fingers 30, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 250 | 8.657 | 6.83 | 6.83 | 13.4 | -14.7 | -10.9 | 0.741 | 0.35 | 15.6 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 250 | 8.955 | 7.35 | 7.35 | 13.9 | -14.6 | -11.8 | 0.79 | 0.358 | 14.4 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 250 | 9.970 | 7.34 | 7.34 | 13.4 | -14.8 | -10.9 | 0.827 | 0.306 | 15 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 250 | 10.525 | 7.31 | 7.31 | 13.4 | -14.7 | -10.8 | 0.821 | 0.266 | 15.3 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 250 | 10.532 | 7.61 | 7.61 | 14 | -14.6 | -11.5 | 0.852 | 0.295 | 14.1 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 250 | 11.930 | 6.82 | 6.82 | 13.7 | -14.6 | -11 | 0.71 | 0.185 | 15.6 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 250 | 13.416 | 7.33 | 7.33 | 13.8 | -14.6 | -10.9 | 0.8 | 0.128 | 15 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 250 | 13.948 | 7.30 | 7.3 | 13.8 | -14.6 | -10.9 | 0.795 | 0.0892 | 15.3 |
