@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
-.PHONY: all setup cells signoff test pytest paper paper-plots models device-survey survey sizing mc crossings noise startup views check-schematic review-cases spiral-check check-spirals spiral-lvs clean
+.PHONY: all setup cells extract da4-sizing da4-signoff signoff test pytest paper paper-plots models device-survey survey sizing mc crossings noise startup views check-schematic review-cases spiral-check check-spirals spiral-lvs clean
 
 all: signoff
 
@@ -17,22 +17,40 @@ setup: $(STAMP)
 
 # LAYOUTS AND NETLISTS
 # The package is run from this tree, so that a copy of the project builds its own sources. Targets that read
-# the cells build them first, unless CELLS is set empty because they are built already (make test).
+# the cells build them first, unless CELLS is set empty because they are built already (make test). A target
+# that reads the extracted gain cell extracts it first, unless EXTRACTED is set empty.
 CELLS ?= cells
+EXTRACTED ?= extract
+SIZED ?= da4-sizing
 MC_SAMPLES ?= 300
+DA4_INPUTS := --stages 4 --line pi --term bisected-t --m 1.7 --z0 50 --fc 20G --name da4
 
-# da4 is sized from the survey of the extracted gain cell, so the cell is extracted before da4 is written.
+# da4's schematic is built from the committed record of the sizing's choice, views/da4_choice.json, in seconds.
 cells: $(STAMP)
 	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.cli cells --folder build/cells
-	signoff extract signoff/da4.toml gain_cell
-	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.cli da --stages 4 --line pi --term bisected-t --m 1.7 --z0 50 --fc 20G --name da4 --folder build/cells
+	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.cli da --record views/da4_choice.json --name da4 --folder build/cells
 
-# DA4 SIZING REPORT
-sizing: $(CELLS)
+# THE EXTRACTED GAIN CELL, WHICH THE SURVEY AND THE SIZING READ
+extract: $(STAMP)
+	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.cli cells --folder build/cells gain_cell
+	signoff extract signoff/da4.toml gain_cell
+
+# A FRESH SIZING, WHICH SIGNOFF HOLDS EQUAL TO THE COMMITTED RECORD
+da4-sizing: $(EXTRACTED)
+	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.cli da $(DA4_INPUTS) --folder build/da4-sizing --runs build/sizing
+
+# DA4 SIZING REPORT, AND THE COMMITTED RECORD OF ITS CHOICE
+sizing: $(CELLS) $(EXTRACTED)
 	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.sizing size --report doc/da4_sizing.md --mc-samples $(MC_SAMPLES)
 
 # SIGN-OFF
-signoff: $(CELLS)
+signoff: $(CELLS) $(SIZED)
+	signoff run signoff/da4.toml
+
+# The user's command for da4. The tiler, the layout of da4 and its extraction (make da4-pex) are not built
+# yet, so it signs off what exists and says so.
+da4-signoff: cells da4-sizing
+	@echo "da4-signoff: da4 is a schematic only; its layout and extraction come with the tiler, so every da4:spec row stays open"
 	signoff run signoff/da4.toml
 
 # PAPER REPRODUCTION
@@ -49,7 +67,7 @@ device-survey: $(STAMP)
 # GAIN CELL SURVEY AT EVERY CORNER
 SURVEY_OUT ?= doc/da4_survey.md
 
-survey: $(CELLS)
+survey: $(EXTRACTED)
 	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.sizing survey --out $(SURVEY_OUT)
 
 # SPIRAL MODEL
@@ -100,14 +118,16 @@ pytest: $(STAMP)
 
 test: pytest
 	$(MAKE) cells
-	$(MAKE) survey CELLS= SURVEY_OUT=build/survey/da4_survey.md
+	$(MAKE) extract
+	$(MAKE) da4-sizing EXTRACTED=
+	$(MAKE) survey EXTRACTED= SURVEY_OUT=build/survey/da4_survey.md
 	$(MAKE) review-cases CELLS=
 	$(MAKE) views CELLS=
 	$(MAKE) check-schematic CELLS=
 	$(MAKE) spiral-check SPIRAL_CHECK_FLAGS=--no-plots
 	$(MAKE) check-spirals CELLS=
 	$(MAKE) spiral-lvs
-	$(MAKE) signoff CELLS=
+	$(MAKE) signoff CELLS= SIZED=
 
 clean:
 	rm -rf build

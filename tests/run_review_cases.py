@@ -17,7 +17,7 @@ from towpath.sizing.startup import limits  # noqa: E402
 
 ROWS = {**BENCH_ROWS, **{name: (sense, limit, 1.0) for name, (sense, limit) in limits().items()}}
 
-CHOICE = ROOT / "build/sizing/choice.json"
+CHOICE = ROOT / "build/cells/da4_choice.json"
 PENDING = ROOT / "signoff/pending"
 COPIED = ("towpath", "benches", "models", "signoff")
 TIMEOUT = 600  # s for one case

@@ -79,6 +79,8 @@ class Cell:
         if extracted:
             path = folder / f"{self.name}_extracted.spice"
             files[path] = lambda temporary: Path(temporary).write_text(extracted(self))
+        for suffix, text in self.info.get("files", {}).items():
+            files[folder / f"{self.name}{suffix}"] = lambda temporary, text=text: Path(temporary).write_text(text)
         return files
 
     def write(self, folder):

@@ -98,30 +98,48 @@ def _run_cells(args):
 
 
 # DISTRIBUTED AMPLIFIER
+DA_DEFAULTS = {"stages": "4", "line": "pi", "term": "bisected-t", "m": "1.7", "z0": "50", "fc": "20G"}
+
+
 def _da(subcommands):
-    from towpath.sizing.da import LINES, M_PAPER, STAGES, TERMINATIONS, Z0_OHM
+    from towpath.sizing.da import FC_HZ, LINES, M_PAPER, STAGES, TERMINATIONS, Z0_OHM
 
     parser = subcommands.add_parser("da", help="size a distributed amplifier at every corner and write its schematic")
-    parser.add_argument("--stages", type=int, default=4, help=f"gain cells, {STAGES[0]} to {STAGES[1]} for now (default 4)")
-    parser.add_argument("--line", default="pi", help=f"line sections, one of {', '.join(LINES)} (default pi)")
-    parser.add_argument("--term", default="bisected-t",
-                        help=f"line terminations, one of {', '.join(TERMINATIONS)} (default bisected-t)")
-    parser.add_argument("--m", default="1.7", help=f"m of the bisected-T in the paper's convention, {M_PAPER[0]:g} to "
+    parser.add_argument("--stages", help=f"gain cells, {STAGES[0]} to {STAGES[1]} for now (default 4)")
+    parser.add_argument("--line", help=f"line sections, one of {', '.join(LINES)} (default pi)")
+    parser.add_argument("--term", help=f"line terminations, one of {', '.join(TERMINATIONS)} (default bisected-t)")
+    parser.add_argument("--m", help=f"m of the bisected-T in the paper's convention, {M_PAPER[0]:g} to "
                         f"{M_PAPER[1]:g} (default 1.7)")
-    parser.add_argument("--z0", default="50", help=f"line impedance in ohm, {Z0_OHM[0]:g} to {Z0_OHM[1]:g} (default 50)")
-    parser.add_argument("--fc", default="20G", help="line cutoff, up to what the gain cell reaches (default 20G)")
+    parser.add_argument("--z0", help=f"line impedance in ohm, {Z0_OHM[0]:g} to {Z0_OHM[1]:g} (default 50)")
+    parser.add_argument("--fc", help=f"line cutoff with its unit, {FC_HZ[0] / 1e9:g}G to {FC_HZ[1] / 1e9:g}G and up "
+                        "to what the gain cell reaches (default 20G)")
     parser.add_argument("--name", default="da4", help="cell name (default da4)")
-    parser.add_argument("--folder", default="build/cells", help="folder for the netlist (default build/cells)")
+    parser.add_argument("--folder", default="build/cells",
+                        help="folder for the netlist and the record of the choice (default build/cells)")
     parser.add_argument("--runs", default="build/sizing", help="run folders of the sizing (default build/sizing)")
+    parser.add_argument("--record", help="build da4 from this record of a choice (views/da4_choice.json, which make "
+                        "sizing writes) without the survey and the search")
     _kit_argument(parser)
     parser.set_defaults(run=_run_da)
 
 
 def _run_da(args):
-    from towpath.sizing.amplifier import da
+    from towpath.sizing import amplifier
 
-    cell = da(stages=args.stages, line=args.line, term=args.term, m=args.m, z0=args.z0, fc=args.fc, name=args.name,
-              kit=args.kit, folder=args.runs)
+    check_name(args.name)
+    amplifier.check_folder(args.folder)
+    given = [f"--{key}" for key in DA_DEFAULTS if getattr(args, key) is not None]
+    if args.record:
+        if given:
+            raise ValueError(f"{', '.join(given)} can't be given with --record, which holds the sizing's inputs")
+        cell = amplifier.da_from_record(args.record, name=args.name, kit=args.kit)
+    else:
+        values = {key: getattr(args, key) or default for key, default in DA_DEFAULTS.items()}
+        try:
+            stages = int(values.pop("stages"))
+        except ValueError:
+            raise ValueError(f"stages {args.stages!r} is not a whole number") from None
+        cell = amplifier.da(stages=stages, **values, name=args.name, kit=args.kit, folder=args.runs)
     _write(cell, args.folder)
     print(f"{cell.name}: schematic only, {cell.info['layout']}")
 
@@ -135,9 +153,19 @@ def _paper(subcommands):
     parser.set_defaults(run=paper.run)
 
 
+class _Parser(argparse.ArgumentParser):
+    """argparse, with a hint where a value that begins with '-' was read as an option."""
+
+    def error(self, message):
+        if "expected one argument" in message:
+            message += ("; a value that begins with '-' must be joined to its option with '=', as in --fc=-20G, "
+                        "and is then checked like any other")
+        super().error(message)
+
+
 def build_parser():
-    parser = argparse.ArgumentParser(prog="towpath")
-    subcommands = parser.add_subparsers(dest="command", required=True)
+    parser = _Parser(prog="towpath")
+    subcommands = parser.add_subparsers(dest="command", required=True, parser_class=_Parser)
     _pair(subcommands)
     _spiral(subcommands)
     _cells(subcommands)
@@ -147,11 +175,22 @@ def build_parser():
 
 
 def main(argv=None):
+    from towpath.sizing.benches import BenchError
+    from towpath.sizing.survey import SurveyError
+    from towpath.spice.figures import FigureError
+    from towpath.spice.runner import SimulationError
+
     args = build_parser().parse_args(argv)
     try:
         return args.run(args) or 0
-    except (TechError, ValueError, OSError) as error:
-        print(f"towpath: {error}", file=sys.stderr)
+    except KeyboardInterrupt:
+        print("towpath: interrupted; the files of the cell were written whole or not at all", file=sys.stderr)
+        return 130
+    except (TechError, ValueError, OSError, SurveyError, SimulationError, BenchError, FigureError) as error:
+        first, _, rest = str(error).partition("\n")
+        print(f"towpath: {first}", file=sys.stderr)
+        if rest.strip():
+            print(rest.rstrip(), file=sys.stderr)
         return 2
 
 

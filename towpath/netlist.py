@@ -15,11 +15,14 @@ PREFIX = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "rsil": "R", "rppd": "R", "c
 
 
 CIRCUIT_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+NAME_LENGTH = 64  # characters, so that every file a cell writes stays well inside a file name's 255 bytes
 NET_NAME = re.compile(r"[A-Za-z0-9_]+")
 
 
 def check_name(name, what="cell name"):
     """A circuit name that SPICE and the GDS take as one word, or a ValueError."""
+    if isinstance(name, str) and len(name) > NAME_LENGTH:
+        raise ValueError(f"{what} of {len(name)} characters is too long: at most {NAME_LENGTH}")
     if not isinstance(name, str) or not CIRCUIT_NAME.fullmatch(name):
         raise ValueError(f"{what} {name!r} is not a SPICE name, which is a letter followed by letters, digits or _")
     if name.lower() in KIT_DEVICES:

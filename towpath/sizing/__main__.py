@@ -21,9 +21,12 @@ def main(argv=None):
     size.add_argument("--runs", default="build/sizing", help="run folders (default build/sizing)")
     size.add_argument("--report", default="doc/da4_sizing.md", help="report (default doc/da4_sizing.md)")
     size.add_argument("--mc-samples", type=int, default=300, help="mismatch samples of S21 at 1 GHz (default 300)")
+    size.add_argument("--choice-record", default="views/da4_choice.json",
+                      help="the committed record of the choice, from which make cells builds da4 "
+                           "(default views/da4_choice.json)")
     case = commands.add_parser("case", help="the chosen design through the sparam, dc and startup benches, without a "
                                                "search")
-    case.add_argument("--choice", default="build/sizing/choice.json", help="the sizing's record of its choice")
+    case.add_argument("--choice", default="build/cells/da4_choice.json", help="the record of da4's choice")
     case.add_argument("--folder", required=True, help="run folders")
     case.add_argument("--termination", choices=("rppd", "rsil"), help="terminations in place of the chosen ones")
     args = parser.parse_args(argv)
@@ -73,7 +76,7 @@ def _size(args):
         sizes = amplifier.decap_sizes()
         readings = amplifier.second_readings(result)
         starts = startup.run(Path(args.folder) / f"{cell.name}.spice", Path(args.runs) / "startup",
-                             Path(args.runs) / amplifier.CHOICE)
+                             Path(args.folder) / f"{cell.name}{amplifier.RECORD_SUFFIX}")
         mc_command, (mc_values, mc_spread) = montecarlo.run(args.mc_samples)
         mc = montecarlo.statistics(mc_values)
     except Exception as error:  # noqa: BLE001
@@ -105,9 +108,11 @@ def _size(args):
     text = sizing_markdown(result, predicted, unstabilised, bias_lines, decap_lines, attempts, readings, mc_lines,
                            start_rows)
     Path(args.report).write_text(text)
+    Path(args.choice_record).write_text(amplifier.record_text(cell.info["choice"]))
     for corner, figures in result.figures.items():
         print(corner + ": " + ", ".join(f"{name} {figures[name]:.4g}" for name in amplifier.ROWS))
-    print(f"wrote {args.report}, views/da4_sizing.json and {Path(args.folder) / (cell.name + '.spice')}")
+    print(f"wrote {args.report}, views/da4_sizing.json, {args.choice_record} and "
+          f"{Path(args.folder) / (cell.name + '.spice')}")
     return 0
 
 

@@ -1,6 +1,7 @@
 import itertools
 import math
 import os
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -170,18 +171,25 @@ def run_netlist(netlist, folder, corners, kit="ihp-sg13g2", workers=None, benche
     return figures
 
 
+def _say(message):
+    print(f"towpath da: {message}", file=sys.stderr, flush=True)
+
+
 def da(stages=4, line="pi", term="bisected-t", m=1.7, z0=50, fc="20G", name="da4", kit="ihp-sg13g2",
-       folder="build/sizing", cell_netlist=None, search=SEARCH, termination_model="rppd"):
-    """Sizes da4 from the survey of its gain cell and returns it as a Cell that holds its netlist and pins.
-    The layout is not drawn yet."""
+       folder="build/sizing", cell_netlist=None, search=SEARCH, termination_model="rppd", progress=_say):
+    """Sizes da4 from the survey of its gain cell and returns it as a Cell that holds its netlist, its pins
+    and the record of its choice (info["choice"]), which Cell.write writes beside the netlist. The layout is
+    not drawn yet. `folder` holds the run folders, and `progress` takes a line for each step."""
     check_name(name)
     m, z0, fc = sizing.check_inputs(stages, line, term, m, z0, fc, kit)
     folder = Path(folder)
+    check_folder(folder)
     corners = load_corners()
 
     # SURVEY
     cell_netlist = Path(cell_netlist) if cell_netlist else sv.CELL
-    surveys = sv.survey(folder / "survey", cell_netlist, corners, kit)
+    surveys = sv.survey(folder / "survey", cell_netlist, corners, kit,
+                        done=lambda corner: progress(f"survey at {corner} done"))
     loads = loads_from_survey(surveys)
     sizing.check_inputs(stages, line, term, m, z0, fc, kit, sizing.fc_limit(z0, loads))
 
@@ -189,26 +197,33 @@ def da(stages=4, line="pi", term="bisected-t", m=1.7, z0=50, fc="20G", name="da4
     # A design whose line nodes hold more than the line allows is refused by size() and not simulated.
     results, designs, refused = {}, {}, {}
     keys = list(search)
-    for values in itertools.product(*(search[key] for key in keys)):
+    grid = list(itertools.product(*(search[key] for key in keys)))
+    for count, values in enumerate(grid, 1):
         choice = dict(zip(keys, values))
         key = tuple(sorted(choice.items()))
+        tag = "_".join(f"{value:g}" for value in values)
         try:
             designs[key] = sizing.size(stages, m, z0, fc, loads, name=name, termination_model=termination_model,
                                        **choice)
         except sizing.SizingError as error:
             refused[key] = str(error)
+            progress(f"search {count} of {len(grid)}: {tag} refused")
             continue
-        tag = "_".join(f"{value:g}" for value in values)
         results[key] = simulate(designs[key], folder / "search" / tag, corners, kit)
+        progress(f"search {count} of {len(grid)}: {tag}, shortfall "
+                 f"{sum(shortfall(f) for f in results[key].values()):.3f}, S21 at slow_hot "
+                 f"{results[key]['slow_hot']['s21_1g_db']:.2f} dB")
     if not results:
         raise sizing.SizingError("size() refused every design of the search: " + "; ".join(sorted(set(refused.values()))))
     best = pick(results)
     design = designs[best]
 
     # THE CHOSEN DESIGN: EVERY SIZING BENCH, AND THE WORST S21 CORNER WITH SPIRAL R RAISED
+    progress("chosen " + ", ".join(f"{k} {v:g}" for k, v in best) + ": sparam, dc, op and kick benches")
     figures = simulate(design, folder / "chosen", corners, kit, benches=("sparam", "dc", "op", "kick"))
     worst = worst_corners(figures)
     corner = next(c for c in corners if c.name == worst["s21_1g_db"][0])
+    progress(f"spirals raised at {corner.name}, and the end nodes padded as before")
     raised = {scale: simulate(design, folder / f"raised_{scale:g}", [corner], kit, benches=("sparam",), rscale=scale)
               for scale in RAISED_SPIRAL_R}
     padded = sizing.size(stages, m, z0, fc, loads, name=name, termination_model=termination_model,
@@ -218,39 +233,92 @@ def da(stages=4, line="pi", term="bisected-t", m=1.7, z0=50, fc="20G", name="da4
     shown = shown.relative_to(sv.ROOT) if shown.is_relative_to(sv.ROOT) else shown
     result = Sizing(design, surveys, loads, results, figures, worst, raised, str(shown), refused, padded,
                     padded_figures)
+    record = choice_record(stages, m, z0, fc, termination_model, dict(best), loads)
+    return Cell(name, None, final_circuit(design, kit), pins(),
+                {"layout": NOT_DRAWN, "sizing": result, "choice": record, "files": {RECORD_SUFFIX: record_text(record)}})
 
-    write_choice(folder / CHOICE, stages, m, z0, fc, termination_model, dict(best), loads)
-    return Cell(name, None, final_circuit(design, kit), pins(), {"layout": NOT_DRAWN, "sizing": result})
+
+def da_from_record(path, name="da4", kit="ihp-sg13g2"):
+    """da4 built from a record of its choice, without the survey and the search, as a Cell like da()'s."""
+    check_name(name)
+    record = read_record(path)
+    design = design_from_record(record, name)
+    return Cell(name, None, final_circuit(design, kit), pins(),
+                {"layout": NOT_DRAWN, "choice": record, "files": {RECORD_SUFFIX: record_text(record)}})
+
+
+def check_folder(folder):
+    """Refuses a folder that can't be made or written, before anything runs, by making and removing a
+    folder in the nearest one that exists. Nothing is left behind."""
+    import tempfile
+
+    folder = Path(folder).absolute()
+    existing = folder
+    while not existing.exists() and existing.parent != existing:
+        existing = existing.parent
+    if not existing.is_dir():
+        raise sizing.SizingError(f"{folder} can't be made: {existing} is not a folder")
+    try:
+        Path(tempfile.mkdtemp(prefix=".towpath-", dir=existing)).rmdir()
+    except OSError as error:
+        raise sizing.SizingError(f"{folder} can't be written: {error}") from None
 
 
 # THE CHOICE
-# The search's choice and the loads it sized with, so that a case can rebuild the design without the survey.
-CHOICE = "choice.json"
+# The search's choice and the loads it sized with, so that the design can be rebuilt without the survey. The
+# record goes beside the netlist that it belongs to, as NAME_choice.json, and make sizing commits da4's as
+# views/da4_choice.json.
+RECORD_SUFFIX = "_choice.json"
+RECORD_GENERATOR = ("towpath da, which sizes da4 from the survey of its gain cell; make sizing commits it as "
+                    "views/da4_choice.json; edit towpath/sizing/, not this file")
+RECORD_KEYS = ("stages", "m", "z0", "fc", "termination_model", "choice", "loads")
+
+
+def choice_record(stages, m, z0, fc, termination_model, choice, loads):
+    from dataclasses import asdict
+
+    return {"generated_by": RECORD_GENERATOR, "stages": stages, "m": m, "z0": z0, "fc": fc,
+            "termination_model": termination_model, "choice": dict(sorted(choice.items())), "loads": asdict(loads)}
+
+
+def record_text(record):
+    import json
+
+    return json.dumps(record, indent=1) + "\n"
 
 
 def write_choice(path, stages, m, z0, fc, termination_model, choice, loads):
-    import json
-    from dataclasses import asdict
-
-    record = {"stages": stages, "m": m, "z0": z0, "fc": fc, "termination_model": termination_model,
-              "choice": choice, "loads": asdict(loads)}
-    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+    Path(path).write_text(record_text(choice_record(stages, m, z0, fc, termination_model, choice, loads)))
 
 
-def design_from_choice(path, name="da4", **changes):
-    """The chosen design rebuilt from its record, with any argument of size() changed."""
+def read_record(path):
     import json
 
     path = Path(path)
     if not path.is_file():
-        raise sizing.SizingError(f"{path} is missing: size da4 first (make cells)")
+        raise sizing.SizingError(f"{path} is missing: size da4 first (make sizing writes views/da4_choice.json)")
     try:
         record = json.loads(path.read_text())
+        missing = [key for key in RECORD_KEYS if key not in record]
+    except (json.JSONDecodeError, TypeError, AttributeError) as error:
+        raise sizing.SizingError(f"{path} can't be read: {error}") from None
+    if missing:
+        raise sizing.SizingError(f"{path} can't be read: it lacks {', '.join(missing)}")
+    return record
+
+
+def design_from_record(record, name="da4", **changes):
+    try:
         loads = sizing.Loads(**record["loads"])
         arguments = {"name": name, "termination_model": record["termination_model"], **record["choice"], **changes}
         return sizing.size(record["stages"], record["m"], record["z0"], record["fc"], loads, **arguments)
     except (KeyError, TypeError, ValueError) as error:
-        raise sizing.SizingError(f"{path} can't be read: {error}") from None
+        raise sizing.SizingError(f"the record of da4's choice can't be read: {error}") from None
+
+
+def design_from_choice(path, name="da4", **changes):
+    """The chosen design rebuilt from its record, with any argument of size() changed."""
+    return design_from_record(read_record(path), name, **changes)
 
 
 # HAND PREDICTIONS

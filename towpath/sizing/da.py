@@ -14,6 +14,7 @@ TERMINATION_MODELS = ("rppd", "rsil")
 STAGES = (4, 4)
 M_PAPER = (1.0, 4.0)  # the paper's m, from the constant-k section (m = 1) to usual m = 0.25
 Z0_OHM = (10.0, 200.0)
+FC_HZ = (1e9, 60e9)  # the sparam bench reaches 60 GHz
 PORTS = ["RFIN", "RFOUT", "VDD", "VSS"]
 
 
@@ -184,8 +185,12 @@ def check_inputs(stages, line_kind, term, m, z0, fc, kit, fc_limit=None):
                           f"{M_PAPER[1]:g} in the paper's convention (usual m from 1 to {1 / M_PAPER[1]:g})")
     if not Z0_OHM[0] <= values["z0"] <= Z0_OHM[1]:
         raise SizingError(f"z0 {values['z0']:g} ohm: towpath sizes lines of {Z0_OHM[0]:g} to {Z0_OHM[1]:g} ohm")
-    if not values["fc"] > 0:
-        raise SizingError(f"fc {values['fc']:g} Hz: the cutoff must be above 0")
+    if not FC_HZ[0] <= values["fc"] <= FC_HZ[1]:
+        hint = ""
+        if isinstance(fc, str) and fc.strip().replace(".", "", 1).isdigit() and 0 < values["fc"] < FC_HZ[0] / 1e3:
+            hint = f", and a bare number is read in Hz: write {fc.strip()}G for {fc.strip()} GHz"
+        raise SizingError(f"fc {values['fc']:g} Hz: towpath sizes lines with a cutoff from {FC_HZ[0] / 1e9:g} GHz to "
+                          f"{FC_HZ[1] / 1e9:g} GHz{hint}")
     if fc_limit is not None and values["fc"] > fc_limit:
         raise SizingError(f"fc {values['fc'] / 1e9:g} GHz: the gain cell's least gate load with the spiral and the "
                           f"tap reaches only {fc_limit / 1e9:.3g} GHz at {values['z0']:g} ohm, so fc must lie above 0 "

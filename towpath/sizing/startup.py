@@ -21,7 +21,7 @@ from towpath.tech import load_tech
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = BENCHES / "startup.sp"
 NETLIST = ROOT / "build/cells/da4.spice"
-CHOICE = ROOT / "build/sizing/choice.json"
+CHOICE = ROOT / "build/cells/da4_choice.json"
 GAIN_CELL = ROOT / "build/cells/gain_cell.spice"
 FOLDER = ROOT / "build/startup"
 COMMAND = "python -m towpath.sizing.startup"
@@ -310,7 +310,7 @@ def main(argv=None):
                         help="da4's netlist (default build/cells/da4.spice)")
     parser.add_argument("--folder", default=str(FOLDER.relative_to(ROOT)), help="run folders (default build/startup)")
     parser.add_argument("--choice", default=str(CHOICE.relative_to(ROOT)),
-                        help="the sizing's record of its choice, for the budget (default build/sizing/choice.json)")
+                        help="the record of da4's choice, for the budget (default build/cells/da4_choice.json)")
     parser.add_argument("--cell", default=str(GAIN_CELL.relative_to(ROOT)),
                         help="gain_cell netlist for the bias generator's bench (default build/cells/gain_cell.spice)")
     parser.add_argument("--no-budget", action="store_true", help="the startup bench alone")

@@ -1,6 +1,6 @@
 import math
 import os
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -424,11 +424,13 @@ def run_corner(corner, folder, kit_root, cell=CELL, timeout=TIMEOUT):
     return read_output(output)
 
 
-def survey(folder="build/survey", cell=CELL, corners=None, kit="ihp-sg13g2", workers=None):
-    """Every corner's survey, run in parallel, one ngspice run a worker, one thread each."""
+def survey(folder="build/survey", cell=CELL, corners=None, kit="ihp-sg13g2", workers=None, done=None):
+    """Every corner's survey, run in parallel, one ngspice run a worker, one thread each. `done` takes each
+    corner's name as its run ends."""
     cell = Path(cell)
     if not cell.is_file():
-        raise SurveyError(f"{cell} is missing: extract the gain cell first (signoff extract signoff/da4.toml gain_cell)")
+        raise SurveyError(f"{cell} is missing: draw and extract the gain cell first (make extract, which runs "
+                          "towpath cells gain_cell and signoff extract signoff/da4.toml gain_cell)")
     try:
         kit_root = simulation_root(kit)
     except CornerError as error:
@@ -436,6 +438,10 @@ def survey(folder="build/survey", cell=CELL, corners=None, kit="ihp-sg13g2", wor
     corners = corners or load_corners()
     workers = workers or max(1, min(len(corners), os.cpu_count() or 1))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = {c.name: pool.submit(run_corner, c, folder, kit_root, cell) for c in corners}
-        rows = {name: job.result() for name, job in jobs.items()}
+        jobs = {pool.submit(run_corner, c, folder, kit_root, cell): c.name for c in corners}
+        rows = {}
+        for job in as_completed(jobs):
+            rows[jobs[job]] = job.result()
+            if done:
+                done(jobs[job])
     return [analyse(c, rows[c.name]) for c in corners]
