@@ -4,22 +4,61 @@ towpath is a Python layout library and array compiler for da4, a four-stage dist
 
 ## Set-up and use
 
-Both commands set up a fresh machine by themselves. `make setup`, which both run first, makes a Python 3.11 virtual environment in `.venv` with klayout and numpy from the package registry and installs the package into it, which puts the `towpath` command at `.venv/bin/towpath`.
+Both commands set up a fresh machine by themselves. `make setup`, which both run first, makes a virtual environment in `.venv` with the `python3` on the PATH (Python 3.11.7 on this machine; `PYTHON=` names another), installs klayout and numpy from the package registry and the package into it, and puts the `towpath` command at `.venv/bin/towpath`. The tools and the kit are not installed by the project: `signoff`, ngspice, Magic, netgen, KLayout and the IHP SG13G2 kit under `$PDK_ROOT` must be on the machine, and `.ci/run` stops with a line naming whichever is missing before it runs anything.
 
 | command | what it does |
 |---|---|
-| `make signoff` | builds every cell's GDS and netlist and da4's schematic into `build/cells` and runs `signoff run signoff/da4.toml` |
-| `make test` | runs pytest, then `make cells` once, `make survey` into `build/survey`, `make review-cases`, `make views`, `make check-schematic`, `make spiral-check`, `make check-spirals`, `make spiral-lvs` and `make signoff` |
+| `make signoff` | builds every cell's GDS and netlist and da4's schematic into `build/cells`, runs a fresh sizing of da4 (`make da4-sizing`) and runs `signoff run signoff/da4.toml` |
+| `make test` | runs pytest, then `make cells` once, `make extract`, `make da4-sizing`, `make survey` into `build/survey`, `make review-cases`, `make views`, `make check-schematic`, `make spiral-check`, `make check-spirals`, `make spiral-lvs` and `make signoff` |
 
 `.ci/run` installs what is missing, runs `make test` and prints `signoff/pending`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 
-Other targets:
+### What a new user gets today
 
+da4 exists as a sized schematic of kit devices and our spiral model, held to every row of the specification at every corner through signoff's benches, with the cells it is built from (gain_cell, pair_example, lg) drawn, clean in DRC and LVS and extracted. da4 itself is not drawn yet, so `make signoff` ends in `SIGNOFF OPEN` and exits 0: everything that fails is listed in `signoff/pending`, and that is not signed off. Every `da4:spec` row waits for the tiler, the layout of da4 and its extraction, and the rows of cells, checks, views and faults not yet built stand in the same list. `make da4-signoff` is the command that will build, extract and sign off da4; until the layout lands it builds what exists, says so, and runs the same sign-off.
+
+### Wall time on this machine
+
+Each target run alone, one after another, on a fresh clone at 3fbbc1e on this machine (8 cores), with the cells already built where the target reads them:
+
+| command | wall time |
+|---|---|
+| `.ci/run` (set-up, `make test` with its `signoff run`) | 6.9 min |
+| `make setup` | 30 s |
+| `make pytest` | 47 s |
+| `make cells` | 1 s |
+| `make extract` | 2 s |
+| `make da4-sizing` | 95 s |
+| `make signoff` (with a fresh sizing) | 2.6 min |
+| `make da4-signoff` | 2.8 min |
+| `make sizing` (300 mismatch samples) | 3.0 min |
+| `make survey` | 14 s |
+| `make review-cases` | 2.0 min |
+| `make mc` (300 samples) | 60 s |
+| `make crossings` | 13 s |
+| `make startup` | 26 s |
+| `make noise` | 2 s |
+| `make views` | 2 s |
+| `make check-schematic` | 1 s |
+| `make spiral-check` | 2 s |
+| `make check-spirals` | 1 s |
+| `make spiral-lvs` | 20 s |
+| `make models` | 15 s |
+| `make paper` | under 1 s |
+| `make paper-plots` | 1 s |
+| `make device-survey` | under 1 s |
+
+Before da4 was built from the committed record, `make cells` took 116 s (it ran the survey and the search each time), `make signoff` 378 s (the faults' rebuilds reran the search) and `.ci/run` 13.0 min; they now take about 1 s, 2.6 min and 6.9 min.
+
+Other targets:
 | command | what it does |
 |---|---|
 | `make setup` | the virtual environment and the `towpath` command |
-| `make cells` | every drawn cell (gain_cell, pair_example, lg) into `build/cells`, then extracts gain_cell with `signoff extract` and sizes da4 from it with `towpath da`, which writes `build/cells/da4.spice` and `build/sizing/choice.json` |
-| `make sizing` | sizes da4 and writes its sizing report, `doc/da4_sizing.md`, with S21 at 1 GHz over `MC_SAMPLES` mismatch samples (300 by default) |
+| `make cells` | every drawn cell (gain_cell, pair_example, lg) into `build/cells`, and da4's schematic built from `views/da4_choice.json`, the committed record of the sizing's choice, with `towpath da --record`, which writes `build/cells/da4.spice` and `build/cells/da4_choice.json` together |
+| `make extract` | draws gain_cell and extracts it with `signoff extract signoff/da4.toml gain_cell` into `build/extracted/gain_cell.spice`, which the survey and the sizing read |
+| `make da4-sizing` | a fresh sizing of da4 with `towpath da` (survey and search) into `build/da4-sizing`, which `signoff run` holds equal to `views/da4_choice.json` |
+| `make da4-signoff` | the user's command for da4: the cells, a fresh sizing and `signoff run`, with a line saying that da4 is a schematic only until the tiler lands |
+| `make sizing` | sizes da4 and writes its sizing report, `doc/da4_sizing.md`, with S21 at 1 GHz over `MC_SAMPLES` mismatch samples (300 by default), the record that `make check-schematic` reads and the committed record of the choice, `views/da4_choice.json` |
 | `make mc` | S21 at 1 GHz of da4's schematic over `MC_SAMPLES` mismatch samples at tt with `signoff sim`, into `doc/da4_mc.md` (outside CI, which holds 30) |
 | `make noise` | da4's noise figure at 2 GHz at every corner through `benches/noise.sp` against the hand terms of Rg, the cells' channel noise and Rd, and fails where they part |
 | `make startup` | runs `benches/startup.sp` at every corner on `build/cells/da4.spice` beside its start-up budget |
@@ -43,10 +82,12 @@ The cells can also be drawn one at a time:
 .venv/bin/towpath pair --dev sg13_lv_nmos --w 2u --l 0.13u --nf 8 --dummies 2 --ring p+ --out cells/pair.gds
 .venv/bin/towpath spiral --L 0.8n --metal TopMetal2 --out cells/lg.gds
 .venv/bin/towpath cells --folder build/cells gain_cell
+signoff extract signoff/da4.toml gain_cell
 .venv/bin/towpath da --stages 4 --line pi --term bisected-t --m 1.7 --z0 50 --fc 20G --name da4
+.venv/bin/towpath da --record views/da4_choice.json --name da4
 ```
 
-`towpath da` sizes a distributed amplifier at every corner of the specification and writes its schematic into `build/cells`, and `towpath.da(stages=4, line="pi", term="bisected-t", m=1.7, z0=50, fc="20G", name="da4")` returns it as a `Cell` that holds the netlist and the pins and, until the tiler is built, no layout (its `info["layout"]` says so). It surveys the extracted gain cell (`build/extracted/gain_cell.spice`, written by `signoff extract signoff/da4.toml gain_cell`), searches the stabiliser, the bias and the cell width through `benches/sparam.sp` and `benches/dc.sp` in ngspice, and refuses a bad stage count, impedance, cutoff, m, line, termination or kit before anything is run. It sizes four stages for now, because its op and kick benches read da4's cells and drain nodes by name.
+`towpath da` sizes a distributed amplifier at every corner of the specification and writes its schematic into `build/cells`, and `towpath.da(stages=4, line="pi", term="bisected-t", m=1.7, z0=50, fc="20G", name="da4")` returns it as a `Cell` that holds the netlist and the pins and, until the tiler is built, no layout (its `info["layout"]` says so). It surveys the extracted gain cell (`build/extracted/gain_cell.spice`, written by `signoff extract signoff/da4.toml gain_cell`), searches the stabiliser, the bias and the cell width through `benches/sparam.sp` and `benches/dc.sp` in ngspice, and refuses a bad stage count, impedance, cutoff, m, line, termination or kit before anything is run. It sizes four stages for now, because its op and kick benches read da4's cells and drain nodes by name. It checks every input, the name (at most 64 characters) and that `--folder` and `--runs` can be written before anything runs, prints a line for each step (the survey at each corner, each design of the search, the chosen design's benches) on stderr, and writes the netlist and the record of its choice, `da4_choice.json`, into `--folder` together or not at all. A cutoff takes its unit (`--fc 20G`), and a value that begins with '-' is joined to its option (`--fc=-20G`). `--record FILE` builds the schematic from a record of a choice in about a second, without the survey and the search. An error that a user can cause (a bad input, a missing extracted cell or ngspice, an interrupt) ends in one line and a non-zero exit.
 
 `--out` is the GDS file of the one cell that a command draws. Its stem names the cell, and the netlists are written beside it, all of a cell's files or none. Without `--out` the cell is named from its parameters and written under `build/pair/` or `build/spiral/`. Every size is checked against the kit's range before anything is drawn, and `--help` lists the allowed devices, rings, metals and kits. From Python, `towpath.pair(dev="sg13_lv_nmos", w="2u", l="0.13u", nf=8, dummies=2, ring="p+", name="pair")` and `towpath.spiral(L="0.8n", metal="TopMetal2", name="lg")` return the same `Cell`s as the two commands above, and without `name` they take the same name as the command without `--out`. `towpath spiral` finds the whole number of turns and the inner diameter that reach the inductance in our model (`--w` and `--s` set the track, 8 µm and 2.5 µm by default), and writes the GDS with its netlist and the extracted netlist that sign-off simulates beside it.
 
@@ -73,7 +114,7 @@ The cells can also be drawn one at a time:
 | `towpath/studies/` | the paper reproduction, the spiral model against the measured octagon, the spiral LVS study and the gain-cell figures |
 | `benches/` | ngspice decks that print `name = value` figures |
 | `models/` | `inductor2.lib`, our spiral model, generated by `make models` |
-| `views/` | the xschem symbol of da4 and its testbench |
+| `views/` | the xschem symbol of da4 and its testbench, and the sizing's two committed records: `da4_choice.json`, from which `make cells` builds da4, and `da4_sizing.json`, which `make check-schematic` reads |
 | `signoff/` | `da4.toml`, the copied `da4.limits.toml` and `pending` |
 | `doc/` | design notes and the design review table |
 | `tests/` | pytest, with `tests/cases/` for inputs we write, `tests/fixtures/` for files taken from elsewhere, `tests/faults/` for the planted fault patches, `tests/cases/review/` for the patches of the design review's schematic cases, `tests/run_spiral_lvs.py`, which runs the spiral LVS study with the wrong geometries that test code draws, and `tests/run_review_cases.py`, which runs the review cases |
