@@ -299,3 +299,37 @@ def test_each_fault_patch_applies_and_fails_the_check(tmp_path, unchanged, name)
     sentence, holds = FAULTS[name]
     assert len(problems) == 1 and problems[0].startswith(sentence), problems
     assert holds(found, expected)
+
+
+# MIM GROUPS AND THE DECOUPLING
+@pytest.fixture(scope="module")
+def written_record():
+    return record(WRITTEN.read_text())
+
+
+def test_every_mim_group_and_decoupling_device_is_recorded(written_record):
+    assert written_record["capacitors"]["gc VSS"] == [[74.315, 74.315, 13]]
+    assert written_record["decoupling"]["VDD VSS"][0][:4] == ["sg13_lv_nmos", 5.0, 1.0, 50]
+
+
+@pytest.mark.parametrize("scale", [1.01, 0.99])
+def test_a_cg_plate_one_percent_off_fails(written_record, scale):
+    changed = copy.deepcopy(written_record)
+    w, l, count = changed["capacitors"]["gc VSS"][0]
+    changed["capacitors"]["gc VSS"] = [[round(w * scale, 4), l, count]]
+    problems = differences(changed, written_record)
+    assert len(problems) == 1 and "cap_rfcmim group between gc and VSS" in problems[0]
+
+
+def test_a_plate_short_in_cg_fails(written_record):
+    changed = copy.deepcopy(written_record)
+    changed["capacitors"]["gc VSS"][0][2] -= 1
+    assert "12 plates" in differences(changed, written_record)[0]
+
+
+@pytest.mark.parametrize("field, change", [(3, -1), (4, -1), (1, 0.5)], ids=["finger", "device", "width"])
+def test_a_decoupling_device_changed_fails(written_record, field, change):
+    changed = copy.deepcopy(written_record)
+    changed["decoupling"]["damped VSS"][0][field] += change
+    problems = differences(changed, written_record)
+    assert len(problems) == 1 and "decoupling's devices on gate and source damped and VSS" in problems[0]

@@ -37,6 +37,16 @@ def differences(found, expected):
         if have != want:
             problems.append(f"the resistor group between {_between(nodes)} has {_bodies(have)}, where the sizing "
                             f"has {_bodies(want)}")
+    for nodes in sorted(set(found["capacitors"]) | set(expected["capacitors"])):
+        have, want = found["capacitors"].get(nodes), expected["capacitors"].get(nodes)
+        if have != want:
+            problems.append(f"the cap_rfcmim group between {_between(nodes)} has {_plates(have)}, where the sizing "
+                            f"has {_plates(want)}")
+    for nodes in sorted(set(found["decoupling"]) | set(expected["decoupling"])):
+        have, want = found["decoupling"].get(nodes), expected["decoupling"].get(nodes)
+        if have != want:
+            problems.append(f"the decoupling's devices on gate and source {_between(nodes)} are {_devices(have)}, "
+                            f"where the sizing has {_devices(want)}")
     missing = sorted((Counter(expected["bias"]) - Counter(found["bias"])).elements())
     extra = sorted((Counter(found["bias"]) - Counter(expected["bias"])).elements())
     if missing or extra:
@@ -73,6 +83,19 @@ def _bodies(bodies):
                         for model, w, l, count in bodies)
 
 
+def _plates(plates):
+    if not plates:
+        return "no plate"
+    return " and ".join(f"{count} plate{'' if count == 1 else 's'} of {w:.10g} x {l:.10g} um" for w, l, count in plates)
+
+
+def _devices(devices):
+    if not devices:
+        return "none"
+    return " and ".join(f"{count} {model} of {fingers} fingers of {w:.10g} x {l:.10g} um"
+                        for model, w, l, fingers, count in devices)
+
+
 def read_record(path=RECORD):
     path = Path(path)
     if not path.is_file():
@@ -88,7 +111,7 @@ def read_record(path=RECORD):
         raise SchematicError(f"{path} can't be read: it lacks {', '.join(absent)}, so {GENERATOR} must write it "
                              "again")
     kinds = {"cell_fingers": list, "cell_finger_um": dict, "terminations": dict, "spirals": dict, "resistors": dict,
-             "bias": list}
+             "capacitors": dict, "decoupling": dict, "bias": list}
     wrong = [key for key in KEYS if not isinstance(data[key], kinds[key])]
     if wrong:
         raise SchematicError(f"{path} can't be read: {', '.join(wrong)} is not of its form")

@@ -2,8 +2,9 @@ import math
 from dataclasses import dataclass
 
 # KIT VALUES AT THE TYPICAL CORNER
-RPPD = {"sheet": 260.0, "heads": 35e-6, "widen_um": 0.006}  # ohm/sq, ohm·m (rzspec), um (weff - w)
-RSIL = {"sheet": 7.0, "heads": 4.5e-6, "widen_um": 0.01}
+# The subcircuit widens the body by lwd and the r3_cmc card by its xw = lwd again, so widen_um is twice lwd.
+RPPD = {"sheet": 260.0, "heads": 35e-6, "widen_um": 0.012}  # ohm/sq, ohm·m (rzspec), um
+RSIL = {"sheet": 7.0, "heads": 4.5e-6, "widen_um": 0.02}
 MIM_AREA = 1.5e-15  # F/um2, cmim_core's CJ at typical
 MIM_EDGE = 0.04e-15  # F/um, its CJSW
 MIM_SIDE_UM = (7.0, 75.0)  # the range of w and l of cap_rfcmim

@@ -10,7 +10,8 @@ GENERATOR = "make sizing (python -m towpath.sizing size)"
 CELL = "da4"
 BIAS = "da4_bias"
 GROUND = "VSS"
-KEYS = ("cell_fingers", "cell_finger_um", "terminations", "spirals", "resistors", "bias")
+KEYS = ("cell_fingers", "cell_finger_um", "terminations", "spirals", "resistors", "capacitors", "decoupling", "bias")
+DECOUPLING = "da4_decap"
 RESISTORS = ("rppd", "rsil")
 
 
@@ -177,6 +178,34 @@ def resistors(circuits):
     return {key: sorted([*body, count] for body, count in bodies.items()) for key, bodies in found.items()}
 
 
+def capacitors(circuits):
+    """Every group of cap_rfcmim plates that share their two nodes, as [w, l, count] of each size in um."""
+    found = {}
+    for circuit in _reached(circuits):
+        for model, nodes, params in circuits[circuit][1]:
+            if model != "cap_rfcmim":
+                continue
+            size = (_value(model, nodes, params, "w"), _value(model, nodes, params, "l"))
+            found.setdefault(_key(circuit, *nodes[:2]), Counter())[size] += 1
+    return {key: sorted([*size, count] for size, count in sizes.items()) for key, sizes in found.items()}
+
+
+def decoupling_devices(circuits):
+    """The decoupling's MOS devices as [model, finger w, l, fingers, count] in um, by their gate and source
+    nodes."""
+    if DECOUPLING not in circuits:
+        raise SchematicError(f"the netlist holds no .subckt {DECOUPLING}")
+    found = {}
+    for model, nodes, params in circuits[DECOUPLING][1]:
+        if not model.startswith("sg13_"):
+            continue
+        fingers = _fingers(model, nodes, params)
+        size = (model, round(_value(model, nodes, params, "w", _length) / fingers, 4),
+                _value(model, nodes, params, "l"), fingers)
+        found.setdefault(f"{nodes[1]} {nodes[2]}", Counter())[size] += 1
+    return {key: sorted([*size, count] for size, count in sizes.items()) for key, sizes in found.items()}
+
+
 def bias_devices(circuits):
     """The bias generator's devices as sorted lines of model, nodes and sizes."""
     if BIAS not in circuits:
@@ -187,10 +216,11 @@ def bias_devices(circuits):
 
 def record(text):
     """What the check holds: the cells' fingers and finger widths, the bisected-T MIMs, every spiral, every
-    resistor group and the bias generator's devices."""
+    resistor group, every MIM group, the decoupling's devices and the bias generator's devices."""
     circuits = subcircuits(text)
     return {"cell_fingers": cell_fingers(circuits), "cell_finger_um": cell_finger_widths(circuits),
             "terminations": terminations(circuits), "spirals": spirals(circuits), "resistors": resistors(circuits),
+            "capacitors": capacitors(circuits), "decoupling": decoupling_devices(circuits),
             "bias": bias_devices(circuits)}
 
 

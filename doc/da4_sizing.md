@@ -32,12 +32,12 @@ The survey reads the drawn cell of 40 fingers at gm·Rd = 1.75. The sizing scale
 | drain bisected-T spiral | inductor2 w 8 um, s 2.5 um, d 103.9 um, 1 turns |
 | C1, gate and drain | none; 1 x cap_rfcmim 10.81 x 10.81 um, 177.0 fF at typical (sized 22.1 fF and 176.9 fF, and left out under half of the smallest plate) |
 | C2, gate and drain ends | none; none; 1 x cap_rfcmim 7.09 x 7.09 um, 76.5 fF at typical; 1 x cap_rfcmim 7.09 x 7.09 um, 76.5 fF at typical |
-| stabiliser, across each gate-line spiral | rppd, 1 x 2 x 1.275 um, 200.25 ohm at typical |
+| stabiliser, across each gate-line spiral | rppd, 1 x 2 x 1.275 um, 199.76 ohm at typical |
 | series gate resistance | none |
-| Rg | rppd, 4 x 3 x 2.045 um, 50.05 ohm at typical |
-| Rd | rppd, 4 x 3 x 2.045 um, 50.05 ohm at typical |
+| Rg | rppd, 4 x 3 x 2.045 um, 49.97 ohm at typical |
+| Rd | rppd, 4 x 3 x 2.045 um, 49.97 ohm at typical |
 | Cg | 13 x cap_rfcmim 74.315 x 74.315 um, 107847.6 fF at typical, the least for S11 of Rg and Cg of -15 dB at 0.1 GHz with bcs parts |
-| gate bias feed | rppd, 1 x 1 x 3.6 um, 1000.42 ohm at typical |
+| gate bias feed | rppd, 1 x 1 x 3.62 um, 1000.04 ohm at typical |
 | MIM in all | 72,317 um2, under 150,000 um2 |
 
 ### VDD decoupling
@@ -102,7 +102,7 @@ Every row at each corner with the end nodes padded (before) and as chosen (after
 | S22 worst | tt | -12.39 | -11.7 | +0.691 | +1.7 |
 | S22 worst | slow_hot | -11.88 | -11.41 | +0.474 | +1.41 |
 | S22 worst | fast_cold | -12.74 | -11.96 | +0.779 | +1.96 |
-| flatness | tt | 0.9561 | 0.7718 | -0.184 | +0.728 |
+| flatness | tt | 0.956 | 0.7718 | -0.184 | +0.728 |
 | flatness | slow_hot | 1.136 | 0.9291 | -0.207 | +0.571 |
 | flatness | fast_cold | 0.761 | 0.5833 | -0.178 | +0.917 |
 | least mu | tt | 1.074 | 1.13 | +0.056 | +0.13 |
@@ -167,7 +167,7 @@ The op bench's figures at tt against a second calculation (the sizing fails outs
 | reading against | reading | second | ratio | tolerance |
 |---|---|---|---|---|
 | cells' current against Idd less the bias generator's sized current | 12.91 | 12.88 | 1.0027 | ±0.1 |
-| Rd against the kit's rppd expression | 49.97 | 50.05 | 0.9983 | ±0.02 |
+| Rd against the kit's rppd expression | 49.97 | 49.97 | 1.0001 | ±0.02 |
 | first cell's gm against the survey's at the same gate bias | 32.81 | 30.83 | 1.0641 | ±0.15 |
 
 ## Stabiliser
@@ -176,8 +176,8 @@ The stabiliser is loss in the gate line, an rppd across each gate-line spiral. b
 
 | corner | least mu | ringing 1 to 3 ns V p-p | 8 ns later V p-p | ratio |
 |---|---|---|---|---|
-| tt | 1.130 | 0.00143 | 9.05e-09 | 6.31e-06 |
-| slow_hot | 1.119 | 0.00134 | 8.22e-09 | 6.11e-06 |
+| tt | 1.130 | 0.00143 | 9.07e-09 | 6.32e-06 |
+| slow_hot | 1.119 | 0.00134 | 8.21e-09 | 6.11e-06 |
 | fast_cold | 1.123 | 0.00135 | 1.04e-08 | 7.68e-06 |
 
 Its cost, against the same design without it:
@@ -194,9 +194,9 @@ benches/startup.sp on the schematic just written, beside the budget t = C·Vg/Io
 
 | corner | startup us | gate us | line us | Idd at the end mA | budget us | ratio | C nF | Iout uA | Rppd ohm | 1/gm_out ohm | Av |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9.00 | 6.47 | 9.00 | 13.54 | 10.60 | 0.850 | 1.108 | 431 | 999 | 240 | 6.56 |
-| slow_hot | 10.47 | 7.04 | 10.47 | 14.02 | 12.10 | 0.866 | 1.119 | 515 | 1096 | 244 | 6.45 |
-| fast_cold | 7.82 | 5.84 | 7.82 | 14.08 | 9.42 | 0.831 | 1.097 | 409 | 910 | 232 | 6.54 |
+| tt | 9.04 | 6.50 | 9.04 | 13.54 | 10.61 | 0.852 | 1.108 | 431 | 1000 | 240 | 6.56 |
+| slow_hot | 10.52 | 7.07 | 10.52 | 14.02 | 12.11 | 0.868 | 1.119 | 515 | 1098 | 244 | 6.45 |
+| fast_cold | 7.85 | 5.86 | 7.85 | 14.08 | 9.43 | 0.833 | 1.097 | 409 | 912 | 232 | 6.54 |
 
 The least bias output current is 409 uA, at fast_cold.
 
@@ -225,14 +225,14 @@ Grid: line_loss_ohm 200, 225, 250; gm_rd 1.75, 1.9, 2.05; cell_fingers 30, 32; g
 
 | design | shortfall | S21 slow_hot dB | S21 at 1 GHz | bw3db | S11 worst | S22 worst | flatness | least mu | Idd |
 |---|---|---|---|---|---|---|---|---|---|
-| cell_fingers 32, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 225 | 0.000 | 7.62 | 7.62 | 12.8 | -14.8 | -11.4 | 0.898 | 1.07 | 14.1 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 225 | 0.000 | 7.62 | 7.62 | 12.8 | -14.8 | -11.4 | 0.898 | 1.06 | 14.1 |
 | cell_fingers 32, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 200 | 0.000 | 7.62 | 7.62 | 12.2 | -14.8 | -11.4 | 0.929 | 1.12 | 14.1 |
 | cell_fingers 32, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 200 | 0.000 | 7.61 | 7.61 | 12.4 | -14.6 | -11.5 | 0.897 | 1.12 | 14.1 |
-| cell_fingers 30, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 225 | 0.000 | 7.42 | 7.42 | 13 | -14.8 | -12.3 | 0.864 | 1.09 | 13.3 |
+| cell_fingers 30, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 225 | 0.000 | 7.42 | 7.42 | 13.1 | -14.8 | -12.3 | 0.863 | 1.09 | 13.3 |
 | cell_fingers 30, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 200 | 0.000 | 7.42 | 7.42 | 12.4 | -14.8 | -12.3 | 0.92 | 1.09 | 13.3 |
-| cell_fingers 30, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 225 | 0.000 | 7.41 | 7.41 | 13.3 | -14.7 | -12.3 | 0.839 | 1.09 | 13.3 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 225 | 0.000 | 7.41 | 7.41 | 13.4 | -14.7 | -12.3 | 0.838 | 1.09 | 13.3 |
 | cell_fingers 30, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 200 | 0.000 | 7.41 | 7.41 | 12.7 | -14.7 | -12.3 | 0.888 | 1.09 | 13.3 |
-| cell_fingers 30, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 225 | 0.000 | 7.36 | 7.36 | 12.9 | -14.8 | -11.7 | 0.841 | 1.1 | 14.4 |
+| cell_fingers 30, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 225 | 0.000 | 7.36 | 7.36 | 12.9 | -14.8 | -11.7 | 0.839 | 1.1 | 14.4 |
 | cell_fingers 30, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 200 | 0.000 | 7.36 | 7.36 | 12.3 | -14.8 | -11.7 | 0.899 | 1.1 | 14.4 |
 | cell_fingers 30, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 200 | 0.000 | 7.35 | 7.35 | 12.6 | -14.6 | -11.8 | 0.866 | 1.1 | 14.4 |
 | cell_fingers 32, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 200 | 0.000 | 7.34 | 7.34 | 12.1 | -14.8 | -10.9 | 0.895 | 1.12 | 15 |
@@ -241,23 +241,23 @@ Grid: line_loss_ohm 200, 225, 250; gm_rd 1.75, 1.9, 2.05; cell_fingers 30, 32; g
 | cell_fingers 32, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 200 | 0.000 | 7.30 | 7.3 | 12.3 | -14.6 | -10.9 | 0.856 | 1.12 | 15.3 |
 | cell_fingers 30, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 200 | 0.173 | 6.83 | 6.83 | 12.2 | -14.7 | -10.9 | 0.849 | 1.1 | 15.6 |
 | cell_fingers 30, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 200 | 0.184 | 6.82 | 6.82 | 12.5 | -14.6 | -11 | 0.816 | 1.1 | 15.6 |
-| cell_fingers 30, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 225 | 0.200 | 7.35 | 7.35 | 13.2 | -14.6 | -11.8 | 0.809 | 0.98 | 14.4 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 225 | 0.210 | 7.61 | 7.61 | 13.1 | -14.6 | -11.5 | 0.871 | 0.979 | 14.1 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 225 | 0.245 | 7.34 | 7.34 | 12.7 | -14.8 | -10.9 | 0.847 | 0.975 | 15 |
-| cell_fingers 30, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 225 | 0.697 | 6.83 | 6.83 | 12.8 | -14.7 | -10.9 | 0.79 | 0.948 | 15.6 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 225 | 0.722 | 7.31 | 7.31 | 12.7 | -14.8 | -10.8 | 0.842 | 0.928 | 15.3 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 225 | 2.219 | 7.33 | 7.33 | 13 | -14.6 | -10.9 | 0.819 | 0.778 | 15 |
-| cell_fingers 30, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 250 | 2.356 | 7.42 | 7.42 | 13.7 | -14.8 | -12.3 | 0.842 | 0.764 | 13.3 |
-| cell_fingers 30, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 225 | 2.512 | 6.82 | 6.82 | 13.1 | -14.6 | -11 | 0.756 | 0.767 | 15.6 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 225 | 2.696 | 7.30 | 7.3 | 13 | -14.6 | -10.9 | 0.813 | 0.73 | 15.3 |
-| cell_fingers 30, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 250 | 4.959 | 7.41 | 7.41 | 14.1 | -14.7 | -12.3 | 0.819 | 0.587 | 13.3 |
-| cell_fingers 30, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 250 | 5.612 | 7.36 | 7.36 | 13.6 | -14.8 | -11.7 | 0.813 | 0.53 | 14.4 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 250 | 7.005 | 7.62 | 7.62 | 13.6 | -14.8 | -11.4 | 0.878 | 0.482 | 14.1 |
-| cell_fingers 30, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 250 | 8.657 | 6.83 | 6.83 | 13.4 | -14.7 | -10.9 | 0.741 | 0.35 | 15.6 |
-| cell_fingers 30, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 250 | 8.955 | 7.35 | 7.35 | 13.9 | -14.6 | -11.8 | 0.79 | 0.358 | 14.4 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 250 | 9.970 | 7.34 | 7.34 | 13.4 | -14.8 | -10.9 | 0.827 | 0.306 | 15 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 250 | 10.525 | 7.31 | 7.31 | 13.4 | -14.7 | -10.8 | 0.821 | 0.266 | 15.3 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 250 | 10.532 | 7.61 | 7.61 | 14 | -14.6 | -11.5 | 0.852 | 0.295 | 14.1 |
-| cell_fingers 30, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 250 | 11.930 | 6.82 | 6.82 | 13.7 | -14.6 | -11 | 0.71 | 0.185 | 15.6 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 250 | 13.416 | 7.33 | 7.33 | 13.8 | -14.6 | -10.9 | 0.8 | 0.128 | 15 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 250 | 13.948 | 7.30 | 7.3 | 13.8 | -14.6 | -10.9 | 0.795 | 0.0892 | 15.3 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 225 | 0.391 | 7.35 | 7.35 | 13.2 | -14.6 | -11.8 | 0.809 | 0.961 | 14.4 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 225 | 0.416 | 7.61 | 7.61 | 13.2 | -14.6 | -11.5 | 0.87 | 0.958 | 14.1 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 225 | 0.447 | 7.34 | 7.34 | 12.7 | -14.8 | -10.9 | 0.846 | 0.955 | 15 |
+| cell_fingers 30, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 225 | 0.880 | 6.83 | 6.83 | 12.8 | -14.7 | -10.9 | 0.788 | 0.929 | 15.6 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 225 | 0.922 | 7.31 | 7.31 | 12.7 | -14.8 | -10.8 | 0.841 | 0.908 | 15.3 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 225 | 2.420 | 7.33 | 7.33 | 13 | -14.6 | -10.9 | 0.818 | 0.758 | 15 |
+| cell_fingers 30, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 250 | 2.499 | 7.42 | 7.42 | 13.7 | -14.8 | -12.3 | 0.842 | 0.75 | 13.3 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 225 | 2.694 | 6.82 | 6.82 | 13.1 | -14.6 | -11 | 0.754 | 0.749 | 15.6 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 225 | 2.896 | 7.30 | 7.3 | 13 | -14.6 | -10.9 | 0.813 | 0.71 | 15.3 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 250 | 5.239 | 7.41 | 7.41 | 14.1 | -14.7 | -12.3 | 0.819 | 0.573 | 13.3 |
+| cell_fingers 30, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 250 | 5.881 | 7.36 | 7.36 | 13.6 | -14.8 | -11.7 | 0.813 | 0.517 | 14.4 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 250 | 7.294 | 7.62 | 7.62 | 13.6 | -14.8 | -11.4 | 0.878 | 0.467 | 14.1 |
+| cell_fingers 30, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 250 | 8.917 | 6.83 | 6.83 | 13.4 | -14.7 | -10.9 | 0.739 | 0.338 | 15.6 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 250 | 9.219 | 7.35 | 7.35 | 13.9 | -14.6 | -11.8 | 0.79 | 0.345 | 14.4 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 250 | 10.248 | 7.34 | 7.34 | 13.5 | -14.8 | -10.9 | 0.826 | 0.292 | 15 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 250 | 10.801 | 7.31 | 7.31 | 13.4 | -14.7 | -10.8 | 0.821 | 0.252 | 15.3 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 250 | 10.812 | 7.61 | 7.61 | 14 | -14.6 | -11.5 | 0.851 | 0.281 | 14.1 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 250 | 12.181 | 6.82 | 6.82 | 13.7 | -14.6 | -11 | 0.709 | 0.173 | 15.6 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 250 | 13.683 | 7.33 | 7.33 | 13.8 | -14.6 | -10.9 | 0.799 | 0.114 | 15 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 250 | 14.213 | 7.30 | 7.3 | 13.8 | -14.6 | -10.9 | 0.794 | 0.0761 | 15.3 |
