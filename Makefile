@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
-.PHONY: all setup cells extract da4-sizing da4-signoff signoff test pytest paper paper-plots models device-survey survey sizing mc crossings noise startup views check-schematic review-cases spiral-check check-spirals spiral-lvs clean
+.PHONY: all setup cells extract da4-sizing da4-signoff signoff test pytest paper paper-plots models device-survey survey sizing mc crossings noise startup views check-schematic check-passives passives-note review-cases spiral-check check-spirals spiral-lvs clean
 
 all: signoff
 
@@ -110,6 +110,14 @@ spiral-lvs: $(STAMP)
 	PYTHONPATH=$(CURDIR) $(BIN)/python tests/run_spiral_lvs.py --out build/spiral-lvs
 
 # OWN LAYOUT CHECKS
+check-passives: $(CELLS)
+	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.checks.passives
+
+PASSIVE_CELLS := c1 c2 padding cg rg rd stabiliser feed
+passives-note: $(CELLS)
+	signoff extract signoff/da4.toml $(PASSIVE_CELLS)
+	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.checks.passives --note doc/da4_passives.md
+
 check-spirals: $(CELLS)
 	$(BIN)/python -m towpath.checks.spirals build/cells --schematic-only da4
 
@@ -124,6 +132,7 @@ test: pytest
 	$(MAKE) review-cases CELLS=
 	$(MAKE) views CELLS=
 	$(MAKE) check-schematic CELLS=
+	$(MAKE) check-passives CELLS=
 	$(MAKE) spiral-check SPIRAL_CHECK_FLAGS=--no-plots
 	$(MAKE) check-spirals CELLS=
 	$(MAKE) spiral-lvs
