@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
-.PHONY: all setup cells extract da4-sizing da4-signoff signoff test pytest paper paper-plots models device-survey survey sizing mc crossings noise startup views check-schematic check-passives passives-note review-cases spiral-check check-spirals spiral-lvs clean
+.PHONY: all setup cells extract da4-sizing da4-signoff signoff test pytest paper paper-plots models device-survey survey sizing mc crossings noise startup views check-schematic check-passives check-decoupling passives-note review-cases spiral-check check-spirals spiral-lvs clean
 
 all: signoff
 
@@ -113,7 +113,11 @@ spiral-lvs: $(STAMP)
 check-passives: $(CELLS)
 	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.checks.passives
 
-PASSIVE_CELLS := c1 c2 padding cg rg rd stabiliser feed
+check-decoupling: $(CELLS)
+	signoff extract signoff/da4.toml decoupling
+	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.checks.passives impedance
+
+PASSIVE_CELLS := c1 c2 padding cg rg rd stabiliser feed decoupling
 passives-note: $(CELLS)
 	signoff extract signoff/da4.toml $(PASSIVE_CELLS)
 	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.checks.passives --note doc/da4_passives.md
@@ -133,6 +137,7 @@ test: pytest
 	$(MAKE) views CELLS=
 	$(MAKE) check-schematic CELLS=
 	$(MAKE) check-passives CELLS=
+	$(MAKE) check-decoupling CELLS=
 	$(MAKE) spiral-check SPIRAL_CHECK_FLAGS=--no-plots
 	$(MAKE) check-spirals CELLS=
 	$(MAKE) spiral-lvs

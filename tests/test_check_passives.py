@@ -95,3 +95,25 @@ def test_resistance_of_an_extracted_group_against_hand_calculation():
 def test_resistance_of_a_garbled_netlist_fails(text):
     with pytest.raises(ValueError):
         passives.resistance_between(text)
+
+
+# THE DECOUPLING'S IMPEDANCE
+def _impedance(**zmax):
+    return {corner: {"zmax_extracted_ohm": value, "fpeak_extracted_ghz": 1.0} for corner, value in zmax.items()}
+
+
+def test_impedance_just_under_the_limit_passes_and_just_over_fails():
+    assert passives.impedance_misses(_impedance(tt=4.999, slow_hot=4.0)) == ([], "tt")
+    assert passives.impedance_misses(_impedance(tt=3.9, slow_hot=5.001)) == (["slow_hot"], "slow_hot")
+    assert passives.impedance_misses(_impedance(tt=5.0)) == (["tt"], "tt")
+
+
+@pytest.mark.parametrize("order", [("tt", "fast_cold"), ("fast_cold", "tt")])
+def test_impedance_worst_corner_in_both_orders(order):
+    values = dict(zip(order, (3.2, 4.4)))
+    assert passives.impedance_misses(_impedance(**values))[1] == order[1]
+
+
+def test_impedance_without_the_extracted_cell_fails(tmp_path):
+    with pytest.raises(PassiveCheckError, match="missing"):
+        passives.decoupling_impedance(tmp_path / "decoupling.spice", tmp_path / "runs")

@@ -84,11 +84,20 @@ def feed(kit="ihp-sg13g2"):
     return _resistor(_design().feed, "feed", kit)
 
 
+def decoupling(kit="ihp-sg13g2"):
+    """The damped MOS decoupling of VDD, at the sizing's devices and damping."""
+    from towpath.primitives.decap import decap
+    from towpath.sizing.amplifier import decap_sizes
+
+    return decap(decap_sizes(kit), name="decoupling", kit=kit)
+
+
 CELLS = {"gain_cell": gain_cell, "pair_example": pair_example, "lg": lg, "c1": c1, "c2": c2, "padding": padding,
-         "cg": cg, "rg": rg, "rd": rd, "stabiliser": stabiliser, "feed": feed}
+         "cg": cg, "rg": rg, "rd": rd, "stabiliser": stabiliser, "feed": feed, "decoupling": decoupling}
 
 # Each passive cell's kind and the groups of the sizing's record that it stands for, for make check-passives
 PASSIVES = {"c1": ("plates", ("d1 dt", "d4 RFOUT")), "c2": ("plates", ("d1 VSS", "d4 VSS")),
             "padding": ("plates", ("d2 VSS", "d3 VSS")), "cg": ("plates", ("gc VSS",)),
             "rg": ("resistor", ("gt gc",)), "rd": ("resistor", ("VDD dt",)),
-            "stabiliser": ("resistor", ("g1 g2", "g2 g3", "g3 g4")), "feed": ("resistor", ("bias gc",))}
+            "stabiliser": ("resistor", ("g1 g2", "g2 g3", "g3 g4")), "feed": ("resistor", ("bias gc",)),
+            "decoupling": ("decoupling", ("da4_decap",))}

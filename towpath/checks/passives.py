@@ -170,6 +170,8 @@ def expected(record, kind, keys):
     if kind not in TABLES:
         raise PassiveCheckError(f"no kind of passive {kind!r}")
     keys = (keys,) if isinstance(keys, str) else tuple(keys)
+    if kind == "decoupling":
+        return _decoupling(record, keys[0])
     groups = [record.get(TABLES[kind], {}).get(key) for key in keys]
     for key, group in zip(keys, groups):
         if group is None:
@@ -182,11 +184,22 @@ def expected(record, kind, keys):
         return {"plates": Counter({tuple(sorted((w, l))): count for w, l, count in group})}
     if kind == "resistor":
         return {"resistors": Counter({(model, w, l): count for model, w, l, count in group})}
+    raise PassiveCheckError(f"no kind of passive {kind!r}")
+
+
+def _decoupling(record, circuit):
+    """The decoupling's gate fingers, every device's together, and its damping bodies."""
+    groups = record.get("decoupling") or {}
+    if not groups:
+        raise PassiveCheckError("the sizing's record has no decoupling devices")
     fingers = Counter()
-    for _, w, l, ng, count in group:
-        fingers[(w, l)] += ng * count
-    damping = record.get("resistors", {}).get(f"VDD damped in {key}", [])
-    return {"fingers": fingers, "resistors": Counter({(model, w, l): count for model, w, l, count in damping})}
+    for group in groups.values():
+        for _, w, l, ng, count in group:
+            fingers[(w, l)] += ng * count
+    damping = [group for key, group in record.get("resistors", {}).items() if key.endswith(f" in {circuit}")]
+    if len(damping) != 1:
+        raise PassiveCheckError(f"the sizing's record has {len(damping)} resistor groups in {circuit}, not one")
+    return {"fingers": fingers, "resistors": Counter({(model, w, l): count for model, w, l, count in damping[0]})}
 
 
 def drawn(path, tech, what):
@@ -210,7 +223,7 @@ def _size(size):
 
 
 # THE NOTE OF DRAWN SIZES AND EXTRACTED VALUES
-NOTE_COMMAND = "make passives-note (signoff extract, then python -m towpath.checks.passives --note)"
+NOTE_COMMAND = "make passives-note (signoff extract of every passive cell, then python -m towpath.checks.passives --note)"
 EXTRACTED = ROOT / "build/extracted"
 MIM_BUDGET_UM2 = 150000
 
@@ -240,7 +253,7 @@ def resistance_between(text):
     return 1 / conductance
 
 
-def note(cells, record, folder=FOLDER, extracted=EXTRACTED, kit="ihp-sg13g2"):
+def note(cells, record, folder=FOLDER, extracted=EXTRACTED, kit="ihp-sg13g2", impedance=None):
     """doc/da4_passives.md from the drawn cells, their extraction and the sizing's record."""
     from towpath.sizing.passives import Mim, Resistor
 
@@ -291,7 +304,96 @@ def note(cells, record, folder=FOLDER, extracted=EXTRACTED, kit="ihp-sg13g2"):
     lines += ["", f"The MIM plates of da4 (each cell times its uses) come to {mim_total:,.0f} um2 against the "
               f"{MIM_BUDGET_UM2:,} um2 budget, and {ring_total:,.0f} um2 with the kit form's rings and the "
               "cells' outlines. The gate line's bisected-T has no C1 or C2 drawn (doc/da4_sizing.md).", ""]
+    if impedance:
+        from towpath.sizing import decoupling as dc
+
+        layout, top = read_top(Path(folder) / f"{DECOUPLING_CELL}.gds")
+        box = top.dbbox()
+        lines += ["## The decoupling", "",
+                  f"The decoupling cell is {box.width():.2f} x {box.height():.2f} um ({box.width() * box.height():,.0f} "
+                  "um2). Its VDD node through the 1 nH, 0.1 ohm supply lead, from 0.1 to 10 GHz, with the cell as "
+                  "Magic extracts it with wire resistance and with its schematic, side by side at each corner "
+                  f"(make check-decoupling, which fails at {dc.Z_LIMIT:g} ohm):", "",
+                  "| corner | extracted, largest \\|Z\\| ohm | at GHz | schematic, largest \\|Z\\| ohm | at GHz |",
+                  "|---|---|---|---|---|"]
+        lines += [f"| {corner} | {v['zmax_extracted_ohm']:.3f} | {v['fpeak_extracted_ghz']:.3f} | "
+                  f"{v['zmax_schematic_ohm']:.3f} | {v['fpeak_schematic_ghz']:.3f} |" for corner, v in impedance.items()]
+        lines += [""]
     return "\n".join(lines)
+
+
+# THE DECOUPLING'S IMPEDANCE AFTER EXTRACTION
+DECOUPLING_CELL = "decoupling"
+IMPEDANCE_TIMEOUT = 1800  # s for one corner
+
+
+def impedance_figures(tag):
+    return tuple(f"{name}_{tag}_{unit}" for name, unit in (("zmax", "ohm"), ("fpeak", "ghz")))
+
+
+def decoupling_impedance(extracted, folder, kit="ihp-sg13g2"):
+    """{corner: figures}: the largest |Z| of the VDD node from 0.1 to 10 GHz through the 1 nH, 0.1 ohm lead,
+    with the extracted decoupling and with its schematic side by side, one ngspice run a corner."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from towpath.sizing import decoupling as dc
+    from towpath.sizing.amplifier import decap_sizes
+    from towpath.sizing.corners import load_corners, simulation_root
+    from towpath.sizing.survey import spiceinit
+    from towpath.spice.runner import run_ngspice
+
+    extracted = Path(extracted)
+    if not extracted.is_file():
+        raise PassiveCheckError(f"{extracted} is missing: signoff extract signoff/da4.toml {DECOUPLING_CELL} writes it")
+    kit_root = simulation_root(kit)
+    text = extracted.read_text().rstrip() + "\n\n" + dc.decap_spice(decap_sizes(kit)).rstrip()
+    benches = {"extracted": DECOUPLING_CELL, "schematic": dc.NAME}
+    names = impedance_figures("extracted") + impedance_figures("schematic")
+
+    def run(corner):
+        where = Path(folder) / corner.name
+        where.mkdir(parents=True, exist_ok=True)
+        (where / ".spiceinit").write_text(spiceinit(kit_root))
+        output = run_ngspice(dc.impedance_deck(corner, kit_root, text, benches), where, IMPEDANCE_TIMEOUT)
+        return dc.read_output(output, names)
+
+    corners = load_corners()
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        return dict(zip((c.name for c in corners), pool.map(run, corners)))
+
+
+def impedance_misses(figures, limit=None):
+    """The corners where the extracted decoupling's largest |Z| is not under the limit, and the worst corner."""
+    from towpath.sizing import decoupling as dc
+
+    limit = dc.Z_LIMIT if limit is None else limit
+    misses = [corner for corner, values in figures.items() if not values["zmax_extracted_ohm"] < limit]
+    worst = max(figures, key=lambda corner: figures[corner]["zmax_extracted_ohm"])
+    return misses, worst
+
+
+def impedance_main(argv=None):
+    from towpath.sizing import decoupling as dc
+
+    parser = argparse.ArgumentParser(prog="python -m towpath.checks.passives impedance",
+                                     description="the extracted decoupling's VDD impedance at every corner")
+    parser.add_argument("--extracted", default=str((EXTRACTED / f"{DECOUPLING_CELL}.spice").relative_to(ROOT)))
+    parser.add_argument("--folder", default="build/decoupling-impedance")
+    args = parser.parse_args(argv)
+    try:
+        figures = decoupling_impedance(args.extracted, args.folder)
+    except Exception as error:  # noqa: BLE001
+        print(f"check-decoupling: {type(error).__name__}: {error}", file=sys.stderr)
+        return 2
+    for corner, values in figures.items():
+        print(f"{corner}: extracted {values['zmax_extracted_ohm']:.3f} ohm at {values['fpeak_extracted_ghz']:.3f} GHz, "
+              f"schematic {values['zmax_schematic_ohm']:.3f} ohm at {values['fpeak_schematic_ghz']:.3f} GHz")
+    misses, worst = impedance_misses(figures)
+    for corner in misses:
+        print(f"check-decoupling: |Z| of the extracted decoupling reaches {figures[corner]['zmax_extracted_ohm']:.3f} "
+              f"ohm at {corner}, not under {dc.Z_LIMIT:g} ohm", file=sys.stderr)
+    print(f"check-decoupling: {'fail' if misses else 'pass'}, worst at {worst}")
+    return 1 if misses else 0
 
 
 # THE COMMAND
@@ -319,8 +421,9 @@ def main(argv=None):
     cells = [(name, kind, key) for name, (kind, key) in PASSIVES.items()]
     if args.note:
         try:
+            impedance = decoupling_impedance(EXTRACTED / f"{DECOUPLING_CELL}.spice", "build/decoupling-impedance")
             Path(args.note).write_text(note([c for c in cells if c[1] != "decoupling"], read_record(args.record),
-                                            args.folder))
+                                            args.folder, impedance=impedance))
         except (PassiveCheckError, SchematicError, ValueError) as error:
             print(f"check-passives: {error}", file=sys.stderr)
             return 2
@@ -343,4 +446,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["impedance"]:
+        sys.exit(impedance_main(sys.argv[2:]))
     sys.exit(main())
