@@ -22,37 +22,32 @@ def differences(found, expected):
             problems.append(f"the bisected-T at {node} has C1 {have and have['c1']} and C2 {have and have['c2']} "
                             f"(w, l, count), where the sizing has C1 {want and want['c1']} and C2 "
                             f"{want and want['c2']}")
-    for nodes in sorted(set(found["cell_finger_um"]) | set(expected["cell_finger_um"])):
-        have, want = found["cell_finger_um"].get(nodes), expected["cell_finger_um"].get(nodes)
-        if have != want:
-            problems.append(f"the gain cell on {_between(nodes)} has fingers of {_widths(have)}, where the "
-                            f"sizing has {_widths(want)}")
-    for nodes in sorted(set(found["spirals"]) | set(expected["spirals"])):
-        have, want = found["spirals"].get(nodes), expected["spirals"].get(nodes)
-        if have != want:
-            problems.append(f"the spiral between {_between(nodes)} is {_spirals(have, 'missing')}, where the "
-                            f"sizing has {_spirals(want, 'none')}")
-    for nodes in sorted(set(found["resistors"]) | set(expected["resistors"])):
-        have, want = found["resistors"].get(nodes), expected["resistors"].get(nodes)
-        if have != want:
-            problems.append(f"the resistor group between {_between(nodes)} has {_bodies(have)}, where the sizing "
-                            f"has {_bodies(want)}")
-    for nodes in sorted(set(found["capacitors"]) | set(expected["capacitors"])):
-        have, want = found["capacitors"].get(nodes), expected["capacitors"].get(nodes)
-        if have != want:
-            problems.append(f"the cap_rfcmim group between {_between(nodes)} has {_plates(have)}, where the sizing "
-                            f"has {_plates(want)}")
-    for nodes in sorted(set(found["decoupling"]) | set(expected["decoupling"])):
-        have, want = found["decoupling"].get(nodes), expected["decoupling"].get(nodes)
-        if have != want:
-            problems.append(f"the decoupling's devices on gate and source {_between(nodes)} are {_devices(have)}, "
-                            f"where the sizing has {_devices(want)}")
+    for key, sentence in GROUPS.items():
+        for nodes in sorted(set(found[key]) | set(expected[key])):
+            have, want = found[key].get(nodes), expected[key].get(nodes)
+            if have != want:
+                problems.append(sentence(_between(nodes), have, want))
     missing = sorted((Counter(expected["bias"]) - Counter(found["bias"])).elements())
     extra = sorted((Counter(found["bias"]) - Counter(expected["bias"])).elements())
     if missing or extra:
         problems.append("the bias generator lacks " + ("; ".join(missing) or "nothing") + " and adds "
                         + ("; ".join(extra) or "nothing"))
     return problems
+
+
+# Each group of the record that is compared by its nodes, and the sentence for a difference
+GROUPS = {
+    "cell_finger_um": lambda nodes, have, want: (f"the gain cell on {nodes} has fingers of {_widths(have)}, where the "
+                                                  f"sizing has {_widths(want)}"),
+    "spirals": lambda nodes, have, want: (f"the spiral between {nodes} is {_spirals(have, 'missing')}, where the "
+                                           f"sizing has {_spirals(want, 'none')}"),
+    "resistors": lambda nodes, have, want: (f"the resistor group between {nodes} has {_bodies(have)}, where the "
+                                             f"sizing has {_bodies(want)}"),
+    "capacitors": lambda nodes, have, want: (f"the cap_rfcmim group between {nodes} has {_plates(have)}, where the "
+                                              f"sizing has {_plates(want)}"),
+    "decoupling": lambda nodes, have, want: (f"the decoupling's devices on gate and source {nodes} are "
+                                              f"{_devices(have)}, where the sizing has {_devices(want)}"),
+}
 
 
 def _between(nodes):

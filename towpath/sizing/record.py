@@ -165,29 +165,28 @@ def spirals(circuits):
     return {key: sorted(sizes, key=lambda size: list(size.values())) for key, sizes in found.items()}
 
 
-def resistors(circuits):
-    """Every group of rppd and rsil bodies that share their two nodes, as [model, w, l, count] of each kind
-    of body in um."""
+def _groups(circuits, models, size):
+    """Every group of two-terminal devices of `models` that share their two nodes, as [*size, count] of each
+    size of device."""
     found = {}
     for circuit in _reached(circuits):
         for model, nodes, params in circuits[circuit][1]:
-            if model not in RESISTORS:
-                continue
-            body = (model, _value(model, nodes, params, "w"), _value(model, nodes, params, "l"))
-            found.setdefault(_key(circuit, *nodes[:2]), Counter())[body] += 1
-    return {key: sorted([*body, count] for body, count in bodies.items()) for key, bodies in found.items()}
+            if model in models:
+                found.setdefault(_key(circuit, *nodes[:2]), Counter())[size(model, nodes, params)] += 1
+    return {key: sorted([*each, count] for each, count in sizes.items()) for key, sizes in found.items()}
+
+
+def resistors(circuits):
+    """Every group of rppd and rsil bodies that share their two nodes, as [model, w, l, count] of each kind
+    of body in um."""
+    return _groups(circuits, RESISTORS, lambda model, nodes, params: (
+        model, _value(model, nodes, params, "w"), _value(model, nodes, params, "l")))
 
 
 def capacitors(circuits):
     """Every group of cap_rfcmim plates that share their two nodes, as [w, l, count] of each size in um."""
-    found = {}
-    for circuit in _reached(circuits):
-        for model, nodes, params in circuits[circuit][1]:
-            if model != "cap_rfcmim":
-                continue
-            size = (_value(model, nodes, params, "w"), _value(model, nodes, params, "l"))
-            found.setdefault(_key(circuit, *nodes[:2]), Counter())[size] += 1
-    return {key: sorted([*size, count] for size, count in sizes.items()) for key, sizes in found.items()}
+    return _groups(circuits, ("cap_rfcmim",), lambda model, nodes, params: (
+        _value(model, nodes, params, "w"), _value(model, nodes, params, "l")))
 
 
 def decoupling_devices(circuits):
