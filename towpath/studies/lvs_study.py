@@ -16,6 +16,7 @@ from towpath.spice.numbers import spice_number
 from towpath.tech import load_tech
 
 COMMAND = "make spiral-lvs"
+CHOICE = Path(__file__).resolve().parents[2] / "views/da4_choice.json"
 KLAYOUT = "klayout"
 DECK = "libs.tech/klayout/tech/lvs/sg13g2.lvs"
 TIMEOUT = 300  # s for one deck run
@@ -23,6 +24,7 @@ TOLERANCE = 0.005  # relative, on w, s and d
 JOBS = 3
 SPIRAL_D = 120.0  # um, above least_d at w = 8 um and s = 2.5 um for 1 to 3 turns
 MINIMUM = (2.0, 2.0, 30.0, 3)  # w, s, d in um and turns at the kit's TopMetal2 width and spacing
+NEIGHBOUR_GAP = 20.0  # um between the guard rings of neighbouring spirals
 
 # The deck's extractor registers the two-terminal inductor as the class inductor, and its schematic reader
 # names a class after the model field of an L line, so only "L... inductor" meets the extracted device.
@@ -288,6 +290,7 @@ class Case:
     drawn: dict
     count: int = 1
     ours: bool = True  # our own form, which the verdict is about
+    misread: bool = False  # a wrong geometry that the deck must not read as drawn
     least: float = None  # least_d in um
 
 
@@ -315,6 +318,38 @@ def pair_of(cell_function, name, kit):
     return Cell(name, layout, None, [], {"spiral": cell.info["spiral"]})
 
 
+def line_spirals(choice=None):
+    """The gate line's spiral and the drain line's single-turn spiral of the bisected-T, as sized."""
+    from towpath.sizing.amplifier import design_from_choice
+
+    design = design_from_choice(str(CHOICE if choice is None else choice))
+    return design.gate.spiral, design.drain.term_spiral
+
+
+def joined_pair(spiral, name, kit):
+    """Two spirals a neighbour gap apart, the east lead LB of the west one joined to the west lead LA of the
+    east one by a TopMetal2 trace of the track width.
+
+    The trace runs on below the lead ends, so that it leaves each pin square to the IND edge for the lead
+    length and a track width before it turns, and no metal of it lies inside either IND outline."""
+    from towpath.primitives.spiral import spiral_cell
+
+    cell = spiral_cell(spiral, kit=kit)
+    tech = load_tech(kit)
+    layout = cell.layout
+    top = layout.create_cell(name)
+    pitch = tech.snap(cell.top.dbbox().width() + NEIGHBOUR_GAP)
+    for x in (0.0, pitch):
+        top.insert(db.DCellInstArray(cell.top.cell_index(), db.DTrans(x, 0.0)))
+
+    pins = cell.info["geometry"].pins
+    east, west = pins["LB"], pins["LA"]
+    trace = db.DBox(east[0], east[1] - spiral.w, west[2] + pitch, east[1])
+    top.shapes(layout.layer(*tech.layer("TopMetal2"))).insert(trace)
+    return Cell(name, layout, None, [], {"spiral": spiral, "geometry": cell.info["geometry"], "pitch": pitch,
+                                         "trace": trace})
+
+
 def schematic_of(cell, **changes):
     device = cell.circuit.devices[0]
     circuit = Circuit(cell.name, list(cell.circuit.ports))
@@ -328,19 +363,23 @@ def study_cases(wrong, kit="ihp-sg13g2"):
     from towpath.primitives.spiral import least_d, spiral_cell
     from towpath.spiral_model import Spiral
 
+    gate, term = line_spirals()
     cells = [lg(kit=kit)]
     for turns in (1, 2, 3):
         cells.append(spiral_cell(Spiral(8.0, 2.5, SPIRAL_D, turns), name=f"turns{turns}", kit=kit))
     cells.append(spiral_cell(Spiral(*MINIMUM), name="minimum", kit=kit))
+    cells.append(spiral_cell(term, name="drain_term", kit=kit))
     grid = load_tech(kit).grid
     cases = [Case(cell.name, cell, drawn(cell)) for cell in cells]
     cases.append(Case("lg_pair", pair_of(lg, "lg_pair", kit), drawn(cells[0]), count=2))
+    pair = joined_pair(gate, "gate_pair", kit)
+    cases.append(Case(pair.name, pair, drawn(pair), count=2))
     for case in cases:
         case.least = least_d(case.drawn["w"], case.drawn["s"], case.drawn["nr_r"], grid)
     if wrong is None:
         raise LvsError("no cells of deliberately wrong geometry were given")
     for cell in wrong(kit):
-        cases.append(Case(cell.name, cell, cell.info["drawn"], ours=False))
+        cases.append(Case(cell.name, cell, cell.info["drawn"], ours=False, misread=cell.info.get("misread", False)))
 
     own = cases[0].cell
     d = own.info["spiral"].d
@@ -414,6 +453,7 @@ def study(out, wrong, kit="ihp-sg13g2", jobs=JOBS):
         results = {name: run.result() for name, run in case_runs.items()}
         outcomes = {name: run.result() for name, run in check_runs.items()}
     failed = [f"{case.name} not recognised" for case in cases if case.ours and not results[case.name][1]]
+    failed += [f"{case.name} read as drawn" for case in cases if case.misread and results[case.name][1]]
     for check in checks:
         matched = outcomes[check.name][0]
         if check.expected is not None and matched != check.expected:

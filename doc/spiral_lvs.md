@@ -2,9 +2,9 @@
 
 towpath draws da4's spirals in the kit's inductor2 form: TopMetal2 turns, TopMetal1 crossovers through TopVia2, TopMetal2 leads LA and LB out of the bottom of the IND outline (27/0), IND pin shapes (27/2) with LA and LB texts on IND text (27/25), an `inductor2` text on TEXT (63/0) and a p+ guard ring on VSS. Sign-off extracts them with the kit's own KLayout LVS deck, `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/sg13g2.lvs`, in flat mode. This note records whether that deck recognises our spirals as devices with the parameters we drew.
 
-It does. Every spiral we draw comes back as one inductor with w, s, d and nr_r equal to the drawn values, and lg matches its own netlist. The schematic has to be written in the deck's own form, though, and the deck reads a geometry that is not inductor2 at all without complaint.
+It does. Every spiral we draw comes back as one inductor with w, s, d and nr_r equal to the drawn values, and lg matches its own netlist. That holds for two gate-line spirals joined by their trace and for the drain line's single-turn spiral. The schematic has to be written in the deck's own form, though, and the deck reads a geometry that is not inductor2 at all without complaint. A trace that runs inside the IND outline along its edge from a pin makes the deck misread the spiral it touches.
 
-Every figure below comes from `make spiral-lvs` (`tests/run_spiral_lvs.py`, which calls `towpath.studies.lvs_study` with the wrong geometries that test code draws), run with KLayout 0.30.8. It draws each case, runs the deck in a folder of its own under `build/spiral-lvs/` and prints both tables. Its last line is `spiral-lvs: recognised`, or `spiral-lvs: FAIL,` followed by each case that was not recognised and each comparison with a schematic whose verdict is wrong (`own` must match, `nr_r_3` and `d_plus_6pct` must not). A failed case exits 1, and a run that can't be made exits 2. A case is recognised when exactly one inductor is extracted per drawn spiral, w, s and d agree with the drawing within 0.5% and nr_r is equal.
+Every figure below comes from `make spiral-lvs` (`tests/run_spiral_lvs.py`, which calls `towpath.studies.lvs_study` with the wrong geometries that test code draws), run with KLayout 0.30.8. It draws each case, runs the deck in a folder of its own under `build/spiral-lvs/` and prints both tables. Its last line is `spiral-lvs: recognised`, or `spiral-lvs: FAIL,` followed by each case of ours that was not recognised, each wrong geometry that must be misread but was read as drawn, and each comparison with a schematic whose verdict is wrong (`own` must match, `nr_r_3` and `d_plus_6pct` must not). A failed case exits 1, and a run that can't be made exits 2. A case is recognised when exactly one inductor is extracted per drawn spiral, w, s and d agree with the drawing within 0.5% and nr_r is equal.
 
 ## How the deck reads an inductor2
 
@@ -28,7 +28,9 @@ The comparison is set up by `DeviceCustomInd` in `rule_decks/custom_devices.lvs`
 
 ## Extraction
 
-d = 120 µm is used for 1, 2 and 3 turns at w = 8 µm and s = 2.5 µm, above `least_d` of each. The spiral at the kit's least TopMetal2 width and spacing (TM2.a and TM2.b, 2 µm each) has 3 turns and d = 30 µm. `lg_pair` places two lg side by side under one top cell, as da4 will, so that each device has to be read on its own. The continuous spirals are the wrong geometry described further down.
+d = 120 µm is used for 1, 2 and 3 turns at w = 8 µm and s = 2.5 µm, above `least_d` of each. The spiral at the kit's least TopMetal2 width and spacing (TM2.a and TM2.b, 2 µm each) has 3 turns and d = 30 µm. `lg_pair` places two lg side by side under one top cell, as da4 will, so that each device has to be read on its own.
+
+The cases of the line take their spirals from the sizing (`design_from_choice("views/da4_choice.json")`). `gate_pair` is two of the gate line's spirals (w = 8 µm, s = 2.5 µm, d = 101.1 µm, 2 turns) with 20 µm between their guard rings, joined by their trace as the tiler will draw it. The trace is 8 µm of TopMetal2 from the end of the east lead LB of the west spiral to the end of the west lead LA of the east one. It runs below both lead ends, so each lead leaves the IND edge square to it for 12 µm and the trace for another 8 µm before it turns, and no metal but the spiral's own lies inside either IND outline. `drain_term` is the single-turn spiral of the drain line's bisected-T (w = 8 µm, s = 2.5 µm, d = 103.9 µm), drawn by our spiral cell, whose leads stay 2.5 µm apart inside IND. The continuous spirals and the edge traces are the wrong geometries described further down.
 
 From `make spiral-lvs`:
 
@@ -39,11 +41,15 @@ From `make spiral-lvs`:
 | turns2 | 8 | 2.5 | 120 | 2 | 77.02 | 1 | 8 | 2.5 | 120 | 2 | recognised |
 | turns3 | 8 | 2.5 | 120 | 3 | 77.02 | 1 | 8 | 2.5 | 120 | 3 | recognised |
 | minimum | 2 | 2 | 30 | 3 | 25.33 | 1 | 2 | 2 | 30 | 3 | recognised |
+| drain_term | 8 | 2.5 | 103.9 | 1 | 16 | 1 | 8 | 2.5 | 103.9 | 1 | recognised |
 | lg_pair | 2 × 8 | 2 × 2.5 | 2 × 101.56 | 2 × 2 | 77.02 | 2 | 8 / 8 | 2.5 / 2.5 | 101.56 / 101.56 | 2 / 2 | recognised |
+| gate_pair | 2 × 8 | 2 × 2.5 | 2 × 101.1 | 2 × 2 | 77.02 | 2 | 8 / 8 | 2.5 / 2.5 | 101.1 / 101.1 | 2 / 2 | recognised |
 | continuous_topmetal1 | 8 | 2.5 | 100 | 2.5 | - | 1 | 7.999 | 2.5 | 131.502 | 1 | not recognised (d +31.50%, nr_r 1 against 2.5) |
 | continuous_topmetal2 | 8 | 2.5 | 100 | 2.5 | - | 1 | 7.999 | 2.5 | 110.504 | 2 | not recognised (d +10.50%, nr_r 2 against 2.5) |
+| edge_trace_bottom | 8 | 2.5 | 101.1 | 2 | - | 1 | 4 | 2.5 | 117.1 | 2 | not recognised (w -50.00%, d +15.83%) |
+| edge_trace_side | 8 | 2.5 | 101.1 | 2 | - | 1 | 8 | 2.5 | 101.1 | 2 | recognised |
 
-Every spiral of ours reads back exactly as drawn, well inside the 0.5% we ask for.
+Every spiral of ours reads back exactly as drawn, well inside the 0.5% we ask for. In `gate_pair` the trace is the node between the two devices (`1$1 LA LA|LB VSS inductor ...` and `2$2 LA|LB LB VSS inductor ...`), and neither device takes any of it. The single turn of `drain_term` reads s = 2.5 µm only because its leads are drawn s apart inside IND. A turn has no space of its own, so the least space between TopMetal2 edges that the deck takes as s is the gap between the leads.
 
 ## Comparison with a schematic
 
@@ -66,7 +72,7 @@ From `make spiral-lvs`, lg against each schematic:
 
 lg matches its own netlist once it is in the deck's form. The comparison catches the wrong turn count, and d behaves as the 5% tolerance says, passing at 4% and failing at 6%.
 
-## The deliberately wrong geometry
+## The deliberately wrong geometries
 
 `tests/helpers/continuous_spiral.py` is test code and never part of towpath. It draws a continuous octagonal spiral of 2.5 turns, one unbroken TopMetal2 track whose sides step in by a pitch per turn, with the IND outline, IND pins, texts and ring of our cells. The inner end, on the top flat, is taken down under the turns on TopMetal1 through TopVia2. The track is 8 µm wide with 2.5 µm spaces, the opening between the innermost left and right flats is 100 µm, and the outer width across those flats is 147.5 µm. The two variants differ only in where LB changes metal. `continuous_topmetal1` keeps LB on TopMetal1 out of the IND outline, and `continuous_topmetal2` rises to a TopMetal2 lead just outside the turns.
 
@@ -76,6 +82,10 @@ The deck extracts an inductor from both, with no message:
 - continuous_topmetal2 has the LB lead as a second TopMetal2 polygon, so it reads as 2 turns, and d = 147.5 - 5 - 32 = 110.5 µm, 10.5% above.
 
 w reads 7.999 µm because the 45° edges are rounded to the 1 nm database unit. The plan expected one turn and d about 43% off. The TopMetal1 variant does read as one turn, while the error in d depends on which opening of a spiral without whole turns is taken as its d (across the top and bottom flats it is 94.75 µm, and 131.5 µm is then 39% above). Either way the deck turns a spiral that is not inductor2 into an inductor2 with plausible w and s, a turn count set by where a lead changes metal and a d that is wrong. A schematic written with those numbers would match. The deck alone can't tell that our spirals have the turns we meant, so our own check has to.
+
+`tests/helpers/edge_trace.py`, also test code, draws the gate line's spiral with an 8 µm TopMetal2 trace from LB whose centre line runs on the IND outline, so that 4 µm of it lies inside. On the bottom route (`edge_trace_bottom`) the trace leaves the lead at the outline and runs east along the bottom flat before it turns out. The strip inside joins the lead, and the deck reads w = 4 µm. d then reads 117.1 µm, 16 µm high, because the deck subtracts 2 nr_r w from the core's width with the misread w. The study requires this case to be misread, and a run in which it is read as drawn fails.
+
+On the side route (`edge_trace_side`) the trace leaves the lead end below the outline, turns east and runs north up the east flat, half inside. The deck reads this spiral exactly as drawn. Its core is only the merged TopMetal1 and TopMetal2 that touches both ports, so a strip inside the outline that is joined to the lead outside it is left out, counted neither as a polygon nor in w, s or d. The third polygon (nr_r 3, d 80 µm) that such a strip was expected to add does not occur in this form. The strip is still metal inside IND that no netlist holds. Our own check allows TopMetal2 inside IND only on the rings, across the crossovers and on the leads, so the strip is left to it, though no case of that check holds this geometry yet. The study reports this case without judging it.
 
 ## Our own ring check
 
@@ -109,7 +119,7 @@ For both continuous spirals under either nr_r the check reports `the flats are n
 
 ## Outcome
 
-The question went the good way. The kit's deck recognises every spiral that towpath draws, from 1 to 3 turns, at our track and at the kit's least width and spacing, alone and two to a cell, with w, s, d and nr_r equal to the drawing. Its comparison matches lg against its own netlist and fails a schematic whose nr_r says 3.
+The question went the good way. The kit's deck recognises every spiral that towpath draws, from 1 to 3 turns, at our track and at the kit's least width and spacing, alone and two to a cell, with w, s, d and nr_r equal to the drawing. Two gate-line spirals joined by their trace read as drawn, and so does the drain line's single-turn spiral with its leads s apart. A trace along the IND edge that joins a lead inside the outline makes the deck misread w and d, so the tiler must keep every trace outside the IND outline. Its comparison matches lg against its own netlist and fails a schematic whose nr_r says 3.
 
 Two faults of the deck itself came out of the runs:
 
