@@ -21,12 +21,12 @@ da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gat
      - Terminations and blocks sized only for loss leave 50 - j42.6 Ω at 0.1 GHz (S11 -8.2 dB at tt, -6.2 dB at fast_cold), and 300 pF of MIM breaks MIM.gR.
      - blocks S11, S22, breaks DRC
      - Cg sized for S11 at 0.1 GHz at the lowest Rg and capacitance, drain termination DC coupled to VDD, all MIM under 150,000 µm².
-     - doc/da4_sizing.md (``make sizing``) sizes Cg at 108 pF (13 cap_rfcmim plates) for S11 of -15 dB at 0.1 GHz with bcs parts and gives the MIM total, 72,317 µm². ``signoff run`` holds da4's schematic to s11_worst and s22_worst at every corner through benches/sparam.sp (worst S11 -15.27 dB at slow_hot, worst S22 -11.41 dB at slow_hot). signoff drc waits for the drawn da4.
+     - doc/da4_sizing.md (``make sizing``) sizes Cg at 108 pF (13 cap_rfcmim plates) for S11 of -15 dB at 0.1 GHz with bcs parts and gives the MIM total, 72,317 µm². ``signoff run`` holds da4's schematic to s11_worst and s22_worst at every corner through benches/sparam.sp (worst S11 -15.29 dB at slow_hot, worst S22 -11.47 dB at slow_hot). signoff drc waits for the drawn da4.
    * - R3
      - A PMOS drain feed at 0.3 V acts as about 65 Ω with 0.26 pF, so S21 and S22 fall and the opened-Rd fault can't fail.
      - blocks S21, S22, breaks the faults check
      - Resistive feed through Rd to VDD, common-source cells unless 0.75 V is left for a cascode at every corner.
-     - The schematic feeds the drain line through Rd in rppd, and ``signoff run`` holds it to s21_1g and s22_worst at slow_hot (7.62 dB, -11.41 dB). The drain_term_open fault waits for the tiler.
+     - The schematic feeds the drain line through Rd in rppd, and ``signoff run`` holds it to s21_1g and s22_worst at slow_hot (7.59 dB, -11.47 dB). The drain_term_open fault waits for the tiler.
    * - R4
      - rsil terminations with a fixed gm move S21 at 1 GHz from 5.3 to 10.4 dB over corners, and slow_hot was wrongly taken as the worst.
      - blocks S21
@@ -51,7 +51,7 @@ da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gat
      - Swapping C1 and C2 of the bisected-T at m = 0.59 leaves the worst S11 to 8 GHz at -14.2 dB (tt) and -11.4 dB (slow_hot), so the fault survives s11_worst.
      - breaks the faults check
      - The swap is simulated on the schematic once the terminations exist, and a second entry aims at our termination check.
-     - The bisected_t_caps_swapped fault on da4's schematic (``signoff run``) and the review case of the same patch (``make review-cases``). Since the end nodes were sized against their targets (R29) the gate line's bisected-T holds no C1 or C2, the swap changes only the drain line, and every row holds (worst S11 -14.79 dB), so the fault survives and is listed. The bisected_t_caps_swapped_check entry catches it in ``make check-schematic``, which holds C1 and C2 to the sizing's record; the check of the drawn values waits for the tiler.
+     - The bisected_t_caps_swapped fault on da4's schematic (``signoff run``) and the review case of the same patch (``make review-cases``). Since the end nodes were sized against their targets (R29) the gate line's bisected-T holds no C1 or C2, the swap changes only the drain line, and every row holds (worst S11 -14.75 dB), so the fault survives and is listed. The bisected_t_caps_swapped_check entry now swaps them in the termination generator and is caught by ``make check-terminations`` on the drawn td. The bisected_t_caps_swapped_schematic_check entry catches the schematic swap in ``make check-schematic``, which holds C1 and C2 to the sizing's record.
    * - R9
      - A start-up time read against the transient's own final value passes a bias that never starts.
      - breaks a check
@@ -66,7 +66,7 @@ da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gat
      - An ideal VDD source lets every row pass with the decoupling deleted. A 1 nH lead against 100 pF peaks S21 by 2.8 dB near 503 MHz.
      - blocks flatness, hidden by the benches
      - Every bench feeds VDD through 1 nH and 0.1 Ω, and the decoupling is damped MOS capacitance.
-     - benches/sparam.sp and benches/dc.sp feed VDD through 1 nH and 0.1 Ω. ``make review-cases`` runs the decoupling deleted (S22 -5.43 dB and mu 0.71, caught) and the damping resistor shorted (flatness 1.73 dB, caught). benches/supply.sp feeds VDD through the same lead and reads the rejection from VDD to RFOUT.
+     - benches/sparam.sp and benches/dc.sp feed VDD through 1 nH and 0.1 Ω. ``make review-cases`` runs the decoupling deleted (S22 -5.56 dB and mu 0.72, caught) and the damping resistor shorted (flatness 1.75 dB, caught). benches/supply.sp feeds VDD through the same lead and reads the rejection from VDD to RFOUT.
    * - R12
      - A spiral model with sheet resistance alone gives Q = 46 at 10 GHz. Skin, proximity and substrate loss cost about 0.5 dB of S21 on a lumped da4.
      - blocks bandwidth and flatness, hidden by the model
@@ -91,7 +91,7 @@ da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gat
      - The gate-drain capacitance of the common-source cell, multiplied by the drain swing, loads the gate line with up to about 490 fF against 318 fF.
      - blocks S11, uses the bandwidth margin
      - The sizing surveys the cell as a loaded two-port and picks common-source or cascode from schematic S11 and bw3db.
-     - doc/da4_survey.md (``make survey``) reads the extracted cell as a two-port on the drain line at every corner, and doc/da4_sizing.md sizes both lines from it. The cell stays common source, and ``signoff run`` holds the schematic to s11_worst and bw3db at every corner (-14.79 dB at fast_cold and 12.16 GHz at slow_hot at worst).
+     - doc/da4_survey.md (``make survey``) reads the extracted cell as a two-port on the drain line at every corner, and doc/da4_sizing.md sizes both lines from it. The cell stays common source, and ``signoff run`` holds the schematic to s11_worst and bw3db at every corner (-14.74 dB at fast_cold and 12.13 GHz at slow_hot at worst).
    * - R17
      - The bias output can only source its own current, so slewing 1.1 nF by 0.6 V at 28 µA takes 24 µs before any settling.
      - blocks the startup row
@@ -101,17 +101,17 @@ da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gat
      - One gain cell at half width costs only 0.6 to 0.8 dB of S21, inside the 1 dB spare, so the fault passes s21_1g.
      - breaks the faults check
      - The spare is kept, a survivor is listed, and a second entry aims at our gain-cell width check.
-     - The half_width_cell fault (``signoff run``) and the review case of the same patch (``make review-cases``). The half-width cell holds s21_1g (7.24 dB at worst) and every other row, and survives, listed as a miss. It failed s11_worst before the end nodes were sized against their targets, and no longer does (-12.15 dB). The entry half_width_cell_check catches it in ``make check-schematic``, which holds each cell's finger count and width. The check of drawn widths waits for the tiler.
+     - The half_width_cell fault (``signoff run``) and the review case of the same patch (``make review-cases``). The half-width cell holds s21_1g (7.21 dB at worst) and every other row, and survives, listed as a miss. It failed s11_worst before the end nodes were sized against their targets, and no longer does (-12.38 dB). The entry half_width_cell_check catches it in ``make check-schematic``, which holds each cell's finger count and width. The check of drawn widths waits for the tiler.
    * - R19
      - The common-source da4 oscillates while every row passes. A 0.1 mA, 20 ps kick into a drain node grows to 0.7 to 1.5 V peak to peak at 16.6 to 16.8 GHz at all three corners, while \|S22\| reaches 1.2 to 1.67 above 8 GHz, where no row looks, and μ falls to -0.08.
      - hides a failure
      - A binding row ``stability``, the least μ from 0.05 to 60 GHz, at least 1, at every corner. The sizing runs a kicked transient and chooses the stabilising network with its bandwidth cost counted.
-     - ``signoff run`` holds da4's schematic to the row ``stability`` at every corner through benches/sparam.sp (least mu 1.12 at slow_hot). doc/da4_sizing.md gives the kicked transient at every corner (benches/kick.sp, the ringing falls by more than 10,000 in 8 ns) and the stabiliser's cost, and ``make review-cases`` removes the stabiliser (mu -1.15, caught). The row stays on ``signoff/pending`` for the drawn da4.
+     - ``signoff run`` holds da4's schematic to the row ``stability`` at every corner through benches/sparam.sp (least mu 1.12 at slow_hot). doc/da4_sizing.md gives the kicked transient at every corner (benches/kick.sp, the ringing falls by more than 10,000 in 8 ns) and the stabiliser's cost, and ``make review-cases`` removes the stabiliser (mu -1.17, caught). The row stays on ``signoff/pending`` for the drawn da4.
    * - R20
      - The drop across Rd is n·gm·Rd/(gm/ID). A constant-gm bias holds gm·Rd, but gm/ID falls from tt to slow_hot, so the drain line sits at 0.34 to 0.38 V at slow_hot, not 0.45 to 0.65 V. The cascode needs 0.75 V and can't be used.
      - blocks the S21 spare at slow_hot
      - The drop is budgeted from gm/ID at ss and 125 °C, the sizing reports the drain line's level at every corner, and the cascode branch is deleted.
-     - ``make survey`` (doc/da4_survey.md) budgets the drop from gm/ID at each corner on the extracted gain cell and gives the drain line's level there: 0.326 V at slow_hot, 0.116 V over the cell's vdsat. tests/test_survey.py holds the drop to a hand calculation and reports a line below vdsat. doc/da4_sizing.md searches stabiliser, bias and width for the most S21 at slow_hot (7.62 dB) and gives the schematic's drain line at every corner (0.342 V at slow_hot).
+     - ``make survey`` (doc/da4_survey.md) budgets the drop from gm/ID at each corner on the extracted gain cell and gives the drain line's level there: 0.326 V at slow_hot, 0.116 V over the cell's vdsat. tests/test_survey.py holds the drop to a hand calculation and reports a line below vdsat. doc/da4_sizing.md searches stabiliser, bias and width for the most S21 at slow_hot (7.59 dB) and gives the schematic's drain line at every corner (0.342 V at slow_hot).
    * - R21
      - The two-port survey as first worded reads the gate load with the drain on Z0/2, where the drain swings only 0.73 times the gate (271 fF at tt, 1 GHz). With all four cells on one drain node the swing is 2.91 times and the same cell loads the gate with 433 fF.
      - hides a failure
@@ -126,7 +126,7 @@ da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gat
      - With the decoupling deleted, flatness stays at 0.96 to 1.07 dB and passes, because the on-chip capacitance is what resonates with the lead. That case fails S22 and bw3db instead, and 100 pF left undamped gives 2.2 to 2.5 dB of flatness, which no case covered.
      - hides a failure
      - Two schematic cases: the decoupling deleted must fail S22 and bw3db, and the damping resistor shorted must fail flatness.
-     - Both cases on the schematic of da4 (``make review-cases``). The damping resistor shorted fails flatness (1.73 dB). The decoupling deleted fails S22 (-5.43 dB) and mu (0.71) but holds bw3db (11.82 GHz), so it is listed as ``towpath:miss:review_decoupling_deleted``.
+     - Both cases on the schematic of da4 (``make review-cases``). The damping resistor shorted fails flatness (1.75 dB). The decoupling deleted fails S22 (-5.56 dB) and mu (0.72) but holds bw3db (11.81 GHz), so it is listed as ``towpath:miss:review_decoupling_deleted``.
    * - R24
      - With Rg, Cg and the gate feed placed after the east gate termination, the east drain termination ends 0.41 to 0.62 mm short of RFOUT. That TopMetal2 strip is 0.40 to 0.62 nH that no netlist holds, and in a lumped da4 it moves worst S22 from -13.0 to -9.0 dB and bw3db down by 1.3 to 2.2 GHz, while extraction makes the signed-off figures look slightly better.
      - hides a failure
@@ -171,7 +171,7 @@ da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gat
      - With m = 0.933 the gate line's end presents 46.8 Ω at 8 GHz and 34 to 37 Ω at 14.5 to 15.5 GHz, where m = 0.59 stays within 50 to 52.5 Ω. Worst S22 rises by 0.5 to 0.8 dB, and coupling between the spirals may take a further 0.8 dB at slow_hot.
      - degrades margin
      - S22 is held on the schematic at every corner, and on the extracted da4 with coupling once it exists.
-     - ``signoff run`` on the schematic (worst S22 -11.41 dB at slow_hot). The coupled case comes with da4's extraction.
+     - ``signoff run`` on the schematic (worst S22 -11.47 dB at slow_hot). The coupled case comes with da4's extraction.
    * - R33
      - The plan still gives m = 1.7 for both lines and single-turn spirals for all four termination sections, while the gate line's sections now have m = 0.933 and a two-turn 0.371 nH spiral.
      - minor

@@ -79,9 +79,15 @@ SPIRAL_SPACE_UM = 2.5
 
 
 def _spiral(inductance, width_um):
+    """The spiral that reaches the inductance among those that our spiral generator can draw, whose
+    crossover needs a least inner diameter at two turns and more."""
+    from towpath.primitives.spiral import least_d
     from towpath.spiral_model.synthesis import synthesise
+    from towpath.tech import load_tech
 
-    return synthesise(inductance, w=width_um, s=SPIRAL_SPACE_UM)
+    grid = load_tech().grid
+    return synthesise(inductance, w=width_um, s=SPIRAL_SPACE_UM,
+                      least=lambda turns: least_d(width_um, SPIRAL_SPACE_UM, turns, grid))
 
 
 def end_section(capacitance, m_usual, load):

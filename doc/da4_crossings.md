@@ -6,9 +6,9 @@ da4's schematic through the sparam and dc benches at the crossings of signoff/cr
 
 | crossing | process | VDD V | °C | res | cap | s21_1g | bw3db | s11_worst | s22_worst | flatness | idd | stability | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ss | 1.08 | -40 | wcs | wcs | 7.649 | 13.12 | -15.4 | -12.13 | 0.9605 | 8.343 | 1.102 | meets every row |
-| ff_hot | ff | 1.08 | 125 | bcs | bcs | 5.632 * | 12.82 | -15.1 | -9.588 * | 0.4959 | 18.78 | 1.15 | misses s21_1g, s22_worst |
-| ss_bcs | ss | 1.08 | 125 | bcs | bcs | 6.561 * | 13.44 | -15.12 | -11.21 | 0.4715 | 18.01 | 1.147 | misses s21_1g |
-| ff_wcs | ff | 1.32 | -40 | wcs | wcs | 8.913 | 12.38 | -14.33 | -11.04 | 1.097 | 11.08 | 1.116 | meets every row |
+| ss_cold | ss | 1.08 | -40 | wcs | wcs | 7.619 | 13.07 | -15.92 | -12.22 | 0.9731 | 8.343 | 1.103 | meets every row |
+| ff_hot | ff | 1.08 | 125 | bcs | bcs | 5.604 * | 12.79 | -15.06 | -9.592 * | 0.5124 | 18.78 | 1.15 | misses s21_1g, s22_worst |
+| ss_bcs | ss | 1.08 | 125 | bcs | bcs | 6.532 * | 13.41 | -15.09 | -11.23 | 0.4865 | 18.01 | 1.147 | misses s21_1g |
+| ff_wcs | ff | 1.32 | -40 | wcs | wcs | 8.881 | 12.34 | -14.72 | -11.12 | 1.109 | 11.08 | 1.116 | meets every row |
 
 Limits: s21_1g at least 7 dB, bw3db at least 10 GHz, s11_worst at most -10 dB, s22_worst at most -10 dB, flatness at most 1.5 dB, idd at most 30 mA, stability at least 1.

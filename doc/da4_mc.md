@@ -6,6 +6,6 @@
 
 | samples | mean dB | sigma dB | least dB | least sample | margin of the least dB |
 |---|---|---|---|---|---|
-| 300 | 8.585 | 0.0937 | 8.331 | 36 | +1.331 |
+| 300 | 8.556 | 0.0936 | 8.302 | 36 | +1.302 |
 
-signoff's own sigma of the same samples is 0.0937 dB.
+signoff's own sigma of the same samples is 0.0936 dB.

@@ -28,7 +28,7 @@ The survey reads the drawn cell of 40 fingers at gm·Rd = 1.75. The sizing scale
 | drain padding, node 1 to n | none, 1 x cap_rfcmim 9.68 x 9.68 um, 142.1 fF at typical, 1 x cap_rfcmim 9.68 x 9.68 um, 142.1 fF at typical, none |
 | gate bisected-T | m 0.933, L 0.3712 nH, C1 22.1 fF, C2 148.5 fF |
 | drain bisected-T | m 0.5882, L 0.2341 nH, C1 176.9 fF, C2 93.6 fF |
-| gate bisected-T spiral | inductor2 w 8 um, s 2.5 um, d 51.55 um, 2 turns |
+| gate bisected-T spiral | inductor2 w 8 um, s 2.5 um, d 151.96 um, 1 turns |
 | drain bisected-T spiral | inductor2 w 8 um, s 2.5 um, d 103.9 um, 1 turns |
 | C1, gate and drain | none; 1 x cap_rfcmim 10.81 x 10.81 um, 177.0 fF at typical (sized 22.1 fF and 176.9 fF, and left out under half of the smallest plate) |
 | C2, gate and drain ends | none; none; 1 x cap_rfcmim 7.09 x 7.09 um, 76.5 fF at typical; 1 x cap_rfcmim 7.09 x 7.09 um, 76.5 fF at typical |
@@ -90,24 +90,24 @@ Every row at each corner with the end nodes padded (before) and as chosen (after
 
 | row | corner | before | after | change | margin after |
 |---|---|---|---|---|---|
-| S21 at 1 GHz | tt | 8.472 | 8.574 | +0.102 | +1.57 |
-| S21 at 1 GHz | slow_hot | 7.512 | 7.616 | +0.104 | +0.616 |
-| S21 at 1 GHz | fast_cold | 8.808 | 8.908 | +0.0992 | +1.91 |
-| bw3db | tt | 11.89 | 13.41 | +1.52 | +3.41 |
-| bw3db | slow_hot | 10.28 | 12.16 | +1.88 | +2.16 |
-| bw3db | fast_cold | 13.26 | 14.63 | +1.37 | +4.63 |
-| S11 worst | tt | -14.44 | -15.67 | -1.24 | +5.67 |
-| S11 worst | slow_hot | -13.51 | -15.27 | -1.76 | +5.27 |
-| S11 worst | fast_cold | -14.53 | -14.79 | -0.254 | +4.79 |
-| S22 worst | tt | -12.39 | -11.7 | +0.691 | +1.7 |
-| S22 worst | slow_hot | -11.88 | -11.41 | +0.474 | +1.41 |
-| S22 worst | fast_cold | -12.74 | -11.96 | +0.779 | +1.96 |
-| flatness | tt | 0.956 | 0.7718 | -0.184 | +0.728 |
-| flatness | slow_hot | 1.136 | 0.9291 | -0.207 | +0.571 |
-| flatness | fast_cold | 0.761 | 0.5833 | -0.178 | +0.917 |
-| least mu | tt | 1.074 | 1.13 | +0.056 | +0.13 |
+| S21 at 1 GHz | tt | 8.472 | 8.544 | +0.0725 | +1.54 |
+| S21 at 1 GHz | slow_hot | 7.512 | 7.585 | +0.0733 | +0.585 |
+| S21 at 1 GHz | fast_cold | 8.808 | 8.879 | +0.0703 | +1.88 |
+| bw3db | tt | 11.89 | 13.37 | +1.48 | +3.37 |
+| bw3db | slow_hot | 10.28 | 12.13 | +1.85 | +2.13 |
+| bw3db | fast_cold | 13.26 | 14.54 | +1.28 | +4.54 |
+| S11 worst | tt | -14.44 | -15.65 | -1.21 | +5.65 |
+| S11 worst | slow_hot | -13.51 | -15.29 | -1.78 | +5.29 |
+| S11 worst | fast_cold | -14.53 | -14.74 | -0.211 | +4.74 |
+| S22 worst | tt | -12.39 | -11.77 | +0.614 | +1.77 |
+| S22 worst | slow_hot | -11.88 | -11.47 | +0.417 | +1.47 |
+| S22 worst | fast_cold | -12.74 | -12.06 | +0.686 | +2.06 |
+| flatness | tt | 0.956 | 0.7856 | -0.17 | +0.714 |
+| flatness | slow_hot | 1.136 | 0.9449 | -0.191 | +0.555 |
+| flatness | fast_cold | 0.761 | 0.5992 | -0.162 | +0.901 |
+| least mu | tt | 1.074 | 1.13 | +0.0559 | +0.13 |
 | least mu | slow_hot | 1.07 | 1.119 | +0.0497 | +0.119 |
-| least mu | fast_cold | 1.081 | 1.123 | +0.0419 | +0.123 |
+| least mu | fast_cold | 1.081 | 1.123 | +0.0415 | +0.123 |
 | Idd | tt | 13.54 | 13.54 | +0.00014 | +16.5 |
 | Idd | slow_hot | 14.02 | 14.02 | +0.00012 | +16 |
 | Idd | fast_cold | 14.08 | 14.08 | +0.00015 | +15.9 |
@@ -118,21 +118,21 @@ Simulated on the schematic through benches/sparam.sp and benches/dc.sp. The hand
 
 | row | corner | limit | predicted | simulated | margin |  |
 |---|---|---|---|---|---|---|
-| S21 at 1 GHz | tt | 7 dB | 8.83 | 8.574 | +1.57 | met |
-| S21 at 1 GHz | slow_hot | 7 dB | 7.67 | 7.616 | +0.616 | met |
-| S21 at 1 GHz | fast_cold | 7 dB | 9.49 | 8.908 | +1.91 | met |
-| bw3db | tt | 10 GHz |  | 13.41 | +3.41 | met |
-| bw3db | slow_hot | 10 GHz |  | 12.16 | +2.16 | met |
-| bw3db | fast_cold | 10 GHz |  | 14.63 | +4.63 | met |
-| S11 worst | tt | -10 dB |  | -15.67 | +5.67 | met |
-| S11 worst | slow_hot | -10 dB |  | -15.27 | +5.27 | met |
-| S11 worst | fast_cold | -10 dB |  | -14.79 | +4.79 | met |
-| S22 worst | tt | -10 dB |  | -11.7 | +1.7 | met |
-| S22 worst | slow_hot | -10 dB |  | -11.41 | +1.41 | met |
-| S22 worst | fast_cold | -10 dB |  | -11.96 | +1.96 | met |
-| flatness | tt | 1.5 dB |  | 0.7718 | +0.728 | met |
-| flatness | slow_hot | 1.5 dB |  | 0.9291 | +0.571 | met |
-| flatness | fast_cold | 1.5 dB |  | 0.5833 | +0.917 | met |
+| S21 at 1 GHz | tt | 7 dB | 8.83 | 8.544 | +1.54 | met |
+| S21 at 1 GHz | slow_hot | 7 dB | 7.67 | 7.585 | +0.585 | met |
+| S21 at 1 GHz | fast_cold | 7 dB | 9.49 | 8.879 | +1.88 | met |
+| bw3db | tt | 10 GHz |  | 13.37 | +3.37 | met |
+| bw3db | slow_hot | 10 GHz |  | 12.13 | +2.13 | met |
+| bw3db | fast_cold | 10 GHz |  | 14.54 | +4.54 | met |
+| S11 worst | tt | -10 dB |  | -15.65 | +5.65 | met |
+| S11 worst | slow_hot | -10 dB |  | -15.29 | +5.29 | met |
+| S11 worst | fast_cold | -10 dB |  | -14.74 | +4.74 | met |
+| S22 worst | tt | -10 dB |  | -11.77 | +1.77 | met |
+| S22 worst | slow_hot | -10 dB |  | -11.47 | +1.47 | met |
+| S22 worst | fast_cold | -10 dB |  | -12.06 | +2.06 | met |
+| flatness | tt | 1.5 dB |  | 0.7856 | +0.714 | met |
+| flatness | slow_hot | 1.5 dB |  | 0.9449 | +0.555 | met |
+| flatness | fast_cold | 1.5 dB |  | 0.5992 | +0.901 | met |
 | least mu | tt | 1 |  | 1.13 | +0.13 | met |
 | least mu | slow_hot | 1 |  | 1.119 | +0.119 | met |
 | least mu | fast_cold | 1 |  | 1.123 | +0.123 | met |
@@ -144,11 +144,11 @@ Worst corner of each row, from the simulation:
 
 | row | worst corner | figure |
 |---|---|---|
-| S21 at 1 GHz | slow_hot | 7.616 |
-| bw3db | slow_hot | 12.16 |
-| S11 worst | fast_cold | -14.79 |
-| S22 worst | slow_hot | -11.41 |
-| flatness | slow_hot | 0.9291 |
+| S21 at 1 GHz | slow_hot | 7.585 |
+| bw3db | slow_hot | 12.13 |
+| S11 worst | fast_cold | -14.74 |
+| S22 worst | slow_hot | -11.47 |
+| flatness | slow_hot | 0.9449 |
 | least mu | slow_hot | 1.119 |
 | Idd | fast_cold | 14.08 |
 
@@ -176,17 +176,17 @@ The stabiliser is loss in the gate line, an rppd across each gate-line spiral. b
 
 | corner | least mu | ringing 1 to 3 ns V p-p | 8 ns later V p-p | ratio |
 |---|---|---|---|---|
-| tt | 1.130 | 0.00143 | 9.07e-09 | 6.32e-06 |
-| slow_hot | 1.119 | 0.00134 | 8.21e-09 | 6.11e-06 |
-| fast_cold | 1.123 | 0.00135 | 1.04e-08 | 7.68e-06 |
+| tt | 1.130 | 0.00143 | 8.6e-09 | 6.01e-06 |
+| slow_hot | 1.119 | 0.00134 | 7.8e-09 | 5.82e-06 |
+| fast_cold | 1.123 | 0.00135 | 9.92e-09 | 7.37e-06 |
 
 Its cost, against the same design without it:
 
 | corner | S21 at 1 GHz dB with / without | bw3db GHz with / without | least mu with / without |
 |---|---|---|---|
-| tt | 8.57 / 8.58 | 13.41 / 17.83 | 1.130 / -0.908 |
-| slow_hot | 7.62 / 7.62 | 12.16 / 18.25 | 1.119 / -0.900 |
-| fast_cold | 8.91 / 8.91 | 14.63 / 17.55 | 1.123 / -1.148 |
+| tt | 8.54 / 8.55 | 13.37 / 17.86 | 1.130 / -0.930 |
+| slow_hot | 7.59 / 7.59 | 12.13 / 18.25 | 1.119 / -0.936 |
+| fast_cold | 8.88 / 8.88 | 14.54 / 17.56 | 1.123 / -1.169 |
 
 ## Start-up
 
@@ -195,14 +195,14 @@ benches/startup.sp on the schematic just written, beside the budget t = C·Vg/Io
 | corner | startup us | gate us | line us | Idd at the end mA | budget us | ratio | C nF | Iout uA | Rppd ohm | 1/gm_out ohm | Av |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 9.04 | 6.50 | 9.04 | 13.54 | 10.61 | 0.852 | 1.108 | 431 | 1000 | 240 | 6.56 |
-| slow_hot | 10.52 | 7.07 | 10.52 | 14.02 | 12.11 | 0.868 | 1.119 | 515 | 1098 | 244 | 6.45 |
+| slow_hot | 10.51 | 7.07 | 10.51 | 14.02 | 12.11 | 0.868 | 1.119 | 515 | 1098 | 244 | 6.45 |
 | fast_cold | 7.85 | 5.86 | 7.85 | 14.08 | 9.43 | 0.833 | 1.097 | 409 | 912 | 232 | 6.54 |
 
 The least bias output current is 409 uA, at fast_cold.
 
 ## S21 at 1 GHz over mismatch
 
-`signoff sim signoff/da4.toml sparam --corner tt --schematic --samples 300` on the schematic just written: 300 mismatch samples at tt give S21 at 1 GHz of 8.585 dB mean, 0.0937 dB sigma (signoff's own 0.0937 dB) and 8.331 dB least (sample 36), +1.331 dB from the row.
+`signoff sim signoff/da4.toml sparam --corner tt --schematic --samples 300` on the schematic just written: 300 mismatch samples at tt give S21 at 1 GHz of 8.556 dB mean, 0.0936 dB sigma (signoff's own 0.0936 dB) and 8.302 dB least (sample 36), +1.302 dB from the row.
 
 ## Spiral resistance raised
 
@@ -210,11 +210,11 @@ The worst S21 corner, slow_hot, again with every spiral's series resistance rais
 
 | row | rscale 1.3 | rscale 1.36 | margin at the largest |  |
 |---|---|---|---|---|
-| S21 at 1 GHz | 7.512 | 7.491 | +0.491 | met |
-| bw3db | 11.61 | 11.51 | +1.51 | met |
-| S11 worst | -14.84 | -14.75 | +4.75 | met |
-| S22 worst | -11.73 | -11.79 | +1.79 | met |
-| flatness | 1.026 | 1.045 | +0.455 | met |
+| S21 at 1 GHz | 7.482 | 7.461 | +0.461 | met |
+| bw3db | 11.57 | 11.47 | +1.47 | met |
+| S11 worst | -14.87 | -14.79 | +4.79 | met |
+| S22 worst | -11.79 | -11.85 | +1.85 | met |
+| flatness | 1.041 | 1.06 | +0.44 | met |
 | least mu | 1.12 | 1.12 | +0.12 | met |
 
 ## Search
@@ -225,39 +225,39 @@ Grid: line_loss_ohm 200, 225, 250; gm_rd 1.75, 1.9, 2.05; cell_fingers 30, 32; g
 
 | design | shortfall | S21 slow_hot dB | S21 at 1 GHz | bw3db | S11 worst | S22 worst | flatness | least mu | Idd |
 |---|---|---|---|---|---|---|---|---|---|
-| cell_fingers 32, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 225 | 0.000 | 7.62 | 7.62 | 12.8 | -14.8 | -11.4 | 0.898 | 1.06 | 14.1 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 200 | 0.000 | 7.62 | 7.62 | 12.2 | -14.8 | -11.4 | 0.929 | 1.12 | 14.1 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 200 | 0.000 | 7.61 | 7.61 | 12.4 | -14.6 | -11.5 | 0.897 | 1.12 | 14.1 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 225 | 0.000 | 7.59 | 7.59 | 12.8 | -14.7 | -11.5 | 0.909 | 1.08 | 14.1 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 200 | 0.000 | 7.59 | 7.59 | 12.1 | -14.7 | -11.5 | 0.945 | 1.12 | 14.1 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 225 | 0.000 | 7.45 | 7.45 | 13.1 | -14.5 | -11.6 | 0.972 | 1.09 | 14.1 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 200 | 0.000 | 7.45 | 7.45 | 12.3 | -14.5 | -11.6 | 0.996 | 1.12 | 14.1 |
 | cell_fingers 30, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 225 | 0.000 | 7.42 | 7.42 | 13.1 | -14.8 | -12.3 | 0.863 | 1.09 | 13.3 |
 | cell_fingers 30, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 200 | 0.000 | 7.42 | 7.42 | 12.4 | -14.8 | -12.3 | 0.92 | 1.09 | 13.3 |
-| cell_fingers 30, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 225 | 0.000 | 7.41 | 7.41 | 13.4 | -14.7 | -12.3 | 0.838 | 1.09 | 13.3 |
-| cell_fingers 30, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 200 | 0.000 | 7.41 | 7.41 | 12.7 | -14.7 | -12.3 | 0.888 | 1.09 | 13.3 |
 | cell_fingers 30, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 225 | 0.000 | 7.36 | 7.36 | 12.9 | -14.8 | -11.7 | 0.839 | 1.1 | 14.4 |
 | cell_fingers 30, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 200 | 0.000 | 7.36 | 7.36 | 12.3 | -14.8 | -11.7 | 0.899 | 1.1 | 14.4 |
-| cell_fingers 30, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 200 | 0.000 | 7.35 | 7.35 | 12.6 | -14.6 | -11.8 | 0.866 | 1.1 | 14.4 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 200 | 0.000 | 7.34 | 7.34 | 12.1 | -14.8 | -10.9 | 0.895 | 1.12 | 15 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 200 | 0.000 | 7.33 | 7.33 | 12.3 | -14.6 | -10.9 | 0.859 | 1.12 | 15 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 200 | 0.000 | 7.31 | 7.31 | 12.1 | -14.8 | -10.8 | 0.892 | 1.12 | 15.3 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 200 | 0.000 | 7.30 | 7.3 | 12.3 | -14.6 | -10.9 | 0.856 | 1.12 | 15.3 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 225 | 0.000 | 7.31 | 7.31 | 12.7 | -14.7 | -10.9 | 0.858 | 1 | 15 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 200 | 0.000 | 7.31 | 7.31 | 12 | -14.7 | -10.9 | 0.912 | 1.12 | 15 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 225 | 0.000 | 7.29 | 7.29 | 13.4 | -14.5 | -12.4 | 0.926 | 1.09 | 13.3 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 200 | 0.000 | 7.29 | 7.29 | 12.7 | -14.5 | -12.4 | 0.96 | 1.09 | 13.3 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 200 | 0.000 | 7.28 | 7.28 | 12 | -14.7 | -10.9 | 0.909 | 1.12 | 15.3 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 225 | 0.000 | 7.23 | 7.23 | 13.2 | -14.5 | -11.9 | 0.896 | 1.09 | 14.4 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 200 | 0.000 | 7.23 | 7.23 | 12.6 | -14.5 | -11.9 | 0.938 | 1.09 | 14.4 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 200 | 0.000 | 7.18 | 7.18 | 12.2 | -14.5 | -11 | 0.951 | 1.12 | 15 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 200 | 0.000 | 7.15 | 7.15 | 12.2 | -14.4 | -11 | 0.948 | 1.12 | 15.3 |
 | cell_fingers 30, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 200 | 0.173 | 6.83 | 6.83 | 12.2 | -14.7 | -10.9 | 0.849 | 1.1 | 15.6 |
-| cell_fingers 30, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 200 | 0.184 | 6.82 | 6.82 | 12.5 | -14.6 | -11 | 0.816 | 1.1 | 15.6 |
-| cell_fingers 30, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 225 | 0.391 | 7.35 | 7.35 | 13.2 | -14.6 | -11.8 | 0.809 | 0.961 | 14.4 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 225 | 0.416 | 7.61 | 7.61 | 13.2 | -14.6 | -11.5 | 0.87 | 0.958 | 14.1 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 225 | 0.447 | 7.34 | 7.34 | 12.7 | -14.8 | -10.9 | 0.846 | 0.955 | 15 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 225 | 0.231 | 7.18 | 7.18 | 13 | -14.5 | -11 | 0.921 | 0.977 | 15 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 200 | 0.303 | 6.70 | 6.7 | 12.4 | -14.5 | -11 | 0.889 | 1.1 | 15.6 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 225 | 0.467 | 7.28 | 7.28 | 12.7 | -14.7 | -10.9 | 0.853 | 0.953 | 15.3 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 225 | 0.726 | 7.15 | 7.15 | 13 | -14.4 | -11 | 0.915 | 0.927 | 15.3 |
 | cell_fingers 30, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 225 | 0.880 | 6.83 | 6.83 | 12.8 | -14.7 | -10.9 | 0.788 | 0.929 | 15.6 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 225 | 0.922 | 7.31 | 7.31 | 12.7 | -14.8 | -10.8 | 0.841 | 0.908 | 15.3 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 225 | 2.420 | 7.33 | 7.33 | 13 | -14.6 | -10.9 | 0.818 | 0.758 | 15 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 225 | 1.302 | 6.70 | 6.7 | 13.1 | -14.5 | -11 | 0.827 | 0.9 | 15.6 |
 | cell_fingers 30, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 250 | 2.499 | 7.42 | 7.42 | 13.7 | -14.8 | -12.3 | 0.842 | 0.75 | 13.3 |
-| cell_fingers 30, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 225 | 2.694 | 6.82 | 6.82 | 13.1 | -14.6 | -11 | 0.754 | 0.749 | 15.6 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 225 | 2.896 | 7.30 | 7.3 | 13 | -14.6 | -10.9 | 0.813 | 0.71 | 15.3 |
-| cell_fingers 30, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 250 | 5.239 | 7.41 | 7.41 | 14.1 | -14.7 | -12.3 | 0.819 | 0.573 | 13.3 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 250 | 2.864 | 7.29 | 7.29 | 14.1 | -14.5 | -12.4 | 0.908 | 0.714 | 13.3 |
 | cell_fingers 30, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 250 | 5.881 | 7.36 | 7.36 | 13.6 | -14.8 | -11.7 | 0.813 | 0.517 | 14.4 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 250 | 7.294 | 7.62 | 7.62 | 13.6 | -14.8 | -11.4 | 0.878 | 0.467 | 14.1 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 250 | 6.454 | 7.59 | 7.59 | 13.6 | -14.7 | -11.5 | 0.89 | 0.513 | 14.1 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 250 | 6.526 | 7.23 | 7.23 | 14 | -14.5 | -11.9 | 0.879 | 0.472 | 14.4 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 250 | 7.014 | 7.46 | 7.46 | 14 | -14.5 | -11.6 | 0.955 | 0.469 | 14.1 |
 | cell_fingers 30, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 250 | 8.917 | 6.83 | 6.83 | 13.4 | -14.7 | -10.9 | 0.739 | 0.338 | 15.6 |
-| cell_fingers 30, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 250 | 9.219 | 7.35 | 7.35 | 13.9 | -14.6 | -11.8 | 0.79 | 0.345 | 14.4 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 250 | 10.248 | 7.34 | 7.34 | 13.5 | -14.8 | -10.9 | 0.826 | 0.292 | 15 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 250 | 10.801 | 7.31 | 7.31 | 13.4 | -14.7 | -10.8 | 0.821 | 0.252 | 15.3 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 250 | 10.812 | 7.61 | 7.61 | 14 | -14.6 | -11.5 | 0.851 | 0.281 | 14.1 |
-| cell_fingers 30, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 250 | 12.181 | 6.82 | 6.82 | 13.7 | -14.6 | -11 | 0.709 | 0.173 | 15.6 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 250 | 13.683 | 7.33 | 7.33 | 13.8 | -14.6 | -10.9 | 0.799 | 0.114 | 15 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 250 | 14.213 | 7.30 | 7.3 | 13.8 | -14.6 | -10.9 | 0.794 | 0.0761 | 15.3 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 250 | 9.439 | 7.31 | 7.31 | 13.4 | -14.7 | -10.9 | 0.839 | 0.335 | 15 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 250 | 9.755 | 6.70 | 6.7 | 13.7 | -14.5 | -11 | 0.799 | 0.287 | 15.6 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 250 | 10.001 | 7.28 | 7.28 | 13.4 | -14.7 | -10.9 | 0.833 | 0.294 | 15.3 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 250 | 10.092 | 7.18 | 7.18 | 13.8 | -14.5 | -11 | 0.904 | 0.284 | 15 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 250 | 10.673 | 7.15 | 7.15 | 13.8 | -14.4 | -11 | 0.898 | 0.242 | 15.3 |
