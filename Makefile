@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
-.PHONY: all setup cells extract da4-sizing da4-signoff signoff test pytest paper paper-plots models device-survey survey sizing mc crossings noise startup views check-schematic check-passives check-decoupling passives-note review-cases spiral-check check-spirals spiral-lvs clean
+.PHONY: all setup cells extract da4-sizing da4-signoff signoff test pytest paper paper-plots models device-survey survey sizing mc crossings noise startup views check-schematic check-passives check-terminations check-decoupling passives-note stitch review-cases spiral-check check-spirals spiral-lvs clean
 
 all: signoff
 
@@ -22,6 +22,7 @@ setup: $(STAMP)
 CELLS ?= cells
 EXTRACTED ?= extract
 SIZED ?= da4-sizing
+STITCHED ?= stitch
 MC_SAMPLES ?= 300
 DA4_INPUTS := --stages 4 --line pi --term bisected-t --m 1.7 --z0 50 --fc 20G --name da4
 
@@ -35,6 +36,11 @@ extract: $(STAMP)
 	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.cli cells --folder build/cells gain_cell
 	signoff extract signoff/da4.toml gain_cell
 
+# THE STITCHED EXTRACTION OF THE CELLS THAT HOLD SPIRALS, WHICH SIGNOFF'S PEX READS
+STITCHED_CELLS := tg td
+stitch: $(CELLS)
+	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.stitch $(STITCHED_CELLS)
+
 # A FRESH SIZING, WHICH SIGNOFF HOLDS EQUAL TO THE COMMITTED RECORD
 da4-sizing: $(EXTRACTED)
 	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.cli da $(DA4_INPUTS) --folder build/da4-sizing --runs build/sizing
@@ -44,12 +50,12 @@ sizing: $(CELLS) $(EXTRACTED)
 	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.sizing size --report doc/da4_sizing.md --mc-samples $(MC_SAMPLES)
 
 # SIGN-OFF
-signoff: $(CELLS) $(SIZED)
+signoff: $(CELLS) $(SIZED) $(STITCHED)
 	signoff run signoff/da4.toml
 
 # The user's command for da4. The tiler, the layout of da4 and its extraction (make da4-pex) are not built
 # yet, so it signs off what exists and says so.
-da4-signoff: cells da4-sizing
+da4-signoff: cells da4-sizing stitch
 	@echo "da4-signoff: da4 is a schematic only; its layout and extraction come with the tiler, so every da4:spec row stays open"
 	signoff run signoff/da4.toml
 
@@ -113,6 +119,9 @@ spiral-lvs: $(STAMP)
 check-passives: $(CELLS)
 	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.checks.passives
 
+check-terminations: $(CELLS)
+	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.checks.terminations
+
 check-decoupling: $(CELLS)
 	signoff extract signoff/da4.toml decoupling
 	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.checks.passives impedance
@@ -141,7 +150,9 @@ test: pytest
 	$(MAKE) spiral-check SPIRAL_CHECK_FLAGS=--no-plots
 	$(MAKE) check-spirals CELLS=
 	$(MAKE) spiral-lvs
-	$(MAKE) signoff CELLS= SIZED=
+	$(MAKE) stitch CELLS=
+	$(MAKE) check-terminations CELLS=
+	$(MAKE) signoff CELLS= SIZED= STITCHED=
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 * models/inductor2.lib, written by python -m towpath.spiral_model (make models); edit the generator, not this file
 
-.subckt inductor2 la lb sub w=8u s=2.5u d=100u nr_r=2 csub=1 rser=1 rscale=1
+.subckt inductor2 la lb sub w=8u s=2.5u d=100u nr_r=2 csub=1 rser=1 rscale=1 lext=0
 .param mu0=1.256637061e-06 eps_ox=3.630217003e-11 eps_si=1.05364835e-10 oct=3.313708499 pi_=3.141592654 gmd_k=0.2235 t2=3 t1=2 h2=11.23 h1=6.43 hx=2.8 rsh2=0.011 rsh1=0.018 rvia=1.1 epi=3.75e-06 sig_epi=5 sig_bulk=2 tcm2=0.0038 tcm1=0.0037
 .param kself=0.9687376835 kmutual=0.9822548662
 .param wu={w*1e6} su={s*1e6} du={d*1e6} n={nr_r}
@@ -184,7 +184,8 @@
 .param ll5={rscale*mu0*track*0.1977982464*t2/2/(2*wu)*1e-6}
 .param ll6={rscale*mu0*track*0.3164771942*t2/2/(2*wu)*1e-6}
 .param lint={ll1*0.9541057546+ll2*0.8829172513+ll3*0.7747559066+ll4*0.6163928219+ll5*0.4006312578+ll6*0.1517183462}
-.param lser={kself*l_own+kmutual*lshared-lint}
+* lext is the series inductance of the leads and traces outside the IND outline.
+.param lser={kself*l_own+kmutual*lshared-lint+lext}
 .param nvia={pow(max(floor((wu-1+1.06)/1.96),1),2)}
 .param bridge={(2+sqrt(2))*wu+2*su}
 .param rx={max(rscale*rser*(n-1)*((rsh1-rsh2)*bridge/wu+2*rvia/nvia),1e-6)}

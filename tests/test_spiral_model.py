@@ -144,6 +144,26 @@ def test_subcircuit_equals_the_python_model_hot_cold_and_raised(tmp_path, stack,
         assert np.allclose(np.linalg.inv(y), expected, rtol=0.01, atol=0)
 
 
+def _series_inductance(y, frequency):
+    return float((-1 / y[0, 1]).imag / (2 * math.pi * frequency))
+
+
+def test_lead_inductance_adds_in_series(tmp_path, stack):
+    identity, frequency, lext = np.eye(2), 1e9, 0.1e-9
+    found = {}
+    for value in (0.0, lext):
+        deck = spiral_sim.design_deck(REFERENCE).replace("nr_r=2", f"nr_r=2 lext={value:g}")
+        network = spiral_sim.run_deck(deck, tmp_path / f"lext{value:g}")
+        index = int(np.argmin(abs(network.freq_hz - frequency)))
+        s = network.s[index]
+        y = (identity - s) @ np.linalg.inv(identity + s) / network.z0
+        found[value] = (_series_inductance(y, network.freq_hz[index]), network.freq_hz[index])
+    assert found[lext][0] - found[0.0][0] == pytest.approx(lext, rel=0.01)
+    for value, (simulated, at) in found.items():
+        lumped = model(REFERENCE, stack, lib_factors(), lext=value)
+        assert simulated == pytest.approx(_series_inductance(lumped.y_matrix(at)[0], at), rel=0.01)
+
+
 def test_library_is_the_generators_output(stack):
     assert (ROOT / LIB).read_text() == lib_text(stack, lib_factors(ROOT / LIB))
 

@@ -84,6 +84,22 @@ def feed(kit="ihp-sg13g2"):
     return _resistor(_design().feed, "feed", kit)
 
 
+def _section(line, name, kit):
+    from towpath.primitives.termination import termination
+
+    return termination(line.term_spiral, line.c1, line.nodes[0].c2, name, kit)
+
+
+def tg(kit="ihp-sg13g2"):
+    """The gate line's bisected-T section, at both ends of the line."""
+    return _section(_design().gate, "tg", kit)
+
+
+def td(kit="ihp-sg13g2"):
+    """The drain line's bisected-T section, at both ends of the line."""
+    return _section(_design().drain, "td", kit)
+
+
 def decoupling(kit="ihp-sg13g2"):
     """The damped MOS decoupling of VDD, at the sizing's devices and damping."""
     from towpath.primitives.decap import decap
@@ -93,7 +109,8 @@ def decoupling(kit="ihp-sg13g2"):
 
 
 CELLS = {"gain_cell": gain_cell, "pair_example": pair_example, "lg": lg, "c1": c1, "c2": c2, "padding": padding,
-         "cg": cg, "rg": rg, "rd": rd, "stabiliser": stabiliser, "feed": feed, "decoupling": decoupling}
+         "cg": cg, "rg": rg, "rd": rd, "stabiliser": stabiliser, "feed": feed, "decoupling": decoupling, "tg": tg,
+         "td": td}
 
 # Each passive cell's kind and the groups of the sizing's record that it stands for, for make check-passives
 PASSIVES = {"c1": ("plates", ("d1 dt", "d4 RFOUT")), "c2": ("plates", ("d1 VSS", "d4 VSS")),
@@ -101,3 +118,7 @@ PASSIVES = {"c1": ("plates", ("d1 dt", "d4 RFOUT")), "c2": ("plates", ("d1 VSS",
             "rg": ("resistor", ("gt gc",)), "rd": ("resistor", ("VDD dt",)),
             "stabiliser": ("resistor", ("g1 g2", "g2 g3", "g3 g4")), "feed": ("resistor", ("bias gc",)),
             "decoupling": ("decoupling", ("da4_decap",))}
+
+# Each termination section and the outer nodes of the sizing's record that it stands for, for make
+# check-terminations
+SECTIONS = {"tg": ("RFIN", "gt"), "td": ("dt", "RFOUT")}

@@ -39,7 +39,7 @@ def lib_text(stack, factors):
     lines = [
         f"* models/inductor2.lib, written by {GENERATOR}; edit the generator, not this file",
         "",
-        ".subckt inductor2 la lb sub w=8u s=2.5u d=100u nr_r=2 csub=1 rser=1 rscale=1",
+        ".subckt inductor2 la lb sub w=8u s=2.5u d=100u nr_r=2 csub=1 rser=1 rscale=1 lext=0",
         ".param " + " ".join(f"{name}={_number(value)}" for name, value in constants.items()),
         f".param kself={_number(factors[0])} kmutual={_number(factors[1])}",
         ".param wu={w*1e6} su={s*1e6} du={d*1e6} n={nr_r}",
@@ -80,7 +80,8 @@ def lib_text(stack, factors):
         internal.append(f"ll{k + 1}*{_number(deeper[k] ** 2)}")
     lines.append(f".param lint={{{'+'.join(internal)}}}")
     lines += [
-        ".param lser={kself*l_own+kmutual*lshared-lint}",
+        "* lext is the series inductance of the leads and traces outside the IND outline.",
+        ".param lser={kself*l_own+kmutual*lshared-lint+lext}",
         f".param nvia={{pow(max(floor((wu-{2 * TOPVIA2.margin:g}+{TOPVIA2.space:g})"
         f"/{TOPVIA2.size + TOPVIA2.space:g}),1),2)}}",
         ".param bridge={(2+sqrt(2))*wu+2*su}",

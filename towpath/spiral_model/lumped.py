@@ -42,10 +42,11 @@ class Model:
         return y
 
 
-def model(spiral, stack, factors, temperature_c=T0_C, rser=1.0, rscale=1.0):
+def model(spiral, stack, factors, temperature_c=T0_C, rser=1.0, rscale=1.0, lext=0.0):
     """The lumped spiral at a temperature. rser scales the metals' resistivity (the skin ladder's resistors
     and the crossovers), so its raise falls with frequency. rscale scales the whole series impedance of the
-    ladder and the crossovers, a raise that holds at every frequency, with the DC inductance kept."""
+    ladder and the crossovers, a raise that holds at every frequency, with the DC inductance kept. lext (H)
+    is the series inductance of the leads and traces outside the IND outline."""
     thickness = stack.thickness_um["TopMetal2"]
     height = STACK["height_um"]["TopMetal2"]
     length = spiral.track_um
@@ -55,7 +56,8 @@ def model(spiral, stack, factors, temperature_c=T0_C, rser=1.0, rscale=1.0):
     ladder_r, ladder_l = ladder_elements(resistance, length, spiral.w, thickness)
     ladder_r = [rscale * r for r in ladder_r]
     ladder_l = [rscale * inductor for inductor in ladder_l]
-    l_series = closed_inductance(spiral, thickness, factors) - ladder_internal_inductance(ladder_r, ladder_l)
+    l_series = (closed_inductance(spiral, thickness, factors) - ladder_internal_inductance(ladder_r, ladder_l)
+                + lext)
     crossings = spiral.turns - 1
     bridge = crossover_length(spiral)
     r_extra = rscale * rser * crossings * (

@@ -8,8 +8,8 @@ Both commands set up a fresh machine by themselves. `make setup`, which both run
 
 | command | what it does |
 |---|---|
-| `make signoff` | builds every cell's GDS and netlist and da4's schematic into `build/cells`, runs a fresh sizing of da4 (`make da4-sizing`) and runs `signoff run signoff/da4.toml` |
-| `make test` | runs pytest, then `make cells` once, `make extract`, `make da4-sizing`, `make survey` into `build/survey`, `make review-cases`, `make views`, `make check-schematic`, `make check-passives`, `make check-decoupling`, `make spiral-check`, `make check-spirals`, `make spiral-lvs` and `make signoff` |
+| `make signoff` | builds every cell's GDS and netlist and da4's schematic into `build/cells`, runs a fresh sizing of da4 (`make da4-sizing`) and the stitched extraction (`make stitch`), and runs `signoff run signoff/da4.toml` |
+| `make test` | runs pytest, then `make cells` once, `make extract`, `make da4-sizing`, `make survey` into `build/survey`, `make review-cases`, `make views`, `make check-schematic`, `make check-passives`, `make check-decoupling`, `make spiral-check`, `make check-spirals`, `make spiral-lvs`, `make stitch`, `make check-terminations` and `make signoff` |
 
 `.ci/run` installs what is missing, runs `make test` and prints `signoff/pending`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 
@@ -42,6 +42,8 @@ Each target run alone, one after another, on a fresh clone at 3fbbc1e on this ma
 | `make check-schematic` | 1 s |
 | `make spiral-check` | 2 s |
 | `make check-passives` | reads the GDS of every passive cell (c1, c2, padding, cg, rg, rd, stabiliser, feed, decoupling) and holds each MIM plate's w and l, each resistor body's w, l and count and the decoupling's gate fingers to `views/da4_sizing.json`, failing on any difference, a missing part or an unreadable GDS |
+| `make stitch` | the stitched extraction of the cells that hold spirals (tg and td, with `python -m towpath.stitch`): a twin of each cell without its spirals is extracted by `signoff extract`, and an inductor2 with the leads' and traces' inductance outside the IND outline (`lext`) is put back between each pair of terminals, into `build/cells/CELL_stitched.spice`, which signoff's pex reads |
+| `make check-terminations` | reads the GDS of the termination sections tg and td and holds each spiral's w, s, d and turns and its inductance, and C1 (across the spiral, tap to tap) and C2 (shunt), to `views/da4_sizing.json`, failing on any difference, on C1 and C2 exchanged, on a C1 across the spiral's leads only and on an unreadable GDS or record |
 | `make check-decoupling` | extracts the decoupling cell with wire resistance and simulates its VDD node through the 1 nH, 0.1 ohm lead from 0.1 to 10 GHz at every corner beside its schematic, failing where the extracted cell reaches 5 ohm |
 | `make passives-note` | extracts the passive cells with `signoff extract` and writes `doc/da4_passives.md`: each cell's drawn size and area, its extracted value beside the kit model's and the schematic's, and the MIM total against its budget |
 | `make check-spirals` | 1 s |
@@ -57,7 +59,7 @@ Other targets:
 | command | what it does |
 |---|---|
 | `make setup` | the virtual environment and the `towpath` command |
-| `make cells` | every drawn cell (gain_cell, pair_example, lg and the passives c1, c2, padding, cg, rg, rd, stabiliser, feed and decoupling) into `build/cells`, and da4's schematic built from `views/da4_choice.json`, the committed record of the sizing's choice, with `towpath da --record`, which writes `build/cells/da4.spice` and `build/cells/da4_choice.json` together |
+| `make cells` | every drawn cell (gain_cell, pair_example, lg, the passives c1, c2, padding, cg, rg, rd, stabiliser, feed and decoupling, and the termination sections tg and td) into `build/cells`, and da4's schematic built from `views/da4_choice.json`, the committed record of the sizing's choice, with `towpath da --record`, which writes `build/cells/da4.spice` and `build/cells/da4_choice.json` together |
 | `make extract` | draws gain_cell and extracts it with `signoff extract signoff/da4.toml gain_cell` into `build/extracted/gain_cell.spice`, which the survey and the sizing read |
 | `make da4-sizing` | a fresh sizing of da4 with `towpath da` (survey and search) into `build/da4-sizing`, which `signoff run` holds equal to `views/da4_choice.json` |
 | `make da4-signoff` | the user's command for da4: the cells, a fresh sizing and `signoff run`, with a line saying that da4 is a schematic only until the tiler lands |
@@ -108,12 +110,13 @@ signoff extract signoff/da4.toml gain_cell
 |---|---|
 | `towpath/tech.py`, `cell.py`, `netlist.py` | SG13G2 layers and rule values read from the kit, `Cell` with its pins and writers, our netlister |
 | `towpath/spice/` | the one ngspice runner, the reader and writer of SPICE numbers, the wrdata and Touchstone readers |
-| `towpath/primitives/` | `via` (the one cut filler), `mos`, `pair`, `ring`, `spiral`, `mim` (cap_rfcmim plates and arrays), `resistor` (rppd and rsil groups) and `decap` (the damped MOS decoupling) |
+| `towpath/primitives/` | `via` (the one cut filler), `mos`, `pair`, `ring`, `spiral`, `mim` (cap_rfcmim plates and arrays), `resistor` (rppd and rsil groups), `decap` (the damped MOS decoupling) and `termination` (a bisected-T section) |
 | `towpath/spiral_model/` | the spiral's lumped model and the writer of `models/inductor2.lib` |
 | `towpath/sizing/` | the corners of the specification, the survey of the extracted gain cell on da4's drain line, the sizing of da4's lines, terminations, bias generator and decoupling, its schematic, and the runner of its benches |
 | `towpath/theory.py` | the paper's equations and the image impedances |
 | `towpath/cells.py`, `cli.py` | da4's named cells and the `towpath` command |
-| `towpath/checks/` | our own checks: spiral turns, da4's schematic against the sizing's record, and the drawn passives against it |
+| `towpath/checks/` | our own checks: spiral turns, da4's schematic against the sizing's record, and the drawn passives and termination sections against it |
+| `towpath/stitch.py` | the stitched extraction of cells that hold spirals |
 | `towpath/studies/` | the paper reproduction, the spiral model against the measured octagon, the spiral LVS study and the gain-cell figures |
 | `benches/` | ngspice decks that print `name = value` figures |
 | `models/` | `inductor2.lib`, our spiral model, generated by `make models` |
