@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
-.PHONY: all setup cells extract da4-sizing da4-signoff signoff test pytest paper paper-plots models device-survey survey sizing mc crossings noise startup views check-schematic check-passives check-terminations check-decoupling passives-note stitch review-cases spiral-check check-spirals spiral-lvs clean
+.PHONY: all setup cells extract da4-sizing da4-signoff signoff test pytest paper paper-plots models device-survey survey sizing mc crossings noise startup views check-schematic check-passives check-terminations check-decoupling passives-note stitch sections review-cases spiral-check check-spirals spiral-lvs clean
 
 all: signoff
 
@@ -40,6 +40,10 @@ extract: $(STAMP)
 STITCHED_CELLS := tg td
 stitch: $(CELLS)
 	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.stitch $(STITCHED_CELLS)
+
+# THE SECTIONS AS TWO-PORTS AGAINST EQ. 5, OUTSIDE CI
+sections: stitch
+	PYTHONPATH=$(CURDIR) $(BIN)/python -m towpath.studies.sections --out doc/da4_sections.md
 
 # A FRESH SIZING, WHICH SIGNOFF HOLDS EQUAL TO THE COMMITTED RECORD
 da4-sizing: $(EXTRACTED)
