@@ -96,6 +96,28 @@ class Cell:
         return lambda temporary: Path(temporary).write_text(self.netlist())
 
 
+def read_gds(path, error=ValueError, hint=""):
+    """The layout of a GDS file, or `error` naming the path where it is missing or can't be read."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path} is missing" + (f": {hint}" if hint else ""))
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as reason:
+        raise error(f"{path} can't be read as a layout: {reason}") from None
+    return layout
+
+
+def read_top(path, error=ValueError, hint=""):
+    """The layout of a GDS file and its one top cell."""
+    layout = read_gds(path, error, hint)
+    tops = list(layout.top_cells())
+    if len(tops) != 1:
+        raise error(f"{path} holds {len(tops)} top cells, not one")
+    return layout, tops[0]
+
+
 def new_layout(name):
     layout = db.Layout()
     layout.dbu = DBU

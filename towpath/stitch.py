@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
+from towpath.cell import read_gds
 from towpath.checks.spirals import SpiralCheckError, trace_spirals
 from towpath.netlist import circuit_from_spice
 from towpath.spice.numbers import spice_number
@@ -66,13 +67,7 @@ class Stitched:
 # LAYOUT READING
 def _read(gds_path, top):
     path = Path(gds_path)
-    if not path.is_file():
-        raise StitchError(f"{path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise StitchError(f"{path} can't be read as a layout: {error}") from error
+    layout = read_gds(path, StitchError)
     cell = layout.cell(top)
     if cell is None:
         raise StitchError(f"{path} has no cell {top}")
@@ -633,14 +628,13 @@ def stitched(cell_gds, top, schematic, folder, parasitics=None, kit="ihp-sg13g2"
 # THE COMMAND
 def main(argv=None):
     import argparse
-    import shutil
     import sys
 
     parser = argparse.ArgumentParser(prog="python -m towpath.stitch",
                                      description="the stitched extraction of cells that hold spirals")
     parser.add_argument("--folder", default="build/cells", help="the cells' GDS and netlists (default build/cells)")
     parser.add_argument("--runs", default="build/stitch", help="the twins and their extraction (default build/stitch)")
-    parser.add_argument("cells", nargs="+", help="cells to stitch; each is written as FOLDER/CELL_stitched.spice")
+    parser.add_argument("cells", nargs="+", help="cells to stitch; each is written as RUNS/CELL/CELL_stitched.spice")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     for cell in args.cells:
@@ -649,9 +643,8 @@ def main(argv=None):
         except (StitchError, OSError) as error:
             print(f"stitch: {cell}: {error}", file=sys.stderr)
             return 2
-        shutil.copyfile(result.path, folder / f"{cell}_stitched.spice")
         print(f"{cell}: " + ", ".join(f"{name} lext {value * 1e9:.4f} nH" for name, value in result.lext.items())
-              + f", {result.wiring_ff:.1f} fF in all; wrote {folder / (cell + '_stitched.spice')}")
+              + f", {result.wiring_ff:.1f} fF in all; wrote {result.path}")
     return 0
 
 

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from towpath.cell import read_top as cell_read_top
 from towpath.sizing.record import RECORD, SchematicError
 from towpath.spice.numbers import spice_number
 from towpath.tech import load_tech
@@ -23,18 +24,7 @@ class PassiveCheckError(RuntimeError):
 # READING THE GDS
 def read_top(path):
     """The layout and the one top cell of a GDS file, or a PassiveCheckError."""
-    path = Path(path)
-    if not path.is_file():
-        raise PassiveCheckError(f"{path} is missing: make cells draws it")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise PassiveCheckError(f"{path} can't be read: {error}") from None
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        raise PassiveCheckError(f"{path} holds {len(tops)} top cells, not one")
-    return layout, tops[0]
+    return cell_read_top(path, PassiveCheckError, "make cells draws it")
 
 
 def _region(layout, top, tech, name):

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from towpath.cell import read_gds
 from towpath.spice.numbers import spice_number
 from towpath.tech import TechError, load_tech
 
@@ -95,15 +96,7 @@ def _pitches(rings):
 
 # LAYOUT
 def _read_layout(gds_path):
-    path = Path(gds_path)
-    if not path.is_file():
-        raise SpiralCheckError(f"{path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise SpiralCheckError(f"{path} can't be read as a layout: {error}") from error
-    return layout
+    return read_gds(gds_path, SpiralCheckError)
 
 
 def _top_cell(layout, gds_path, topcell):

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from towpath.cell import read_top
 from towpath.checks.spirals import TOLERANCE, SpiralCheckError, trace_spirals
 from towpath.sizing.record import RECORD
 from towpath.spiral_model import Spiral, closed_inductance, lib_factors, load_stack
@@ -27,18 +28,7 @@ class TerminationCheckError(RuntimeError):
 
 # READING THE GDS
 def read_layout(path):
-    path = Path(path)
-    if not path.is_file():
-        raise TerminationCheckError(f"{path} is missing: make cells draws it")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise TerminationCheckError(f"{path} can't be read: {error}") from None
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        raise TerminationCheckError(f"{path} holds {len(tops)} top cells, not one")
-    return layout, tops[0]
+    return read_top(path, TerminationCheckError, "make cells draws it")
 
 
 def _flat(layout, top, tech, name, purpose="drawing"):

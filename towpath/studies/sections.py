@@ -120,6 +120,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m towpath.studies.sections",
                                      description="da4's bisected-T sections as two-ports against eq. 5")
     parser.add_argument("--folder", default="build/cells", help="the sections' netlists (default build/cells)")
+    parser.add_argument("--stitched", default="build/stitch", help="the stitched netlists (default build/stitch)")
     parser.add_argument("--runs", default="build/sections", help="run folders (default build/sections)")
     parser.add_argument("--out", default="doc/da4_sections.md", help="note (default doc/da4_sections.md)")
     args = parser.parse_args(argv)
@@ -128,8 +129,9 @@ def main(argv=None):
     try:
         for name, line in (("tg", design.gate), ("td", design.drain)):
             found = {}
-            for form, netlist in (("schematic", f"{name}.spice"), ("stitched", f"{name}_stitched.spice")):
-                network = two_port(Path(args.folder) / netlist, name, Path(args.runs) / name / form)
+            for form, netlist in (("schematic", Path(args.folder) / f"{name}.spice"),
+                                  ("stitched", Path(args.stitched) / name / f"{name}_stitched.spice")):
+                network = two_port(netlist, name, Path(args.runs) / name / form)
                 found[form] = network.freq_hz
                 rows.append((name, form, at(network.freq_hz, line_side_image(abcd_from_s(network.s)), SHOWN_GHZ)))
             frequency = found["schematic"]

@@ -42,7 +42,7 @@ Each target run alone, one after another, on a fresh clone at 3fbbc1e on this ma
 | `make check-schematic` | 1 s |
 | `make spiral-check` | 2 s |
 | `make check-passives` | reads the GDS of every passive cell (c1, c2, padding, cg, rg, rd, stabiliser, feed, decoupling) and holds each MIM plate's w and l, each resistor body's w, l and count and the decoupling's gate fingers to `views/da4_sizing.json`, failing on any difference, a missing part or an unreadable GDS |
-| `make stitch` | the stitched extraction of the cells that hold spirals (tg and td, with `python -m towpath.stitch`): a twin of each cell without its spirals is extracted by `signoff extract`, and an inductor2 with the leads' and traces' inductance outside the IND outline (`lext`) is put back between each pair of terminals, into `build/cells/CELL_stitched.spice`, which signoff's pex reads |
+| `make stitch` | the stitched extraction of the cells that hold spirals (tg and td, with `python -m towpath.stitch`): a twin of each cell without its spirals is extracted by `signoff extract`, and an inductor2 with the leads' and traces' inductance outside the IND outline (`lext`) is put back between each pair of terminals, into `build/stitch/CELL/CELL_stitched.spice`, which signoff's pex reads |
 | `make sections` | after `make stitch`, each termination section at tt as a two-port from 0.1 to 20 GHz, schematic, stitched and the ideal m-derived half section of eq. 5, by the image impedance at its line side, into `doc/da4_sections.md` |
 | `make check-terminations` | reads the GDS of the termination sections tg and td and holds each spiral's w, s, d and turns and its inductance, and C1 (across the spiral, tap to tap) and C2 (shunt), to `views/da4_sizing.json`, failing on any difference, on C1 and C2 exchanged, on a C1 across the spiral's leads only and on an unreadable GDS or record |
 | `make check-decoupling` | extracts the decoupling cell with wire resistance and simulates its VDD node through the 1 nH, 0.1 ohm lead from 0.1 to 10 GHz at every corner beside its schematic, failing where the extracted cell reaches 5 ohm |
