@@ -233,18 +233,20 @@ def da(stages=4, line="pi", term="bisected-t", m=1.7, z0=50, fc="20G", name="da4
     shown = shown.relative_to(sv.ROOT) if shown.is_relative_to(sv.ROOT) else shown
     result = Sizing(design, surveys, loads, results, figures, worst, raised, str(shown), refused, padded,
                     padded_figures)
-    record = choice_record(stages, m, z0, fc, termination_model, dict(best), loads)
-    return Cell(name, None, final_circuit(design, kit), pins(),
-                {"layout": NOT_DRAWN, "sizing": result, "choice": record, "files": {RECORD_SUFFIX: record_text(record)}})
+    return _cell(design, choice_record(stages, m, z0, fc, termination_model, dict(best), loads), kit, sizing=result)
 
 
 def da_from_record(path, name="da4", kit="ihp-sg13g2"):
     """da4 built from a record of its choice, without the survey and the search, as a Cell like da()'s."""
     check_name(name)
     record = read_record(path)
-    design = design_from_record(record, name)
-    return Cell(name, None, final_circuit(design, kit), pins(),
-                {"layout": NOT_DRAWN, "choice": record, "files": {RECORD_SUFFIX: record_text(record)}})
+    return _cell(design_from_record(record, name), record, kit)
+
+
+def _cell(design, record, kit, **info):
+    """da4 as a Cell of its schematic and pins, whose record of the choice is written beside the netlist."""
+    return Cell(design.name, None, final_circuit(design, kit), pins(),
+                {"layout": NOT_DRAWN, **info, "choice": record, "files": {RECORD_SUFFIX: record_text(record)}})
 
 
 def check_folder(folder):

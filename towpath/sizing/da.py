@@ -66,13 +66,21 @@ class Line:
     inductance: float  # H a section, Z0²·C
     capacitance: float  # F a section, 1/(pi·fc·Z0)
     termination: BisectedT
-    padding: tuple  # Mim or None at each node, the first and last at the line's ends
     spiral: object  # the section's spiral
     term_spiral: object  # the bisected-T's spiral
-    c1: object  # Mim across the bisected-T's inductor
-    c2: object  # Mim at the first end node, or None; Node.c2 holds each end's
-    nodes: tuple = ()  # Node at each node, the first and last at the line's ends
-    m: float = 0.0  # usual m of the bisected-T sections as sized
+    c1: object  # Mim across the bisected-T's inductor, or None
+    nodes: tuple  # Node at each node, the first and last at the line's ends
+    m: float  # usual m of the bisected-T sections as sized
+
+    @property
+    def padding(self):
+        """Mim or None at each node."""
+        return tuple(node.padding for node in self.nodes)
+
+    @property
+    def c2(self):
+        """The first end node's C2; each end's is its Node's."""
+        return self.nodes[0].c2
 
 
 SPIRAL_SPACE_UM = 2.5
@@ -134,8 +142,8 @@ def line(fc, z0, m_paper, stages, load, spiral_w=8.0, prefix="n", ends="absorbed
         else:
             nodes.append(Node(f"{prefix}{k + 1}", value, capacitance, mim(capacitance - value)))
     c1 = mim(termination.c1) if termination.c1 > 0 else None
-    return Line(fc, z0, inductance, capacitance, termination, tuple(node.padding for node in nodes),
-                _spiral(inductance, spiral_w), _spiral(termination.l, spiral_w), c1, nodes[0].c2, tuple(nodes), m_end)
+    return Line(fc, z0, inductance, capacitance, termination, _spiral(inductance, spiral_w),
+                _spiral(termination.l, spiral_w), c1, tuple(nodes), m_end)
 
 
 # THE AMPLIFIER
