@@ -14,7 +14,7 @@ def test_rows_of_the_sparam_and_dc_benches():
 
 def test_crossings_leave_the_locked_corners_out():
     names = set(crossings())
-    assert names == {"ss_cold", "ff_hot", "ss_bcs", "ff_wcs"}
+    assert names == {"ss_cold", "ff_hot", "ss_bcs", "ff_wcs", "tt_hot", "tt_hot_bcs", "ff_hot_typ", "ff_hot_1v2"}
 
 
 def test_judge_just_past_each_limit_in_both_senses():

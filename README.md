@@ -35,7 +35,7 @@ Each target run alone, one after another, on a fresh clone at 3fbbc1e on this ma
 | `make survey` | 14 s |
 | `make review-cases` | 2.0 min |
 | `make mc` (300 samples) | 60 s |
-| `make crossings` | 13 s |
+| `make crossings` | 33 s |
 | `make startup` | 26 s |
 | `make noise` | 2 s |
 | `make views` | 2 s |
@@ -68,7 +68,7 @@ Other targets:
 | `make mc` | S21 at 1 GHz of da4's schematic over `MC_SAMPLES` mismatch samples at tt with `signoff sim`, into `doc/da4_mc.md` (outside CI, which holds 30) |
 | `make noise` | da4's noise figure at 2 GHz at every corner through `benches/noise.sp` against the hand terms of Rg, the cells' channel noise and Rd, and fails where they part |
 | `make startup` | runs `benches/startup.sp` at every corner on `build/cells/da4.spice` beside its start-up budget |
-| `make crossings` | da4's schematic at the crossings of `signoff/crossings.toml` (ss at -40 °C, ff at 125 °C and 1.08 V, ss with bcs parts, ff with wcs parts) with `signoff sim`, into `doc/da4_crossings.md`. It fails on a missed row that signoff/pending does not list |
+| `make crossings` | da4's schematic at the crossings of `signoff/crossings.toml` (ss at -40 °C; tt, and ff, at 125 °C and 1.08 V with typical and with bcs parts; ss at 125 °C and 1.08 V with bcs parts; ff at 125 °C and 1.2 V with bcs parts; ff at -40 °C and 1.32 V with wcs parts) with `signoff sim`, into `doc/da4_crossings.md`. It fails on a missed row that signoff/pending does not list |
 | `make review-cases` | the schematic cases of the design review on the chosen da4, each a patch on a copy of the project, into `build/review-cases/results.md`. It fails on a survivor that signoff/pending does not list |
 | `make paper` | the ideal reproduction of the π-filtering paper's design example (doc/paper_reproduction.md) |
 | `make paper-plots` | the paper reproduction's plots into `build/paper-plots` |
