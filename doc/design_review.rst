@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gate and drain lines, bisected-T m-derived terminations and ten octagonal spirals, placed beside noisy digital logic. Its plan went through three reviews before any design work (R1 to R18), a later review added R19 to R23, a fifth review of the floorplan added R24 to R28, and a review of the sized end nodes added R29 to R33. For every failing case we keep its severity, the fix that the plan took, and the test or run in this project that covers it. Where that part is not built yet, the row says so and the item stays on ``signoff/pending``.
+da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gate and drain lines, bisected-T m-derived terminations and ten octagonal spirals, placed beside noisy digital logic. Its plan went through three reviews before any design work (R1 to R18), a later review added R19 to R23, a fifth review of the floorplan added R24 to R28, a review of the sized end nodes added R29 to R33, and a review of the drain feed added R34. For every failing case we keep its severity, the fix that the plan took, and the test or run in this project that covers it. Where that part is not built yet, the row says so and the item stays on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,17 +21,17 @@ da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gat
      - Terminations and blocks sized only for loss leave 50 - j42.6 Ω at 0.1 GHz (S11 -8.2 dB at tt, -6.2 dB at fast_cold), and 300 pF of MIM breaks MIM.gR.
      - blocks S11, S22, breaks DRC
      - Cg sized for S11 at 0.1 GHz at the lowest Rg and capacitance, drain termination DC coupled to VDD, all MIM under 150,000 µm².
-     - doc/da4_sizing.md (``make sizing``) sizes Cg at 108 pF (13 cap_rfcmim plates) for S11 of -15 dB at 0.1 GHz with bcs parts and gives the MIM total, 72,317 µm². ``signoff run`` holds da4's schematic to s11_worst and s22_worst at every corner through benches/sparam.sp (worst S11 -15.29 dB at slow_hot, worst S22 -11.47 dB at slow_hot). signoff drc waits for the drawn da4.
+     - doc/da4_sizing.md (``make sizing``) sizes Cg at 108 pF (13 cap_rfcmim plates) for S11 of -15 dB at 0.1 GHz with bcs parts and gives the MIM total, 72,323 µm². ``signoff run`` holds da4's schematic to s11_worst and s22_worst at every corner through benches/sparam.sp (worst S11 -14.74 dB at fast_cold, worst S22 -11.17 dB at slow_hot). signoff drc waits for the drawn da4.
    * - R3
      - A PMOS drain feed at 0.3 V acts as about 65 Ω with 0.26 pF, so S21 and S22 fall and the opened-Rd fault can't fail.
      - blocks S21, S22, breaks the faults check
      - Resistive feed through Rd to VDD, common-source cells unless 0.75 V is left for a cascode at every corner.
-     - The schematic feeds the drain line through Rd in rppd, and ``signoff run`` holds it to s21_1g and s22_worst at slow_hot (7.59 dB, -11.47 dB). The drain_term_open fault waits for the tiler.
+     - The schematic feeds the drain line through Rd in rppd, and since R34 a PMOS beside Rd sources about a quarter of the cells' current with 0.51 to 0.63 V across it at tt, slow_hot and fast_cold (doc/da4_sizing.md). ``signoff run`` holds it to s21_1g and s22_worst at slow_hot (8.16 dB, -11.17 dB). The drain_term_open fault waits for the tiler; with Rd opened and the feed in place, worst S22 was -3.1 to -5.3 dB in the review of R34.
    * - R4
      - rsil terminations with a fixed gm move S21 at 1 GHz from 5.3 to 10.4 dB over corners, and slow_hot was wrongly taken as the worst.
      - blocks S21
      - Constant-gm bias on the same resistor material, and the worst corner is found by the sizing.
-     - The bias generator is a beta multiplier on rppd (towpath/sizing/bias.py). doc/da4_sizing.md gives the delivered gm·Rd at every corner (1.61 to 1.64) and reads the worst corner of each row from the simulation (slow_hot for every row).
+     - The bias generator is a beta multiplier on rppd (towpath/sizing/bias.py). doc/da4_sizing.md gives the delivered gm·Rd at every corner (1.73 to 1.74) and reads the worst corner of each row from the simulation (slow_hot for every row but S11, whose worst is fast_cold).
    * - R5
      - The kit's LVS deck counts TopMetal2 rings as turns, so a continuous 2.5-turn spiral reads as one turn with d 43% off.
      - breaks LVS
@@ -111,7 +111,7 @@ da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gat
      - The drop across Rd is n·gm·Rd/(gm/ID). A constant-gm bias holds gm·Rd, but gm/ID falls from tt to slow_hot, so the drain line sits at 0.34 to 0.38 V at slow_hot, not 0.45 to 0.65 V. The cascode needs 0.75 V and can't be used.
      - blocks the S21 spare at slow_hot
      - The drop is budgeted from gm/ID at ss and 125 °C, the sizing reports the drain line's level at every corner, and the cascode branch is deleted.
-     - ``make survey`` (doc/da4_survey.md) budgets the drop from gm/ID at each corner on the extracted gain cell and gives the drain line's level there: 0.326 V at slow_hot, 0.116 V over the cell's vdsat. tests/test_survey.py holds the drop to a hand calculation and reports a line below vdsat. doc/da4_sizing.md searches stabiliser, bias and width for the most S21 at slow_hot (7.59 dB) and gives the schematic's drain line at every corner (0.342 V at slow_hot).
+     - ``make survey`` (doc/da4_survey.md) budgets the drop from gm/ID at each corner on the extracted gain cell and gives the drain line's level there, with the drain feed carrying one cell's current: 0.516 V at slow_hot, 0.313 V over the cell's vdsat. tests/test_survey.py holds the drop to a hand calculation and reports a line below vdsat. doc/da4_sizing.md searches stabiliser, bias and width for the most S21 at slow_hot (8.16 dB) and gives the schematic's drain line at every corner (0.442 V at slow_hot).
    * - R21
      - The two-port survey as first worded reads the gate load with the drain on Z0/2, where the drain swings only 0.73 times the gate (271 fF at tt, 1 GHz). With all four cells on one drain node the swing is 2.91 times and the same cell loads the gate with 433 fF.
      - hides a failure
@@ -171,9 +171,14 @@ da4 is a four-stage CMOS distributed amplifier on IHP SG13G2 with π-section gat
      - With m = 0.933 the gate line's end presents 46.8 Ω at 8 GHz and 34 to 37 Ω at 14.5 to 15.5 GHz, where m = 0.59 stays within 50 to 52.5 Ω. Worst S22 rises by 0.5 to 0.8 dB, and coupling between the spirals may take a further 0.8 dB at slow_hot.
      - degrades margin
      - S22 is held on the schematic at every corner, and on the extracted da4 with coupling once it exists.
-     - ``signoff run`` on the schematic (worst S22 -11.47 dB at slow_hot). The coupled case comes with da4's extraction.
+     - ``signoff run`` on the schematic (worst S22 -11.17 dB at slow_hot). The coupled case comes with da4's extraction.
    * - R33
      - The plan still gives m = 1.7 for both lines and single-turn spirals for all four termination sections, while the gate line's sections now have m = 0.933 and a two-turn 0.371 nH spiral.
      - minor
      - The plan's circuit, floorplan and planted-fault text must follow the sized values, and the coupling study must include the new spiral.
      - Not done here. The plan is not part of this project's tree.
+   * - R34
+     - Hot at 1.08 V, Rd's drop sinks the drain line to 0.25 to 0.30 V, and S21 falls to 5.60 to 6.94 dB.
+     - blocks S21
+     - A PMOS beside Rd sources one cell's current.
+     - ``make crossings``; drain_feed_opened_check; review cases drain_feed_opened, drain_feed_trace.

@@ -36,6 +36,8 @@ CASES = {
     "rsil_terminations": (None, "rsil", (), "R15"),
     "feed_10k": ("tests/cases/review/feed_10k.patch", None, ("startup_us",), "R14"),
     "slow_bias": ("tests/cases/review/slow_bias.patch", None, ("startup_us",), "R13"),
+    "drain_feed_opened": ("tests/faults/drain_feed_opened.patch", None, ("s21_1g_db",), "R34"),
+    "drain_feed_trace": ("tests/cases/review/drain_feed_trace.patch", None, ("mu_min",), "R34"),
 }
 
 

@@ -15,8 +15,8 @@ from towpath.spice.figures import FigureError, parse_figures
 from towpath.tech import load_tech
 
 CASES = Path(__file__).parent / "cases"
-HAND = dict(k=4, replica_fingers=4, mirror_ratio=4, cell_gm_id=10.0, core_gm_id=5.0, gm_r_ratio=1.0,
-            resistor_width_um=2.0)
+HAND = dict(k=4, replica_fingers=4, mirror_ratio=4, cell_gm_id=10.0, cell_replica_ratio=1.0, core_gm_id=5.0,
+            gm_r_ratio=1.0, resistor_width_um=2.0)
 
 
 # SIZING EQUATIONS
@@ -34,6 +34,36 @@ def test_sizing_against_hand_values():
     assert design.resistor_length_um == pytest.approx(17.365)
 
 
+def test_a_cell_above_its_share_of_the_replica_takes_less_replica_current():
+    # a cell that draws 1.25 times its fingers' share of the replica's current: 3.5 mA / 1.25 x 4/40 = 280 uA
+    design = bias.size_bias(180, 1.75, 50, **dict(HAND, cell_replica_ratio=1.25))
+    assert design.replica_current == pytest.approx(280e-6)
+    assert design.core_current == pytest.approx(70e-6)
+
+
+def test_drain_feed_against_hand_values():
+    # one cell's current of 40 fingers at a ratio of 8: F1 takes 5 fingers, 3.5 mA x 5/40 = 437.5 uA, F2 is
+    # 437.5 uA / (9 uA/um x 5 um) = 9.7, so 10 fingers, and F3 sources 8 x 437.5 uA = 3.5 mA
+    design = bias.size_bias(180, 1.75, 50, **HAND)
+    assert (design.drain_feed_replica_fingers, design.drain_feed_diode_fingers) == (5, 10)
+    assert design.drain_feed_replica_current == pytest.approx(437.5e-6)
+    assert design.drain_feed_current == pytest.approx(3.5e-3)
+    # 0.6 of a cell: 40 x 0.6 / 8 = 3 fingers, 262.5 uA, 5.8 so 6 diode fingers, 2.1 mA
+    small = bias.size_bias(180, 1.75, 50, **dict(HAND, drain_feed_cells=0.6))
+    assert (small.drain_feed_replica_fingers, small.drain_feed_diode_fingers) == (3, 6)
+    assert small.drain_feed_current == pytest.approx(2.1e-3)
+
+
+def test_the_drain_feed_is_its_own_section_between_the_replica_and_the_startup_group():
+    design = bias.size_bias(180, 1.75, 50, **HAND)
+    assert list(design.devices()) == ["CORE", "OUTPUT REPLICA", "DRAIN FEED", "START-UP"]
+    f1, f2, f3, f4 = design.devices()["DRAIN FEED"]
+    assert f1.nodes == ("fgate", "OUT", "VSS", "VSS") and f1.params == {"w": "22.5u", "l": "0.13u", "ng": 5}
+    assert f2.nodes == ("fgate", "fgate", "VDD", "VDD") and f2.params == {"w": "50u", "l": "0.5u", "ng": 10}
+    assert f3.nodes == ("fdrain", "fgate", "VDD", "VDD") and f3.params == {"w": "400u", "l": "0.5u", "ng": 80}
+    assert f4.model == "rsil" and f4.nodes == ("fdrain", "DFEED", "VSS")
+
+
 def test_a_larger_ratio_takes_a_larger_resistor():
     # 2(1 - 1/3) = 4/3, so R = 4/3 / 0.4375 mS = 3047.6 ohm
     assert bias.size_bias(180, 1.75, 50, **dict(HAND, k=9)).r_ohm == pytest.approx(3047.62, abs=0.01)
@@ -48,8 +78,8 @@ def test_square_law_gm_r():
 
 def test_default_sizes_follow_the_densities():
     design = bias.size_bias()
-    # 81.9 uA a branch: two core fingers of 4.5 um at 9.1 uA/um, twelve PMOS fingers of 10 um at 0.7 uA/um
-    assert (design.core_fingers, design.pmos_fingers) == (2, 12)
+    # 78.2 uA a branch: two core fingers of 4.5 um at 9.1 uA/um, eleven PMOS fingers of 10 um at 0.7 uA/um
+    assert (design.core_fingers, design.pmos_fingers) == (2, 11)
 
 
 # BAD INPUTS
@@ -72,6 +102,13 @@ def test_default_sizes_follow_the_densities():
     ("cell_gm_id", -10.69, "outside 1 to 30 /V"),
     ("core_gm_id", 0, "outside 1 to 30 /V"),
     ("gm_r_ratio", 2.0, "outside 0.5 to 1.5"),
+    ("cell_replica_ratio", 0.49, "outside 0.5 to 1.5"),
+    ("cell_replica_ratio", 1.51, "outside 0.5 to 1.5"),
+    ("drain_feed_cells", 0.24, "outside 0.25 to 2"),
+    ("drain_feed_cells", 2.01, "outside 0.25 to 2"),
+    ("drain_feed_ratio", 0, "outside 1 to 16"),
+    ("drain_feed_ratio", 8.5, "not a whole number"),
+    ("drain_feed_ratio", 17, "outside 1 to 16"),
     ("core_length_um", 0.12, "outside 0.13 to 10 um"),
     ("core_length_um", 10.5, "outside 0.13 to 10 um"),
     ("resistor_width_um", 0.45, "outside 0.5 to 20 um"),
@@ -98,8 +135,8 @@ def test_the_generator_holds_kit_devices_only():
     text = bias.size_bias().subckt_text()
     circuit = circuit_from_spice(text)
     assert circuit.name == "da4_bias"
-    assert circuit.ports == ["VDD", "VSS", "OUT"]
-    assert {device.model for device in circuit.devices} == {"sg13_lv_nmos", "sg13_lv_pmos", "rppd"}
+    assert circuit.ports == ["VDD", "VSS", "OUT", "DFEED"]
+    assert {device.model for device in circuit.devices} == {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil"}
     assert " m=" not in text
 
 
@@ -251,10 +288,13 @@ def test_settling_budget_refuses_a_dead_output():
 
 def _readings(**changes):
     design = bias.size_bias()
-    figures = _figures(gm_ms=35.0, probe_gm_ms=35.0, rd_ohm=50.0, probe_ma=3.2883, line_v=0.5422,
-                       core_gm_ms=0.554, core_r_ohm=1805.0, core_ua=81.85, core_m2_ua=81.85, replica_ua=327.4,
-                       held_ua=330.0, mirror_ua=82.0, bias_ua=491.1, replica_gm_ms=3.5, gate_v=0.57,
-                       gate_settle_us=9.0, line_settle_us=9.0)
+    # the default sizes: 78.24 uA a core branch, the replica at 313.0 uA, F1 at 5/4 of it (391.2 uA) and F3 at
+    # 8 times F2; the line sits at 1.2 V less (4 x 3.2883 mA - 3.1296 mA) x 50 ohm = 0.6988 V, and the bias
+    # draws 78.24 + 78.24 + 313.0 + 391.2 + 3129.6 = 3990.3 uA
+    figures = _figures(gm_ms=35.0, probe_gm_ms=35.0, rd_ohm=50.0, probe_ma=3.2883, line_v=0.6988,
+                       core_gm_ms=0.5426, core_r_ohm=1843.0, core_ua=78.24, core_m2_ua=78.24, replica_ua=313.0,
+                       held_ua=313.0, mirror_ua=78.24, bias_ua=3990.3, replica_gm_ms=3.5, gate_v=0.57,
+                       f1_ua=391.2, f2_ua=391.2, f3_ua=3129.6, gate_settle_us=9.0, line_settle_us=9.0)
     figures.update(changes)
     return bias.second_readings(bias.analyse(TT, figures, design), design)
 
@@ -268,7 +308,11 @@ def test_agreeing_figures_pass_every_second_reading():
     (dict(core_r_ohm=2 * 1805.0), "gm·R of M1"),
     (dict(gm_ms=2 * 35.0), "gm of the probe"),
     (dict(held_ua=2 * 330.0), "OUT at 0 V"),
-    (dict(core_ua=2 * 81.85), "M1's current"),
+    (dict(core_ua=2 * 78.24), "M1's current"),
+    (dict(f1_ua=2 * 391.2), "F1's current"),
+    (dict(f1_ua=391.2 / 2), "F1's current"),
+    (dict(f3_ua=2 * 3129.6), "drain feed's current"),
+    (dict(f3_ua=3129.6 / 2), "drain feed's current"),
     (dict(gate_settle_us=20.0), "settling"),
 ])
 def test_a_factor_of_two_fails_its_second_reading(changes, reading):

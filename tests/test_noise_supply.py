@@ -155,8 +155,16 @@ def test_hand_terms_at_one_point():
     # source's 50·(1/2)²·16 = 200: Rg 50·(1/2)²·16 = 200, the cells 4·gm·25² = 100 and Rd 50·(1/2)² = 12.5,
     # all at 290 K with gamma 1, and at 1 MHz the gate termination's wave reaches every cell in step.
     terms = noise.noise_terms(0.04, 50.0, 50.0, T0 - 273.15, gamma=1.0, frequency=1e6)
-    assert terms == pytest.approx({"rg": 1.0, "cells": 0.5, "rd": 0.0625}, rel=1e-6)
+    assert terms == pytest.approx({"rg": 1.0, "cells": 0.5, "rd": 0.0625, "drain feed": 0.0}, rel=1e-6)
     assert noise.noise_figure_db(terms) == pytest.approx(_db(2.5625), rel=1e-6)
+
+
+def test_drain_feed_term_at_one_point():
+    # a feed of 20 mS with gamma 1 at the end that Rd = 50 ohm terminates: 0.02·25² = 12.5, the same as Rd's
+    # 4kT/Rd = 20 mS, so against the source's 200 it adds 0.0625
+    terms = noise.noise_terms(0.04, 50.0, 50.0, T0 - 273.15, feed_gm=0.02, gamma=1.0, frequency=1e6)
+    assert terms["drain feed"] == pytest.approx(0.0625, rel=1e-6)
+    assert terms["drain feed"] == pytest.approx(terms["rd"], rel=1e-6)
 
 
 def test_gate_termination_cancels_where_its_wave_turns_through_a_whole_cycle():
@@ -171,7 +179,7 @@ def test_hand_terms_scale_with_temperature_and_gm():
     cool = noise.noise_terms(0.04, 50.0, 50.0, T0 - 273.15, gamma=1.0, frequency=1e6)
     hot = noise.noise_terms(0.02, 50.0, 50.0, 400 - 273.15, gamma=1.0, frequency=1e6)
     heat = 400 / T0
-    assert hot == pytest.approx({"rg": heat, "cells": heat, "rd": heat * 0.25}, rel=1e-6)
+    assert hot == pytest.approx({"rg": heat, "cells": heat, "rd": heat * 0.25, "drain feed": 0.0}, rel=1e-6)
     assert hot["cells"] == pytest.approx(2 * heat * cool["cells"])
 
 
@@ -184,7 +192,8 @@ def test_mismatched_terminations_against_the_wave_picture():
 
 @pytest.mark.parametrize("change", [{"gm": 0.0}, {"gm": math.nan}, {"rg": -50.0}, {"rd": math.inf},
                                     {"temp_c": "27"}, {"temp_c": -300.0}, {"stages": 0}, {"stages": True},
-                                    {"frequency": 20e9}, {"gamma": 0.0}])
+                                    {"frequency": 20e9}, {"gamma": 0.0}, {"feed_gm": -0.001},
+                                    {"feed_gm": math.nan}, {"feed_gm": "0.004"}])
 def test_bad_hand_input_fails(change):
     arguments = {"gm": 0.04, "rg": 50.0, "rd": 50.0, "temp_c": 27.0, **change}
     with pytest.raises(noise.NoiseError):
@@ -200,16 +209,17 @@ def test_gamma_against_the_kit_model(corners, tmp_path):
 
 
 # NOISE BENCH AGAINST THE HAND TERMS
-OP = {"tt": (32.8, 50.0), "slow_hot": (29.4, 54.8), "fast_cold": (35.9, 45.6)}  # cell gm mS, Rd ohm
+# cell gm mS, Rd ohm, the drain feed's gm mS
+OP = {"tt": (32.8, 50.0, 40.0), "slow_hot": (29.4, 54.8, 38.0), "fast_cold": (35.9, 45.6, 44.0)}
 
 
 def _figures(corners, ratios):
     """Figures whose F - 1 is the hand value times each corner's ratio."""
     figures = {}
-    for name, (gm_ms, rd) in OP.items():
-        terms = noise.noise_terms(gm_ms * 1e-3, rd, rd, corners[name].temp)
+    for name, (gm_ms, rd, feed_gm_ms) in OP.items():
+        terms = noise.noise_terms(gm_ms * 1e-3, rd, rd, corners[name].temp, feed_gm_ms * 1e-3)
         figures[name] = {"nf_2g_db": _db(1 + ratios[name] * sum(terms.values())), "cell_gm_ms": gm_ms,
-                         "rd_ohm": rd}
+                         "rd_ohm": rd, "feed_gm_ms": feed_gm_ms}
     return figures
 
 
@@ -237,8 +247,10 @@ def test_missing_or_garbled_reading_fails(corners):
     good = _figures(corners, dict.fromkeys(OP, 1.0))
     missing_corner = {name: values for name, values in good.items() if name != "slow_hot"}
     missing_figure = {**good, "tt": {k: v for k, v in good["tt"].items() if k != "cell_gm_ms"}}
+    missing_feed = {**good, "tt": {k: v for k, v in good["tt"].items() if k != "feed_gm_ms"}}
     garbled = {**good, "fast_cold": {**good["fast_cold"], "nf_2g_db": math.nan}}
-    for figures, match in ((missing_corner, "slow_hot"), (missing_figure, "cell_gm_ms"), (garbled, "nan")):
+    for figures, match in ((missing_corner, "slow_hot"), (missing_figure, "cell_gm_ms"),
+                           (missing_feed, "feed_gm_ms"), (garbled, "nan")):
         with pytest.raises(noise.NoiseError, match=match):
             noise.hand_readings(figures, list(corners.values()))
 

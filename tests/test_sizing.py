@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -201,8 +202,8 @@ def test_mim_below_half_the_least_plate_is_left_out():
 # THE SCHEMATIC
 def test_schematic_holds_kit_devices_only():
     design = sizing.size(4, 1.7, 50, 20e9, LOADS, line_loss_ohm=200, cell_fingers=32)
-    bias = circuit_from_spice(".subckt da4_bias VDD VSS OUT\nXM1 OUT OUT VSS VSS sg13_lv_nmos w=9u l=0.13u ng=2\n"
-                              ".ends da4_bias")
+    bias = circuit_from_spice(".subckt da4_bias VDD VSS OUT DFEED\nXM1 OUT OUT VSS VSS sg13_lv_nmos w=9u l=0.13u ng=2\n"
+                              "XM2 DFEED VSS VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2\n.ends da4_bias")
     decap = circuit_from_spice(".subckt da4_decap VDD VSS\nXM1 VSS VDD VSS VSS sg13_lv_nmos w=10u l=1u ng=2\n"
                                ".ends da4_decap")
     text = to_spice(sizing.schematic(design, bias, decap))
@@ -212,6 +213,7 @@ def test_schematic_holds_kit_devices_only():
     assert body.count("gain_cell") == 4
     assert body.count("inductor2") == 10  # n - 1 line spirals and two bisected-T spirals on each line
     assert " m=" not in text
+    assert "Xbias VDD VSS bias dt da4_bias" in body  # the drain feed at the drain line's reverse end, beside Rd
 
 
 def test_netlist_reader_refuses_ideal_elements():
@@ -341,3 +343,15 @@ def test_the_sizings_rows_are_the_specifications():
     assert set(specs) == set(ROWS)
     for name, (sense, limit, _) in ROWS.items():
         assert specs[name][sense] == limit
+
+
+def test_the_op_bench_reads_the_drain_feed_where_the_writer_puts_it():
+    # benches/op.sp reads F3 as the tenth device of da4_bias (xbias.xm10), its drain meeting DFEED through an rsil
+    from towpath.sizing.amplifier import design_from_choice, netlist_text
+
+    text = netlist_text(design_from_choice(Path(__file__).resolve().parents[1] / "views/da4_choice.json"))
+    bias = text[text.index(".subckt da4_bias "):text.index(".ends da4_bias")].splitlines()
+    assert bias[0] == ".subckt da4_bias VDD VSS OUT DFEED"
+    assert bias[10].startswith("XM10 fdrain fgate VDD VDD sg13_lv_pmos ")
+    assert bias[11].startswith("XR11 fdrain DFEED VSS rsil ")
+    assert "@n.xdut.xbias.xm10.nsg13_lv_pmos" in (Path(__file__).resolve().parents[1] / "benches/op.sp").read_text()

@@ -40,7 +40,7 @@ def test_garbled_output_fails():
 # THE DROP ACROSS RD
 def test_drop_against_hand_calculation():
     # 4 x 1.75 / 9.28 /V = 0.7543 V, so the line sits at 1.08 - 0.7543 = 0.3257 V, 0.1167 V over 0.209 V
-    budget = sv.drain_budget(1.08, 1.75, 9.28, 0.209, stages=4)
+    budget = sv.drain_budget(1.08, 1.75, 9.28, 0.209, stages=4, drain_feed_cells=0)
     assert budget["drop_v"] == pytest.approx(0.75431, abs=1e-5)
     assert budget["line_v"] == pytest.approx(0.32569, abs=1e-5)
     assert budget["headroom_v"] == pytest.approx(0.11669, abs=1e-5)
@@ -49,13 +49,26 @@ def test_drop_against_hand_calculation():
 
 def test_line_below_vdsat_is_reported():
     # 4 x 1.75 / 7 /V = 1.0 V leaves 0.08 V, below a vdsat of 0.209 V
-    budget = sv.drain_budget(1.08, 1.75, 7.0, 0.209, stages=4)
+    budget = sv.drain_budget(1.08, 1.75, 7.0, 0.209, stages=4, drain_feed_cells=0)
     assert budget["line_v"] == pytest.approx(0.08)
     assert budget["short"]
 
 
 def test_line_just_above_vdsat_is_not_short():
-    assert not sv.drain_budget(1.08, 1.75, 7.0, 0.0799, stages=4)["short"]
+    assert not sv.drain_budget(1.08, 1.75, 7.0, 0.0799, stages=4, drain_feed_cells=0)["short"]
+
+
+def test_drop_with_the_feed_against_hand_calculation():
+    # the feed carries one cell's current of four: 3 x 1.9 / 9.28 /V = 0.6142 V, so the line sits at 0.4658 V
+    budget = sv.drain_budget(1.08, 1.9, 9.28, 0.209, stages=4, drain_feed_cells=1)
+    assert budget["drop_v"] == pytest.approx(0.61422, abs=1e-5)
+    assert budget["line_v"] == pytest.approx(0.46578, abs=1e-5)
+
+
+@pytest.mark.parametrize("bad", [-0.01, 4, 4.5, float("nan"), None, True])
+def test_drop_refuses_a_feed_outside_its_range(bad):
+    with pytest.raises(ValueError):
+        sv.drain_budget(1.08, 1.75, 9.28, 0.2, stages=4, drain_feed_cells=bad)
 
 
 @pytest.mark.parametrize("bad", [0.0, -1.0, float("nan"), None, "9.28"])

@@ -50,7 +50,7 @@ def _grid(value):
 def test_td_passes(tmp_path, drain, record):
     passed, line = checked(drain, tmp_path, record)
     assert passed, line
-    assert "nr_r 1" in line and "C1 1 x 10.81 x 10.81 um" in line and "C2 1 x 7.09 x 7.09 um" in line
+    assert "nr_r 1" in line and "C1 1 x 10.81 x 10.81 um" in line and "C2 1 x 7.2 x 7.2 um" in line
 
 
 def test_tg_is_drawn_at_the_sizing_values():

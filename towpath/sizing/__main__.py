@@ -87,7 +87,12 @@ def _size(args):
                   f"{design.resistor_width_um:g} x {design.resistor_length_um:g} um), {design.core_current * 1e6:.1f} uA "
                   f"a core branch, a start-up device, and an output replica of {design.replica_fingers} fingers fed at "
                   f"{design.replica_current * 1e6:.0f} uA through a PMOS mirror of {design.mirror_ratio}. With OUT held "
-                  f"at 0 V at slow_hot it sources {held:.0f} uA."]
+                  f"at 0 V at slow_hot it sources {held:.0f} uA. Its drain feed takes "
+                  f"{design.drain_feed_replica_fingers} of the cell's fingers at OUT into a PMOS diode of "
+                  f"{design.drain_feed_diode_fingers} fingers of {bias.DRAIN_FEED_FINGER_UM:g} x "
+                  f"{bias.DRAIN_FEED_LENGTH_UM:g} um, mirrored {design.drain_feed_ratio} times into the drain line's "
+                  f"reverse end beside Rd: {design.drain_feed_current * 1e3:.2f} mA by the sizing, about "
+                  f"{design.drain_feed_cells:g} of the {result.design.stages} cells' current."]
     decap_lines = [f"{sizes.undamped + sizes.damped} sg13_lv_nmos of {sizes.finger_um * sizes.fingers:g} um x "
                    f"{sizes.length_um:g} um, {sizes.undamped} across VDD and VSS and {sizes.damped} behind "
                    f"{sizes.rsil_bodies} rsil bodies of {sizes.rsil_width_um:g} x {sizes.rsil_length_um:g} um, "

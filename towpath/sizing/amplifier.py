@@ -325,20 +325,20 @@ def design_from_choice(path, name="da4", **changes):
 
 # HAND PREDICTIONS
 def predictions(result):
-    """S21 at 1 GHz, Idd and the drain line's level at each corner by hand, from the operating point that the
-    op bench reads: the gate line matched, so each gate sees half the source, and n cells, each of the first
-    cell's gm and gds, into Rd and the port; and the cells' and the bias generator's currents."""
+    """S21 at 1 GHz and Idd at each corner by hand, from the operating point that the op bench reads: the gate
+    line matched, so each gate sees half the source, and n cells, each of the first cell's gm and gds, into Rd,
+    the drain feed's output conductance and the port; and the cells' and the bias generator's own currents."""
     design = result.design
     n = design.stages
     bias = bias_design(design)
-    bias_ma = (2 * bias.core_current + bias.replica_current) * 1e3
+    bias_ma = (2 * bias.core_current + bias.replica_current + bias.drain_feed_replica_current) * 1e3
     found = {}
     for corner in load_corners():
         op = result.figures.get(corner.name)
         if op is None:
             continue
         gm, gds = op["cell_gm_ms"] * 1e-3, op["cell_gds_ms"] * 1e-3
-        load = 1 / (1 / op["rd_ohm"] + 1 / design.z0 + n * gds)
+        load = 1 / (1 / op["rd_ohm"] + 1 / design.z0 + n * gds + op["feed_gds_ms"] * 1e-3)
         found[corner.name] = {"s21_1g_db": 20 * math.log10(n * gm * load), "idd_ma": op["cells_ma"] + bias_ma}
     return found
 
@@ -370,7 +370,8 @@ def second_readings(result, typical="tt"):
     point = sv.at_vgs(survey.rows, figures["gate_v"])
     checks = {
         "cells' current against Idd less the bias generator's sized current": (
-            figures["cells_ma"], figures["idd_ma"] - (2 * bias.core_current + bias.replica_current) * 1e3,
+            figures["cells_ma"], figures["idd_ma"] - (2 * bias.core_current + bias.replica_current
+                                                      + bias.drain_feed_replica_current) * 1e3,
             CURRENT_TOLERANCE),
         "Rd against the kit's rppd expression": (figures["rd_ohm"], design.rd.ohm, RD_TOLERANCE),
         "first cell's gm against the survey's at the same gate bias": (

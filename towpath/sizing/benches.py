@@ -15,7 +15,8 @@ TIMEOUT = 300  # s for one bench at one corner
 BENCH_FIGURES = {
     "sparam": ("s21_1g_db", "bw3db_ghz", "s11_worst_db", "s22_worst_db", "flatness_db", "mu_min"),
     "dc": ("idd_ma",),
-    "op": ("line_v", "gate_v", "bias_v", "rd_drop_v", "cell_gm_ms", "cell_gds_ms", "cells_ma", "rd_ohm", "gm_rd"),
+    "op": ("line_v", "gate_v", "bias_v", "rd_drop_v", "cell_gm_ms", "cell_gds_ms", "cells_ma", "feed_ma",
+           "feed_gds_ms", "feed_gm_ms", "rd_ohm", "gm_rd"),
     "kick": ("ring_early_v", "ring_late_v", "kick_growth"),
     "noise": ("nf_2g_db",),
     "supply": ("vdd_rejection_db",),

@@ -9,8 +9,8 @@ from towpath.cells import GAIN_CELL
 from towpath.netlist import Device, length_text
 from towpath.primitives.mos import finger_limits
 from towpath.sizing.corners import CornerError, load_corners, simulation_root, worst
-from towpath.sizing.survey import (RD_WIDTH_UM, RPPD_CONTACT, RPPD_SHEET, RPPD_WIDEN_UM, STAGES, Z0, SurveyError,
-                                   ratio_check, rppd_length_um, spiceinit)
+from towpath.sizing.survey import (DRAIN_FEED_CELLS, RD_WIDTH_UM, RPPD_CONTACT, RPPD_SHEET, RPPD_WIDEN_UM, STAGES,
+                                   Z0, SurveyError, ratio_check, rppd_length_um, spiceinit)
 from towpath.spice.numbers import spice_number
 from towpath.spice.runner import SimulationError, run_ngspice
 from towpath.spice.figures import FigureError, parse_figures
@@ -26,7 +26,11 @@ WORKERS = 2
 # THE GAIN CELL
 FINGER_UM = spice_number(GAIN_CELL["w"], "m", -6)
 CELL_LENGTH_UM = spice_number(GAIN_CELL["l"], "m", -6)
-CELL_GM_ID = 10.69  # /V, the extracted cell at gm·Rd = 1.75 at tt in doc/da4_survey.md
+CELL_GM_ID = 10.57  # /V, the extracted cell at gm·Rd = 1.75 at tt in doc/da4_survey.md
+# A cell's current at the drain line's level over its fingers' share of the replica's current at the same gate,
+# read from this bench at tt with the default sizes: the line sits about 0.1 V above the replica's drain, which
+# is at its gate, and the higher drain draws more current.
+CELL_REPLICA_RATIO = 1.058
 
 # THE CORE
 # M1 and M2 are 1.5 um long. At the cell's 0.13 um, gm·R of the core follows the drain of M2, and with it VDD,
@@ -44,6 +48,21 @@ PMOS_FINGER_UM = 10.0
 PMOS_LENGTH_UM = 1.0  # output resistance, so the mirror ratio holds as VDD moves
 PMOS_UA_PER_UM = 0.7  # weak inversion, so VSG stays under 0.5 V and M2 keeps its saturation at slow_hot
 RESISTOR_WIDTH_UM = 2.0
+
+# THE DRAIN FEED
+# F3 sources about DRAIN_FEED_CELLS cells' current into the drain line's reverse end beside Rd, so that Rd
+# carries the rest. The drop across Rd, n·gm·Rd/(gm/ID), grows as gm/ID falls when hot, and without the feed the
+# drain line sinks to 0.25 to 0.30 V at 125 C and 1.08 V, where the cells leave saturation. F1 is a replica of a
+# few of the cell's own fingers with its gate at OUT, so the feed follows the cells' current over process, supply
+# and temperature, and F2 mirrors it into F3. F3's source-drain voltage is the drop across Rd.
+DRAIN_FEED_RATIO = 8  # F3 over F2, whole fingers
+DRAIN_FEED_FINGER_UM = 5.0
+DRAIN_FEED_LENGTH_UM = 0.5  # for F3's output resistance, about 2 kohm beside Rd's 50 ohm
+DRAIN_FEED_UA_PER_UM = 9.0  # F2 at the sizing's current: its VSG then leaves F1 in saturation at 1.08 V and 125 C
+# F3 meets the drain line through an rsil body of about 1 ohm, nothing beside F3's kilohms. Where F3's drain and
+# Rd's rppd share a node with no linear element, ngspice's transient takes about ten Newton iterations a step
+# (benches/kick.sp at tt: 316 s against 28 s without the feed), and with this body it takes two (9 s).
+DRAIN_FEED_STRIP = {"w": 4.0, "l": 0.5}
 
 # THE START-UP GROUP
 # S3 holds the start node high while the core is off, so S1 pulls pgate down and ngate up. Once the core
@@ -71,7 +90,8 @@ GM_RD_TOLERANCE = 0.03  # every corner against the target
 MODEL_TOLERANCE = 0.03
 RD_TOLERANCE = 0.02
 CORE_HAND_TOLERANCE = 0.2  # room for the body effect and moderate inversion, not for a factor of 2
-MIRROR_TOLERANCE = 0.1  # M5 at VDD against M4 as a diode
+MIRROR_TOLERANCE = 0.1  # M5 at VDD against M4 as a diode, and F3 at the drop across Rd against F2
+DRAIN_FEED_TOLERANCE = 0.1  # F1 against the replica: the same gate, but F1's drain sits at VDD less F2's VSG
 SIZING_TOLERANCE = 0.05  # currents against the sizing equations
 SETTLE_TOLERANCE = 0.35  # against the hand budget, which leaves out the line's own settling
 LEAST_OUTPUT_UA = 150.0  # with OUT held at 0 V, so that 1.1 nF slews 0.6 V within 4.4 us
@@ -80,6 +100,10 @@ RUNNING_FRACTION = 0.5  # the line current at the end of the ramp against the si
 
 class BiasError(RuntimeError):
     pass
+
+
+# OUT drives the cells' gates, and DFEED sources the drain feed's current into the drain line's reverse end.
+PORTS = ("VDD", "VSS", "OUT", "DFEED")
 
 
 # PARAMETERS
@@ -91,7 +115,12 @@ PARAMETERS = {
     "k": (Limit("k", 2, 16, "", "M2's width over M1's, whole fingers"), True),
     "replica_fingers": (Limit("replica_fingers", 1, 40, "", "fingers of the output replica"), True),
     "mirror_ratio": (Limit("mirror_ratio", 1, 16, "", "M5 over M4, whole fingers"), True),
+    "drain_feed_cells": (Limit("drain_feed_cells", 0.25, 2.0, "", "the drain feed's current in cells' currents"),
+                         False),
+    "drain_feed_ratio": (Limit("drain_feed_ratio", 1, 16, "", "F3 over F2, whole fingers"), True),
     "cell_gm_id": (Limit("cell_gm_id", 1.0, 30.0, "/V", "the cell's gm/ID"), False),
+    "cell_replica_ratio": (Limit("cell_replica_ratio", 0.5, 1.5, "",
+                                 "the cell's current over its share of the replica's"), False),
     "core_gm_id": (Limit("core_gm_id", 1.0, 30.0, "/V", "M1's gm/ID"), False),
     "gm_r_ratio": (Limit("gm_r_ratio", 0.5, 1.5, "", "the core's gm·R over the square law's"), False),
 }
@@ -130,6 +159,7 @@ class BiasDesign:
     replica_fingers: int
     mirror_ratio: int
     cell_gm_id: float
+    cell_replica_ratio: float
     core_gm_id: float
     gm_r_ratio: float
     core_length_um: float
@@ -143,9 +173,15 @@ class BiasDesign:
     resistor_length_um: float
     core_fingers: int
     pmos_fingers: int  # in M3 and in M4
+    drain_feed_cells: float
+    drain_feed_ratio: int
+    drain_feed_replica_fingers: int  # F1, of the cell's own finger
+    drain_feed_diode_fingers: int  # F2
+    drain_feed_replica_current: float  # A, F1 and F2
+    drain_feed_current: float  # A, F3
 
     def devices(self):
-        """Every kit device of da4_bias in netlist order, grouped as core, output and start-up."""
+        """Every kit device of da4_bias in netlist order, grouped as core, output, drain feed and start-up."""
         def nmos(name, nodes, finger, length, fingers):
             return Device(name, "sg13_lv_nmos", nodes, {"w": length_text(finger * fingers), "l": length_text(length),
                                                         "ng": fingers})
@@ -167,16 +203,27 @@ class BiasDesign:
             pmos("M5", ("OUT", "pgate", "VDD", "VDD"), self.mirror_ratio * self.pmos_fingers),
             nmos("M6", ("OUT", "OUT", "VSS", "VSS"), FINGER_UM, CELL_LENGTH_UM, self.replica_fingers),
         ]
+        def feed_pmos(name, nodes, fingers):
+            return Device(name, "sg13_lv_pmos", nodes, {"w": length_text(DRAIN_FEED_FINGER_UM * fingers),
+                                                        "l": length_text(DRAIN_FEED_LENGTH_UM), "ng": fingers})
+
+        feed = [
+            nmos("F1", ("fgate", "OUT", "VSS", "VSS"), FINGER_UM, CELL_LENGTH_UM, self.drain_feed_replica_fingers),
+            feed_pmos("F2", ("fgate", "fgate", "VDD", "VDD"), self.drain_feed_diode_fingers),
+            feed_pmos("F3", ("fdrain", "fgate", "VDD", "VDD"), self.drain_feed_ratio * self.drain_feed_diode_fingers),
+            Device("F4", "rsil", ("fdrain", "DFEED", "VSS"), {"w": length_text(DRAIN_FEED_STRIP["w"]),
+                                                             "l": length_text(DRAIN_FEED_STRIP["l"]), "b": 0}),
+        ]
         startup = [
             nmos("S1", ("pgate", "start", "ngate", "VSS"), INJECTOR["w"], INJECTOR["l"], 1),
             nmos("S2", ("start", "ngate", "VSS", "VSS"), SENSE["w"], SENSE["l"], 1),
             Device("S3", "sg13_lv_pmos", ("start", "VSS", "VDD", "VDD"),
                    {"w": length_text(PULL_UP["w"]), "l": length_text(PULL_UP["l"]), "ng": 1}),
         ]
-        return {"CORE": core, "OUTPUT REPLICA": output, "START-UP": startup}
+        return {"CORE": core, "OUTPUT REPLICA": output, "DRAIN FEED": feed, "START-UP": startup}
 
     def subckt_text(self):
-        lines = [".subckt da4_bias VDD VSS OUT"]
+        lines = [f".subckt da4_bias {' '.join(PORTS)}"]
         for section, devices in self.devices().items():
             lines.append(f"* {section}")
             lines += [device.line() for device in devices]
@@ -192,12 +239,17 @@ def core_gm_r_hand(k):
 
 
 def size_bias(cell_width_um=180.0, gm_rd=1.75, rd_ohm=50.0, *, k=4, replica_fingers=4, mirror_ratio=4,
-              cell_gm_id=CELL_GM_ID, core_gm_id=CORE_GM_ID, gm_r_ratio=CORE_GM_R_RATIO,
-              core_length_um=CORE_LENGTH_UM, resistor_width_um=RESISTOR_WIDTH_UM, kit="ihp-sg13g2"):
-    """The sizes of da4_bias that give each gain cell gm·Rd = gm_rd with its gate at OUT."""
+              cell_gm_id=CELL_GM_ID, cell_replica_ratio=CELL_REPLICA_RATIO, core_gm_id=CORE_GM_ID,
+              gm_r_ratio=CORE_GM_R_RATIO,
+              core_length_um=CORE_LENGTH_UM, resistor_width_um=RESISTOR_WIDTH_UM,
+              drain_feed_cells=DRAIN_FEED_CELLS, drain_feed_ratio=DRAIN_FEED_RATIO, kit="ihp-sg13g2"):
+    """The sizes of da4_bias that give each gain cell gm·Rd = gm_rd with its gate at OUT, and source about
+    drain_feed_cells cells' current at DFEED."""
     given = dict(cell_width_um=cell_width_um, gm_rd=gm_rd, rd_ohm=rd_ohm, k=k, replica_fingers=replica_fingers,
-                 mirror_ratio=mirror_ratio, cell_gm_id=cell_gm_id, core_gm_id=core_gm_id, gm_r_ratio=gm_r_ratio,
-                 core_length_um=core_length_um, resistor_width_um=resistor_width_um)
+                 mirror_ratio=mirror_ratio, cell_gm_id=cell_gm_id, cell_replica_ratio=cell_replica_ratio,
+                 core_gm_id=core_gm_id, gm_r_ratio=gm_r_ratio,
+                 core_length_um=core_length_um, resistor_width_um=resistor_width_um,
+                 drain_feed_cells=drain_feed_cells, drain_feed_ratio=drain_feed_ratio)
     limits = {**PARAMETERS, **kit_parameters(load_tech(kit))}
     values = {name: check_parameter(name, value, limits) for name, value in given.items()}
     cell_fingers = values["cell_width_um"] / FINGER_UM
@@ -210,7 +262,7 @@ def size_bias(cell_width_um=180.0, gm_rd=1.75, rd_ohm=50.0, *, k=4, replica_fing
     # cell, replica and core currents
     cell_gm = values["gm_rd"] / values["rd_ohm"]
     cell_current = cell_gm / values["cell_gm_id"]
-    replica_current = cell_current * values["replica_fingers"] / cell_fingers
+    replica_current = cell_current / values["cell_replica_ratio"] * values["replica_fingers"] / cell_fingers
     core_current = replica_current / values["mirror_ratio"]
 
     # core resistor from gm·R of M1
@@ -221,11 +273,19 @@ def size_bias(cell_width_um=180.0, gm_rd=1.75, rd_ohm=50.0, *, k=4, replica_fing
     # unit counts at the densities where the ratios above were read
     core_fingers = max(1, round(core_current * 1e6 / (CORE_UA_PER_UM * CORE_FINGER_UM)))
     pmos_fingers = max(1, round(core_current * 1e6 / (PMOS_UA_PER_UM * PMOS_FINGER_UM)))
+
+    # drain feed: F1 of the cell's fingers at OUT, F2 its diode, F3 = drain_feed_ratio·F2
+    feed_ratio = int(values["drain_feed_ratio"])
+    feed_fingers = max(1, round(values["drain_feed_cells"] * cell_fingers / feed_ratio))
+    feed_replica_current = cell_current / values["cell_replica_ratio"] * feed_fingers / cell_fingers
+    diode_fingers = max(1, round(feed_replica_current * 1e6 / (DRAIN_FEED_UA_PER_UM * DRAIN_FEED_FINGER_UM)))
     return BiasDesign(values["cell_width_um"], values["gm_rd"], values["rd_ohm"], int(values["k"]),
                       int(values["replica_fingers"]), int(values["mirror_ratio"]), values["cell_gm_id"],
+                      values["cell_replica_ratio"],
                       values["core_gm_id"], values["gm_r_ratio"], values["core_length_um"],
                       values["resistor_width_um"], cell_gm, cell_current, replica_current, core_current, core_gm,
-                      r_ohm, resistor_length_um, core_fingers, pmos_fingers)
+                      r_ohm, resistor_length_um, core_fingers, pmos_fingers, values["drain_feed_cells"], feed_ratio,
+                      feed_fingers, diode_fingers, feed_replica_current, feed_replica_current * feed_ratio)
 
 
 # THE BENCH
@@ -238,8 +298,8 @@ def rppd_typical_ohm(width_um, length_um):
 # The start-up group is read through the currents around it, so that the bench also runs without it.
 OP_FIGURES = ("line_v", "rd_ohm", "line_ma", "out_v", "gate_v", "bias_ua", "held_ua", "held_core_ua", "core_ua",
               "core_m2_ua", "core_gm_ms", "core_r_ohm", "replica_ua", "replica_gm_ms", "mirror_ua", "m3_ua", "m4_ua",
-              "m5_ua")
-MARGIN_DEVICES = ("m1", "m2", "m3", "m4", "m5", "m6")
+              "m5_ua", "f1_ua", "f2_ua", "f3_ua")
+MARGIN_DEVICES = ("m1", "m2", "m3", "m4", "m5", "m6", "f1", "f2", "f3")
 MARGIN_FIGURES = tuple(f"margin_{name}_v" for name in MARGIN_DEVICES)
 PROBE_FIGURES = ("probe_gm_ms", "probe_ma")
 AC_FIGURES = ("gm_ms",)
@@ -256,15 +316,19 @@ def _device(instance, name, model):
     return f"@n.{instance}.x{name}.n{model}"
 
 
+MODELS = {"m1": "sg13_lv_nmos", "m2": "sg13_lv_nmos", "m3": "sg13_lv_pmos", "m4": "sg13_lv_pmos",
+          "m5": "sg13_lv_pmos", "m6": "sg13_lv_nmos", "f1": "sg13_lv_nmos", "f2": "sg13_lv_pmos",
+          "f3": "sg13_lv_pmos"}
+
+
 def deck(corner, kit_root, bias_text, cell=CELL, rd_ohm=Z0):
-    """The bench of one corner: da4_bias on a lumped drain line, with a second generator whose OUT is held at
-    0 V, and a VDD ramp from 0 V."""
+    """The bench of one corner: da4_bias on a lumped drain line, its DFEED at the line's end beside Rd, with a
+    second generator whose OUT is held at 0 V, and a VDD ramp from 0 V."""
     rd_length = rppd_length_um(rd_ohm, RD_WIDTH_UM)
     feed_length = rppd_length_um(GATE_FEED_OHM, GATE_FEED_WIDTH_UM)
     nmos, pmos = "sg13_lv_nmos", "sg13_lv_pmos"
-    model = {"m1": nmos, "m2": nmos, "m3": pmos, "m4": pmos, "m5": pmos, "m6": nmos}
-    margins = [f"let margin_{name}_v = {_device('xbias', name, model[name])}[vds] - "
-               f"{_device('xbias', name, model[name])}[vdss]" for name in MARGIN_DEVICES]
+    margins = [f"let margin_{name}_v = {_device('xbias', name, MODELS[name])}[vds] - "
+               f"{_device('xbias', name, MODELS[name])}[vdss]" for name in MARGIN_DEVICES]
     settle = []
     for node, net in (("gate", "gate"), ("line", "dline")):
         settle += [f"let {node}_late = (abs(v({net}) - {node}_end_v) gt {SETTLE_BAND:g} * abs({node}_end_v)) * time",
@@ -278,7 +342,7 @@ def deck(corner, kit_root, bias_text, cell=CELL, rd_ohm=Z0):
         "* SUPPLY AND BIAS",
         f"Vdd vdd 0 dc {{vdd}} pwl(0 0 {RAMP:g} {{vdd}})",
         "Vbias vdd vbias dc 0",
-        "Xbias vbias 0 out da4_bias",
+        "Xbias vbias 0 out dline da4_bias",
         "",
         "* GATE TERMINATION AND INPUT BLOCK",
         f"XRfeed out gbias 0 rppd w={GATE_FEED_WIDTH_UM:g}u l={feed_length:g}u b=0",
@@ -301,7 +365,8 @@ def deck(corner, kit_root, bias_text, cell=CELL, rd_ohm=Z0):
         "",
         "* SECOND GENERATOR, OUT HELD AT 0 V",
         "Vheld_supply vheld 0 dc {vdd}",
-        "Xheld vheld 0 held da4_bias",
+        "* its DFEED on its own supply, so that F3 carries nothing",
+        "Xheld vheld 0 held vheld da4_bias",
         "Vheld held 0 dc 0",
         "",
         ".control",
@@ -324,7 +389,8 @@ def deck(corner, kit_root, bias_text, cell=CELL, rd_ohm=Z0):
         f"let replica_ua = {_device('xbias', 'm6', nmos)}[ids] * 1e6",
         f"let replica_gm_ms = {_device('xbias', 'm6', nmos)}[gm] * 1e3",
         f"let mirror_ua = {_device('xheld', 'm4', pmos)}[ids] * 1e6",
-        *(f"let {name}_ua = {_device('xbias', name, pmos)}[ids] * 1e6" for name in ("m3", "m4", "m5")),
+        *(f"let {name}_ua = {_device('xbias', name, MODELS[name])}[ids] * 1e6"
+          for name in ("m3", "m4", "m5", "f1", "f2", "f3")),
         *_echo(OP_FIGURES),
         *margins,
         *_echo(MARGIN_FIGURES),
@@ -397,11 +463,12 @@ def analyse(corner, figures, design):
     derived["gm_rd"] = figures["gm_ms"] * 1e-3 * figures["rd_ohm"]
     derived["core_gm_r"] = figures["core_gm_ms"] * 1e-3 * figures["core_r_ohm"]
     derived["settle_us"] = max(0.0, figures["gate_settle_us"], figures["line_settle_us"])
-    derived["started"] = started(figures, STAGES * design.cell_current * 1e3)
+    derived["started"] = started(figures, (STAGES * design.cell_current - design.drain_feed_current) * 1e3)
     margins = {name: figures[f"margin_{name}_v"] for name in MARGIN_DEVICES}
     derived["least_margin"] = worst(margins, "min")
     derived["core_shift"] = figures["held_core_ua"] / figures["core_ua"] - 1
-    derived["startup_ua"] = figures["bias_ua"] - figures["m3_ua"] - figures["m4_ua"] - figures["m5_ua"]
+    derived["startup_ua"] = (figures["bias_ua"] - figures["m3_ua"] - figures["m4_ua"] - figures["m5_ua"]
+                             - figures["f2_ua"] - figures["f3_ua"])
     return result
 
 
@@ -410,15 +477,15 @@ def second_readings(result, design):
     {name: (reading, second, ratio, failure)} with failure None where the ratio is inside its tolerance."""
     f, d = result.figures, result.derived
     hand_rd = rppd_typical_ohm(RD_WIDTH_UM, rppd_length_um(design.rd_ohm, RD_WIDTH_UM))
-    hand_line = result.corner.vdd - STAGES * f["probe_ma"] * 1e-3 * hand_rd
-    branches = f["core_ua"] + f["core_m2_ua"] + f["replica_ua"]
+    hand_line = result.corner.vdd - (STAGES * f["probe_ma"] * 1e-3 - f["f3_ua"] * 1e-6) * hand_rd
+    branches = f["core_ua"] + f["core_m2_ua"] + f["replica_ua"] + f["f1_ua"] + f["f3_ua"]
     hand_settle = settle_hand_us(CG + INPUT_BLOCK, f["gate_v"], f["line_v"], f["held_ua"] * 1e-6, GATE_FEED_OHM,
                                  f["replica_gm_ms"] * 1e-3, STAGES * d["gm_rd"])
     readings = {
         "gm of the probe from its AC current against the model's gm": (
             "gm", f["gm_ms"], f["probe_gm_ms"], MODEL_TOLERANCE),
         "Rd against the kit's rppd equation at typical": ("Rd", f["rd_ohm"], hand_rd, RD_TOLERANCE),
-        "the line's level against VDD less n times the probe's current through Rd by hand": (
+        "the line's level against VDD less n times the probe's current, less the drain feed's, through Rd": (
             "line", f["line_v"], hand_line, MODEL_TOLERANCE),
         "gm·R of M1 against 2(1 - 1/sqrt(K))": (
             "core gm·R", d["core_gm_r"], core_gm_r_hand(design.k), CORE_HAND_TOLERANCE),
@@ -428,8 +495,13 @@ def second_readings(result, design):
                                                       design.replica_current * 1e6, SIZING_TOLERANCE),
         "output current with OUT at 0 V against the mirror ratio times M4": (
             "held output", f["held_ua"], design.mirror_ratio * f["mirror_ua"], MIRROR_TOLERANCE),
-        "the bias's own current against M1, M2 and M6": (
+        "the bias's own current against M1, M2, M6, F1 and F3": (
             "bias current", f["bias_ua"], branches, MODEL_TOLERANCE),
+        "F1's current against the replica's, scaled by their fingers": (
+            "feed replica", f["f1_ua"], f["replica_ua"] * design.drain_feed_replica_fingers / design.replica_fingers,
+            DRAIN_FEED_TOLERANCE),
+        "the drain feed's current against the feed ratio times F2's": (
+            "feed", f["f3_ua"], design.drain_feed_ratio * f["f2_ua"], MIRROR_TOLERANCE),
         "settling after the ramp against the hand budget": (
             "settling", d["settle_us"], hand_settle, SETTLE_TOLERANCE),
     }
@@ -501,16 +573,19 @@ def report_lines(design, results, readings):
     lines = [f"da4_bias for gm·Rd = {design.gm_rd:g} with Rd = {design.rd_ohm:g} ohm: K = {design.k}, "
              f"R = {design.r_ohm:.0f} ohm (rppd {design.resistor_width_um:g} x {design.resistor_length_um:g} um), "
              f"core {design.core_current * 1e6:.1f} uA a branch, replica {design.replica_fingers} fingers at "
-             f"{design.replica_current * 1e6:.0f} uA",
+             f"{design.replica_current * 1e6:.0f} uA, drain feed {design.drain_feed_replica_fingers} cell fingers into "
+             f"{design.drain_feed_ratio} x {design.drain_feed_diode_fingers} PMOS fingers, "
+             f"{design.drain_feed_current * 1e3:.2f} mA",
              "",
              f"{'corner':<10} {'gm mS':>6} {'Rd ohm':>6} {'gm·Rd':>6} {'line V':>6} {'OUT V':>6} {'bias uA':>7} "
-             f"{'held uA':>7} {'core uA':>7} {'core gm·R':>9} {'held shift':>10} {'start-up uA':>11} {'started':>7} "
+             f"{'held uA':>7} {'feed uA':>7} {'core uA':>7} {'core gm·R':>9} {'held shift':>10} {'start-up uA':>11} "
+             f"{'started':>7} "
              f"{'settle us':>9} {'least margin':>12}"]
     for r in results:
         f, d = r.figures, r.derived
         device, margin = d["least_margin"]
         lines.append(f"{r.corner.name:<10} {f['gm_ms']:6.2f} {f['rd_ohm']:6.2f} {d['gm_rd']:6.3f} {f['line_v']:6.3f} "
-                     f"{f['out_v']:6.3f} {f['bias_ua']:7.0f} {f['held_ua']:7.0f} {f['core_ua']:7.1f} "
+                     f"{f['out_v']:6.3f} {f['bias_ua']:7.0f} {f['held_ua']:7.0f} {f['f3_ua']:7.0f} {f['core_ua']:7.1f} "
                      f"{d['core_gm_r']:9.3f} {d['core_shift']:10.2%} {d['startup_ua']:11.2f} "
                      f"{'yes' if d['started'] else 'no':>7} "
                      f"{d['settle_us']:9.2f} {device.upper() + f' {margin:.3f} V':>12}")

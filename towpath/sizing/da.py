@@ -350,9 +350,9 @@ def schematic(design, bias, decap, rscale=1.0):
     _add_resistor(top, design.rg, "gt", "gc")
     _add_mim(top, design.cg, "gc", "VSS")
     _add_resistor(top, design.feed, "bias", "gc")
-    top.add_instance(bias, ("VDD", "VSS", "bias"), name="bias")
+    top.add_instance(bias, ("VDD", "VSS", "bias", "dt"), name="bias")
 
-    # DRAIN LINE
+    # DRAIN LINE, FED FROM VDD THROUGH RD AND BY THE BIAS GENERATOR'S FEED AT DT
     _add_resistor(top, design.rd, "VDD", "dt")
     _bisected_t(top, design.drain, design.drain.nodes[0], "dt", rscale)
     for k in range(1, n):

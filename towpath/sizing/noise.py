@@ -40,11 +40,14 @@ def array_factor(frequency, fc, stages):
     return (math.sin(stages * beta) / (stages * math.sin(beta))) ** 2
 
 
-def noise_terms(gm, rg, rd, temp_c, gamma=GAMMA, stages=sv.STAGES, z0=sv.Z0, source_ohm=SOURCE_OHM,
-                frequency=FREQUENCY, fc=sv.FC):
+def noise_terms(gm, rg, rd, temp_c, feed_gm=0.0, gamma=GAMMA, stages=sv.STAGES, z0=sv.Z0,
+                source_ohm=SOURCE_OHM, frequency=FREQUENCY, fc=sv.FC):
     """The largest contributors to F - 1 of a matched distributed amplifier, each as its own share: Rg, the
-    cells' channel noise 4kT·gamma·gm and Rd, at the corner temperature against a source at 290 K."""
+    cells' channel noise 4kT·gamma·gm, Rd, and the drain feed's channel noise 4kT·gamma·feed_gm at the end that
+    Rd terminates, at the corner temperature against a source at 290 K."""
     gm, rg, rd = _positive("gm", gm), _positive("Rg", rg), _positive("Rd", rd)
+    if isinstance(feed_gm, bool) or not isinstance(feed_gm, (int, float)) or not math.isfinite(feed_gm) or feed_gm < 0:
+        raise NoiseError(f"the drain feed's gm {feed_gm!r} is not a number of at least 0")
     gamma, z0, source_ohm = _positive("gamma", gamma), _positive("z0", z0), _positive("source", source_ohm)
     if isinstance(temp_c, bool) or not isinstance(temp_c, (int, float)):
         raise NoiseError(f"temperature {temp_c!r} is not a number")
@@ -61,6 +64,7 @@ def noise_terms(gm, rg, rd, temp_c, gamma=GAMMA, stages=sv.STAGES, z0=sv.Z0, sou
         "rg": kelvin * rg * (z0 / (rg + z0)) ** 2 * gain * array_factor(frequency, fc, stages),
         "cells": kelvin * stages * gamma * gm * (z0 / 2) ** 2,
         "rd": kelvin * rd * (z0 / (rd + z0)) ** 2,
+        "drain feed": kelvin * gamma * feed_gm * (rd * z0 / (rd + z0)) ** 2,
     }
     return {name: value / source for name, value in output.items()}
 
@@ -88,12 +92,13 @@ def hand_readings(figures, corners, tolerance=EXCESS_TOLERANCE):
         values = figures.get(corner.name)
         if values is None:
             raise NoiseError(f"no figures at {corner.name}")
-        missing = [name for name in ("nf_2g_db", "cell_gm_ms", "rd_ohm") if name not in values]
+        missing = [name for name in ("nf_2g_db", "cell_gm_ms", "rd_ohm", "feed_gm_ms") if name not in values]
         if missing:
             raise NoiseError(f"{corner.name}: figure {', '.join(missing)} is missing")
 
         # Rg is drawn as Rd, and carries no DC, so the op bench's reading of Rd stands for both.
-        terms = noise_terms(values["cell_gm_ms"] * 1e-3, values["rd_ohm"], values["rd_ohm"], corner.temp)
+        terms = noise_terms(values["cell_gm_ms"] * 1e-3, values["rd_ohm"], values["rd_ohm"], corner.temp,
+                            values["feed_gm_ms"] * 1e-3)
         simulated = excess(values["nf_2g_db"])
         try:
             _, _, ratio = sv.ratio_check(f"F - 1 at {corner.name}", simulated, sum(terms.values()), tolerance)
@@ -116,10 +121,10 @@ def main(argv=None):
     except Exception as error:  # noqa: BLE001
         print(f"noise: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    print("corner     NF dB  hand dB  F-1 ratio    Rg  cells    Rd")
+    print("corner     NF dB  hand dB  F-1 ratio    Rg  cells    Rd  drain feed")
     for name, (simulated, hand, ratio, terms) in readings.items():
         print(f"{name:<10} {simulated:5.2f}  {hand:7.2f}  {ratio:9.3f}  {terms['rg']:.3f}  {terms['cells']:.3f}  "
-              f"{terms['rd']:.3f}")
+              f"{terms['rd']:.3f}  {terms['drain feed']:.3f}")
     return 0
 
 

@@ -48,8 +48,10 @@ def survey_markdown(surveys, spiral_ff, tap_ff, cell):
         "",
         f"The constant-gm bias holds gm·Rd, so at each corner the cell is read where its gm at the line's own "
         f"level times the corner's Rd is {sv.GM_RD:g} (n·gm·Rd = {sv.STAGES * sv.GM_RD:g}), interpolated "
-        "between the two steps about it. The drop across Rd is n·gm·Rd/(gm/ID), and the line must stay above "
-        "the saturation voltage that the model gives for the cell (vdsat).",
+        "between the two steps about it. The bias generator's drain feed sources "
+        f"{sv.DRAIN_FEED_CELLS:g} of the {sv.STAGES} cells' current beside Rd (a current source in the survey), so "
+        f"the drop across Rd is (n - {sv.DRAIN_FEED_CELLS:g})·gm·Rd/(gm/ID), and the line must stay above the "
+        "saturation voltage that the model gives for the cell (vdsat).",
         "",
     ]
     lines += _table(
@@ -308,12 +310,14 @@ def sizing_markdown(result, predictions, stabiliser_cost, bias_lines, decap_line
     lines += ["", "## Drain line and gate bias", "",
               f"From benches/op.sp on the schematic. The bias generator was sized for gm·Rd = {design.gm_rd:g}, and "
               "the table gives what it delivers: the first cell's gm from the model times Rd, read as the drop "
-              "across Rd over the cells' drain current.", ""]
+              "across Rd over the cells' drain current less the drain feed's. The drain feed (F3 of the bias "
+              "generator) sources its share of the cells' current into dt beside Rd.", ""]
     lines += _table(("corner", "drain line V", "gate line V", "bias output V", "drop across Rd V",
-                     "cells mA", "Rd ohm", "cell gm mS", "gm·Rd"),
+                     "cells mA", "drain feed mA", "Rd ohm", "cell gm mS", "gm·Rd"),
                     [(c, _f(result.figures[c]["line_v"]),
                       _f(result.figures[c]["gate_v"]), _f(result.figures[c]["bias_v"]),
                       _f(result.figures[c]["rd_drop_v"]), _f(result.figures[c]["cells_ma"], 2),
+                      _f(result.figures[c]["feed_ma"], 2),
                       _f(result.figures[c]["rd_ohm"], 2), _f(result.figures[c]["cell_gm_ms"], 2),
                       _f(result.figures[c]["gm_rd"])) for c in corners])
 

@@ -19,6 +19,7 @@ STAGES = 4
 Z0 = 50.0  # ohm, the ports and the terminations
 FC = 20e9  # Hz, the line's cutoff in the architecture's budget
 GM_RD = 1.75  # gm·Rd that the constant-gm bias holds: n·gm·Rd = 7 in the architecture's budget
+DRAIN_FEED_CELLS = 1.0  # the bias generator's drain feed sources about one cell's current beside Rd
 RD_WIDTH_UM = 10.0  # the survey's Rd: one rppd body of this width, its length set for Z0 at typical
 RPPD_SHEET = 260.0  # ohm/sq, the kit's typical rppd
 RPPD_CONTACT = 35e-6  # ohm·m, the kit's rppd head resistance times the body's width (rzspec)
@@ -45,7 +46,7 @@ NGCON = 2  # the kit's ngcon: gate contacted at both ends
 GM_SLOPE_TOLERANCE = 0.03  # gm against the slope of ID
 MODEL_TOLERANCE = 0.03  # Cgs, Cgd and gm read from y against the kit model's own outputs
 MILLER_TOLERANCE = 0.10  # the loaded gate against Cgs + (1 + swing)·Cgd
-DROP_TOLERANCE = 0.03  # n·gm·Rd/(gm/ID) against VDD less the simulated line
+DROP_TOLERANCE = 0.03  # (n - feed)·gm·Rd/(gm/ID) against VDD less the simulated line
 
 # THE GATE NODE'S OTHER CAPACITANCE
 # The tiler has not drawn the tap from the gate line to the cell, so its wiring is estimated as this much
@@ -129,10 +130,13 @@ def _loads(frequency):
     ]
 
 
-def deck(corner, kit_root, cell=CELL, stages=STAGES, vgs_mv=VGS_MV):
-    """The survey deck of one corner."""
+def deck(corner, kit_root, cell=CELL, stages=STAGES, vgs_mv=VGS_MV, drain_feed_cells=DRAIN_FEED_CELLS):
+    """The survey deck of one corner. The drain feed is a current source of drain_feed_cells/stages of the cells'
+    current beside Rd, so Rd carries the rest, as in da4."""
     if stages < 1:
         raise ValueError(f"{stages} stages: at least one")
+    if not 0 <= drain_feed_cells < stages:
+        raise ValueError(f"a feed of {drain_feed_cells:g} cells' current: from 0 to under the {stages} stages")
     rd_l = rppd_length_um(Z0, RD_WIDTH_UM)
     finger, _, fingers = _finger()
     width = finger * fingers
@@ -144,7 +148,9 @@ def deck(corner, kit_root, cell=CELL, stages=STAGES, vgs_mv=VGS_MV):
         "",
         "* THE DRAIN LINE AT LOW FREQUENCY",
         "Vdd vdd 0 dc {vdd}",
-        f"XRd vdd dline 0 rppd w={RD_WIDTH_UM:g}u l={rd_l:g}u b=0",
+        f"XRd vdd rdlow 0 rppd w={RD_WIDTH_UM:g}u l={rd_l:g}u b=0",
+        "Vrd rdlow dline dc 0",
+        f"Ffeed vdd dline Vrd {drain_feed_cells / (stages - drain_feed_cells):.6g}",
         f"Cblock dline port {PORT_BLOCK}",
         f"Rport port 0 {Z0:g}",
         "Vg1 g1 0 dc 0.6 ac 0",
@@ -175,7 +181,7 @@ def deck(corner, kit_root, cell=CELL, stages=STAGES, vgs_mv=VGS_MV):
         "  op",
         "  let vline = v(dline)",
         "  let iline_ma = -i(vdd) * 1e3",
-        "  let rd_ohm = (v(vdd) - v(dline)) / (-i(vdd))",
+        "  let rd_ohm = (v(vdd) - v(dline)) / i(vrd)",
         *_echo(LINE_FIGURES),
         "  alter vdp dc = $&vline",
         "  alter vdx dc = $&vline",
@@ -306,13 +312,17 @@ def at_vgs(rows, vgs):
     raise SurveyError(f"VGS {vgs:g} V lies outside the sweep, {steps[0] / 1000:g} to {steps[-1] / 1000:g} V")
 
 
-def drain_budget(vdd, gm_rd, gm_id, vdsat, stages=STAGES):
-    """The drop across Rd, n·gm·Rd/(gm/ID), the drain line's DC level VDD less that drop, and its headroom
-    over the saturation voltage that the cell needs. A line below that level is reported as short."""
+def drain_budget(vdd, gm_rd, gm_id, vdsat, stages=STAGES, drain_feed_cells=DRAIN_FEED_CELLS):
+    """The drop across Rd, (n - feed)·gm·Rd/(gm/ID) with the drain feed carrying `drain_feed_cells` cells' current,
+    the drain line's DC level VDD less that drop, and its headroom over the saturation voltage that the cell
+    needs. A line below that level is reported as short."""
     for name, value in (("vdd", vdd), ("gm·Rd", gm_rd), ("gm/ID", gm_id), ("vdsat", vdsat)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise ValueError(f"{name} {value!r} is not a positive number")
-    drop = stages * gm_rd / gm_id
+    if (isinstance(drain_feed_cells, bool) or not isinstance(drain_feed_cells, (int, float))
+            or not 0 <= drain_feed_cells < stages):
+        raise ValueError(f"a feed of {drain_feed_cells!r} cells' current: from 0 to under the {stages} stages")
+    drop = (stages - drain_feed_cells) * gm_rd / gm_id
     line = vdd - drop
     headroom = line - vdsat
     return {"drop_v": drop, "line_v": line, "needed_v": vdsat, "headroom_v": headroom, "short": headroom < 0}
@@ -371,7 +381,7 @@ def analyse(corner, rows, stages=STAGES, gm_rd=GM_RD):
     point.update(budget)
     survey.point = point
     survey.checks = second_readings(point)
-    survey.checks["drop n·gm·Rd/(gm/ID) against VDD less the simulated line"] = ratio_check(
+    survey.checks["drop (n - feed)·gm·Rd/(gm/ID) against VDD less the simulated line"] = ratio_check(
         "drop", budget["drop_v"], corner.vdd - point["vline"], DROP_TOLERANCE)
     return survey
 

@@ -31,7 +31,7 @@ Each target run alone, one after another, on a fresh clone at 3fbbc1e on this ma
 | `make da4-sizing` | 95 s |
 | `make signoff` (with a fresh sizing) | 2.6 min |
 | `make da4-signoff` | 2.8 min |
-| `make sizing` (300 mismatch samples) | 3.0 min |
+| `make sizing` (300 mismatch samples) | 4.1 min |
 | `make survey` | 14 s |
 | `make review-cases` | 2.0 min |
 | `make mc` (300 samples) | 60 s |
@@ -66,7 +66,7 @@ Other targets:
 | `make da4-signoff` | the user's command for da4: the cells, a fresh sizing and `signoff run`, with a line saying that da4 is a schematic only until the tiler lands |
 | `make sizing` | sizes da4 and writes its sizing report, `doc/da4_sizing.md`, with S21 at 1 GHz over `MC_SAMPLES` mismatch samples (300 by default), the record that `make check-schematic` reads and the committed record of the choice, `views/da4_choice.json` |
 | `make mc` | S21 at 1 GHz of da4's schematic over `MC_SAMPLES` mismatch samples at tt with `signoff sim`, into `doc/da4_mc.md` (outside CI, which holds 30) |
-| `make noise` | da4's noise figure at 2 GHz at every corner through `benches/noise.sp` against the hand terms of Rg, the cells' channel noise and Rd, and fails where they part |
+| `make noise` | da4's noise figure at 2 GHz at every corner through `benches/noise.sp` against the hand terms of Rg, the cells' channel noise, Rd and the drain feed's channel noise, and fails where they part |
 | `make startup` | runs `benches/startup.sp` at every corner on `build/cells/da4.spice` beside its start-up budget |
 | `make crossings` | da4's schematic at the crossings of `signoff/crossings.toml` (ss at -40 °C; tt, and ff, at 125 °C and 1.08 V with typical and with bcs parts; ss at 125 °C and 1.08 V with bcs parts; ff at 125 °C and 1.2 V with bcs parts; ff at -40 °C and 1.32 V with wcs parts) with `signoff sim`, into `doc/da4_crossings.md`. It fails on a missed row that signoff/pending does not list |
 | `make review-cases` | the schematic cases of the design review on the chosen da4, each a patch on a copy of the project, into `build/review-cases/results.md`. It fails on a survivor that signoff/pending does not list |

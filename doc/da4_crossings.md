@@ -6,13 +6,13 @@ da4's schematic through the sparam and dc benches at the crossings of signoff/cr
 
 | crossing | process | VDD V | °C | res | cap | s21_1g | bw3db | s11_worst | s22_worst | flatness | idd | stability | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ss | 1.08 | -40 | wcs | wcs | 7.619 | 13.07 | -15.92 | -12.22 | 0.9731 | 8.343 | 1.103 | meets every row |
-| ff_hot | ff | 1.08 | 125 | bcs | bcs | 5.604 * | 12.79 | -15.06 | -9.592 * | 0.5124 | 18.78 | 1.15 | misses s21_1g, s22_worst |
-| ss_bcs | ss | 1.08 | 125 | bcs | bcs | 6.532 * | 13.41 | -15.09 | -11.23 | 0.4865 | 18.01 | 1.147 | misses s21_1g |
-| ff_wcs | ff | 1.32 | -40 | wcs | wcs | 8.881 | 12.34 | -14.72 | -11.12 | 1.109 | 11.08 | 1.116 | meets every row |
-| tt_hot | tt | 1.08 | 125 | typ | typ | 6.936 * | 12.74 | -15.51 | -11.11 | 0.7152 | 16.18 | 1.14 | misses s21_1g |
-| tt_hot_bcs | tt | 1.08 | 125 | bcs | bcs | 6.102 * | 13.14 | -15.08 | -10.45 | 0.4911 | 18.36 | 1.148 | misses s21_1g |
-| ff_hot_typ | ff | 1.08 | 125 | typ | typ | 6.65 * | 12.47 | -15.48 | -10.52 | 0.7241 | 16.63 | 1.148 | misses s21_1g |
-| ff_hot_1v2 | ff | 1.2 | 125 | bcs | bcs | 6.765 * | 12.94 | -15.03 | -10.15 | 0.5517 | 20.51 | 1.149 | misses s21_1g |
+| ss_cold | ss | 1.08 | -40 | wcs | wcs | 7.662 | 13.35 | -15.5 | -12.03 | 1.115 | 9.209 | 1.103 | meets every row |
+| ff_hot | ff | 1.08 | 125 | bcs | bcs | 7.584 | 13.18 | -15 | -10.37 | 0.7289 | 22.37 | 1.148 | meets every row |
+| ss_bcs | ss | 1.08 | 125 | bcs | bcs | 7.682 | 13.6 | -15.05 | -11.31 | 0.6841 | 20.92 | 1.146 | meets every row |
+| ff_wcs | ff | 1.32 | -40 | wcs | wcs | 8.949 | 13.11 | -14.42 | -11.22 | 1.227 | 12.37 | 1.101 | meets every row |
+| tt_hot | tt | 1.08 | 125 | typ | typ | 7.959 | 12.89 | -15.47 | -10.99 | 0.9407 | 18.91 | 1.138 | meets every row |
+| tt_hot_bcs | tt | 1.08 | 125 | bcs | bcs | 7.6 | 13.41 | -15.03 | -10.82 | 0.6982 | 21.59 | 1.147 | meets every row |
+| ff_hot_typ | ff | 1.08 | 125 | typ | typ | 8.026 | 12.69 | -15.44 | -10.63 | 0.9689 | 19.65 | 1.144 | meets every row |
+| ff_hot_1v2 | ff | 1.2 | 125 | bcs | bcs | 8.337 | 13.29 | -14.97 | -10.53 | 0.766 | 24.34 | 1.148 | meets every row |
 
 Limits: s21_1g at least 7 dB, bw3db at least 10 GHz, s11_worst at most -10 dB, s22_worst at most -10 dB, flatness at most 1.5 dB, idd at most 30 mA, stability at least 1.

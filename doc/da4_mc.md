@@ -6,6 +6,6 @@
 
 | samples | mean dB | sigma dB | least dB | least sample | margin of the least dB |
 |---|---|---|---|---|---|
-| 300 | 8.556 | 0.0936 | 8.302 | 36 | +1.302 |
+| 300 | 8.760 | 0.1040 | 8.443 | 120 | +1.443 |
 
-signoff's own sigma of the same samples is 0.0936 dB.
+signoff's own sigma of the same samples is 0.1040 dB.

@@ -7,15 +7,15 @@ Each passive of da4's schematic is drawn as a cell of its own from towpath/primi
 | cell | groups in da4 | uses | drawn | cell um | area um2 | extracted | model | schematic |
 |---|---|---|---|---|---|---|---|---|
 | c1 | d1 dt, d4 RFOUT | 2 | 1 x 10.81 x 10.81 um plate | 22.07 x 22.07 | 487 | 178.08 fF | 177.01 fF | 177.01 fF |
-| c2 | d1 VSS, d4 VSS | 2 | 1 x 7.09 x 7.09 um plate | 18.35 x 18.35 | 337 | 77.35 fF | 76.54 fF | 76.54 fF |
-| padding | d2 VSS, d3 VSS | 2 | 1 x 9.68 x 9.68 um plate | 20.94 x 20.94 | 438 | 143.10 fF | 142.10 fF | 142.10 fF |
+| c2 | d1 VSS, d4 VSS | 2 | 1 x 7.2 x 7.2 um plate | 18.46 x 18.46 | 341 | 79.74 fF | 78.91 fF | 78.91 fF |
+| padding | d2 VSS, d3 VSS | 2 | 1 x 9.76 x 9.76 um plate | 21.02 x 21.02 | 442 | 145.45 fF | 144.45 fF | 144.45 fF |
 | cg | gc VSS | 1 | 13 x 74.315 x 74.315 um plates | 346.06 x 346.06 | 119,758 | 107952.22 fF | 107847.60 fF | 107847.60 fF |
 | rg | gt gc | 1 | 4 x rppd 3 x 2.045 um | 16.30 x 5.67 | 92 | 49.965 ohm | 49.965 ohm | 49.965 ohm |
 | rd | VDD dt | 1 | 4 x rppd 3 x 2.045 um | 16.30 x 5.67 | 92 | 49.965 ohm | 49.965 ohm | 49.965 ohm |
 | stabiliser | g1 g2, g2 g3, g3 g4 | 3 | 1 x rppd 2 x 1.275 um | 4.80 x 4.89 | 23 | 199.761 ohm | 199.761 ohm | 199.761 ohm |
 | feed | bias gc | 1 | 1 x rppd 1 x 3.62 um | 3.80 x 7.24 | 28 | 1000.040 ohm | 1000.040 ohm | 1000.040 ohm |
 
-The MIM plates of da4 (each cell times its uses) come to 72,317 um2 against the 150,000 um2 budget, and 122,282 um2 with the kit form's rings and the cells' outlines. The gate line's bisected-T has no C1 or C2 drawn (doc/da4_sizing.md).
+The MIM plates of da4 (each cell times its uses) come to 72,323 um2 against the 150,000 um2 budget, and 122,297 um2 with the kit form's rings and the cells' outlines. The gate line's bisected-T has no C1 or C2 drawn (doc/da4_sizing.md).
 
 ## The decoupling
 

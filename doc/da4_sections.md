@@ -8,13 +8,13 @@ The stitched extraction holds the leads' and traces' inductance outside the IND 
 
 | section | form | 1 GHz | 5 GHz | 8 GHz | 10 GHz | 15 GHz | 20 GHz |
 |---|---|---|---|---|---|---|---|
-| tg | schematic | 97.8 | 135.1 | 141.8 | 143.9 | 146.6 | 148.1 |
-| tg | stitched | 94.0 | 113.0 | 115.5 | 116.5 | 118.7 | 121.3 |
+| tg | schematic | 97.8 | 135.1 | 141.9 | 144.0 | 146.7 | 148.2 |
+| tg | stitched | 94.0 | 113.0 | 115.5 | 116.6 | 118.8 | 121.4 |
 | tg | ideal at the drawn C1 and C2 | inf | inf | inf | inf | inf | inf |
 | tg | ideal, eq. 5 | 50.1 | 51.6 | 54.6 | 57.7 | 75.6 | inf |
 | tg | π line's image | 50.1 | 51.6 | 54.6 | 57.7 | 75.6 | inf |
-| td | schematic | 48.2 | 51.4 | 54.3 | 57.2 | 73.0 | 196.2 |
-| td | stitched | 48.0 | 51.8 | 56.5 | 62.1 | 123.3 | 78.6 |
-| td | ideal at the drawn C1 and C2 | 55.4 | 57.0 | 60.0 | 63.2 | 80.4 | 220.5 |
+| td | schematic | 47.6 | 50.8 | 53.7 | 56.6 | 72.5 | 201.4 |
+| td | stitched | 47.6 | 51.4 | 56.1 | 61.8 | 125.3 | 76.7 |
+| td | ideal at the drawn C1 and C2 | 54.5 | 56.1 | 59.1 | 62.3 | 79.6 | 234.1 |
 | td | ideal, eq. 5 | 50.1 | 51.6 | 54.6 | 57.7 | 75.6 | inf |
 | td | π line's image | 50.1 | 51.6 | 54.6 | 57.7 | 75.6 | inf |

@@ -8,9 +8,9 @@ da4 is sized from the survey of its gain cell (build/extracted/gain_cell.spice, 
 
 | corner | VGS V | ID mA | gm mS | gm/ID /V | line V | gate load, all driving, 1 GHz fF | 10 GHz fF |
 |---|---|---|---|---|---|---|---|
-| tt | 0.573 | 3.279 | 35.01 | 10.69 | 0.545 | 498.9 | 333.6 |
-| slow_hot | 0.602 | 3.456 | 32.05 | 9.28 | 0.326 | 463.2 | 317.5 |
-| fast_cold | 0.548 | 3.408 | 38.24 | 11.23 | 0.697 | 530.8 | 353.8 |
+| tt | 0.565 | 3.323 | 35.01 | 10.57 | 0.703 | 465.8 | 334.4 |
+| slow_hot | 0.586 | 3.451 | 32.05 | 9.31 | 0.516 | 441.4 | 316.8 |
+| fast_cold | 0.543 | 3.441 | 38.24 | 11.15 | 0.849 | 490.3 | 354.1 |
 
 The survey reads the drawn cell of 40 fingers at gm·Rd = 1.75. The sizing scales its loads to the chosen cell's fingers.
 
@@ -19,26 +19,26 @@ The survey reads the drawn cell of 40 fingers at gm·Rd = 1.75. The sizing scale
 | part | value |
 |---|---|
 | gain cells | 32 fingers of 4.5 um x 0.13 um a cell (144 um) |
-| gm·Rd held by the bias | 1.9 |
+| gm·Rd held by the bias | 2.05 |
 | gate line | C 318.3 fF, L 0.7958 nH a section, fc 20 GHz |
 | gate spirals | inductor2 w 8 um, s 2.5 um, d 101.1 um, 2 turns |
 | gate padding, node 1 to n | none, none, none, none |
 | drain line | C 318.3 fF, L 0.7958 nH a section, fc 20 GHz |
 | drain spirals | inductor2 w 8 um, s 2.5 um, d 101.1 um, 2 turns |
-| drain padding, node 1 to n | none, 1 x cap_rfcmim 9.68 x 9.68 um, 142.1 fF at typical, 1 x cap_rfcmim 9.68 x 9.68 um, 142.1 fF at typical, none |
-| gate bisected-T | m 0.933, L 0.3712 nH, C1 22.1 fF, C2 148.5 fF |
+| drain padding, node 1 to n | none, 1 x cap_rfcmim 9.76 x 9.76 um, 144.4 fF at typical, 1 x cap_rfcmim 9.76 x 9.76 um, 144.4 fF at typical, none |
+| gate bisected-T | m 0.9371, L 0.3729 nH, C1 20.7 fF, C2 149.1 fF |
 | drain bisected-T | m 0.5882, L 0.2341 nH, C1 176.9 fF, C2 93.6 fF |
-| gate bisected-T spiral | inductor2 w 8 um, s 2.5 um, d 151.96 um, 1 turns |
+| gate bisected-T spiral | inductor2 w 8 um, s 2.5 um, d 152.51 um, 1 turns |
 | drain bisected-T spiral | inductor2 w 8 um, s 2.5 um, d 103.9 um, 1 turns |
-| C1, gate and drain | none; 1 x cap_rfcmim 10.81 x 10.81 um, 177.0 fF at typical (sized 22.1 fF and 176.9 fF, and left out under half of the smallest plate) |
-| C2, gate and drain ends | none; none; 1 x cap_rfcmim 7.09 x 7.09 um, 76.5 fF at typical; 1 x cap_rfcmim 7.09 x 7.09 um, 76.5 fF at typical |
+| C1, gate and drain | none; 1 x cap_rfcmim 10.81 x 10.81 um, 177.0 fF at typical (sized 20.7 fF and 176.9 fF, and left out under half of the smallest plate) |
+| C2, gate and drain ends | none; none; 1 x cap_rfcmim 7.2 x 7.2 um, 78.9 fF at typical; 1 x cap_rfcmim 7.2 x 7.2 um, 78.9 fF at typical |
 | stabiliser, across each gate-line spiral | rppd, 1 x 2 x 1.275 um, 199.76 ohm at typical |
 | series gate resistance | none |
 | Rg | rppd, 4 x 3 x 2.045 um, 49.97 ohm at typical |
 | Rd | rppd, 4 x 3 x 2.045 um, 49.97 ohm at typical |
 | Cg | 13 x cap_rfcmim 74.315 x 74.315 um, 107847.6 fF at typical, the least for S11 of Rg and Cg of -15 dB at 0.1 GHz with bcs parts |
 | gate bias feed | rppd, 1 x 1 x 3.62 um, 1000.04 ohm at typical |
-| MIM in all | 72,317 um2, under 150,000 um2 |
+| MIM in all | 72,323 um2, under 150,000 um2 |
 
 ### VDD decoupling
 
@@ -46,71 +46,71 @@ The survey reads the drawn cell of 40 fingers at gm·Rd = 1.75. The sizing scale
 
 ### Bias generator
 
-A beta multiplier of ratio K = 4 on rppd (1298 ohm, 2 x 9.745 um), 111.1 uA a core branch, a start-up device, and an output replica of 4 fingers fed at 444 uA through a PMOS mirror of 4. With OUT held at 0 V at slow_hot it sources 515 uA.
+A beta multiplier of ratio K = 4 on rppd (1259 ohm, 2 x 9.44 um), 114.6 uA a core branch, a start-up device, and an output replica of 4 fingers fed at 458 uA through a PMOS mirror of 4. With OUT held at 0 V at slow_hot it sources 541 uA. Its drain feed takes 4 of the cell's fingers at OUT into a PMOS diode of 10 fingers of 5 x 0.5 um, mirrored 8 times into the drain line's reverse end beside Rd: 3.67 mA by the sizing, about 1 of the 4 cells' current.
 
 ## Line nodes
 
 Each node's capacitance against what the line needs there: C inside the line, C/2 + mC/2 at its ends, where the bisected-T's C2 joins. The load is the cell's gate load (all cells driving, top of the band) or its Cdd, half of each spiral and the tap, at tt. Padding and C2 are cap_rfcmim at their typical value, and a value under half of the smallest plate is left out. The sizing refuses a line whose inner nodes hold more than C. At an end node the load above C/2 takes the place of C2, and where it takes all of C2, m of that line's bisected-T rises until the end node's target is what it holds. The first table is the chosen design, the second the same design with its end nodes padded to C/2 beside the whole C2 of m = 1/1.7, as da4 was sized before the end nodes were repaired.
 
-Chosen (gate m 0.933, drain m 0.5882):
+Chosen (gate m 0.9371, drain m 0.5882):
 
 | node | load fF | padding | C2 | holds fF | target fF | excess fF |
 |---|---|---|---|---|---|---|
-| g1 | 307.7 | none | none | 307.7 | 307.7 | +0.0 |
-| g2 | 307.7 | none | none | 307.7 | 318.3 | -10.7 |
-| g3 | 307.7 | none | none | 307.7 | 318.3 | -10.7 |
-| g4 | 307.7 | none | none | 307.7 | 307.7 | +0.0 |
-| d1 | 176.2 | none | 1 x cap_rfcmim 7.09 x 7.09 um, 76.5 fF at typical | 252.7 | 252.8 | -0.1 |
-| d2 | 176.2 | 1 x cap_rfcmim 9.68 x 9.68 um, 142.1 fF at typical | none | 318.3 | 318.3 | -0.0 |
-| d3 | 176.2 | 1 x cap_rfcmim 9.68 x 9.68 um, 142.1 fF at typical | none | 318.3 | 318.3 | -0.0 |
-| d4 | 176.2 | none | 1 x cap_rfcmim 7.09 x 7.09 um, 76.5 fF at typical | 252.7 | 252.8 | -0.1 |
+| g1 | 308.3 | none | none | 308.3 | 308.3 | +0.0 |
+| g2 | 308.3 | none | none | 308.3 | 318.3 | -10.0 |
+| g3 | 308.3 | none | none | 308.3 | 318.3 | -10.0 |
+| g4 | 308.3 | none | none | 308.3 | 308.3 | +0.0 |
+| d1 | 173.9 | none | 1 x cap_rfcmim 7.2 x 7.2 um, 78.9 fF at typical | 252.8 | 252.8 | +0.0 |
+| d2 | 173.9 | 1 x cap_rfcmim 9.76 x 9.76 um, 144.4 fF at typical | none | 318.3 | 318.3 | +0.0 |
+| d3 | 173.9 | 1 x cap_rfcmim 9.76 x 9.76 um, 144.4 fF at typical | none | 318.3 | 318.3 | +0.0 |
+| d4 | 173.9 | none | 1 x cap_rfcmim 7.2 x 7.2 um, 78.9 fF at typical | 252.8 | 252.8 | +0.0 |
 
 End nodes padded to C/2 beside the whole C2 (gate m 0.5882, drain m 0.5882):
 
 | node | load fF | padding | C2 | holds fF | target fF | excess fF |
 |---|---|---|---|---|---|---|
-| g1 | 307.7 | none | 1 x cap_rfcmim 7.845 x 7.845 um, 93.6 fF at typical | 401.2 | 252.8 | +148.4 |
-| g2 | 307.7 | none | none | 307.7 | 318.3 | -10.7 |
-| g3 | 307.7 | none | none | 307.7 | 318.3 | -10.7 |
-| g4 | 307.7 | none | 1 x cap_rfcmim 7.845 x 7.845 um, 93.6 fF at typical | 401.2 | 252.8 | +148.4 |
-| d1 | 176.2 | none | 1 x cap_rfcmim 7.845 x 7.845 um, 93.6 fF at typical | 269.8 | 252.8 | +17.0 |
-| d2 | 176.2 | 1 x cap_rfcmim 9.68 x 9.68 um, 142.1 fF at typical | none | 318.3 | 318.3 | -0.0 |
-| d3 | 176.2 | 1 x cap_rfcmim 9.68 x 9.68 um, 142.1 fF at typical | none | 318.3 | 318.3 | -0.0 |
-| d4 | 176.2 | none | 1 x cap_rfcmim 7.845 x 7.845 um, 93.6 fF at typical | 269.8 | 252.8 | +17.0 |
+| g1 | 308.3 | none | 1 x cap_rfcmim 7.845 x 7.845 um, 93.6 fF at typical | 401.9 | 252.8 | +149.1 |
+| g2 | 308.3 | none | none | 308.3 | 318.3 | -10.0 |
+| g3 | 308.3 | none | none | 308.3 | 318.3 | -10.0 |
+| g4 | 308.3 | none | 1 x cap_rfcmim 7.845 x 7.845 um, 93.6 fF at typical | 401.9 | 252.8 | +149.1 |
+| d1 | 173.9 | none | 1 x cap_rfcmim 7.845 x 7.845 um, 93.6 fF at typical | 267.5 | 252.8 | +14.7 |
+| d2 | 173.9 | 1 x cap_rfcmim 9.76 x 9.76 um, 144.4 fF at typical | none | 318.3 | 318.3 | +0.0 |
+| d3 | 173.9 | 1 x cap_rfcmim 9.76 x 9.76 um, 144.4 fF at typical | none | 318.3 | 318.3 | +0.0 |
+| d4 | 173.9 | none | 1 x cap_rfcmim 7.845 x 7.845 um, 93.6 fF at typical | 267.5 | 252.8 | +14.7 |
 
 The sizing reads the loads at tt. The same nodes at each corner's own operating point, from the survey of that corner, with the padding and C2 as sized, against their targets as sized at tt:
 
 | corner | gate inner fF | excess fF | gate end fF | excess fF | drain inner fF | excess fF | drain end fF | excess fF |
 |---|---|---|---|---|---|---|---|---|
-| tt | 307.7 | -10.7 | 307.7 | +0.0 | 318.3 | -0.0 | 252.7 | -0.1 |
-| slow_hot | 294.8 | -23.6 | 294.8 | -12.9 | 322.3 | +4.0 | 256.7 | +4.0 |
-| fast_cold | 323.8 | +5.4 | 323.8 | +16.1 | 316.9 | -1.4 | 251.4 | -1.4 |
+| tt | 308.3 | -10.0 | 308.3 | +0.0 | 318.3 | +0.0 | 252.8 | +0.0 |
+| slow_hot | 294.2 | -24.1 | 294.2 | -14.1 | 321.0 | +2.7 | 255.5 | +2.7 |
+| fast_cold | 324.1 | +5.8 | 324.1 | +15.8 | 317.0 | -1.3 | 251.5 | -1.3 |
 
 Every row at each corner with the end nodes padded (before) and as chosen (after), through the same benches:
 
 | row | corner | before | after | change | margin after |
 |---|---|---|---|---|---|
-| S21 at 1 GHz | tt | 8.472 | 8.544 | +0.0725 | +1.54 |
-| S21 at 1 GHz | slow_hot | 7.512 | 7.585 | +0.0733 | +0.585 |
-| S21 at 1 GHz | fast_cold | 8.808 | 8.879 | +0.0703 | +1.88 |
-| bw3db | tt | 11.89 | 13.37 | +1.48 | +3.37 |
-| bw3db | slow_hot | 10.28 | 12.13 | +1.85 | +2.13 |
-| bw3db | fast_cold | 13.26 | 14.54 | +1.28 | +4.54 |
-| S11 worst | tt | -14.44 | -15.65 | -1.21 | +5.65 |
-| S11 worst | slow_hot | -13.51 | -15.29 | -1.78 | +5.29 |
-| S11 worst | fast_cold | -14.53 | -14.74 | -0.211 | +4.74 |
-| S22 worst | tt | -12.39 | -11.77 | +0.614 | +1.77 |
-| S22 worst | slow_hot | -11.88 | -11.47 | +0.417 | +1.47 |
-| S22 worst | fast_cold | -12.74 | -12.06 | +0.686 | +2.06 |
-| flatness | tt | 0.956 | 0.7856 | -0.17 | +0.714 |
-| flatness | slow_hot | 1.136 | 0.9449 | -0.191 | +0.555 |
-| flatness | fast_cold | 0.761 | 0.5992 | -0.162 | +0.901 |
-| least mu | tt | 1.074 | 1.13 | +0.0559 | +0.13 |
-| least mu | slow_hot | 1.07 | 1.119 | +0.0497 | +0.119 |
-| least mu | fast_cold | 1.081 | 1.123 | +0.0415 | +0.123 |
-| Idd | tt | 13.54 | 13.54 | +0.00014 | +16.5 |
-| Idd | slow_hot | 14.02 | 14.02 | +0.00012 | +16 |
-| Idd | fast_cold | 14.08 | 14.08 | +0.00015 | +15.9 |
+| S21 at 1 GHz | tt | 8.675 | 8.746 | +0.0714 | +1.75 |
+| S21 at 1 GHz | slow_hot | 8.089 | 8.162 | +0.0735 | +1.16 |
+| S21 at 1 GHz | fast_cold | 8.892 | 8.961 | +0.0686 | +1.96 |
+| bw3db | tt | 12.56 | 13.58 | +1.02 | +3.58 |
+| bw3db | slow_hot | 9.575 | 12.11 | +2.53 | +2.11 |
+| bw3db | fast_cold | 13.35 | 14.46 | +1.12 | +4.46 |
+| S11 worst | tt | -14.69 | -15.63 | -0.942 | +5.63 |
+| S11 worst | slow_hot | -13.7 | -15.27 | -1.57 | +5.27 |
+| S11 worst | fast_cold | -14.53 | -14.74 | -0.212 | +4.74 |
+| S22 worst | tt | -11.65 | -11.61 | +0.0365 | +1.61 |
+| S22 worst | slow_hot | -11.28 | -11.17 | +0.106 | +1.17 |
+| S22 worst | fast_cold | -12.01 | -12.12 | -0.104 | +2.12 |
+| flatness | tt | 1.192 | 0.9525 | -0.239 | +0.548 |
+| flatness | slow_hot | 1.43 | 1.166 | -0.265 | +0.334 |
+| flatness | fast_cold | 0.947 | 0.7282 | -0.219 | +0.772 |
+| least mu | tt | 1.076 | 1.131 | +0.0554 | +0.131 |
+| least mu | slow_hot | 1.07 | 1.12 | +0.0494 | +0.12 |
+| least mu | fast_cold | 1.083 | 1.123 | +0.0399 | +0.123 |
+| Idd | tt | 15.3 | 15.3 | +0.00016 | +14.7 |
+| Idd | slow_hot | 16.16 | 16.16 | +0.00014 | +13.8 |
+| Idd | fast_cold | 15.74 | 15.74 | +0.00016 | +14.3 |
 
 ## Rows at each corner
 
@@ -118,57 +118,57 @@ Simulated on the schematic through benches/sparam.sp and benches/dc.sp. The hand
 
 | row | corner | limit | predicted | simulated | margin |  |
 |---|---|---|---|---|---|---|
-| S21 at 1 GHz | tt | 7 dB | 8.83 | 8.544 | +1.54 | met |
-| S21 at 1 GHz | slow_hot | 7 dB | 7.67 | 7.585 | +0.585 | met |
-| S21 at 1 GHz | fast_cold | 7 dB | 9.49 | 8.879 | +1.88 | met |
-| bw3db | tt | 10 GHz |  | 13.37 | +3.37 | met |
-| bw3db | slow_hot | 10 GHz |  | 12.13 | +2.13 | met |
-| bw3db | fast_cold | 10 GHz |  | 14.54 | +4.54 | met |
-| S11 worst | tt | -10 dB |  | -15.65 | +5.65 | met |
-| S11 worst | slow_hot | -10 dB |  | -15.29 | +5.29 | met |
+| S21 at 1 GHz | tt | 7 dB | 9.32 | 8.746 | +1.75 | met |
+| S21 at 1 GHz | slow_hot | 7 dB | 8.44 | 8.162 | +1.16 | met |
+| S21 at 1 GHz | fast_cold | 7 dB | 9.9 | 8.961 | +1.96 | met |
+| bw3db | tt | 10 GHz |  | 13.58 | +3.58 | met |
+| bw3db | slow_hot | 10 GHz |  | 12.11 | +2.11 | met |
+| bw3db | fast_cold | 10 GHz |  | 14.46 | +4.46 | met |
+| S11 worst | tt | -10 dB |  | -15.63 | +5.63 | met |
+| S11 worst | slow_hot | -10 dB |  | -15.27 | +5.27 | met |
 | S11 worst | fast_cold | -10 dB |  | -14.74 | +4.74 | met |
-| S22 worst | tt | -10 dB |  | -11.77 | +1.77 | met |
-| S22 worst | slow_hot | -10 dB |  | -11.47 | +1.47 | met |
-| S22 worst | fast_cold | -10 dB |  | -12.06 | +2.06 | met |
-| flatness | tt | 1.5 dB |  | 0.7856 | +0.714 | met |
-| flatness | slow_hot | 1.5 dB |  | 0.9449 | +0.555 | met |
-| flatness | fast_cold | 1.5 dB |  | 0.5992 | +0.901 | met |
-| least mu | tt | 1 |  | 1.13 | +0.13 | met |
-| least mu | slow_hot | 1 |  | 1.119 | +0.119 | met |
+| S22 worst | tt | -10 dB |  | -11.61 | +1.61 | met |
+| S22 worst | slow_hot | -10 dB |  | -11.17 | +1.17 | met |
+| S22 worst | fast_cold | -10 dB |  | -12.12 | +2.12 | met |
+| flatness | tt | 1.5 dB |  | 0.9525 | +0.548 | met |
+| flatness | slow_hot | 1.5 dB |  | 1.166 | +0.334 | met |
+| flatness | fast_cold | 1.5 dB |  | 0.7282 | +0.772 | met |
+| least mu | tt | 1 |  | 1.131 | +0.131 | met |
+| least mu | slow_hot | 1 |  | 1.12 | +0.12 | met |
 | least mu | fast_cold | 1 |  | 1.123 | +0.123 | met |
-| Idd | tt | 30 mA | 13.6 | 13.54 | +16.5 | met |
-| Idd | slow_hot | 30 mA | 13.9 | 14.02 | +16 | met |
-| Idd | fast_cold | 30 mA | 14.1 | 14.08 | +15.9 | met |
+| Idd | tt | 30 mA | 15.4 | 15.3 | +14.7 | met |
+| Idd | slow_hot | 30 mA | 16.1 | 16.16 | +13.8 | met |
+| Idd | fast_cold | 30 mA | 15.8 | 15.74 | +14.3 | met |
 
 Worst corner of each row, from the simulation:
 
 | row | worst corner | figure |
 |---|---|---|
-| S21 at 1 GHz | slow_hot | 7.585 |
-| bw3db | slow_hot | 12.13 |
+| S21 at 1 GHz | slow_hot | 8.162 |
+| bw3db | slow_hot | 12.11 |
 | S11 worst | fast_cold | -14.74 |
-| S22 worst | slow_hot | -11.47 |
-| flatness | slow_hot | 0.9449 |
-| least mu | slow_hot | 1.119 |
-| Idd | fast_cold | 14.08 |
+| S22 worst | slow_hot | -11.17 |
+| flatness | slow_hot | 1.166 |
+| least mu | slow_hot | 1.12 |
+| Idd | slow_hot | 16.16 |
 
 ## Drain line and gate bias
 
-From benches/op.sp on the schematic. The bias generator was sized for gm·Rd = 1.9, and the table gives what it delivers: the first cell's gm from the model times Rd, read as the drop across Rd over the cells' drain current.
+From benches/op.sp on the schematic. The bias generator was sized for gm·Rd = 2.05, and the table gives what it delivers: the first cell's gm from the model times Rd, read as the drop across Rd over the cells' drain current less the drain feed's. The drain feed (F3 of the bias generator) sources its share of the cells' current into dt beside Rd.
 
-| corner | drain line V | gate line V | bias output V | drop across Rd V | cells mA | Rd ohm | cell gm mS | gm·Rd |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.547 | 0.592 | 0.592 | 0.645 | 12.91 | 49.97 | 32.81 | 1.639 |
-| slow_hot | 0.342 | 0.621 | 0.621 | 0.728 | 13.27 | 54.84 | 29.42 | 1.613 |
-| fast_cold | 0.700 | 0.567 | 0.567 | 0.613 | 13.47 | 45.55 | 35.91 | 1.636 |
+| corner | drain line V | gate line V | bias output V | drop across Rd V | cells mA | drain feed mA | Rd ohm | cell gm mS | gm·Rd |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.645 | 0.597 | 0.597 | 0.546 | 14.22 | 3.28 | 49.97 | 34.86 | 1.742 |
+| slow_hot | 0.442 | 0.626 | 0.626 | 0.626 | 14.93 | 3.51 | 54.83 | 31.75 | 1.741 |
+| fast_cold | 0.801 | 0.571 | 0.571 | 0.512 | 14.67 | 3.44 | 45.54 | 37.95 | 1.728 |
 
 The op bench's figures at tt against a second calculation (the sizing fails outside the tolerance):
 
 | reading against | reading | second | ratio | tolerance |
 |---|---|---|---|---|
-| cells' current against Idd less the bias generator's sized current | 12.91 | 12.88 | 1.0027 | ±0.1 |
+| cells' current against Idd less the bias generator's sized current | 14.22 | 14.15 | 1.0048 | ±0.1 |
 | Rd against the kit's rppd expression | 49.97 | 49.97 | 1.0001 | ±0.02 |
-| first cell's gm against the survey's at the same gate bias | 32.81 | 30.83 | 1.0641 | ±0.15 |
+| first cell's gm against the survey's at the same gate bias | 34.86 | 33.18 | 1.0506 | ±0.15 |
 
 ## Stabiliser
 
@@ -176,17 +176,17 @@ The stabiliser is loss in the gate line, an rppd across each gate-line spiral. b
 
 | corner | least mu | ringing 1 to 3 ns V p-p | 8 ns later V p-p | ratio |
 |---|---|---|---|---|
-| tt | 1.130 | 0.00143 | 8.6e-09 | 6.01e-06 |
-| slow_hot | 1.119 | 0.00134 | 7.8e-09 | 5.82e-06 |
-| fast_cold | 1.123 | 0.00135 | 9.92e-09 | 7.37e-06 |
+| tt | 1.131 | 0.00107 | 9.23e-09 | 8.62e-06 |
+| slow_hot | 1.120 | 0.00098 | 8.44e-09 | 8.61e-06 |
+| fast_cold | 1.123 | 0.00105 | 1.07e-08 | 1.03e-05 |
 
 Its cost, against the same design without it:
 
 | corner | S21 at 1 GHz dB with / without | bw3db GHz with / without | least mu with / without |
 |---|---|---|---|
-| tt | 8.54 / 8.55 | 13.37 / 17.86 | 1.130 / -0.930 |
-| slow_hot | 7.59 / 7.59 | 12.13 / 18.25 | 1.119 / -0.936 |
-| fast_cold | 8.88 / 8.88 | 14.54 / 17.56 | 1.123 / -1.169 |
+| tt | 8.75 / 8.75 | 13.58 / 18.38 | 1.131 / -1.394 |
+| slow_hot | 8.16 / 8.17 | 12.11 / 18.45 | 1.120 / -1.387 |
+| fast_cold | 8.96 / 8.96 | 14.46 / 18.20 | 1.123 / -1.400 |
 
 ## Start-up
 
@@ -194,15 +194,15 @@ benches/startup.sp on the schematic just written, beside the budget t = C·Vg/Io
 
 | corner | startup us | gate us | line us | Idd at the end mA | budget us | ratio | C nF | Iout uA | Rppd ohm | 1/gm_out ohm | Av |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9.04 | 6.50 | 9.04 | 13.54 | 10.61 | 0.852 | 1.108 | 431 | 1000 | 240 | 6.56 |
-| slow_hot | 10.51 | 7.07 | 10.51 | 14.02 | 12.11 | 0.868 | 1.119 | 515 | 1098 | 244 | 6.45 |
-| fast_cold | 7.85 | 5.86 | 7.85 | 14.08 | 9.43 | 0.833 | 1.097 | 409 | 912 | 232 | 6.54 |
+| tt | 8.77 | 6.45 | 8.77 | 15.30 | 10.36 | 0.847 | 1.108 | 451 | 1000 | 233 | 6.97 |
+| slow_hot | 10.16 | 7.03 | 10.16 | 16.16 | 11.72 | 0.867 | 1.119 | 541 | 1098 | 237 | 6.96 |
+| fast_cold | 7.63 | 5.81 | 7.63 | 15.74 | 9.23 | 0.826 | 1.097 | 427 | 912 | 225 | 6.91 |
 
-The least bias output current is 409 uA, at fast_cold.
+The least bias output current is 427 uA, at fast_cold.
 
 ## S21 at 1 GHz over mismatch
 
-`signoff sim signoff/da4.toml sparam --corner tt --schematic --samples 300` on the schematic just written: 300 mismatch samples at tt give S21 at 1 GHz of 8.556 dB mean, 0.0936 dB sigma (signoff's own 0.0936 dB) and 8.302 dB least (sample 36), +1.302 dB from the row.
+`signoff sim signoff/da4.toml sparam --corner tt --schematic --samples 300` on the schematic just written: 300 mismatch samples at tt give S21 at 1 GHz of 8.760 dB mean, 0.1040 dB sigma (signoff's own 0.1040 dB) and 8.443 dB least (sample 120), +1.443 dB from the row.
 
 ## Spiral resistance raised
 
@@ -210,11 +210,11 @@ The worst S21 corner, slow_hot, again with every spiral's series resistance rais
 
 | row | rscale 1.3 | rscale 1.36 | margin at the largest |  |
 |---|---|---|---|---|
-| S21 at 1 GHz | 7.482 | 7.461 | +0.461 | met |
-| bw3db | 11.57 | 11.47 | +1.47 | met |
-| S11 worst | -14.87 | -14.79 | +4.79 | met |
-| S22 worst | -11.79 | -11.85 | +1.85 | met |
-| flatness | 1.041 | 1.06 | +0.44 | met |
+| S21 at 1 GHz | 8.083 | 8.066 | +1.07 | met |
+| bw3db | 11.11 | 10.94 | +0.942 | met |
+| S11 worst | -14.86 | -14.77 | +4.77 | met |
+| S22 worst | -11.58 | -11.66 | +1.66 | met |
+| flatness | 1.262 | 1.281 | +0.219 | met |
 | least mu | 1.12 | 1.12 | +0.12 | met |
 
 ## Search
@@ -225,39 +225,39 @@ Grid: line_loss_ohm 200, 225, 250; gm_rd 1.75, 1.9, 2.05; cell_fingers 30, 32; g
 
 | design | shortfall | S21 slow_hot dB | S21 at 1 GHz | bw3db | S11 worst | S22 worst | flatness | least mu | Idd |
 |---|---|---|---|---|---|---|---|---|---|
-| cell_fingers 32, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 225 | 0.000 | 7.59 | 7.59 | 12.8 | -14.7 | -11.5 | 0.909 | 1.08 | 14.1 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 200 | 0.000 | 7.59 | 7.59 | 12.1 | -14.7 | -11.5 | 0.945 | 1.12 | 14.1 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 225 | 0.000 | 7.45 | 7.45 | 13.1 | -14.5 | -11.6 | 0.972 | 1.09 | 14.1 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 200 | 0.000 | 7.45 | 7.45 | 12.3 | -14.5 | -11.6 | 0.996 | 1.12 | 14.1 |
-| cell_fingers 30, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 225 | 0.000 | 7.42 | 7.42 | 13.1 | -14.8 | -12.3 | 0.863 | 1.09 | 13.3 |
-| cell_fingers 30, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 200 | 0.000 | 7.42 | 7.42 | 12.4 | -14.8 | -12.3 | 0.92 | 1.09 | 13.3 |
-| cell_fingers 30, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 225 | 0.000 | 7.36 | 7.36 | 12.9 | -14.8 | -11.7 | 0.839 | 1.1 | 14.4 |
-| cell_fingers 30, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 200 | 0.000 | 7.36 | 7.36 | 12.3 | -14.8 | -11.7 | 0.899 | 1.1 | 14.4 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 225 | 0.000 | 7.31 | 7.31 | 12.7 | -14.7 | -10.9 | 0.858 | 1 | 15 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 200 | 0.000 | 7.31 | 7.31 | 12 | -14.7 | -10.9 | 0.912 | 1.12 | 15 |
-| cell_fingers 30, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 225 | 0.000 | 7.29 | 7.29 | 13.4 | -14.5 | -12.4 | 0.926 | 1.09 | 13.3 |
-| cell_fingers 30, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 200 | 0.000 | 7.29 | 7.29 | 12.7 | -14.5 | -12.4 | 0.96 | 1.09 | 13.3 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 200 | 0.000 | 7.28 | 7.28 | 12 | -14.7 | -10.9 | 0.909 | 1.12 | 15.3 |
-| cell_fingers 30, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 225 | 0.000 | 7.23 | 7.23 | 13.2 | -14.5 | -11.9 | 0.896 | 1.09 | 14.4 |
-| cell_fingers 30, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 200 | 0.000 | 7.23 | 7.23 | 12.6 | -14.5 | -11.9 | 0.938 | 1.09 | 14.4 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 200 | 0.000 | 7.18 | 7.18 | 12.2 | -14.5 | -11 | 0.951 | 1.12 | 15 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 200 | 0.000 | 7.15 | 7.15 | 12.2 | -14.4 | -11 | 0.948 | 1.12 | 15.3 |
-| cell_fingers 30, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 200 | 0.173 | 6.83 | 6.83 | 12.2 | -14.7 | -10.9 | 0.849 | 1.1 | 15.6 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 225 | 0.231 | 7.18 | 7.18 | 13 | -14.5 | -11 | 0.921 | 0.977 | 15 |
-| cell_fingers 30, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 200 | 0.303 | 6.70 | 6.7 | 12.4 | -14.5 | -11 | 0.889 | 1.1 | 15.6 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 225 | 0.467 | 7.28 | 7.28 | 12.7 | -14.7 | -10.9 | 0.853 | 0.953 | 15.3 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 225 | 0.726 | 7.15 | 7.15 | 13 | -14.4 | -11 | 0.915 | 0.927 | 15.3 |
-| cell_fingers 30, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 225 | 0.880 | 6.83 | 6.83 | 12.8 | -14.7 | -10.9 | 0.788 | 0.929 | 15.6 |
-| cell_fingers 30, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 225 | 1.302 | 6.70 | 6.7 | 13.1 | -14.5 | -11 | 0.827 | 0.9 | 15.6 |
-| cell_fingers 30, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 250 | 2.499 | 7.42 | 7.42 | 13.7 | -14.8 | -12.3 | 0.842 | 0.75 | 13.3 |
-| cell_fingers 30, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 250 | 2.864 | 7.29 | 7.29 | 14.1 | -14.5 | -12.4 | 0.908 | 0.714 | 13.3 |
-| cell_fingers 30, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 250 | 5.881 | 7.36 | 7.36 | 13.6 | -14.8 | -11.7 | 0.813 | 0.517 | 14.4 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 250 | 6.454 | 7.59 | 7.59 | 13.6 | -14.7 | -11.5 | 0.89 | 0.513 | 14.1 |
-| cell_fingers 30, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 250 | 6.526 | 7.23 | 7.23 | 14 | -14.5 | -11.9 | 0.879 | 0.472 | 14.4 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 250 | 7.014 | 7.46 | 7.46 | 14 | -14.5 | -11.6 | 0.955 | 0.469 | 14.1 |
-| cell_fingers 30, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 250 | 8.917 | 6.83 | 6.83 | 13.4 | -14.7 | -10.9 | 0.739 | 0.338 | 15.6 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 250 | 9.439 | 7.31 | 7.31 | 13.4 | -14.7 | -10.9 | 0.839 | 0.335 | 15 |
-| cell_fingers 30, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 250 | 9.755 | 6.70 | 6.7 | 13.7 | -14.5 | -11 | 0.799 | 0.287 | 15.6 |
-| cell_fingers 32, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 250 | 10.001 | 7.28 | 7.28 | 13.4 | -14.7 | -10.9 | 0.833 | 0.294 | 15.3 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 250 | 10.092 | 7.18 | 7.18 | 13.8 | -14.5 | -11 | 0.904 | 0.284 | 15 |
-| cell_fingers 32, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 250 | 10.673 | 7.15 | 7.15 | 13.8 | -14.4 | -11 | 0.898 | 0.242 | 15.3 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 200 | 0.000 | 8.16 | 8.16 | 12.1 | -14.7 | -11.2 | 1.17 | 1.12 | 16.2 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 200 | 0.000 | 8.15 | 8.15 | 12.1 | -14.7 | -11.3 | 1.15 | 1.12 | 16 |
+| cell_fingers 30, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 200 | 0.000 | 8.07 | 8.07 | 12.5 | -14.8 | -11.4 | 1.14 | 1.09 | 16.8 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 200 | 0.000 | 8.03 | 8.03 | 12.4 | -14.5 | -11.3 | 1.21 | 1.12 | 16.2 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 200 | 0.000 | 8.02 | 8.02 | 12.4 | -14.5 | -11.3 | 1.19 | 1.12 | 16 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 225 | 0.000 | 7.94 | 7.94 | 13.1 | -14.8 | -11.6 | 1.09 | 1.05 | 14.8 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 200 | 0.000 | 7.94 | 7.94 | 12.2 | -14.8 | -11.6 | 1.14 | 1.12 | 14.8 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 200 | 0.000 | 7.94 | 7.94 | 12.7 | -14.5 | -11.4 | 1.18 | 1.09 | 16.8 |
+| cell_fingers 30, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 225 | 0.000 | 7.88 | 7.88 | 13.3 | -14.8 | -11.8 | 1.06 | 1 | 15.3 |
+| cell_fingers 30, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 200 | 0.000 | 7.88 | 7.88 | 12.5 | -14.8 | -11.8 | 1.11 | 1.09 | 15.3 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 225 | 0.000 | 7.81 | 7.81 | 13.3 | -14.5 | -11.7 | 1.16 | 1.05 | 14.8 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 200 | 0.000 | 7.81 | 7.81 | 12.5 | -14.5 | -11.7 | 1.18 | 1.11 | 14.8 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 225 | 0.000 | 7.75 | 7.75 | 13.6 | -14.5 | -11.9 | 1.12 | 1 | 15.3 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 200 | 0.000 | 7.75 | 7.75 | 12.8 | -14.5 | -11.9 | 1.16 | 1.09 | 15.3 |
+| cell_fingers 30, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 225 | 0.000 | 7.58 | 7.58 | 13.4 | -14.8 | -12.3 | 1.03 | 1.09 | 13.9 |
+| cell_fingers 30, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 200 | 0.000 | 7.58 | 7.58 | 12.6 | -14.8 | -12.3 | 1.08 | 1.09 | 13.9 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 225 | 0.000 | 7.45 | 7.45 | 13.7 | -14.6 | -12.4 | 1.09 | 1.09 | 13.9 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 200 | 0.000 | 7.45 | 7.45 | 12.9 | -14.6 | -12.4 | 1.13 | 1.09 | 13.9 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 225 | 0.018 | 8.02 | 8.02 | 13.2 | -14.5 | -11.3 | 1.16 | 0.998 | 16 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 225 | 0.084 | 8.15 | 8.15 | 13 | -14.7 | -11.3 | 1.09 | 0.992 | 16 |
+| cell_fingers 30, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 250 | 0.686 | 7.58 | 7.58 | 14 | -14.8 | -12.3 | 1.01 | 0.931 | 13.9 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 250 | 0.721 | 7.45 | 7.45 | 14.2 | -14.6 | -12.4 | 1.08 | 0.928 | 13.9 |
+| cell_fingers 30, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 225 | 0.983 | 8.07 | 8.07 | 13.2 | -14.8 | -11.4 | 1.08 | 0.902 | 16.8 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 225 | 1.009 | 7.94 | 7.94 | 13.5 | -14.5 | -11.4 | 1.13 | 0.899 | 16.8 |
+| cell_fingers 30, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 250 | 1.849 | 7.88 | 7.88 | 13.9 | -14.8 | -11.8 | 1.04 | 0.815 | 15.3 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 250 | 2.045 | 7.75 | 7.75 | 14.1 | -14.5 | -11.9 | 1.11 | 0.801 | 15.3 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 225 | 2.300 | 8.16 | 8.16 | 13 | -14.7 | -11.2 | 1.1 | 0.77 | 16.2 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 1.9, line_loss_ohm 250 | 5.422 | 7.94 | 7.94 | 13.7 | -14.8 | -11.6 | 1.07 | 0.458 | 14.8 |
+| cell_fingers 30, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 250 | 9.500 | 8.07 | 8.07 | 13.8 | -14.8 | -11.4 | 1.05 | 0.139 | 16.8 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 225 | 10.798 | 8.03 | 8.03 | 13.3 | -14.5 | -11.3 | 1.17 | -0.0798 | 16.2 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 1.9, line_loss_ohm 250 | 11.274 | 7.81 | 7.81 | 13.9 | -14.5 | -11.7 | 1.14 | -0.127 | 14.8 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 1.75, line_loss_ohm 250 | 11.280 | 8.15 | 8.15 | 13.6 | -14.7 | -11.3 | 1.08 | -0.0782 | 16 |
+| cell_fingers 30, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 250 | 15.569 | 7.94 | 7.94 | 14 | -14.5 | -11.4 | 1.12 | -0.459 | 16.8 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 1.75, line_loss_ohm 250 | 15.683 | 8.02 | 8.02 | 13.8 | -14.5 | -11.3 | 1.14 | -0.519 | 16 |
+| cell_fingers 32, gate_spiral_w 8, gm_rd 2.05, line_loss_ohm 250 | 20.753 | 8.16 | 8.16 | 13.6 | -14.7 | -11.2 | 1.09 | -0.765 | 16.2 |
+| cell_fingers 32, gate_spiral_w 12, gm_rd 2.05, line_loss_ohm 250 | 27.208 | 8.03 | 8.03 | 13.8 | -14.5 | -11.3 | 1.16 | -1.02 | 16.2 |
