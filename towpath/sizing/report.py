@@ -210,7 +210,7 @@ def sizing_markdown(result, predictions, stabiliser_cost, bias_lines, decap_line
     lines += ["## Chosen sizes and values", ""]
     rows = [
         ("gain cells", f"{design.cell_fingers[0]} fingers of 4.5 um x 0.13 um a cell ({design.cell_fingers[0] * 4.5:g} um)"),
-        ("gm·Rd held by the bias", f"{design.gm_rd:g}"),
+        ("gm·Rd the bias is sized for", f"{design.gm_rd:g}"),
         ("gate line", f"C {g.capacitance * 1e15:.1f} fF, L {g.inductance * 1e9:.4f} nH a section, fc {g.fc / 1e9:g} GHz"),
         ("gate spirals", _spiral(g.spiral)),
         ("gate padding, node 1 to n", ", ".join(_mim(p) for p in g.padding)),

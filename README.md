@@ -2,6 +2,8 @@
 
 towpath is a Python layout library and array compiler for da4, a four-stage distributed amplifier on IHP SG13G2. It draws every cell from its own klayout.db primitives (MOS fingers, guard rings, common-centroid pairs with dummies), writes the matching SPICE netlist from its own netlister, and hands both to sign-off.
 
+RFIN sits at the gate bias and RFOUT at the drain line's DC level, so each needs an off-chip DC block. Every figure is taken with a 1 nF block at each port and VDD behind a 1 nH, 0.1 Ω lead.
+
 ## Set-up and use
 
 Both commands set up a fresh machine by themselves. `make setup`, which both run first, makes a virtual environment in `.venv` with the `python3` on the PATH (Python 3.11.7 on this machine; `PYTHON=` names another), installs klayout and numpy from the package registry and the package into it, and puts the `towpath` command at `.venv/bin/towpath`. The tools and the kit are not installed by the project: `signoff`, ngspice, Magic, netgen, KLayout and the IHP SG13G2 kit under `$PDK_ROOT` must be on the machine, and `.ci/run` stops with a line naming whichever is missing before it runs anything.
@@ -15,11 +17,11 @@ Both commands set up a fresh machine by themselves. `make setup`, which both run
 
 ### What a new user gets today
 
-da4 exists as a sized schematic of kit devices and our spiral model, held to every row of the specification at every corner through signoff's benches, with the cells it is built from (gain_cell, pair_example, lg) drawn, clean in DRC and LVS and extracted. da4 itself is not drawn yet, so `make signoff` ends in `SIGNOFF OPEN` and exits 0: everything that fails is listed in `signoff/pending`, and that is not signed off. Every `da4:spec` row waits for the tiler, the layout of da4 and its extraction, and the rows of cells, checks, views and faults not yet built stand in the same list. `make da4-signoff` is the command that will build, extract and sign off da4; until the layout lands it builds what exists, says so, and runs the same sign-off.
+da4 exists as a sized schematic of kit devices and our spiral model, held to every row of the specification at every corner through signoff's benches, with its line spiral, passives and end sections drawn, clean in DRC and LVS and extracted. Its 32-finger gain cells and its bias generator are not drawn yet, and the drawn gain_cell, of 40 fingers, is the one the survey reads. da4 itself is not drawn yet, so `make signoff` ends in `SIGNOFF OPEN` and exits 0: everything that fails is listed in `signoff/pending`, and that is not signed off. Every `da4:spec` row waits for the tiler, the layout of da4 and its extraction, and the rows of cells, checks, views and faults not yet built stand in the same list. `make da4-signoff` is the command that will build, extract and sign off da4; until the layout lands it builds what exists, says so, and runs the same sign-off.
 
 ### Wall time on this machine
 
-Each target run alone, one after another, on a fresh clone at 3fbbc1e on this machine (8 cores), with the cells already built where the target reads them:
+Each target run alone, one after another, on a fresh clone at 3fbbc1e on this machine (8 cores), with the cells already built where the target reads them. `make sizing` and `make crossings` were timed again in the work tree at 9a8d008, with other runs sharing the cores:
 
 | command | wall time |
 |---|---|
@@ -44,7 +46,7 @@ Each target run alone, one after another, on a fresh clone at 3fbbc1e on this ma
 | `make check-passives` | reads the GDS of every passive cell (c1, c2, padding, cg, rg, rd, stabiliser, feed, decoupling) and holds each MIM plate's w and l, each resistor body's w, l and count and the decoupling's gate fingers to `views/da4_sizing.json`, failing on any difference, a missing part or an unreadable GDS |
 | `make stitch` | the stitched extraction of the cells that hold spirals (tg and td, with `python -m towpath.stitch`): a twin of each cell without its spirals is extracted by `signoff extract`, and an inductor2 with the leads' and traces' inductance outside the IND outline (`lext`) is put back between each pair of terminals, into `build/stitch/CELL/CELL_stitched.spice`, which signoff's pex reads |
 | `make sections` | after `make stitch`, each termination section at tt as a two-port from 0.1 to 20 GHz, schematic, stitched and the ideal m-derived half section of eq. 5, by the image impedance at its line side, into `doc/da4_sections.md` |
-| `make check-terminations` | reads the GDS of the termination sections tg and td and holds each spiral's w, s, d and turns and its inductance, and C1 (across the spiral, tap to tap) and C2 (shunt), to `views/da4_sizing.json`, failing on any difference, on C1 and C2 exchanged, on a C1 across the spiral's leads only and on an unreadable GDS or record |
+| `make check-terminations` | reads the GDS of the termination sections tg and td and holds each spiral's own geometry (w, s, d and turns) and model inductance, not the section's with its leads, and C1 (across the spiral, tap to tap) and C2 (shunt), to `views/da4_sizing.json`, failing on any difference, on C1 and C2 exchanged, on a C1 across the spiral's leads only and on an unreadable GDS or record |
 | `make check-decoupling` | extracts the decoupling cell with wire resistance and simulates its VDD node through the 1 nH, 0.1 ohm lead from 0.1 to 10 GHz at every corner beside its schematic, failing where the extracted cell reaches 5 ohm |
 | `make passives-note` | extracts the passive cells with `signoff extract` and writes `doc/da4_passives.md`: each cell's drawn size and area, its extracted value beside the kit model's and the schematic's, and the MIM total against its budget |
 | `make check-spirals` | 1 s |

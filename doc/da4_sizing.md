@@ -19,7 +19,7 @@ The survey reads the drawn cell of 40 fingers at gm·Rd = 1.75. The sizing scale
 | part | value |
 |---|---|
 | gain cells | 32 fingers of 4.5 um x 0.13 um a cell (144 um) |
-| gm·Rd held by the bias | 2.05 |
+| gm·Rd the bias is sized for | 2.05 |
 | gate line | C 318.3 fF, L 0.7958 nH a section, fc 20 GHz |
 | gate spirals | inductor2 w 8 um, s 2.5 um, d 101.1 um, 2 turns |
 | gate padding, node 1 to n | none, none, none, none |
