@@ -60,8 +60,8 @@ DRAIN_FEED_FINGER_UM = 5.0
 DRAIN_FEED_LENGTH_UM = 0.5  # for F3's output resistance, about 2 kohm beside Rd's 50 ohm
 DRAIN_FEED_UA_PER_UM = 9.0  # F2 at the sizing's current: its VSG then leaves F1 in saturation at 1.08 V and 125 C
 # F3 meets the drain line through an rsil body of about 1 ohm, nothing beside F3's kilohms. Where F3's drain and
-# Rd's rppd share a node with no linear element, ngspice's transient takes about ten Newton iterations a step
-# (benches/kick.sp at tt: 316 s against 28 s without the feed), and with this body it takes two (9 s).
+# Rd's rppd share a node with no linear element, ngspice's transient takes about 12 Newton iterations a step
+# (benches/kick.sp at tt cut to 3 ns: 100,254 iterations, 64 s), and with this body it takes 2 (12,052, 9 s).
 DRAIN_FEED_STRIP = {"w": 4.0, "l": 0.5}
 
 # THE START-UP GROUP
@@ -203,6 +203,7 @@ class BiasDesign:
             pmos("M5", ("OUT", "pgate", "VDD", "VDD"), self.mirror_ratio * self.pmos_fingers),
             nmos("M6", ("OUT", "OUT", "VSS", "VSS"), FINGER_UM, CELL_LENGTH_UM, self.replica_fingers),
         ]
+
         def feed_pmos(name, nodes, fingers):
             return Device(name, "sg13_lv_pmos", nodes, {"w": length_text(DRAIN_FEED_FINGER_UM * fingers),
                                                         "l": length_text(DRAIN_FEED_LENGTH_UM), "ng": fingers})
@@ -240,16 +241,15 @@ def core_gm_r_hand(k):
 
 def size_bias(cell_width_um=180.0, gm_rd=1.75, rd_ohm=50.0, *, k=4, replica_fingers=4, mirror_ratio=4,
               cell_gm_id=CELL_GM_ID, cell_replica_ratio=CELL_REPLICA_RATIO, core_gm_id=CORE_GM_ID,
-              gm_r_ratio=CORE_GM_R_RATIO,
-              core_length_um=CORE_LENGTH_UM, resistor_width_um=RESISTOR_WIDTH_UM,
+              gm_r_ratio=CORE_GM_R_RATIO, core_length_um=CORE_LENGTH_UM, resistor_width_um=RESISTOR_WIDTH_UM,
               drain_feed_cells=DRAIN_FEED_CELLS, drain_feed_ratio=DRAIN_FEED_RATIO, kit="ihp-sg13g2"):
     """The sizes of da4_bias that give each gain cell gm·Rd = gm_rd with its gate at OUT, and source about
     drain_feed_cells cells' current at DFEED."""
     given = dict(cell_width_um=cell_width_um, gm_rd=gm_rd, rd_ohm=rd_ohm, k=k, replica_fingers=replica_fingers,
                  mirror_ratio=mirror_ratio, cell_gm_id=cell_gm_id, cell_replica_ratio=cell_replica_ratio,
-                 core_gm_id=core_gm_id, gm_r_ratio=gm_r_ratio,
-                 core_length_um=core_length_um, resistor_width_um=resistor_width_um,
-                 drain_feed_cells=drain_feed_cells, drain_feed_ratio=drain_feed_ratio)
+                 core_gm_id=core_gm_id, gm_r_ratio=gm_r_ratio, core_length_um=core_length_um,
+                 resistor_width_um=resistor_width_um, drain_feed_cells=drain_feed_cells,
+                 drain_feed_ratio=drain_feed_ratio)
     limits = {**PARAMETERS, **kit_parameters(load_tech(kit))}
     values = {name: check_parameter(name, value, limits) for name, value in given.items()}
     cell_fingers = values["cell_width_um"] / FINGER_UM
@@ -262,7 +262,8 @@ def size_bias(cell_width_um=180.0, gm_rd=1.75, rd_ohm=50.0, *, k=4, replica_fing
     # cell, replica and core currents
     cell_gm = values["gm_rd"] / values["rd_ohm"]
     cell_current = cell_gm / values["cell_gm_id"]
-    replica_current = cell_current / values["cell_replica_ratio"] * values["replica_fingers"] / cell_fingers
+    finger_current = cell_current / values["cell_replica_ratio"] / cell_fingers  # of a replica finger at OUT
+    replica_current = finger_current * values["replica_fingers"]
     core_current = replica_current / values["mirror_ratio"]
 
     # core resistor from gm·R of M1
@@ -277,7 +278,7 @@ def size_bias(cell_width_um=180.0, gm_rd=1.75, rd_ohm=50.0, *, k=4, replica_fing
     # drain feed: F1 of the cell's fingers at OUT, F2 its diode, F3 = drain_feed_ratio·F2
     feed_ratio = int(values["drain_feed_ratio"])
     feed_fingers = max(1, round(values["drain_feed_cells"] * cell_fingers / feed_ratio))
-    feed_replica_current = cell_current / values["cell_replica_ratio"] * feed_fingers / cell_fingers
+    feed_replica_current = finger_current * feed_fingers
     diode_fingers = max(1, round(feed_replica_current * 1e6 / (DRAIN_FEED_UA_PER_UM * DRAIN_FEED_FINGER_UM)))
     return BiasDesign(values["cell_width_um"], values["gm_rd"], values["rd_ohm"], int(values["k"]),
                       int(values["replica_fingers"]), int(values["mirror_ratio"]), values["cell_gm_id"],
