@@ -404,3 +404,9 @@ def test_the_command_fails_when_ngspice_prints_nothing(tmp_path, monkeypatch, sc
     monkeypatch.setattr(runner, "NGSPICE", _fake_ngspice(tmp_path, "exit 0"))
     assert bias.main(["--folder", str(tmp_path / "run"), "--cell", str(schematic_cell)]) == 2
     assert "FigureError" in capsys.readouterr().err
+
+
+def test_own_current_against_hand_value():
+    # the hand sizes: two core branches of 87.5 uA, the replica's 350 uA and F1's 437.5 uA, 962.5 uA in all;
+    # F3's 3.5 mA flows into the cells and is not the generator's own
+    assert bias.size_bias(180, 1.75, 50, **HAND).own_current == pytest.approx(962.5e-6)

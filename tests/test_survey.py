@@ -230,3 +230,9 @@ def test_misses_just_past_each_sense_and_refuses_a_bad_one():
     assert misses(-9.99, "max", -10.0) and not misses(-10.0, "max", -10.0)
     with pytest.raises(ValueError):
         misses(7.0, "least", 7.0)
+
+
+@pytest.mark.parametrize("bad", [-0.01, 4, None, True])
+def test_survey_deck_refuses_a_feed_outside_its_range(bad):
+    with pytest.raises(ValueError, match="cells' current"):
+        sv.deck(None, "/nowhere", drain_feed_cells=bad)

@@ -331,7 +331,7 @@ def predictions(result):
     design = result.design
     n = design.stages
     bias = bias_design(design)
-    bias_ma = (2 * bias.core_current + bias.replica_current + bias.drain_feed_replica_current) * 1e3
+    bias_ma = bias.own_current * 1e3
     found = {}
     for corner in load_corners():
         op = result.figures.get(corner.name)
@@ -370,8 +370,7 @@ def second_readings(result, typical="tt"):
     point = sv.at_vgs(survey.rows, figures["gate_v"])
     checks = {
         "cells' current against Idd less the bias generator's sized current": (
-            figures["cells_ma"], figures["idd_ma"] - (2 * bias.core_current + bias.replica_current
-                                                      + bias.drain_feed_replica_current) * 1e3,
+            figures["cells_ma"], figures["idd_ma"] - bias.own_current * 1e3,
             CURRENT_TOLERANCE),
         "Rd against the kit's rppd expression": (figures["rd_ohm"], design.rd.ohm, RD_TOLERANCE),
         "first cell's gm against the survey's at the same gate bias": (

@@ -180,6 +180,12 @@ class BiasDesign:
     drain_feed_replica_current: float  # A, F1 and F2
     drain_feed_current: float  # A, F3
 
+    @property
+    def own_current(self):
+        """A, what the generator draws by the sizing for itself: both core branches, the replica, and F1 with F2.
+        F3's current is not counted, because it flows into the cells."""
+        return 2 * self.core_current + self.replica_current + self.drain_feed_replica_current
+
     def devices(self):
         """Every kit device of da4_bias in netlist order, grouped as core, output, drain feed and start-up."""
         def nmos(name, nodes, finger, length, fingers):

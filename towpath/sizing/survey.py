@@ -135,8 +135,7 @@ def deck(corner, kit_root, cell=CELL, stages=STAGES, vgs_mv=VGS_MV, drain_feed_c
     current beside Rd, so Rd carries the rest, as in da4."""
     if stages < 1:
         raise ValueError(f"{stages} stages: at least one")
-    if not 0 <= drain_feed_cells < stages:
-        raise ValueError(f"a feed of {drain_feed_cells:g} cells' current: from 0 to under the {stages} stages")
+    check_drain_feed(drain_feed_cells, stages)
     rd_l = rppd_length_um(Z0, RD_WIDTH_UM)
     finger, _, fingers = _finger()
     width = finger * fingers
@@ -312,6 +311,13 @@ def at_vgs(rows, vgs):
     raise SurveyError(f"VGS {vgs:g} V lies outside the sweep, {steps[0] / 1000:g} to {steps[-1] / 1000:g} V")
 
 
+def check_drain_feed(drain_feed_cells, stages):
+    """A ValueError unless the drain feed carries a number of cells' currents from 0 to under the stage count."""
+    if (isinstance(drain_feed_cells, bool) or not isinstance(drain_feed_cells, (int, float))
+            or not 0 <= drain_feed_cells < stages):
+        raise ValueError(f"a feed of {drain_feed_cells!r} cells' current: from 0 to under the {stages} stages")
+
+
 def drain_budget(vdd, gm_rd, gm_id, vdsat, stages=STAGES, drain_feed_cells=DRAIN_FEED_CELLS):
     """The drop across Rd, (n - feed)·gm·Rd/(gm/ID) with the drain feed carrying `drain_feed_cells` cells' current,
     the drain line's DC level VDD less that drop, and its headroom over the saturation voltage that the cell
@@ -319,9 +325,7 @@ def drain_budget(vdd, gm_rd, gm_id, vdsat, stages=STAGES, drain_feed_cells=DRAIN
     for name, value in (("vdd", vdd), ("gm·Rd", gm_rd), ("gm/ID", gm_id), ("vdsat", vdsat)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise ValueError(f"{name} {value!r} is not a positive number")
-    if (isinstance(drain_feed_cells, bool) or not isinstance(drain_feed_cells, (int, float))
-            or not 0 <= drain_feed_cells < stages):
-        raise ValueError(f"a feed of {drain_feed_cells!r} cells' current: from 0 to under the {stages} stages")
+    check_drain_feed(drain_feed_cells, stages)
     drop = (stages - drain_feed_cells) * gm_rd / gm_id
     line = vdd - drop
     headroom = line - vdsat
